@@ -1,0 +1,1 @@
+"""ashwire's link model and lane scripts."""
