@@ -1,0 +1,274 @@
+# ashwire design failures
+
+Each failure met while building the lane: what failed, its cause and its fix. Grouped by block;
+within a block, in the order they were met. Figures name the corner they were seen at; all were
+seen in ngspice runs on the kit's models (benches in benches/, or short runs of the same cells).
+
+## Channel (model/channel.py, lane/chan3mm.sp)
+
+- **First ladder too heavy for the lane.** 20 pi sections, 5 skin R||L pairs a line and 5 dielectric
+  R-C branches on every shunt and coupling capacitor: 4303 lines; a 10 ns transient of the data and
+  clock ladders alone (50 ohm ends) took 10.1 s in ngspice, about 0.5 s a bit on top of the lane's
+  ~1 s a bit. Cause: the dielectric branches (6 capacitors x 5 branches x 21 nodes) set the node count,
+  and the poles were denser than the fit needed. Fix: 12 sections (1.7 ps of LC delay each), 3 skin
+  poles (4, 15, 60 GHz; Zi within 0.75 %), 4 dielectric poles (10 MHz, 120 MHz, 1.5 GHz, 20 GHz;
+  tan(d) within 8.4 %, eps' within 0.02 %): 2032 lines, 2.6 s per 10 ns; pulse disagreement with the
+  continuous model 0.70 % (was 0.54 %), victim |S21| at 1 GHz -2.0036 dB from ngspice .ac.
+- **Wrong unit in the generated header.** The first lane/chan3mm.sp said "C11 188.37 pF" per mm
+  (F/m scaled by 1e12/1e3*1e3 instead of 1e9). Cause: a slip in the header's format string; the
+  netlist values were right. Fix: per-mm figures scaled by 1e9 and printed as the to-ground and
+  coupling capacitances (0.1573, 0.0155, 0.0029 pF/mm).
+- **Unreadable loss plot.** One panel on an 80 dB scale put victim and clock |S21| (both -2.0 dB,
+  nearly flat) on one line under the crosstalk curves. Fix: two panels, |S21| on 0..-4 dB with the
+  clock dashed, NEXT/FEXT below.
+
+## Transmitter: ser8 and txdrv
+
+- txdrv v1, PMOS current source drawn as one finger of W = 100 um (and 12.5 um for its mirror diode):
+  the P half delivered 8.7 uA instead of 200 uA at typ. Cause: the kit's sg13_lv_pmos model loses
+  current for single fingers wider than about 10 um (W = 40 um, one finger: 20 uA where 10 um gives
+  26 uA at the same bias). Fix: every device is split into fingers of at most 5 um (ng), and mirror
+  pairs use the same finger width so their ratio is a finger count.
+- txdrv v1, a net named `gnd` (the gate of the N dummy switch): ngspice treats `gnd` as node 0, so the
+  gate was tied to ground and its NAND3 fought the short (530 uA from vdd). Fix: no net named gnd;
+  the switch gates are gpo/gpx/gno/gnx.
+- txdrv v2, reference I = Vgs/R with the NMOS follower stacked on a PMOS diode: at slow (1.14 V) the
+  stack PMOS diode + follower + Vgs (0.6 V) did not fit, the mirror fell into triode and the loop sat
+  at a wrong point (core current 6 uA instead of 23 uA). Fix: a three-transistor loop (MR1 senses x,
+  MR3 inverts into the P diode, MR2 feeds RR) whose R branch needs only one PMOS drop.
+- txdrv v4/v5, single-device sinks: the kit's lv NMOS has low output resistance even at L = 4 um
+  (5.7 % current change over 0.3 V of Vds), so the sink current moved 5 to 11 % as the pad went from
+  0.35 to 0.75 V, and P/N imbalance reached 3.8 % at fast. Fix: cascoded source and sink, and every
+  mirror copy cascoded with the same drain voltage as its diode.
+- txdrv v5, cascode gate biases made by separate branches fed from the reference's own outputs: the
+  circuit had a second stable state (80 uA instead of 200 uA at slow, 1 uA in another sizing) because
+  vcp depended on vbn, which depended on vcp. Fix: self-biased cascoded diodes (vcp = vbp - I*Rp,
+  vcn = vbn + I*Rn in the diode branch itself), no circular dependency.
+- txdrv v6/v7, predriver with a phase splitter and cross-coupled make-before-break gates: 200 to 360 ps
+  from din to 90 % of the current step. Cause: three to four gate levels, each about one FO4 (58 ps typ,
+  80 to 90 ps slow in this kit), driving 25 um switch gates. Fix: pad switches one gate from din
+  (NAND/NOR with idle), dummies two gates; the arriving half makes before its dummy breaks. 110 ps
+  typ, 122 ps slow remain (above the ~100 ps aim at slow).
+- txdrv v8, dummy switches narrower than the pad switches: the common node (sp/sn) sat 0.12 V apart in
+  the two states, and each switch kicked the bias lines by 3 to 20 mV with 1 to 5 ns recovery, a
+  pattern-dependent current (+3 % after a P edge). Fix: dummies sized so the common node is the same in
+  both states at pad = 0.5 V, and 1.35 pF on each bias line; pattern error under 0.3 % over PRBS7.
+- txdrv v9/v10, switches moved below the cascodes (pad sees only cascode drains): the off cascode's
+  source floated, and the current took 300+ ps to settle because the cascode turned off through its
+  own subthreshold tail; a keep-alive current did not cure it. Fix: back to switches at pad above the
+  cascodes.
+- txdrv v11, the reference loop oscillated (about 25 MHz, seen in a supply-ramp transient; the DC
+  operating point hid it). Cause: the 1.35 pF decoupling sat on the loop nodes vbp/vcp, giving a second
+  low-frequency pole next to the ra pole, with a loop gain of about 150. Fix: decoupling moved behind
+  20 kOhm RC filters (vbpo, vcpo feed only the output devices) and a Miller capacitor with a nulling
+  resistor across MR1; a 1 uA step now settles with one small overshoot at all three corners.
+- ser8 v1, last 2:1 stage sampling xx/yy on ck1g rising edges: at slow the 500 MHz path (ck1g falling
+  edge -> divider -> two buffers -> 4:2 mux) took about 500 ps, so xx/yy moved 12 to 30 ps from the
+  sampling edge. Fix: the last stage samples on ck1g falling edges, the edge family that clocks the
+  divider; xx/yy now move 0.25 to 0.63 ns after the sampling edge at every corner (373 ps of setup
+  left at slow).
+- ser8 v1, ck250 came out inverted (its buffer started from c1b). Found by reading the ck250 and c1
+  waveforms; fixed by buffering c1.
+- ser8 v2, ck and ckb 15 to 19 ps apart (the pass-gate arm was faster than the inverter arm when fed
+  from an ideal ck1g), which split dout's edges by launching edge (data-dependent jitter). Fix: pass gate
+  shrunk to 0.6/1.2 um and a stronger cross-coupled pair; the four edge kinds now agree within 5 ps.
+- ser8 v2, clock-lane pattern (1010...) duty error +10 ps at typ and slow: the rise and fall of dout
+  for that pattern use only ckb, through the NMOS and PMOS stacks of the last mux. Fix: PMOS/NMOS ratio
+  2.6 in its tri-states and 2.4 in the output inverter; +3.3 / +1.3 / -0.4 ps (typ / slow / fast,
+  scratch run of the clock-lane instance alone).
+- Bench runtime: a 72 ns ser8 transient with a 2 ps step took 13 minutes; with a 10 ps maximum step
+  (crossings interpolated) the three-instance bench takes about 7 minutes a corner.
+- ser8 v3, 4:2 cells sampling pp..ss on c2 rising edges: 7 bit errors in 64 at slow (d4..d7 of some
+  words came out as the previous word's bits). Cause: at slow, c1 moves about 0.7 ns after a c2 falling
+  edge (divider, two buffers, 36 latch clock inputs) and the 8:4 mux adds 0.2 ns, so pp..ss changed
+  about 0.1 ns before the c2 rising edge that sampled them. Fix: the 4:2 cells sample on c2 falling
+  edges (clocks swapped), 2 ns after the previous change; 0 errors at all corners. Latency grew by one
+  ck1g cycle (d0 now leaves 5 ck1g cycles after the capturing edge).
+- txdrv, leaving half of each edge: with full-swing gates the P switches (source sp at about 0.65 V)
+  conduct only while their gate is below about 0.3 V, so the P pad switch stops conducting 30 to 40 ps
+  before the P dummy starts (falling din edges; the N half on rising edges has a gap of about 7 ps at
+  slow). sp rises about 0.2 V during the gap. Slowing the pad-switch turn-off until the 50 % gate
+  crossings overlapped still left a 0.16 V rise and cost 10 to 26 ps of settling, so it was not kept.
+  Open: the brief's "the current never stops" is not met on the leaving half; a low-swing gate drive
+  (P gates between about 0 and 0.45 V, from a generated rail) would meet it. The pad current itself
+  shows no pattern dependence over PRBS7 (within 1 uA at every corner).
+
+## rx_front
+
+- **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1
+  = 0.88 V at slow, leaving I2 R2 = 0.26 V (< 0.3 V). Cause: V_GS1 carries body effect (source at the
+  pad) and 0.13 um devices have the kit's highest threshold. Fix: M1 and M2 at L 0.18 um, where the
+  reverse short-channel effect lowers the threshold by about 80 mV, and wide fingers (narrow fingers
+  raise Vt): V_G1 0.75 V, I2 R2 0.39 V at slow.
+- **A PMOS booster does not help.** Tried M2 as a PMOS (source at vdd, R2 to ground): with V_G1 at
+  0.9-1.0 V the PMOS has 0.2-0.3 V of V_SD and sits in triode; Zin 70-120 Ohm. Same headroom problem
+  as an NMOS booster's R2. Dropped.
+- **Zin at 1 GHz was 110 Ohm with a 0.1 mA booster (R2 3 kOhm).** Cause: the booster's gain-bandwidth
+  gm2/C(g1) was about 2 GHz, and R1's swing fed back into g1 through M1's Cgd, with gds1 R1 raising
+  Zin too (Zin fell from 53 to 27 Ohm with R1 shorted). Fix: booster at about 1 mA (R2 400 Ohm) and a
+  cascode MC (gate at vdd) between M1 and R1: 29 Ohm at slow (37 Ohm without the cascode).
+- **A common-source gain stage gives no stable output common mode.** Its gate (d1 = vdd - I1 R1)
+  moves 0.2 V over the corners, which moves its current about 3x. Fix: the gain stage is a
+  differential pair between the main d1 and the replica's d1r, its tail from (vdd - V_GS)/Rt, so
+  (out + ref)/2 = 0.79-0.81 V at all three corners.
+- **Beta multiplier 2.7x too strong.** First Rs (1.9 kOhm, weak-inversion estimate) gave 76 uA: the
+  pad sinks drew 1.9 mA, d1 fell to 0.57 V and the pair's tail went into triode. Cause: the
+  reference sits in moderate inversion, not weak. Fix: Rs 3.95 kOhm (27 uA). With the larger Rs the
+  start-up sense device let su rise to 0.2-0.3 V at fast; MST2 made 4 um wide.
+- **Mirror ratio 17 instead of 20.** Tail diode drawn as one 4 um finger, tail as 2 um fingers: the
+  narrow-width effect shifted the ratio. Fix: every mirror pair uses the same finger width.
+- **Offset sigma 20 mV (30 seeds, typ).** With a 7 um2 replica sink unit and a 2 um2 pair, out - ref
+  at zero input had sigma 20.5 mV, max 49 mV: 3 sigma filled the slicer's +-60 mV trim range before its
+  own offset. Fix: sink units 24u x 1u, pair 24u x 0.18u, R1 2 um wide: sigma 9.0-12.7 mV over the
+  corners, max 30 mV. Cost: the pair's extra gate capacitance on d1 took about 0.2 GHz of bandwidth.
+- **M1 drain margin below 0.2 V at slow.** The cascode holds M1's drain at vdd - V_GS(MC), 0.65 V at
+  slow; at -0.25 mA margins were 0.10-0.18 V. Fix: cascode at L 0.25 um and 112 um, M1 wider, pad
+  sinks 0.64 mA instead of 0.74 mA: 0.220 V (model threshold). With the constant-current threshold
+  the same point reads 0.163 V; the bench prints both.
+- **Bench mechanics (ngspice 45).** A vector made in one analysis is not visible after the next
+  analysis makes a new plot: keep figures in `set` variables. `meas` does not work on noise plots:
+  read inoise_spectrum by index after `setplot previous`. `PWL file=` is refused for a current
+  source: the scratch PRBS source is an inline PWL.
+
+## clkbuf
+
+- **Wide single-finger final driver too slow.** A 48 um single-finger sg13_lv_pmos carried 3.3 mA
+  where the same width in 8 fingers carries 8.0 mA (tt, |Vgs| 1.2 V, Vds 0.6 V); the final inverter
+  took 90 ps 20-80 % into the 330 fF spine load at typ from a 30 ps input. Cause: the kit's model
+  loses current in very wide single fingers. Fix: wide devices are split into fingers of 4 um or
+  less (ng); the same inverter with 12 fingers takes 36 ps.
+- **Spacing error 16 ps at slow with the converters fed by the first pair.** The first stage is
+  driven single-ended (in against its mean), so its outputs carry a 1 GHz common mode; the two
+  mirror-loaded converters react to it differently on the rising and falling crossing. Cause:
+  common mode at the converters. Fix: a second, fully differential pair (stage 1b) before the
+  converters, and a 60 fF capacitor from the moving gate to the first pair's tail node that supplies
+  the tail's capacitive current; spacing error then 2.1 ps at slow (3.5 ps at 250 mV amplitude),
+  0.7 ps (1.5 ps) in the final design with its duty servo.
+- **Tail mirror of a different length from its reference.** A 1 um-long tail mirrored from a
+  0.5 um-long diode gave far more current than its ratio at fast, the first pair's drains fell into
+  triode and the spacing error reached 32 ps at fast. Cause: short-channel and halo effects make
+  the ratio length-dependent. Fix: one 4u/1u unit diode, every tail a multiple of it at L = 1 um.
+- **First-pair tail in triode at slow.** With the pair's gates at 2/3 vdd (0.74 V at slow) the tail
+  node sat at 0.20 V and the tail current followed the 1 GHz common mode. Fix: gates at 0.77 vdd
+  (tail node 0.29 V at slow, 0.37 V at typ).
+- **Bench: /4 check read past the end of the run.** The ck250 check measured five periods from
+  42 ns and its last fall fell after the 64 ns stop at slow, so a measure failed and ck250_ok read
+  0. Fix: four periods from 42 ns.
+- **Random spacing error 13 ps rms.** With the kit's mismatch libraries (typ, 24 seeds) the
+  spacing error had a sigma of 13.3 ps: 3 sigma about 40 ps against DR-12's 25 ps budget. Cause,
+  found by switching mismatch on one group at a time (8 seeds each): the first pair about 8 ps,
+  stage 1b, the converters and the inverter chains about 4 ps each, the rppd loads about 2 ps.
+  Enlarging the first pair to 19 um2 cost 70 ps of delay (its drain and the next gates slow o1).
+  Fix: a duty servo (RC means of ck0 and ck180, a weak-inversion preamp, a 28 uA correction pair
+  on o1n/o1p), which answers to offsets, and a cross-coupled pair at x2a/x2b of 2/3 the drivers'
+  size, which averages the two chains' delays; sigma now 6.5 ps (20 seeds), delay +16 ps.
+- **Duty servo rang at slow with a small input.** With a preamp gain of about 6 the servo rang for
+  30 ns after the clock started at slow with +-100 mV in (settle_ns 29.3). Cause: loop gain rises
+  as the input slope falls, and the chain delay eats the phase margin the two poles leave. Fix:
+  preamp load 42 kOhm to 23 kOhm (gain about 3); settle_ns at slow with +-100 mV now 18.3; the
+  price is a lower suppression of offsets (sigma 6.5 ps instead of 5.0 ps).
+- **Two signoff runs of one bench in one folder.** A second `signoff sim ... clkbuf` refused to
+  start while the first ran ("another run is using build/signoff/ashwire.sim.clkbuf"). Fix: give
+  each concurrent run its own `--out`.
+
+## deskew
+
+- **Bench far too slow (30 CPU s per simulated ns).** First cell: thermometer segments each with its own
+  binary groups and one AOI control gate per group (about 1,400 PSP instances); the bench used
+  `tran 2p`, and ngspice caps the time step at the print step, so every ns took 500 points. PSP costs
+  about 12 us per instance and iteration here (ring of 102 devices, tt). Fix: one control line per
+  thermometer segment and one binary segment (about 370 instances), `tran 20p` (63 points/ns).
+  A 20 ps step still moves single steps by up to 1.2 ps against a 5 ps run; 30-40 ps moved them by 5 ps.
+- **Delay read one clock period short.** The bench looked for the first output edge after the input
+  edge, but the line delays more than 1 ns, so it took the edge launched a cycle earlier. Fix: the
+  first output edge after power-up fixes the whole periods; later codes follow by continuity.
+- **Off-state load of the unit capacitors set a 1.8 ns code-0 delay.** Short, wide gate capacitors
+  (0.3/0.28 um) are mostly overlap and fringe, switched off or not. Fix: narrow long-gate units
+  (0.15 um wide), and 4-unit "quad" devices (0.15/0.97 um, same switched charge as four units within
+  2 % at the three corners) for the groups of 4, 8 and 16 units: code-0 delay 1.52 ns tt.
+- **Control-line decoupling made the code settle over ns.** MIM capacitors on the control lines with
+  weak drivers (tau ~ 450 ps) left codes unsettled at the measured edge: erratic steps. First fix: no
+  decoupling, pull-downs sized to the group (R C ~ 10 ps); that caused the pulse loss below.
+- **Carry steps set by the neighbouring segment (context).** A current-starved inverter's delay depends
+  on its input slope, so a thermometer segment added more delay when the segment before it was loaded:
+  carries of 6 and 18.5 ps (tt) against 10 ps steps. Fix: a small isolating inverter after each segment.
+- **Rise/fall asymmetry of an nmos-only gate capacitor.** Gate on the node, source/drain on the control
+  line: about 1.7 times more charge on a falling swing than on a rising one. With nodes a and b driven
+  by edges of different shape, each unit added ~0.6 ps more to falling than to rising edges; segments
+  alternate in polarity, so odd segments added 10 % more rising delay than even ones: carry 31->32 of
+  22 ps (tt), duty drifting 1 % per 16 codes. Fix: each half-unit is an nmos plus a pmos gate capacitor
+  (complementary control lines): equal charge on both swings, carries 9.6-10 ps, duty 50.2-50.4 %.
+- **A code change pulls a high node down by 0.3 V.** Turning on an nmos gate capacitor whose gate
+  (the delay node) is high takes its channel charge from the node, which only the starved current
+  (105 uA) restores: the edge entering 75 ps after a change came out 5 ps early.
+- **Fast control lines swallowed clock pulses at ss.** With 20-30 ps control edges a code change
+  (95->96 and 111->112, ss) hit nodes in mid-swing hard enough to merge two pulses that were inside
+  the line: the bench counted 4 lost output edges. Fix: 60 fF MIM on each thermometer control line
+  and its active-high copy, 30 fF on each binary line; edges now 100-250 ps at ss, drawing well
+  under the starved current. Targeted reruns of those changes and the full sweeps (tt, ss, ff): no
+  lost or extra edge.
+- **The first edge after a change is not steady.** Even with settled control lines, the edge launched
+  right after 15->16 came out 6 ps late at ss (segment 0 recovering from the change; bias settling).
+  Fix in the bench: a code changes 1.275 ns before the edge that measures it (still while that
+  line's input clock is low); steady-state runs at fixed codes agree with the sweep.
+- **Last segment longer than the others at ss.** The output buffer (plain inverters) has another
+  input-slope sensitivity than a segment's first stage, so loading segment 7 added 5 ps more than
+  any other segment at ss (carry 111->112 of 22.9 ps, step row failed at 20). Fix: the buffer's first
+  stage is a current-starved inverter like a segment's, and the isolating inverter is starved too:
+  carries 11.8-15.0 ps at ss. A plain isolating inverter also left thermometer segments 2-5 % longer
+  than 16 binary units at ss.
+- **Startup of the bias and the bias decoupling.** Bias nodes settle over ~6 clock cycles after power-up
+  (delay +8 ps); the bench holds code 0 for one extra 5 ns window before measuring.
+
+## Lane script (model/lane.py) and its behavioural stand-ins
+
+- **Behavioural serialiser sent the wrong bits.** The XSPICE stand-ins (model/behavioural.sp) gave
+  a TX stream with 41 errors in 323 bits against PRBS7, and the select terms seemed to need
+  reordering run after run. Cause: adc_bridge's rise and fall delays default to 1 ns, so every
+  digital input, clocks included, arrived a whole ck1g period late. Fix: 1 ps bridges, registers
+  with 30 ps clock-to-output and dividers with 1 ps, so a register clocked by a divided clock reads
+  the state from before the edge; the select terms were then set by runs with one input high at a
+  time, and the slicers' stream came out error-free. The des2to8 stand-in still gave its words out
+  of order; it was left as it is, since the transistor cell replaced it.
+- **Deskew table read whole periods wrong.** The first table took the first output edge after each
+  input edge; past 1 ns of delay that is the edge launched a period earlier (steps of -988 ps). Fix:
+  the delay follows on from the last code's, by continuity. Then the last codes of line o read
+  831 ps instead of 1832 ps: a code changed while its edge was still inside the line, and the last
+  edge fell after the run's end. Fix: codes held 5 ns, delays read one period after the change, the
+  run 2 ns longer than the last window.
+- **A whole-lane run at code 0 to find the eye centre cost as much as the lane.** The first script
+  ran the whole lane twice (a short run at code 0, then the run with the codes); with the
+  transistor serialisers and deskew a short run took about 8 minutes at typ. Cause: CPU time goes
+  with the number of PSP transistors (about 13 us each per Newton iteration here), and the two ser8s
+  hold half of them. Fix: the eye centre and ck0's phase come from a run of the analog front alone
+  (drivers fed with ideal edges where ser8's dout puts them, 350 transistors), the deskew table from
+  a deskew-alone run at nine codes, and the serialiser's timing from a ser8-alone run.
+- **A larger time step does not make the lane faster.** tmax 20 ps instead of 10 ps cut a 15 ns
+  run's time points from 2287 to 2124; gear integration raised them to 2942; reltol 2e-3 cut
+  iterations by 12 %. Cause: the step is set by truncation error on the many digital edges, not by
+  tmax. Kept: trapezoidal, reltol 1e-3, tmax 10 ps.
+- **No operating point for the whole lane at fast.** The full deck (two ser8s, two slicers,
+  des2to8 and the analog cells) failed at fast: gmin stepping, source stepping and ngspice's
+  transient operating point all gave up (the last with NaN in ser8's latches). Cause: a few hundred
+  bistable latch nodes solved at once with the biases. First fix: every supply ramped from 0 V over
+  1 ns. That failed in turn (next item).
+- **With every supply ramped, the eye was closed at all three corners.** The front run's eye read
+  -5.3 mV (typ), -11.2 mV (slow), -2.1 mV (fast): out - ref showed only spikes at the data edges.
+  Cause: txdrv's reference takes 50 to 100 ns to start from 0 V (a supply-ramp run of txdrv alone,
+  typ: the output current was 3 uA at 40 ns and 215 uA at 100 ns): its start-up injector charges
+  the 1.2 pF Miller capacitor on ra with a few uA, and the output biases sit behind 20 kOhm and
+  1.35 pF filters (27 ns). The lane settles for 30 ns. Fix: the analog cells (drivers, front ends,
+  deskew, clkbuf) start from their operating point, which ngspice finds for them at every corner
+  (source stepping at fast), and only the logic supplies (ser8, the slicers, des2to8) ramp; the
+  resets set the logic. txdrv's start-up time stays a datasheet item: a faster start-up (a larger
+  injector, a bypass of the filters while st is high) is not built yet.
+
+## DR-12 bench (benches/clkbuf_rx_mm.sp)
+
+- **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
+  (supply from its operating point, edges counted from the start: ck0's 37th and 44th rising
+  edges), sample 4 at slow had fewer than 44 edges by 50 ns, and samples 3 and 4 at fast found no
+  operating point (the divider's latches and the self-referenced stage under mismatch). Fix: the
+  supply ramps over 1 ns and the edges are counted from a set time (td). Measured from 40 ns, 28
+  of 30 samples at slow then read up to 150 ps: rx_front's bias and clkbuf's duty servo had not
+  settled. From 90 ns all 30 samples at each corner hold (figures in the review table).
