@@ -1,0 +1,48 @@
+# ashwire: die-to-die data slice, IHP SG13G2. `make lane` runs the main job, `make test` the tests.
+# Both install what they need first (the deps step is idempotent).
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ashwire.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: deps lane channel test test-own signoff sim-% pending clean
+
+# Python packages the project imports, pinned: lane/chan3mm.sp is checked byte for byte against
+# what model/channel.py writes (NumPy is on the machine; pip leaves installed ones alone).
+deps:
+	@$(PYTHON) -c "import numpy, skrf, matplotlib; assert skrf.__version__ == '2.3.0' and matplotlib.__version__ == '3.11.2'" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check scikit-rf==2.3.0 matplotlib==3.11.2
+	@command -v ngspice >/dev/null || { echo "ngspice is needed on PATH"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is needed on PATH: the project's sign-off command"; exit 1; }
+
+# The main job: the whole lane at the typical corner, on transistors, through signoff's bench
+# runner (models, cells, corner). Prints errors, bits, eye, latency, energy; writes the eye plot.
+lane: deps
+	$(SIGNOFF) sim $(CONFIG) lane --corner typ
+	cp build/signoff/ashwire.sim.lane/spec/lane/typ/eye_typ.png doc/plots/eye_typ.png
+	@echo "eye plot: doc/plots/eye_typ.png"
+
+# The channel: regenerates lane/chan3mm.sp and doc/plots/channel_loss.png, and checks the ladder.
+channel: deps
+	$(PYTHON) model/channel.py
+
+# The project's own tests, then the whole sign-off (every row at every corner). The verdict must
+# be SIGNOFF PASS or SIGNOFF OPEN (everything that fails stands in signoff/pending).
+test: deps test-own signoff
+
+test-own: deps
+	@set -e; for t in tests/test_*.py; do echo "== $$t"; $(PYTHON) $$t; done
+
+signoff: deps
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# One bench at one corner while designing: make sim-rx_front_ac CORNER=slow
+CORNER ?= typ
+sim-%: deps
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
