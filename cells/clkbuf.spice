@@ -90,16 +90,16 @@ Cw_o2p o2p vss 2f ; wire-load estimate
 * ---- converters: two identical mirror-loaded pairs with swapped inputs ----
 * conv a: c0 high while o2n > o2p, i.e. while in is low
 XMa1 da o2n sa vss sg13_lv_nmos w=6u l=0.13u ng=2  ; 6u: switches fully on +-0.3 V
-XMa2 c0 o2p sa vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMa2 c0 o2p sa vss sg13_lv_nmos w=6u l=0.13u ng=2      ; matched to XMa1
 XMa3 da da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; mirror diode
 XMa4 c0 da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; mirror output: c0 swings near rail to rail
 XMat sa nref vss vss sg13_lv_nmos w=24u l=1u ng=6  ; 6 x Iref = 335 uA: c0 slews about 11 mV/ps
 * conv b: c1 high while o2p > o2n, i.e. while in is high
-XMb1 db o2p sb vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMb2 c1 o2n sb vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMb3 db db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMb4 c1 db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMbt sb nref vss vss sg13_lv_nmos w=24u l=1u ng=6
+XMb1 db o2p sb vss sg13_lv_nmos w=6u l=0.13u ng=2      ; conv b is a copy of conv a: XMa1
+XMb2 c1 o2n sb vss sg13_lv_nmos w=6u l=0.13u ng=2      ; as XMa2
+XMb3 db db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      ; as XMa3
+XMb4 c1 db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      ; as XMa4
+XMbt sb nref vss vss sg13_lv_nmos w=24u l=1u ng=6      ; as XMat
 Cw_sa sa vss 2f ; wire-load estimate
 Cw_sb sb vss 2f ; wire-load estimate
 Cw_da da vss 2f ; wire-load estimate
@@ -108,13 +108,13 @@ Cw_c0 c0 vss 2f ; wire-load estimate
 Cw_c1 c1 vss 2f ; wire-load estimate
 * ---- CMOS chains: c0 (high while in low) -> three inversions -> ck0 rises with in ----
 XIa1 x1a c0 vdd vss clkbuf_inv wn=1.5u wp=3u           ; light load on the converter
-XIb1 x1b c1 vdd vss clkbuf_inv wn=1.5u wp=3u
+XIb1 x1b c1 vdd vss clkbuf_inv wn=1.5u wp=3u           ; as XIa1
 XIa2 x2a x1a vdd vss clkbuf_inv wn=6u wp=12u nf=3      ; fan-out 4
-XIb2 x2b x1b vdd vss clkbuf_inv wn=6u wp=12u nf=3
+XIb2 x2b x1b vdd vss clkbuf_inv wn=6u wp=12u nf=3      ; as XIa2
 XKa x2b x2a vdd vss clkbuf_inv wn=4u wp=8u             ; cross-coupled pair, 2/3 of the drivers: x2a and x2b switch
 XKb x2a x2b vdd vss clkbuf_inv wn=4u wp=8u             ; together, averaging the two chains' delays
 XIa3 ck0 x2a vdd vss clkbuf_inv wn=24u wp=48u nf=12    ; 330 fF in about 65 ps 20-80 % at slow; 4u fingers
-XIb3 ck180 x2b vdd vss clkbuf_inv wn=24u wp=48u nf=12
+XIb3 ck180 x2b vdd vss clkbuf_inv wn=24u wp=48u nf=12  ; as XIa3
 Cw_x1a x1a vss 2f ; wire-load estimate
 Cw_x1b x1b vss 2f ; wire-load estimate
 Cw_x2a x2a vss 2f ; wire-load estimate
@@ -136,7 +136,7 @@ XMpt sp nref vss vss sg13_lv_nmos w=1.5u l=1u      ; 0.375 x Iref = 21 uA
 XRp0 vdd pa vss rppd w=0.5u l=44u                  ; 23 kOhm: preamp gain about 3; more rings at slow with +-100 mV in
 XRp1 vdd pb vss rppd w=0.5u l=44u                  ; matched to XRp0
 XCp0 pa vss cap_cmim w=5u l=5u                     ; 38 fF: second pole about 1.5 ns, keeps the 1 GHz ripple off o1
-XCp1 pb vss cap_cmim w=5u l=5u
+XCp1 pb vss cap_cmim w=5u l=5u                         ; matched to XCp0
 XMc0 o1p pb sc vss sg13_lv_nmos w=8u l=1u          ; correction pair: steers up to 28 uA between o1n and o1p
 XMc1 o1n pa sc vss sg13_lv_nmos w=8u l=1u          ; range +-42 mV at o1, about +-50 ps of spacing
 XMct sc nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA
@@ -148,8 +148,8 @@ Cw_pb pb vss 2f ; wire-load estimate
 Cw_sc sc vss 2f ; wire-load estimate
 * ---- ck250: 2-bit Johnson counter on ck0 (00 10 11 01: all four states on the cycle) ----
 XF1 q2b q1 q1b ck0 ck180 vdd vss clkbuf_dff            ; loads ck0 and ck180 alike (two n and two p gates each)
-XF2 q1 q2 q2b ck0 ck180 vdd vss clkbuf_dff
-XIw1 w1 q2 vdd vss clkbuf_inv wn=1u wp=2u
+XF2 q1 q2 q2b ck0 ck180 vdd vss clkbuf_dff             ; as XF1
+XIw1 w1 q2 vdd vss clkbuf_inv wn=1u wp=2u              ; small: loads q2 lightly
 XIw2 ck250 w1 vdd vss clkbuf_inv wn=3u wp=6u           ; 50 fF load
 Cw_q1 q1 vss 2f ; wire-load estimate
 Cw_q1b q1b vss 2f ; wire-load estimate
@@ -161,20 +161,20 @@ Cw_w1 w1 vss 2f ; wire-load estimate
 * inverter, thin-oxide, minimum length; nf fingers of w/nf each
 .subckt clkbuf_inv y a vdd vss wn=1u wp=2u nf=1
 XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={nf}   ; wp = 2 wn: trip point near vdd/2
-XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf}
+XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf}    ; twice the NMOS width, for the PMOS's lower mobility
 .ends clkbuf_inv
 
 * static master-slave D flip-flop, takes d on the rising edge of c (cb its complement)
 .subckt clkbuf_dff d q qb c cb vdd vss
 XTm1 d m cb c vdd vss clkbuf_tg                       ; master open while c is low
-XIm1 mb m vdd vss clkbuf_inv wn=0.5u wp=1u
+XIm1 mb m vdd vss clkbuf_inv wn=0.5u wp=1u             ; minimum: latch node
 XIm2 mf mb vdd vss clkbuf_inv wn=0.3u wp=0.6u         ; weak feedback, gated off while the master is open
-XTm2 mf m c cb vdd vss clkbuf_tg
+XTm2 mf m c cb vdd vss clkbuf_tg                       ; closes the master's loop while c is high
 XTs1 mb s c cb vdd vss clkbuf_tg                      ; slave open while c is high
-XIs1 q s vdd vss clkbuf_inv wn=0.5u wp=1u
-XIs2 sf q vdd vss clkbuf_inv wn=0.3u wp=0.6u
-XTs2 sf s cb c vdd vss clkbuf_tg
-XIq qb q vdd vss clkbuf_inv wn=0.5u wp=1u
+XIs1 q s vdd vss clkbuf_inv wn=0.5u wp=1u              ; as XIm1
+XIs2 sf q vdd vss clkbuf_inv wn=0.3u wp=0.6u           ; weak feedback, as XIm2
+XTs2 sf s cb c vdd vss clkbuf_tg                       ; gated off while the slave is open
+XIq qb q vdd vss clkbuf_inv wn=0.5u wp=1u              ; minimum: qb feeds one flip-flop input at most
 Cw_m m vss 2f ; wire-load estimate
 Cw_mb mb vss 2f ; wire-load estimate
 Cw_mf mf vss 2f ; wire-load estimate
@@ -185,5 +185,5 @@ Cw_sf sf vss 2f ; wire-load estimate
 * transmission gate: conducts a-b while gn is high and gp low
 .subckt clkbuf_tg a b gn gp vdd vss
 XMN a gn b vss sg13_lv_nmos w=0.5u l=0.13u            ; minimum: latch nodes only
-XMP a gp b vdd sg13_lv_pmos w=1u l=0.13u
+XMP a gp b vdd sg13_lv_pmos w=1u l=0.13u               ; twice the NMOS, as in the inverters
 .ends clkbuf_tg
