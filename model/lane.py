@@ -78,6 +78,17 @@ SCK_LOAD = "30f"         # estimate: a slicer's and des2to8's clock inputs and 4
 SLICER_IN_LOAD = 30e-15  # estimate: two slicer inputs and 30 um of wire on out and on ref
 
 
+def level_source(name, levels, changes):
+    """A full-swing voltage source V<name> on net <name>: levels[0] from t = 0, and levels[k] from
+    changes[k] on, moving over EDGE (only where the level changes)."""
+    pwl = [f"0 {'{vdd}' if levels[0] else '0'}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = changes[k]
+            pwl.append(f"{t:.4e} {'{vdd}' if levels[k - 1] else '0'} {t + EDGE:.4e} {'{vdd}' if levels[k] else '0'}")
+    return f"V{name} {name} 0 PWL({' '.join(pwl)})"
+
+
 class Lane:
     def __init__(self, args):
         self.behavioural = args.behavioural
@@ -175,14 +186,8 @@ class Lane:
                 "Xd cki_e cki_o c6 c5 c4 c3 c2 c1 c0 c6 c5 c4 c3 c2 c1 c0 cko_e cko_o vdd 0 deskew",
                 f"Cle cko_e 0 {SCK_LOAD}  $ estimate: slicer and des2to8 clock inputs and 40 um of wire",
                 f"Clo cko_o 0 {SCK_LOAD}  $ estimate: the same"]
-        for bit in range(7):
-            pwl = [f"0 {'{vdd}' if codes[0] >> bit & 1 else '0'}"]
-            for k in range(1, len(codes)):
-                was, now = codes[k - 1] >> bit & 1, codes[k] >> bit & 1
-                if was != now:
-                    t = t0 + k * hold - 300e-12
-                    pwl.append(f"{t:.4e} {'{vdd}' if was else '0'} {t + EDGE:.4e} {'{vdd}' if now else '0'}")
-            body.append(f"Vc{bit} c{bit} 0 PWL({' '.join(pwl)})")
+        body += [level_source(f"c{bit}", [code >> bit & 1 for code in codes],
+                              [t0 + k * hold - 300e-12 for k in range(len(codes))]) for bit in range(7)]
         body += [".control", "set filetype=binary", "save v(cki_e) v(cki_o) v(cko_e) v(cko_o) i(vcki_e)",
                  f"tran 5p {t_end:.4e} 0 {TMAX}", "write deskew_table.raw", ".endc"]
         raw, _ = self.sim("\n".join(body), "deskew_table")
@@ -227,15 +232,9 @@ class Lane:
         bits = prbs.prbs7(n_bits)
         launch = T_FIRST + UI * np.arange(n_bits)
 
-        def nrz(name, levels):
-            pwl = [f"0 {'{vdd}' if levels[0] else '0'}"]
-            for k in range(1, len(levels)):
-                if levels[k] != levels[k - 1]:
-                    t = launch[k] + self.t_cq - EDGE / 2
-                    pwl.append(f"{t:.4e} {'{vdd}' if levels[k - 1] else '0'} {t + EDGE:.4e} {'{vdd}' if levels[k] else '0'}")
-            return f"V{name} {name} 0 PWL({' '.join(pwl)})"
-
-        body = [self.lane_includes(), nrz("din", bits), nrz("dinc", np.arange(n_bits) % 2 == (0 if self.clock_one_on_rising else 1)),
+        edges = [launch[k] + self.t_cq - EDGE / 2 for k in range(n_bits)]   # where ser8's dout moves
+        clock = np.arange(n_bits) % 2 == (0 if self.clock_one_on_rising else 1)
+        body = [self.lane_includes(), level_source("din", bits, edges), level_source("dinc", clock, edges),
                 "Vidle idle 0 0", f"Vdd vdd 0 {SUPPLY}", f"Vdda vdda 0 {SUPPLY}",
                 FRONT_DECK.format(cdsk16=16 * self.deskew_cin, cslc=SLICER_IN_LOAD),
                 ".control", "set filetype=binary", "save v(din) v(padrx) v(out) v(ref) v(ck0) v(ck180)",
@@ -290,14 +289,9 @@ class Lane:
                 f"Vrstn_tx rstn_tx 0 PWL(0 0 {T_RSTN_TX - EDGE / 2:.4e} 0 {T_RSTN_TX + EDGE / 2:.4e} {{vdd}})",
                 f"Vrstn_rx rstn_rx 0 PWL(0 0 {t_rx - EDGE / 2:.4e} 0 {t_rx + EDGE / 2:.4e} {{vdd}})",
                 "Vidle idle 0 0"]
-        for i in range(8):              # the RTL's word register, changing 0.5 ns after ck250 rises
-            levels = bits[i::8]
-            pwl = [f"0 {'{vdd}' if levels[0] else '0'}"]
-            for w in range(1, n_words):
-                if levels[w] != levels[w - 1]:
-                    t = self.word_change + (w - 1) * WORD
-                    pwl.append(f"{t:.4e} {'{vdd}' if levels[w - 1] else '0'} {t + EDGE:.4e} {'{vdd}' if levels[w] else '0'}")
-            body.append(f"Vd{i} d{i} 0 PWL({' '.join(pwl)})")
+        # the RTL's word register, changing 0.5 ns after ck250 rises
+        changes = [self.word_change + (w - 1) * WORD for w in range(n_words)]
+        body += [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
         for line, code in (("e", self.code_e), ("o", self.code_o)):
             body += [f"V{line}{bit} {line}{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(7)]
             body += [f"Vt{line}{bit} t{line}{bit} 0 0" for bit in range(6)]   # slicer trim: code 0
