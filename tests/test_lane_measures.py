@@ -66,13 +66,19 @@ def nrz(bits, delay, rise, amplitude, t):
     return y
 
 
-def test_eye_of_a_clean_nrz():
+def eye_case(offset=0.0):
+    """200 bits of PRBS7 as ref - out (+-0.2 V, 100 ps edges, 300 ps late, `offset` added), read
+    through Waves, with the slots of bits 10 to 189."""
     bits = prbs.prbs7(200)
     t = np.arange(0, T_FIRST + 200 * UI, 1e-12)
-    diff = nrz(bits, 300e-12, 100e-12, 0.2, t)
+    diff = nrz(bits, 300e-12, 100e-12, 0.2, t) + offset
     raw = {"time": t, "v(ref)": diff / 2 + 0.8, "v(out)": -diff / 2 + 0.8}
     w = Waves(raw, 1.2, {"ref": "v(ref)", "out": "v(out)"})
-    slots = [(T_FIRST + k * UI, int(b)) for k, b in enumerate(bits) if 10 <= k < 190]
+    return w, [(T_FIRST + k * UI, int(b)) for k, b in enumerate(bits) if 10 <= k < 190]
+
+
+def test_eye_of_a_clean_nrz():
+    w, slots = eye_case()
     eye = w.eye(slots)
     assert abs(eye.height - 0.4) < 1e-3, eye.height
     assert abs(eye.width - UI) < 3e-12, eye.width                      # zero crossing to zero crossing
@@ -80,24 +86,14 @@ def test_eye_of_a_clean_nrz():
 
 
 def test_eye_width_at_the_threshold():
-    bits = prbs.prbs7(200)
-    t = np.arange(0, T_FIRST + 200 * UI, 1e-12)
-    diff = nrz(bits, 300e-12, 100e-12, 0.2, t) + 0.1                     # 100 mV off the threshold
-    raw = {"time": t, "v(ref)": diff / 2 + 0.8, "v(out)": -diff / 2 + 0.8}
-    w = Waves(raw, 1.2, {"ref": "v(ref)", "out": "v(out)"})
-    slots = [(T_FIRST + k * UI, int(b)) for k, b in enumerate(bits) if 10 <= k < 190]
+    w, slots = eye_case(offset=0.1)                                      # 100 mV off the threshold
     eye = w.eye(slots)
     assert abs(eye.height - 0.4) < 1e-3, eye.height                    # the height ignores the threshold
     assert abs(eye.width - (UI - 50e-12)) < 3e-12, eye.width            # 0 V crosses the ramps 25 ps off
 
 
 def test_eye_closed_by_a_wrong_bit():
-    bits = prbs.prbs7(200)
-    t = np.arange(0, T_FIRST + 200 * UI, 1e-12)
-    diff = nrz(bits, 300e-12, 100e-12, 0.2, t)
-    raw = {"time": t, "v(ref)": diff / 2 + 0.8, "v(out)": -diff / 2 + 0.8}
-    w = Waves(raw, 1.2, {"ref": "v(ref)", "out": "v(out)"})
-    slots = [(T_FIRST + k * UI, int(b)) for k, b in enumerate(bits) if 10 <= k < 190]
+    w, slots = eye_case()
     slots[50] = (slots[50][0], 1 - slots[50][1])                          # a label that the wave contradicts
     eye = w.eye(slots)
     assert eye.height <= 0 and eye.width == 0, (eye.height, eye.width)
