@@ -20,7 +20,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | pending (logic) |
 | 10 | deserialiser retiming gives false fails during the sweep | des2to8 retimed on the bit's own sck_e and sck_o; its bench passes over the whole range of sck_o - sck_e that training can give | done: window_ok 1 and errors 0 at typ, slow and fast (`signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20; rows dr10_des2to8_window and dr10_des2to8_errors) |
 | 11 | the lane can't afford a transistor deskew sweep | the lane sets its codes from block measurements and names them in its log (lane_script.log) | done: codes (even, odd) 19/19, 42/42, 10/11 typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), from a deskew-alone table at nine codes and a run of the analog front; the slicers then sat 0.9/-3.7, -5.1/-8.7 and -3.6/-0.6 ps from the eye centre |
-| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: worst spacing error of 30 mismatch samples 16.8/23.2/15.5 ps typ/slow/fast, limit 25 ps (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30`, 2026-12-20; row dr12_spacing); without mismatch 0.47/0.72/0.23 ps (bench clkbuf) |
+| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: worst spacing error of 30 mismatch samples 16.8/23.2/15.5 ps typ/slow/fast, limit 25 ps (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30`, 2026-12-20; row dr12_spacing); without mismatch 0.47/0.72/0.23 ps (`signoff sim signoff/ashwire.toml clkbuf --corner X`, 2026-12-20) |
 | 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread 1.22/1.26/1.48 ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), with both data aggressors switching |
 | 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp) | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye 399/361/398 mV x 0.93/0.86/0.94 UI typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20) |
 | 15 | RGC headroom at 1.14 V | rx_front_ac prints i2r2_v, gm2r2 and m1_margin_v from .op at each corner | done: I2*R2 0.420/0.387/0.487 V, gm2*R2 5.52/4.55/6.57, M1 drain margin 0.282/0.220/0.352 V typ/slow/fast (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, typ/slow/fast, 2026-12-20; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin) |
@@ -30,10 +30,10 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | cell or level | architecture | built | why |
 |---|---|---|---|
 | des2to8 | ports `de do ck rstn q0..q7 ck250` | ports `de do cke cko rstn q0..q7 ck250` | each decision is retimed on the clock that made it (DR-10): de on sck_e's falling edge, do on sck_o's, then do into the sck_e domain; one clock could not retime do safely over the 250 to 750 ps spacing that training gives |
-| rx_front | a gain stage on the main path and a replica of all of it giving ref | one resistively loaded differential pair between the main RGC's R1 node and a quarter-current replica RGC's (filtered by 0.49 pF): out and ref are the pair's two outputs | a common-source stage's gate moves 0.2 V over the corners, which moves its current about 3 times, so its output common mode could not stay in 0.65 to 1.0 V; the pair holds 0.79 to 0.81 V. out and ref each carry half of out - ref; the replica's offset against the main path is still trimmed through the whole path (DR-2) |
-| clock lane | clkbuf takes the clock lane's rx_front out | the same; out alone carries about +-100 mV at 1 GHz (half of out - ref) | clkbuf is self-referenced (DR-12), so it takes out alone; it was designed and run down to +-100 mV |
+| rx_front | a gain stage on the main path and a replica of all of it giving ref | one resistively loaded differential pair between the main RGC's R1 node and a quarter-current replica RGC's (filtered by 0.49 pF): out and ref are the pair's two outputs | a common-source stage's gate moves 0.2 V over the corners, which moves its current about 3 times, so its output common mode could not stay in 0.65 to 1.0 V; the pair holds 0.79 to 0.81 V (vout_cm_v 0.805/0.792/0.806 V typ/slow/fast, `signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20). out and ref each carry half of out - ref; the replica's offset against the main path is still trimmed through the whole path (DR-2) |
+| clock lane | clkbuf takes the clock lane's rx_front out | the same; out alone carries about +-100 mV at 1 GHz (half of out - ref: out - ref is -208/+211 mV at +-0.2 mA DC, same rx_front_ac run at typ) | clkbuf is self-referenced (DR-12), so it takes out alone; it was designed and run down to +-100 mV (the figures in the clkbuf cell's header, bench clkbuf, 2026-12-19) |
 | clkbuf | self-referenced first stage, phase split, /4 | the same, plus a slow duty servo (RC means of ck0 and ck180 trimming the first stage) | mismatch gave a spacing sigma of 13 ps without it, 6.5 ps with it (typ, 20 seeds, scratch runs; the signed-off figure is row dr12_spacing) |
-| ser8 | words captured on ck250 | d0..d7 may change from a rising edge of ck250 to 1.5 ns after it; the cell captures them internally 2.3 to 3.4 ns after that edge | the leaner cell (172 transistors, from 506) captures in ck1g half-cycles gated by its own divider; the window the RTL sees is unchanged |
+| ser8 | words captured on ck250 | d0..d7 may change from a rising edge of ck250 to 1.5 ns after it; the cell captures them internally 2.3 to 3.4 ns after that edge (the ser8 cell's header, from bench ser8, 2026-12-19) | the leaner cell (172 transistors, from 506) captures in ck1g half-cycles gated by its own divider; the window the RTL sees is unchanged |
 | lane top | spine and 16 deskew pairs as load | the spine as 170 fF a phase (estimate, lumped) and the other 15 bits' deskew inputs as 15 times the input capacitance the lane script measures at the corner | instantiating 15 more deskews would add about 5,700 transistors to the lane run |
 
 ## The lane's codes (DR-11)
