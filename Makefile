@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashwire.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps lane channel test test-own signoff sim-% pending clean
+.PHONY: deps lane channel test test-own signoff sim-% pending clean offset-cal-check
 
 # Python packages the project imports, pinned: lane/chan3mm.sp is checked byte for byte against
 # what model/channel.py writes (NumPy is on the machine; pip leaves installed ones alone).
@@ -46,3 +46,16 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- The logic (rtl/, tb/): SystemVerilog, Icarus and Verilator ----
+RTL_OUT ?= build/rtl
+
+# offset_cal alone against two behavioural slicers, in both simulators (the slicer_offset bench
+# runs the module under Icarus through ngspice's d_cosim).
+offset-cal-check:
+	@mkdir -p $(RTL_OUT)
+	iverilog -g2012 -Wall -o $(RTL_OUT)/offset_cal_tb.vvp rtl/offset_cal.sv tb/offset_cal_tb.sv
+	vvp -n $(RTL_OUT)/offset_cal_tb.vvp
+	verilator --binary -j 1 -Wall -Wno-DECLFILENAME --top-module offset_cal_tb -Mdir $(RTL_OUT)/offset_cal_tb \
+	  rtl/offset_cal.sv tb/offset_cal_tb.sv >/dev/null
+	$(RTL_OUT)/offset_cal_tb/Voffset_cal_tb
