@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashwire.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps lane channel test test-own signoff sim-% pending clean offset-cal-check
+.PHONY: deps lane channel test test-own signoff sim-% pending clean offset-cal-check rtl-lint logic-bench train-harness rtl-synth
 
 # Python packages the project imports, pinned: lane/chan3mm.sp is checked byte for byte against
 # what model/channel.py writes (NumPy is on the machine; pip leaves installed ones alone).
@@ -59,3 +59,32 @@ offset-cal-check:
 	verilator --binary -j 1 -Wall -Wno-DECLFILENAME --top-module offset_cal_tb -Mdir $(RTL_OUT)/offset_cal_tb \
 	  rtl/offset_cal.sv tb/offset_cal_tb.sv >/dev/null
 	$(RTL_OUT)/offset_cal_tb/Voffset_cal_tb
+
+RTL_PKG := rtl/ashwire_pkg.sv
+RTL_SRC := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
+VERILATOR_JOBS ?= 1
+
+# Verilator -Wall on the TX and RX tops (the package's unused constants aside).
+rtl-lint:
+	verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module tx_top $(RTL_SRC)
+	verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module rx_top $(RTL_SRC)
+
+# The logic bench: lint, a fresh Verilator build of tb/link_tb.sv in $(OUT), every test.
+# signoff runs it as the bench `logic`: make -s logic-bench OUT=$$SIGNOFF_DIR
+OUT ?= build/logic
+logic-bench:
+	$(PYTHON) tb/run_logic.py $(OUT) --jobs $(VERILATOR_JOBS)
+
+# The training harness for the model: the same bench binary, built into $(OUT); run it as
+#   $(OUT)/obj/Vlink_tb +lane_dir=DIR +seed=N [+trace=FILE] [+cal_trace=FILE]
+train-harness:
+	@mkdir -p $(OUT)
+	verilator --binary --timing -j $(VERILATOR_JOBS) --unroll-count 1 -Wno-fatal -Wno-WIDTH \
+	  -Wno-UNUSEDPARAM -Wno-DECLFILENAME -Wno-ZERODLY --top-module link_tb -Mdir $(OUT)/obj \
+	  $(RTL_SRC) tb/lane_standin.sv tb/link_tb.sv > $(OUT)/build.log 2>&1 || { tail -30 $(OUT)/build.log; exit 1; }
+
+# Synthesis check: Yosys (read_slang built in) synthesises the TX top and the RX top.
+rtl-synth:
+	@mkdir -p $(OUT)
+	yosys -q -l $(OUT)/synth_tx_top.log -p "read_slang $(RTL_SRC) --top tx_top; synth -top tx_top; check -assert; stat"
+	yosys -q -l $(OUT)/synth_rx_top.log -p "read_slang $(RTL_SRC) --top rx_top; synth -top rx_top; check -assert; stat"
