@@ -14,7 +14,8 @@
 //     0x104 + 16 b   TRIMS of bit b  rw  read: trims in use [5:0] e, [13:8] o; write: override
 //     0x108 + 16 b   ERRCNT of bit b ro  [15:0] frame-check errors since the last start
 //   Any other address, a misaligned one or a write to a read-only register answers PSLVERR and
-//   changes nothing. Start and re-centre travel to the RX as toggles of cfg_o.
+//   changes nothing. Start and re-centre travel to the RX as counts in cfg_o (two requests
+//   within one snapshot round trip count as one).
 //   Watchdog (the training rules, rule 4): the status snapshots from the RX word clock arrive every
 //   few clocks while that clock runs; if none arrives for WdogCycles APB clocks, the RX word clock
 //   (the forwarded clock divided by 4) is missing: the watchdog flag is set (sticky; a clear only
@@ -144,8 +145,8 @@ module apb_regs
       end else begin
         unique case (paddr_i[7:0])
           8'h00: begin
-            cfg_d.start_tgl    = cfg_q.start_tgl ^ pwdata_i[0];
-            cfg_d.recentre_tgl = cfg_q.recentre_tgl ^ pwdata_i[1];
+            cfg_d.start_cnt    = cfg_q.start_cnt + 2'(pwdata_i[0]);
+            cfg_d.recentre_cnt = cfg_q.recentre_cnt + 2'(pwdata_i[1]);
             cfg_d.code_ovr     = pwdata_i[2];
             cfg_d.trim_ovr     = pwdata_i[3];
           end

@@ -41,8 +41,8 @@ package ashwire_pkg;
 
   // ---- register settings, APB clock to RX word clock (snapshot_cdc) ----
   typedef struct packed {
-    logic              start_tgl;     // toggles on each start request
-    logic              recentre_tgl;  // toggles on each re-centre request
+    logic [1:0]        start_cnt;     // counts start requests (a change is a request)
+    logic [1:0]        recentre_cnt;  // counts re-centre requests
     logic              code_ovr;      // deskew codes from ovr_code_* (outside a sweep)
     logic              trim_ovr;      // slicer trims from ovr_trim_* (outside calibration)
     logic [6:0]        min_width;     // narrowest window counted, codes

@@ -108,19 +108,19 @@ module rx_top
     .link_err_o  (link_err_o)
   );
 
-  // requests: a change of the toggles (the settings copy starts at reset values after rst_n)
-  logic start_prev_q, recentre_prev_q;
-  logic start_req, recentre_req;
-  assign start_req    = cfg.start_tgl ^ start_prev_q;
-  assign recentre_req = cfg.recentre_tgl ^ recentre_prev_q;
+  // requests: a change of the request counts (the settings copy starts at reset values after rst_n)
+  logic [1:0] start_prev_q, recentre_prev_q;
+  logic       start_req, recentre_req;
+  assign start_req    = (cfg.start_cnt != start_prev_q);
+  assign recentre_req = (cfg.recentre_cnt != recentre_prev_q);
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
-      start_prev_q    <= 1'b0;
-      recentre_prev_q <= 1'b0;
+      start_prev_q    <= 2'd0;
+      recentre_prev_q <= 2'd0;
     end else begin
-      start_prev_q    <= cfg.start_tgl;
-      recentre_prev_q <= cfg.recentre_tgl;
+      start_prev_q    <= cfg.start_cnt;
+      recentre_prev_q <= cfg.recentre_cnt;
     end
   end
 
