@@ -272,3 +272,42 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   supply ramps over 1 ns and the edges are counted from a set time (td). Measured from 40 ns, 28
   of 30 samples at slow then read up to 150 ps: rx_front's bias and clkbuf's duty servo had not
   settled. From 90 ns all 30 samples at each corner hold (figures in the review table).
+
+## Logic (rtl/, tb/)
+
+- **The deskew sweep could not run on frames.** The plan's PATTERN sends frames (a marker and 7
+  PRBS7 words) through the sweep; a self-synchronising PRBS7 checker on one slicer's decisions
+  mispredicts up to 15 of its 64 decisions a frame around the marker, so every code would show
+  errors. Cause: a marker is not a PRBS7 run (8 ones). Fix: the sweep runs on plain PRBS7 (sideband
+  command 1); frames start with ALIGN, when the markers are needed.
+- **Word alignment by the marker's word mod 8 was ambiguous.** The spread of arrival between bits
+  (15 UI of skew, about 3 UI of deskew, 8 UI of des2to8 word phase, up to 16 UI of elastic buffer,
+  a word of rounding) reaches about 3.7 words, close to half a frame. Fix (before any run): capture
+  is armed before TX is told to send frames, so every bit's first marker belongs to the first frame
+  and the counts compare directly; word_delay holds up to 7 words.
+- **The first bench build never finished.** Verilator wrote 217 MB of C++ for the bench (one
+  coroutine of 2.7 million lines). Cause: it unrolled the bench's loops whose bodies hold timed
+  tasks (16 trainings in DR-1's loop, 16 register accesses in others), each inlined again. Fix:
+  `--unroll-count 1` for the bench build (7.4 MB, about 2 CPU minutes); the RTL's loops are the
+  same either way.
+- **A retry of CAL failed at once.** After a time-out in CAL the retry re-entered CAL and timed out
+  on its first clock. Cause: the phase timer restarted only on a change of phase. Fix: it restarts
+  on a retry and on a start.
+- **Offset calibration on a retry gave range errors on 5 bits.** Cause: the retry kept the slips
+  of the failed attempt's ALIGN; with an odd slip the even bits of a word are slicer_o's decisions,
+  so slicer_e's SAR ran against decisions its trim did not move. Fix: the slips and delays clear
+  whenever CAL starts.
+- **Re-centre never found a window.** With a span of 16 codes (33 swept) no complete window fits:
+  the eyes are 36 codes wide in the bench and 38 to 51 in the lane's runs. Fix: span 40 (81 codes)
+  by default, a register.
+- **The bench waited for ever under a planted fault.** With the trim sign swapped, training
+  stopped in CAL and a test waited for DESKEW without a limit. Fix: every wait of the bench is
+  bounded by a count of words; past it the test fails.
+- **Verilator found a combinational loop** between deskew_ctl's done (combinational of the sweep's
+  start) and train_seq. Fix: done is registered.
+- **The bench read stale status.** A read right after train_error rose returned the status from
+  before the failure. Cause: the status crosses to the APB clock as snapshots, one round trip old.
+  Fix: the bench waits 16 APB clocks before reading; the logic description says so.
+- **The SAR lands up to one LSB (and a little more with noise) from the offset.** Open: a known
+  miss of the bench (offset_cal_within_1lsb); the shared interface's SAR truncates; rounding needs a
+  seventh comparison.
