@@ -161,7 +161,8 @@ text defines it: per bit skew, code tables (k, perr), trim table, random des2to8
 word clock phase, a stoppable forwarded clock; the bench writes its own hand-made tables (a line's
 sampling point moves 1/cpu UI a code; perr from an erfc bathtub).
 
-Tests (run of `make -s logic-bench OUT=build/logic`, 2026-12-20): 24 tests, 0 failures, 1 known miss.
+Tests (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20): 24 tests, 0 failures, 1
+known miss; CPU time of that run: lint and build 96.9 s, the tests 28.8 s.
 
 | test | what it shows |
 |---|---|
