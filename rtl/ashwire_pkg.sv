@@ -19,6 +19,16 @@ package ashwire_pkg;
   localparam logic [1:0]  CmdPrbs   = 2'd1;  // PRBS7 on all 16 bits, same word cycle, no markers
   localparam logic [1:0]  CmdFrames = 2'd2;  // frames: MarkerWord, then 7 PRBS7 words
   localparam logic [1:0]  CmdEnd    = 2'd3;  // EndWord in the next marker slot, then mission data
+  // TX to RX: the answer to a command is a high pulse of the same length (it names its command)
+
+  // a pulse of len clocks (measured in the receiving clock, the same frequency as the sender's,
+  // so off by at most one clock): its code, decided halfway between the nominal lengths
+  function automatic logic [1:0] sb_decode(input logic [4:0] len);
+    if (32'(len) < SbUnit + SbUnit / 2)     return CmdIdle;    // nominal 1 unit
+    if (32'(len) < 2 * SbUnit + SbUnit / 2) return CmdPrbs;    // nominal 2 units
+    if (32'(len) < 3 * SbUnit + SbUnit / 2) return CmdFrames;  // nominal 3 units
+    return CmdEnd;                                             // nominal 4 units
+  endfunction
 
   // ---- training phases (status, time-out registers) ----
   localparam logic [2:0] PhOff     = 3'd0;

@@ -1,13 +1,16 @@
 // rx_sideband: the RX end of the training handshake (one slow wire each way).
 //
 // Function: sends a command to TX as one high pulse on sb_req_o of (code + 1) * SbUnit RX word
-//   clocks followed by at least SbUnit low clocks, and reports each toggle of TX's answer wire
-//   sb_ack_i (the command has taken effect at TX) as one ack_o pulse.
+//   clocks followed by at least SbUnit low clocks, and decodes TX's answers on sb_ack_i, pulses
+//   of the same form that name the command they answer: each answer gives one ack_o pulse with
+//   its command in ack_cmd_o (train_seq takes only the answer to the command it waits for).
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); send_i, cmd_i (start a command;
-//   ignored while busy_o); busy_o; sb_req_o (to TX, registered); sb_ack_i (from TX, asynchronous);
-//   ack_o.
-// Crossing: sb_ack_i (TX clock) into the RX word clock through sync2 (a toggle: one bit changes).
-// Topology: a pulse counter, the request flop, the answer synchroniser and its edge detector.
+//   ignored while busy_o); busy_o; sb_req_o (to TX, registered); sb_ack_i (from TX,
+//   asynchronous); ack_o, ack_cmd_o.
+// Crossing: sb_ack_i (TX clock) into the RX word clock through sync2 (a level held for >= SbUnit
+//   clocks, so one bit changing at a time).
+// Topology: the command's pulse counter and request flop; the answer's synchroniser, high-time
+//   counter and decoder.
 
 `timescale 1ns / 1ps
 
@@ -21,7 +24,8 @@ module rx_sideband
   output logic       busy_o,
   output logic       sb_req_o,
   input  logic       sb_ack_i,
-  output logic       ack_o
+  output logic       ack_o,
+  output logic [1:0] ack_cmd_o
 );
 
   localparam int unsigned CntW = 5;  // up to 4 units high plus 1 unit low = 20 clocks
@@ -30,6 +34,8 @@ module rx_sideband
   logic [CntW-1:0] hi_q, hi_d;     // high clocks left
   logic [CntW-1:0] lo_q, lo_d;     // low clocks left after the pulse
   logic            ack_s, ack_prev_q;
+  logic [CntW-1:0] alen_q, alen_d; // high time of the answer so far
+  logic            afall;
 
   sync2 u_sync_ack (
     .clk_i  (clk_i),
@@ -56,22 +62,36 @@ module rx_sideband
     end
   end
 
+  assign afall = ack_prev_q && !ack_s;
+
+  always_comb begin
+    alen_d = alen_q;
+    if (ack_s) begin
+      if (alen_q != '1) alen_d = alen_q + CntW'(1);
+    end else if (afall) begin
+      alen_d = '0;
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       req_q      <= 1'b0;
       hi_q       <= '0;
       lo_q       <= '0;
       ack_prev_q <= 1'b0;
+      alen_q     <= '0;
     end else begin
       req_q      <= req_d;
       hi_q       <= hi_d;
       lo_q       <= lo_d;
       ack_prev_q <= ack_s;
+      alen_q     <= alen_d;
     end
   end
 
-  assign busy_o   = (hi_q != '0) || (lo_q != '0);
-  assign sb_req_o = req_q;
-  assign ack_o    = ack_s ^ ack_prev_q;
+  assign busy_o    = (hi_q != '0) || (lo_q != '0);
+  assign sb_req_o  = req_q;
+  assign ack_o     = afall && (32'(alen_q) >= SbUnit / 2);
+  assign ack_cmd_o = sb_decode(alen_q);
 
 endmodule

@@ -126,7 +126,7 @@ module rx_top
 
   // ---- sequencer, sideband, alignment ----
   logic        sb_send, sb_busy, sb_ack;
-  logic [1:0]  sb_cmd;
+  logic [1:0]  sb_cmd, sb_ack_cmd;
   logic        wstb, eb_restart, cal_start;
   logic        sw_start, sw_recentre, sw_active, sw_count, sw_step_end, sw_finish;
   logic [6:0]  sw_step, sw_rep_step;
@@ -155,7 +155,8 @@ module rx_top
     .busy_o   (sb_busy),
     .sb_req_o (sb_req_o),
     .sb_ack_i (sb_ack_i),
-    .ack_o    (sb_ack)
+    .ack_o     (sb_ack),
+    .ack_cmd_o (sb_ack_cmd)
   );
 
   train_seq u_seq (
@@ -169,6 +170,7 @@ module rx_top
     .sb_cmd_o       (sb_cmd),
     .sb_busy_i      (sb_busy),
     .sb_ack_i       (sb_ack),
+    .sb_ack_cmd_i   (sb_ack_cmd),
     .wstb_o         (wstb),
     .eb_restart_o   (eb_restart),
     .eb_valid_i     (eb_valid),

@@ -15,13 +15,15 @@
 //            PRBS7 words are free of errors and all 16 bits carry the same word; then rx_ready;
 //   END      sideband CmdEnd; in the next marker slot all 16 bits must show 16'h00ff; the word
 //            after it is the first mission word and data-valid rises with it.
-//   Every phase has a time-out (words, from the registers). A failure (time-out, range error,
+//   A sideband answer counts only when it names the command sent (a late answer to an earlier
+//   command is ignored). Every phase has a time-out (words, from the registers). A failure (time-out, range error,
 //   no window, spread, check or end-marker error) retries once from the start of the request
 //   (CAL for a training, PATTERN for a re-centre); a second failure stops with train_error_o.
 //   A re-centre request (only in DONE) sweeps 2 * span + 1 codes around each line's code.
 //   train_words_o: words (16-bit, 125 MHz) from the start of the request to data-valid.
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); requests (start_i, recentre_i),
-//   settings (timeout_i per phase CAL..END, span_i); the sideband (sb_*); the word strobe
+//   settings (timeout_i per phase CAL..END, span_i); the sideband (sb_*, sb_ack_cmd_i the
+//   command an answer names); the word strobe
 //   wstb_o; controls and status of the 16 rx_bits and of word_align; the status outputs.
 // Topology: the state register, a word-phase flop, word counters (wait, phase time-out, step,
 //   word within step, check words, training words), retry and result registers.
@@ -48,6 +50,7 @@ module train_seq
   output logic [1:0]       sb_cmd_o,
   input  logic             sb_busy_i,
   input  logic             sb_ack_i,
+  input  logic [1:0]       sb_ack_cmd_i,   // the command that sb_ack_i answers
   output logic             wstb_o,
   output logic             eb_restart_o,
   input  logic [15:0]      eb_valid_i,
@@ -224,7 +227,7 @@ module train_seq
         end
       end
       StCalAck: begin
-        if (sb_ack_i) begin
+        if (sb_ack_i && sb_ack_cmd_i == CmdIdle) begin
           st_d   = StCalSettle;
           wait_d = '0;
         end
@@ -263,7 +266,7 @@ module train_seq
         end
       end
       StPatAck: begin
-        if (sb_ack_i) begin
+        if (sb_ack_i && sb_ack_cmd_i == CmdPrbs) begin
           st_d   = StPatSettle;
           wait_d = '0;
         end

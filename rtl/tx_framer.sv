@@ -11,10 +11,11 @@
 //   with its marker; CmdEnd waits for the next marker slot (at once outside FRAMES), sends one
 //   EndWord there instead and then mission data, so the word after the EndWord is the first
 //   mission word (the training rules, rule 3). done_o pulses on the word cycle where a command
-//   takes effect (the sideband then toggles its answer).
+//   takes effect, done_cmd_o names it (the sideband then answers it).
 // Ports: clk_i (TX clock, 250 MHz), rst_ni (asynchronous active-low); cmd_valid_i, cmd_i (from
-//   tx_sideband); done_o; half_o (word phase for ser16to8: low on the loading clock); word_o (16
-//   words, one a data bit, valid while half_o is low); idle_o (per bit, to txdrv's idle,
+//   tx_sideband); done_o, done_cmd_o; half_o (word phase for ser16to8: low on the loading
+//   clock); word_o (16 words, one a data bit, valid while half_o is low); idle_o (per bit, to
+//   txdrv's idle,
 //   registered to change with ser16to8's first byte of the word); tx_word_i, tx_take_o (the user's
 //   mission words); mission_o (mission data is being sent).
 // Topology: word-phase flop, mode register, pending-command register, frame position counter,
@@ -30,6 +31,7 @@ module tx_framer
   input  logic             cmd_valid_i,
   input  logic [1:0]       cmd_i,
   output logic             done_o,
+  output logic [1:0]       done_cmd_o,
   output logic             half_o,
   output logic [15:0][15:0] word_o,
   output logic [15:0]      idle_o,
@@ -169,6 +171,7 @@ module tx_framer
     end
   end
 
+  assign done_cmd_o = pcmd_q;   // done_o is only raised for the pending command
   assign half_o    = half_q;
   assign idle_o    = idle_q;
   assign tx_take_o = send_mission;

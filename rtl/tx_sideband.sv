@@ -2,16 +2,21 @@
 //
 // Function: decodes the RX's commands from the length of the high pulses on sb_req_i, measured
 //   in TX clocks (the TX and RX word clocks have the same frequency: the RX clock is the
-//   forwarded clock divided by 4), and answers each command, once it has taken effect, by
-//   toggling sb_ack_o. Pulse length (code + 1) * SbUnit; decided at the middle between codes,
-//   so a length off by one clock (synchroniser) still decodes; pulses shorter than SbUnit/2 are
-//   ignored.
+//   forwarded clock divided by 4), and answers each command, once it has taken effect (done_i
+//   with its code), by a pulse of the same form on sb_ack_o: (code + 1) * SbUnit clocks high,
+//   then at least SbUnit low. The answer names its command, so an answer that arrives after the
+//   RX has given up waiting for it (a time-out, a retry) is never taken for the answer to a later,
+//   different command. Lengths are decided halfway between the nominal ones (sb_decode), so a
+//   length off by one clock (synchroniser) still decodes; pulses shorter than SbUnit/2 are
+//   ignored. An answer that falls due while the previous one is still going out waits (one
+//   held).
 // Ports: clk_i (TX clock), rst_ni (asynchronous active-low); sb_req_i (from RX, asynchronous);
-//   sb_ack_o (to RX, a registered toggle); cmd_valid_o, cmd_o (a decoded command, one pulse);
-//   done_i (pulse: the command has taken effect).
+//   sb_ack_o (to RX, registered); cmd_valid_o, cmd_o (a decoded command, one pulse); done_i,
+//   done_cmd_i (pulse: that command has taken effect).
 // Crossing: sb_req_i (RX word clock) into the TX clock through sync2 (a two-flop synchroniser; a
 //   level held for >= SbUnit clocks, so one bit changing at a time).
-// Topology: synchroniser, a saturating high-time counter, the decoder, the ack toggle.
+// Topology: synchroniser, a saturating high-time counter and the decoder; the answer's pulse
+//   counter, its output flop and one held answer.
 
 `timescale 1ns / 1ps
 
@@ -24,7 +29,8 @@ module tx_sideband
   output logic       sb_ack_o,
   output logic       cmd_valid_o,
   output logic [1:0] cmd_o,
-  input  logic       done_i
+  input  logic       done_i,
+  input  logic [1:0] done_cmd_i
 );
 
   localparam int unsigned LenW = 5;  // counts up to 31 clocks, above the longest pulse (16)
@@ -32,8 +38,12 @@ module tx_sideband
   logic            req_s;
   logic            req_prev_q;
   logic [LenW-1:0] len_q, len_d;
-  logic            ack_q;
   logic            fall;
+  logic            ack_q, ack_d;     // the answer wire
+  logic [LenW-1:0] hi_q, hi_d;       // answer: high clocks left
+  logic [LenW-1:0] lo_q, lo_d;       // answer: low clocks left after the pulse
+  logic            held_q, held_d;   // an answer waiting for the wire
+  logic [1:0]      hcmd_q, hcmd_d;
 
   sync2 u_sync_req (
     .clk_i  (clk_i),
@@ -53,17 +63,33 @@ module tx_sideband
     end
   end
 
-  // decode at the falling edge: thresholds halfway between the nominal lengths
+  // decode at the falling edge
+  assign cmd_valid_o = fall && (32'(len_q) >= SbUnit / 2);
+  assign cmd_o       = sb_decode(len_q);
+
+  // the answer: a pulse that names the command
   always_comb begin
-    cmd_valid_o = fall && (32'(len_q) >= SbUnit / 2);
-    if (32'(len_q) < (2 * SbUnit + SbUnit / 2) - SbUnit) begin
-      cmd_o = CmdIdle;          // nominal 1 unit
-    end else if (32'(len_q) < 2 * SbUnit + SbUnit / 2) begin
-      cmd_o = CmdPrbs;          // nominal 2 units
-    end else if (32'(len_q) < 3 * SbUnit + SbUnit / 2) begin
-      cmd_o = CmdFrames;        // nominal 3 units
-    end else begin
-      cmd_o = CmdEnd;           // nominal 4 units
+    ack_d  = ack_q;
+    hi_d   = hi_q;
+    lo_d   = lo_q;
+    held_d = held_q;
+    hcmd_d = hcmd_q;
+    if (done_i) begin
+      held_d = 1'b1;
+      hcmd_d = done_cmd_i;
+    end
+    if (hi_q != '0) begin
+      hi_d = hi_q - LenW'(1);
+      if (hi_q == LenW'(1)) begin
+        ack_d = 1'b0;
+        lo_d  = LenW'(SbUnit);
+      end
+    end else if (lo_q != '0) begin
+      lo_d = lo_q - LenW'(1);
+    end else if (held_q) begin
+      ack_d  = 1'b1;
+      hi_d   = LenW'((32'(hcmd_q) + 1) * SbUnit);
+      held_d = done_i;
     end
   end
 
@@ -72,10 +98,18 @@ module tx_sideband
       req_prev_q <= 1'b0;
       len_q      <= '0;
       ack_q      <= 1'b0;
+      hi_q       <= '0;
+      lo_q       <= '0;
+      held_q     <= 1'b0;
+      hcmd_q     <= CmdIdle;
     end else begin
       req_prev_q <= req_s;
       len_q      <= len_d;
-      ack_q      <= ack_q ^ done_i;
+      ack_q      <= ack_d;
+      hi_q       <= hi_d;
+      lo_q       <= lo_d;
+      held_q     <= held_d;
+      hcmd_q     <= hcmd_d;
     end
   end
 

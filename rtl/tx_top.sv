@@ -31,6 +31,7 @@ module tx_top
   logic              cmd_valid;
   logic [1:0]        cmd;
   logic              done;
+  logic [1:0]        done_cmd;
   logic              half;
   logic [15:0][15:0] word;
 
@@ -47,7 +48,8 @@ module tx_top
     .sb_ack_o    (sb_ack_o),
     .cmd_valid_o (cmd_valid),
     .cmd_o       (cmd),
-    .done_i      (done)
+    .done_i      (done),
+    .done_cmd_i  (done_cmd)
   );
 
   tx_framer u_framer (
@@ -56,6 +58,7 @@ module tx_top
     .cmd_valid_i (cmd_valid),
     .cmd_i       (cmd),
     .done_o      (done),
+    .done_cmd_o  (done_cmd),
     .half_o      (half),
     .word_o      (word),
     .idle_o      (idle_o),

@@ -45,7 +45,9 @@ module link_tb;
   always #4850 pclk = ~pclk;   // APB clock, 103 MHz, asynchronous to the lane's clocks
 
   assign sb_req_w = sb_req;
-  assign sb_ack_w = cut_ack ? 1'b0 : sb_ack;
+  bit                late_mode = 1'b0;   // the answer wire replayed by the bench (late answers)
+  logic              tb_ack = 1'b0;
+  assign sb_ack_w = cut_ack ? 1'b0 : (late_mode ? tb_ack : sb_ack);
 
   tx_top u_tx (
     .clk_i        (tx_clk),
@@ -274,6 +276,40 @@ module link_tb;
     end
   end
 
+  // Late sideband answers: the bench stands between TX's answer wire and the RX (late_mode). It
+  // decodes TX's answers in TX clocks and sends them on in order, as pulses of their own length;
+  // with late_hold it keeps the first answer to CmdPrbs back until late_release, and the answers
+  // behind it wait too.
+  bit     late_hold = 1'b0, late_release = 1'b0, late_held_done = 1'b0;
+  int     late_q [$];
+  int     ack_len = 0, emit_hi = 0, emit_lo = 0, emit_cmd = 0;
+  longint t_idle_sent = 0;           // ps: end of an Idle answer sent on after the release
+  always @(posedge tx_clk) begin
+    if (sb_ack) begin
+      ack_len++;
+    end else if (ack_len != 0) begin
+      if (ack_len >= 2) late_q.push_back(int'(sb_decode(5'(ack_len))));
+      ack_len = 0;
+    end
+    if (emit_hi > 0) begin
+      emit_hi--;
+      if (emit_hi == 0) begin
+        tb_ack  <= 1'b0;
+        emit_lo = 4;
+        if (emit_cmd == int'(CmdIdle) && late_release) t_idle_sent = $time;
+      end
+    end else if (emit_lo > 0) begin
+      emit_lo--;
+    end else if (late_q.size() > 0) begin
+      if (!(late_hold && !late_held_done && late_q[0] == int'(CmdPrbs) && !late_release)) begin
+        if (late_q[0] == int'(CmdPrbs)) late_held_done = 1'b1;
+        emit_cmd = late_q.pop_front();
+        emit_hi  = (emit_cmd + 1) * 4;
+        tb_ack  <= 1'b1;
+      end
+    end
+  end
+
   // +debug: the sequencer's states as they change
   bit debug = 1'b0;
   initial debug = $test$plusargs("debug");
@@ -394,6 +430,14 @@ module link_tb;
     tx_rst_n = 1'b0;
     presetn  = 1'b0;
     cut_ack  = 1'b0;
+    late_mode = 1'b0;
+    late_hold = 1'b0;
+    late_release = 1'b0;
+    late_held_done = 1'b0;
+    late_q.delete();
+    emit_hi = 0;
+    emit_lo = 0;
+    tb_ack = 1'b0;
     u_lane.fwd_run = 1'b1;
     for (int b = 0; b < 16; b++) begin
       u_lane.dead[b]   = 1'b0;
@@ -1062,6 +1106,47 @@ module link_tb;
            "eyes moved 6 codes: an 81-code sweep around each code re-centred every line within one code; words equal")))));
   endtask
 
+  // A late sideband answer: the TX's answer to the first CmdPrbs is held back until PATTERN has
+  // timed out and the retry's CmdIdle has gone out, then arrives, just before the answer to
+  // that CmdIdle. The RX must wait for the answer that names CmdIdle.
+  task automatic t_late_answer();
+    bit ok, found;
+    longint t_leave;
+    int words;
+    lane_default(3, 1'b0);
+    set_latency();
+    reset_all(1'b1);
+    release_all(urange(0, 15));
+    late_mode = 1'b1;
+    late_hold = 1'b1;
+    t_leave   = 0;
+    fork
+      train(ok);
+      begin
+        // the retry waits for its CmdIdle answer
+        words = 0;
+        while (!(int'(u_rx.u_seq.st_q) == 2 && u_rx.u_seq.retries_q == 2'd1) && words < run_limit_words) begin
+          wait_words(1);
+          words++;
+        end
+        wait_words(8);       // the CmdIdle answer has come from TX and waits behind the held one
+        late_release = 1'b1;
+        // when the RX stops waiting
+        words = 0;
+        while (int'(u_rx.u_seq.st_q) == 2 && words < 200) begin
+          @(posedge rx_clk);
+          words++;
+        end
+        t_leave = $time;
+      end
+    join
+    read_status();
+    report("sideband_late_answer",
+           ok && st_retries() == 1 && t_idle_sent != 0 && t_leave > t_idle_sent,
+           $sformatf("answer to CmdPrbs held past PATTERN's time-out, sent just before the retry's CmdIdle answer: link %0b, retries %0d, RX took the CmdIdle answer %0s",
+                     ok, st_retries(), (t_idle_sent != 0 && t_leave > t_idle_sent) ? "(not the late one)" : "NOT: it took the late answer"));
+  endtask
+
   task automatic run_tests();
     if (want("dr1_tx_offsets"))                t_dr1();
     if (want("dr3_random_phases"))             t_dr3();
@@ -1087,6 +1172,7 @@ module link_tb;
     if (want("apb_override_codes_trims"))      t_apb_override();
     if (want("check_errors_retry"))            t_check_retry();
     if (want("recentre"))                      t_recentre();
+    if (want("sideband_late_answer"))          t_late_answer();
   endtask
 
   // ---------------------------------------------------------------------------------------------
