@@ -53,15 +53,11 @@ package ashwire_pkg;
   typedef struct packed {
     logic [1:0]        start_cnt;     // counts start requests (a change is a request)
     logic [1:0]        recentre_cnt;  // counts re-centre requests
-    logic              code_ovr;      // deskew codes from ovr_code_* (outside a sweep)
-    logic              trim_ovr;      // slicer trims from ovr_trim_* (outside calibration)
+    logic              code_ovr;      // deskew codes from the per-bit override registers (outside a sweep)
+    logic              trim_ovr;      // slicer trims from the per-bit override registers (outside calibration)
     logic [6:0]        min_width;     // narrowest window counted, codes
     logic [5:0]        span;          // re-centre: codes swept on each side of the trained code
     logic [5:0][11:0]  timeout;       // per phase CAL..END, words
-    logic [15:0][6:0]  ovr_code_e;
-    logic [15:0][6:0]  ovr_code_o;
-    logic [15:0][5:0]  ovr_trim_e;
-    logic [15:0][5:0]  ovr_trim_o;
   } cfg_t;
 
   // ---- status, RX word clock to APB clock (snapshot_cdc) ----
@@ -76,11 +72,17 @@ package ashwire_pkg;
     logic [1:0]        retries;
     logic [15:0]       train_words;
     logic [15:0]       fail_bits;
-    logic [15:0][6:0]  code_e;        // in use
-    logic [15:0][6:0]  code_o;
-    logic [15:0][5:0]  trim_e;        // in use
-    logic [15:0][5:0]  trim_o;
-    logic [15:0][15:0] errcnt;
   } st_t;
+
+  // ---- a per-bit register access, APB clock to RX word clock (reqack_cdc); 16-bit answer ----
+  localparam logic [1:0] BrCodes  = 2'd0;   // CODES: [6:0] e, [14:8] o
+  localparam logic [1:0] BrTrims  = 2'd1;   // TRIMS: [5:0] e, [13:8] o
+  localparam logic [1:0] BrErrcnt = 2'd2;   // ERRCNT (read only)
+  typedef struct packed {
+    logic              wr;            // write (CODES, TRIMS: the override registers)
+    logic [1:0]        sel;
+    logic [3:0]        bidx;          // the bit
+    logic [13:0]       wdata;         // {o, e} fields, as in the register
+  } breq_t;
 
 endpackage

@@ -3,16 +3,19 @@
 // Function: moves the bit's des2to8 words into the RX word clock (elastic_buf), packs them into
 //   16-bit words at the bit's slip (des8to16), delays them by whole words (word_delay), and
 //   holds the bit's offset calibration (offset_cal, both slicers), deskew training (deskew_ctl)
-//   and frame check (frame_check), with the register overrides of its codes and trims and a
+//   and frame check (frame_check), the register overrides of its codes and trims and a
 //   saturating count of the frame checker's errors.
 // Ports: clk_i, rst_ni (RX word clock, its synchronised reset); bclk_i (the bit's des2to8 ck250),
 //   brst_ni (the chip's reset, synchronised here into bclk_i); q_i (q0..q7 of des2to8); the
-//   common controls of train_seq and word_align (see rx_top); the analog controls code_e_o,
-//   code_o_o (deskew e6..e0, o6..o0) and trim_e_o, trim_o_o (slicer {t5, t4..t0}); the aligned
-//   word word_o with word_valid_o; status for train_seq and the registers.
+//   common controls of train_seq and word_align (see rx_top); the override enables and the
+//   override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
+//   register); the analog controls code_e_o, code_o_o (deskew e6..e0, o6..o0) and trim_e_o,
+//   trim_o_o (slicer {t5, t4..t0}), also put out for the registers as codes_o and trims_o; the
+//   aligned word word_o with word_valid_o; status for train_seq and the registers.
 // Clock domains: bclk_i (elastic buffer write side only), clk_i (the rest); the crossing is the
 //   elastic buffer's.
-// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, frame_check.
+// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, frame_check,
+//   override registers, error counter.
 
 `timescale 1ns / 1ps
 
@@ -44,16 +47,18 @@ module rx_bit (
   input  logic        cnt_clear_i,
   // register overrides
   input  logic        code_ovr_i,
-  input  logic [6:0]  ovr_code_e_i,
-  input  logic [6:0]  ovr_code_o_i,
   input  logic        trim_ovr_i,
-  input  logic [5:0]  ovr_trim_e_i,
-  input  logic [5:0]  ovr_trim_o_i,
+  input  logic        ovr_wr_codes_i,
+  input  logic        ovr_wr_trims_i,
+  input  logic [13:0] ovr_wdata_i,
   // to the analog bit
   output logic [6:0]  code_e_o,
   output logic [6:0]  code_o_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
+  // in use, for the registers
+  output logic [13:0] codes_o,
+  output logic [11:0] trims_o,
   // status
   output logic        eb_valid_o,
   output logic        cal_busy_o,
@@ -85,6 +90,8 @@ module rx_bit (
   logic [4:0]  fc_err;
   logic        chk_err_q, chk_err_d;
   logic [15:0] errcnt_q, errcnt_d;
+  logic [6:0]  ovr_code_e_q, ovr_code_o_q;
+  logic [5:0]  ovr_trim_e_q, ovr_trim_o_q;
 
   rst_sync u_brst_sync (
     .clk_i  (bclk_i),
@@ -162,8 +169,8 @@ module rx_bit (
     .sw_step_end_i (sw_step_end_i),
     .sw_finish_i   (sw_finish_i),
     .ovr_en_i      (code_ovr_i),
-    .ovr_e_i       (ovr_code_e_i),
-    .ovr_o_i       (ovr_code_o_i),
+    .ovr_e_i       (ovr_code_e_q),
+    .ovr_o_i       (ovr_code_o_q),
     .code_e_o      (code_e_o),
     .code_o_o      (code_o_o),
     .at_target_o   (at_target_o),
@@ -200,17 +207,32 @@ module rx_bit (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      chk_err_q <= 1'b0;
-      errcnt_q  <= '0;
+      chk_err_q    <= 1'b0;
+      errcnt_q     <= '0;
+      ovr_code_e_q <= '0;
+      ovr_code_o_q <= '0;
+      ovr_trim_e_q <= '0;
+      ovr_trim_o_q <= '0;
     end else begin
       chk_err_q <= chk_err_d;
       errcnt_q  <= errcnt_d;
+      if (ovr_wr_codes_i) begin
+        ovr_code_e_q <= ovr_wdata_i[6:0];
+        ovr_code_o_q <= ovr_wdata_i[13:7];
+      end
+      if (ovr_wr_trims_i) begin
+        ovr_trim_e_q <= ovr_wdata_i[5:0];
+        ovr_trim_o_q <= ovr_wdata_i[12:7];
+      end
     end
   end
 
   // trims: offset_cal while it runs, else the override when enabled
-  assign trim_e_o = (trim_ovr_i && !cal_busy) ? ovr_trim_e_i : cal_trim_e;
-  assign trim_o_o = (trim_ovr_i && !cal_busy) ? ovr_trim_o_i : cal_trim_o;
+  assign trim_e_o = (trim_ovr_i && !cal_busy) ? ovr_trim_e_q : cal_trim_e;
+  assign trim_o_o = (trim_ovr_i && !cal_busy) ? ovr_trim_o_q : cal_trim_o;
+
+  assign codes_o = {code_o_o, code_e_o};
+  assign trims_o = {trim_o_o, trim_e_o};
 
   assign eb_valid_o  = byte_valid;
   assign cal_busy_o  = cal_busy;

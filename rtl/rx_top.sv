@@ -17,9 +17,12 @@
 //   - sb_ack_i (TX clock) -> clk_i: sync2 on a toggle (rx_sideband);
 //   - pclk_i -> clk_i (settings) and clk_i -> pclk_i (status): snapshot_cdc, a held bus with a
 //     toggle request and acknowledge each through sync2; the status arrivals feed the watchdog;
+//   - pclk_i <-> clk_i, the per-bit registers: reqack_cdc, one request and its answer, each a
+//     held bus with a toggle through sync2;
 //   - resets: rst_sync in clk_i and in each bclk_i (inside rx_bit); presetn_i is the APB's own,
 //     synchronised by the APB master's system.
-// Topology: 16 rx_bit, train_seq, word_align, rx_sideband, apb_regs, two snapshot_cdc.
+// Topology: 16 rx_bit, train_seq, word_align, rx_sideband, apb_regs, two snapshot_cdc,
+//   reqack_cdc with the per-bit register multiplexer and write strobes.
 
 `timescale 1ns / 1ps
 
@@ -91,21 +94,47 @@ module rx_top
     .dst_update_o (st_update)
   );
 
+  // ---- the per-bit registers: one request and its answer at a time ----
+  logic        breq_launch, breq_busy, breq_valid;
+  breq_t       breq_apb, breq;
+  logic [15:0] bans_apb, bans;
+
   apb_regs u_regs (
-    .pclk_i      (pclk_i),
-    .presetn_i   (presetn_i),
-    .psel_i      (psel_i),
-    .penable_i   (penable_i),
-    .pwrite_i    (pwrite_i),
-    .paddr_i     (paddr_i),
-    .pwdata_i    (pwdata_i),
-    .prdata_o    (prdata_o),
-    .pready_o    (pready_o),
-    .pslverr_o   (pslverr_o),
-    .cfg_o       (cfg_apb),
-    .st_i        (st_apb),
-    .st_update_i (st_update),
-    .link_err_o  (link_err_o)
+    .pclk_i        (pclk_i),
+    .presetn_i     (presetn_i),
+    .psel_i        (psel_i),
+    .penable_i     (penable_i),
+    .pwrite_i      (pwrite_i),
+    .paddr_i       (paddr_i),
+    .pwdata_i      (pwdata_i),
+    .prdata_o      (prdata_o),
+    .pready_o      (pready_o),
+    .pslverr_o     (pslverr_o),
+    .cfg_o         (cfg_apb),
+    .st_i          (st_apb),
+    .st_update_i   (st_update),
+    .breq_launch_o (breq_launch),
+    .breq_o        (breq_apb),
+    .breq_busy_i   (breq_busy),
+    .bans_i        (bans_apb),
+    .link_err_o    (link_err_o)
+  );
+
+  reqack_cdc #(
+    .ReqW ($bits(breq_t)),
+    .AnsW (16)
+  ) u_breq_cdc (
+    .src_clk_i   (pclk_i),
+    .src_rst_ni  (presetn_i),
+    .launch_i    (breq_launch),
+    .req_i       (breq_apb),
+    .busy_o      (breq_busy),
+    .ans_o       (bans_apb),
+    .dst_clk_i   (clk_i),
+    .dst_rst_ni  (rst_n),
+    .dst_valid_o (breq_valid),
+    .dst_req_o   (breq),
+    .dst_ans_i   (bans)
   );
 
   // requests: a change of the request counts (the settings copy starts at reset values after rst_n)
@@ -143,6 +172,9 @@ module rx_top
   logic [15:0][3:0]  mk_slip, slip;
   logic [15:0][2:0]  delay;
   logic [15:0][15:0] errcnt;
+  logic [15:0][13:0] codes;
+  logic [15:0][11:0] trims;
+  logic [15:0]       wr_codes, wr_trims;
   logic [15:0]       word_valid;
   logic [15:0][15:0] word;
   logic              words_equal;
@@ -261,15 +293,16 @@ module rx_top
       .fpos_i          (fpos),
       .cnt_clear_i     (cnt_clear),
       .code_ovr_i      (cfg.code_ovr),
-      .ovr_code_e_i    (cfg.ovr_code_e[b]),
-      .ovr_code_o_i    (cfg.ovr_code_o[b]),
       .trim_ovr_i      (cfg.trim_ovr),
-      .ovr_trim_e_i    (cfg.ovr_trim_e[b]),
-      .ovr_trim_o_i    (cfg.ovr_trim_o[b]),
+      .ovr_wr_codes_i  (wr_codes[b]),
+      .ovr_wr_trims_i  (wr_trims[b]),
+      .ovr_wdata_i     (breq.wdata),
       .code_e_o        (code_e_o[b]),
       .code_o_o        (code_o_o[b]),
       .trim_e_o        (trim_e_o[b]),
       .trim_o_o        (trim_o_o[b]),
+      .codes_o         (codes[b]),
+      .trims_o         (trims[b]),
       .eb_valid_o      (eb_valid[b]),
       .cal_busy_o      (cal_busy[b]),
       .cal_done_o      (cal_done[b]),
@@ -298,6 +331,19 @@ module rx_top
   end
 
   // ---- status to the registers ----
+  // ---- per-bit register access (RX side of reqack_cdc) ----
+  always_comb begin
+    for (int b = 0; b < 16; b++) begin
+      wr_codes[b] = breq_valid && breq.wr && breq.bidx == 4'(b) && breq.sel == BrCodes;
+      wr_trims[b] = breq_valid && breq.wr && breq.bidx == 4'(b) && breq.sel == BrTrims;
+    end
+    unique case (breq.sel)
+      BrCodes: bans = {1'b0, codes[breq.bidx][13:7], 1'b0, codes[breq.bidx][6:0]};
+      BrTrims: bans = {2'b00, trims[breq.bidx][11:6], 2'b00, trims[breq.bidx][5:0]};
+      default: bans = errcnt[breq.bidx];
+    endcase
+  end
+
   always_comb begin
     st.busy        = busy;
     st.rx_ready    = rx_ready;
@@ -309,11 +355,6 @@ module rx_top
     st.retries     = retries;
     st.train_words = train_words;
     st.fail_bits   = fail_bits;
-    st.code_e      = code_e_o;
-    st.code_o      = code_o_o;
-    st.trim_e      = trim_e_o;
-    st.trim_o      = trim_o_o;
-    st.errcnt      = errcnt;
   end
 
   // ---- mission words ----

@@ -120,29 +120,39 @@ module link_tb;
   // ---------------------------------------------------------------------------------------------
   // APB master
   // ---------------------------------------------------------------------------------------------
-  task automatic apb_write(input logic [11:0] a, input logic [31:0] d, output bit err);
+  // the access phase lasts until PREADY is high at a rising edge (per-bit registers: a round
+  // trip to the RX word clock); at most 200 APB clocks, else the run stops
+  task automatic apb_access(input logic [11:0] a, input bit w, input logic [31:0] wd,
+                            output logic [31:0] d, output bit err);
+    int n;
     @(negedge pclk);
-    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
+    psel = 1'b1; penable = 1'b0; pwrite = w; paddr = a; pwdata = wd;
     @(negedge pclk);
     penable = 1'b1;
-    #100;
-    err = pslverr;
-    @(posedge pclk);
+    n = 0;
+    forever begin
+      bit rdy;
+      #100;                       // the slave's outputs for this clock, settled
+      rdy = pready;
+      err = pslverr;
+      d   = prdata;
+      @(posedge pclk);
+      if (rdy) break;
+      n++;
+      if (n > 200) $fatal(1, "link_tb: PREADY low for 200 APB clocks at %h", a);
+      @(negedge pclk);
+    end
     #100;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
+  task automatic apb_write(input logic [11:0] a, input logic [31:0] d, output bit err);
+    logic [31:0] x;
+    apb_access(a, 1'b1, d, x, err);
+  endtask
+
   task automatic apb_read(input logic [11:0] a, output logic [31:0] d, output bit err);
-    @(negedge pclk);
-    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
-    @(negedge pclk);
-    penable = 1'b1;
-    #100;
-    err = pslverr;
-    d   = prdata;
-    @(posedge pclk);
-    #100;
-    psel = 1'b0; penable = 1'b0;
+    apb_access(a, 1'b0, 32'd0, d, err);
   endtask
 
   task automatic wr(input logic [11:0] a, input logic [31:0] d);
