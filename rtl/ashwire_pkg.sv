@@ -12,6 +12,7 @@ package ashwire_pkg;
   localparam logic [15:0] EndWord    = 16'h00ff;  // ends training; the next word is mission data
   localparam logic [15:0] ClockWord  = 16'h5555;  // the clock lane: 10101010, d0 = 1 first
   localparam int unsigned FrameWords = 8;         // a marker and 7 PRBS7 words
+  localparam int unsigned MaxWordDelay = 5;       // word alignment: the longest delay of a bit, words
 
   // ---- sideband commands, RX to TX: a high pulse of (code + 1) * SbUnit RX word clocks ----
   localparam int unsigned SbUnit   = 4;

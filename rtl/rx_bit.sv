@@ -123,7 +123,9 @@ module rx_bit (
     .mk_slip_o    (mk_slip_o)
   );
 
-  word_delay u_delay (
+  word_delay #(
+    .MaxDelay (ashwire_pkg::MaxWordDelay)
+  ) u_delay (
     .clk_i   (clk_i),
     .rst_ni  (rst_ni),
     .valid_i (raw_valid),

@@ -249,7 +249,7 @@ module rx_top
   );
 
   word_align #(
-    .MaxDelay (7)
+    .MaxDelay (MaxWordDelay)
   ) u_align (
     .clk_i        (clk_i),
     .rst_ni       (rst_n),

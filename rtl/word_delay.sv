@@ -1,17 +1,21 @@
-// word_delay: delays one RX bit's 16-bit words by 0 to 7 whole words (word alignment).
+// word_delay: delays one RX bit's 16-bit words by 0 to MaxDelay whole words (word alignment).
 //
 // Function: the bits whose marker arrives early are held back by whole words so that all 16
-//   bits put out the words of one TX word cycle together (DR-1). delay_i is set by word_align.
-//   Seven words cover the spread of arrival between bits: up to 15 UI of skew, about 3 UI of
-//   deskew, 8 UI of des2to8 word phase, up to 16 UI of elastic-buffer latency and a word of
-//   strobe rounding, about 3.7 words in all.
+//   bits put out the words of one TX word cycle together (DR-1). delay_i is set by word_align
+//   (which flags a spread beyond MaxDelay as an error, so a larger delay_i is never used).
+//   MaxDelay 5 covers the spread of arrival between bits with a word to spare: up to 15 UI of
+//   skew and about 3 UI of deskew (18 UI of stream position), 8 UI of des2to8 word phase, 16 UI
+//   of elastic-buffer latency (4 to 12 ns) and a word of strobe rounding, under 4 words in all
+//   (the logic description; the bench reports the largest delay it met).
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); valid_i, word_i (from
 //   des8to16); delay_i (words); valid_o, word_o (registered).
-// Topology: a 7-word shift register advanced by valid_i and an 8-way output multiplexer.
+// Topology: a MaxDelay-word shift register advanced by valid_i and an output multiplexer.
 
 `timescale 1ns / 1ps
 
-module word_delay (
+module word_delay #(
+  parameter int unsigned MaxDelay = 5   // longest delay, words (at most 7)
+) (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        valid_i,
@@ -21,14 +25,17 @@ module word_delay (
   output logic [15:0] word_o
 );
 
-  logic [6:0][15:0] dly_q;     // dly_q[i]: the word i + 1 strobes ago
-  logic [15:0]      out_q, out_d;
-  logic             valid_q;
+  logic [MaxDelay-1:0][15:0] dly_q;     // dly_q[i]: the word i + 1 strobes ago
+  logic [15:0]               out_q, out_d;
+  logic                      valid_q;
 
   always_comb begin
     out_d = out_q;
     if (valid_i) begin
-      out_d = (delay_i == 3'd0) ? word_i : dly_q[delay_i - 3'd1];
+      out_d = word_i;
+      for (int i = 1; i <= int'(MaxDelay); i++) begin
+        if (delay_i == 3'(i)) out_d = dly_q[i - 1];
+      end
     end
   end
 
@@ -38,7 +45,7 @@ module word_delay (
       out_q   <= '0;
       valid_q <= 1'b0;
     end else begin
-      if (valid_i) dly_q <= {dly_q[5:0], word_i};
+      if (valid_i) dly_q <= {dly_q[MaxDelay-2:0], word_i};
       out_q   <= out_d;
       valid_q <= valid_i;
     end

@@ -320,6 +320,16 @@ module link_tb;
     end
   end
 
+  // the largest word delay of word alignment met in the bench (reported by dr3_random_phases)
+  int max_delay_seen = 0;
+  always @(posedge rx_clk) begin
+    if (u_rx.u_seq.al_apply_o) begin
+      for (int b = 0; b < 16; b++) begin
+        if (int'(u_rx.u_align.dly_q[b]) > max_delay_seen) max_delay_seen = int'(u_rx.u_align.dly_q[b]);
+      end
+    end
+  end
+
   // +debug: the sequencer's states as they change
   bit debug = 1'b0;
   initial debug = $test$plusargs("debug");
@@ -653,7 +663,8 @@ module link_tb;
       end
     end
     report("dr3_random_phases", bad == 0, (bad == 0) ?
-           "4 runs of random phases and skew 0..15 UI: no error at any code with perr 0 (both lines, 16 bits), words equal" : why);
+           $sformatf("4 runs of random phases and skew 0..15 UI: no error at any code with perr 0 (both lines, 16 bits), words equal; largest word delay so far %0d of %0d",
+                     max_delay_seen, MaxWordDelay) : why);
   endtask
 
   // DR-5: the eye centre planted at code 0 / at the last code; chosen codes within one step
