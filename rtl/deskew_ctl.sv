@@ -15,32 +15,29 @@
 //   - re-centre (a sweep of 2 * span + 1 codes around each line's trained code): each line's
 //     complete window that holds its trained code; its centre.
 //   No such pair or window: fail_o, and the trained codes stay as they were (never a guess).
-//   The code put out moves towards its target (sweep code, override or trained code) by at most
-//   MaxCodeStep codes a word, as the deskew cell asks (its header: change codes by small
-//   steps); at_target_o says it has arrived.
+//   Targets: the sweep's code, else the override when enabled, else the trained code; the codes
+//   themselves walk there in steps of at most 8 codes, retimed into the bit's own clock
+//   (bit_ctl_cdc).
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); byte_valid_i, byte_i (the
-//   bit's elastic-buffer output); wstb_i (word strobe); sweep control from train_seq (sw_start_i,
+//   bit's elastic-buffer output); sweep control from train_seq (sw_start_i,
 //   recentre_i, span_i, min_width_i, sw_active_i, sw_step_i (the code step), sw_rep_step_i (the
 //   step whose counts sw_step_end_i reports), sw_count_i, sw_step_end_i,
-//   sw_finish_i); ovr_en_i, ovr_e_i, ovr_o_i (register override of the codes); code_e_o,
-//   code_o_o (to the deskew cell, e6..e0 and o6..o0); at_target_o;
-//   done_o (pulse: the choice is made), fail_o (level, valid with done_o, until the next
-//   sweep).
+//   sw_finish_i); ovr_en_i, ovr_e_i, ovr_o_i (register override of the codes); tgt_e_o,
+//   tgt_o_o (target codes, to bit_ctl_cdc); done_o (pulse: the choice is made), fail_o (level,
+//   valid with done_o, until the next sweep).
 // Topology: two PRBS7 checkers (4 bits a word each), two error counters, two window_tracks, the
 //   pair search (one candidate pair a clock, MaxWin x MaxWin clocks), trained-code registers and
-//   two ramped code registers.
+//   the target multiplexers.
 
 `timescale 1ns / 1ps
 
 module deskew_ctl #(
-  parameter int unsigned MaxWin      = 4,   // windows kept a line
-  parameter int unsigned MaxCodeStep = 8    // largest code change a word: about 100 ps at slow (deskew cell: small steps)
+  parameter int unsigned MaxWin      = 4    // windows kept a line
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       byte_valid_i,
   input  logic [7:0] byte_i,
-  input  logic       wstb_i,
   input  logic       sw_start_i,
   input  logic       recentre_i,
   input  logic [5:0] span_i,
@@ -54,9 +51,8 @@ module deskew_ctl #(
   input  logic       ovr_en_i,
   input  logic [6:0] ovr_e_i,
   input  logic [6:0] ovr_o_i,
-  output logic [6:0] code_e_o,
-  output logic [6:0] code_o_o,
-  output logic       at_target_o,
+  output logic [6:0] tgt_e_o,
+  output logic [6:0] tgt_o_o,
   output logic       done_o,
   output logic       fail_o
 );
@@ -283,27 +279,9 @@ module deskew_ctl #(
     end
   end
 
-  // ---- code outputs: target, ramped ----
-  logic [6:0] tgt_e, tgt_o;
-  logic [6:0] code_e_q, code_e_d, code_o_q, code_o_d;
-
-  assign tgt_e = sw_active_i ? (lo_e_q + sw_step_i) : (ovr_en_i ? ovr_e_i : trained_e_q);
-  assign tgt_o = sw_active_i ? (lo_o_q + sw_step_i) : (ovr_en_i ? ovr_o_i : trained_o_q);
-
-  function automatic logic [6:0] ramp(input logic [6:0] cur, input logic [6:0] tgt);
-    if (tgt > cur) return (tgt - cur > 7'(MaxCodeStep)) ? cur + 7'(MaxCodeStep) : tgt;
-    if (tgt < cur) return (cur - tgt > 7'(MaxCodeStep)) ? cur - 7'(MaxCodeStep) : tgt;
-    return cur;
-  endfunction
-
-  always_comb begin
-    code_e_d = code_e_q;
-    code_o_d = code_o_q;
-    if (wstb_i) begin
-      code_e_d = ramp(code_e_q, tgt_e);
-      code_o_d = ramp(code_o_q, tgt_o);
-    end
-  end
+  // ---- targets (bit_ctl_cdc walks the codes there and retimes them into the bit's clock) ----
+  assign tgt_e_o = sw_active_i ? (lo_e_q + sw_step_i) : (ovr_en_i ? ovr_e_i : trained_e_q);
+  assign tgt_o_o = sw_active_i ? (lo_o_q + sw_step_i) : (ovr_en_i ? ovr_o_i : trained_o_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -323,8 +301,6 @@ module deskew_ctl #(
       best_o2_q   <= '0;
       fail_q      <= 1'b0;
       done_q      <= 1'b0;
-      code_e_q    <= '0;
-      code_o_q    <= '0;
     end else begin
       cnt_e_q     <= cnt_e_d;
       cnt_o_q     <= cnt_o_d;
@@ -344,14 +320,9 @@ module deskew_ctl #(
       best_o2_q   <= best_o2_d;
       fail_q      <= fail_d;
       done_q      <= done_d;
-      code_e_q    <= code_e_d;
-      code_o_q    <= code_o_d;
     end
   end
 
-  assign code_e_o     = code_e_q;
-  assign code_o_o     = code_o_q;
-  assign at_target_o  = (code_e_q == tgt_e) && (code_o_q == tgt_o);
   assign done_o       = done_q;
   assign fail_o       = fail_q;
 

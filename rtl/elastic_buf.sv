@@ -8,7 +8,8 @@
 //   it running. A word is then read 4 to 12 ns after it was written (one clock to three,
 //   depending on the phase and on the synchroniser) and at least 4 ns before it is overwritten,
 //   so the deskew's movement of the bit's clock during a sweep (at most 1.45 ns, deskew range at
-//   slow) stays inside the margins.
+//   slow) stays inside the margins (the logic bench walks every bit's codes over the whole range
+//   with its word clock moving, test eb_code_walk).
 // Ports: wclk_i, wrst_ni (the bit's word clock and its synchronised reset), wdata_i (q0..q7,
 //   q0 earliest); rclk_i, rrst_ni (RX word clock and its synchronised reset); restart_i (RX
 //   domain pulse); rdata_o, rvalid_o (a word read this clock).

@@ -3,19 +3,21 @@
 // Function: moves the bit's des2to8 words into the RX word clock (elastic_buf), packs them into
 //   16-bit words at the bit's slip (des8to16), delays them by whole words (word_delay), and
 //   holds the bit's offset calibration (offset_cal, both slicers), deskew training (deskew_ctl)
-//   and frame check (frame_check), the register overrides of its codes and trims and a
-//   saturating count of the frame checker's errors.
+//   and frame check (frame_check), the register overrides of its codes and trims, a saturating
+//   count of the frame checker's errors, and the retiming of its codes and trims into its own
+//   word clock (bit_ctl_cdc: they change only on an edge of that clock, DR-10).
 // Ports: clk_i, rst_ni (RX word clock, its synchronised reset); bclk_i (the bit's des2to8 ck250),
 //   brst_ni (the chip's reset, synchronised here into bclk_i); q_i (q0..q7 of des2to8); the
 //   common controls of train_seq and word_align (see rx_top); the override enables and the
 //   override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
-//   register); the analog controls code_e_o, code_o_o (deskew e6..e0, o6..o0) and trim_e_o,
-//   trim_o_o (slicer {t5, t4..t0}), also put out for the registers as codes_o and trims_o; the
-//   aligned word word_o with word_valid_o; status for train_seq and the registers.
-// Clock domains: bclk_i (elastic buffer write side only), clk_i (the rest); the crossing is the
-//   elastic buffer's.
-// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, frame_check,
-//   override registers, error counter.
+//   register); the analog controls on bclk_i: code_e_o, code_o_o (deskew e6..e0, o6..o0) and
+//   trim_e_o, trim_o_o (slicer {t5, t4..t0}); the values in use for the registers (codes_o,
+//   trims_o: sent last, RX side) and errcnt_o; the aligned word word_o with word_valid_o; status
+//   for train_seq.
+// Clock domains: bclk_i (elastic buffer write side, bit_ctl_cdc's copy), clk_i (the rest); the
+//   crossings are the elastic buffer's and bit_ctl_cdc's.
+// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, bit_ctl_cdc,
+//   frame_check, override registers, error counter.
 
 `timescale 1ns / 1ps
 
@@ -51,12 +53,12 @@ module rx_bit (
   input  logic        ovr_wr_codes_i,
   input  logic        ovr_wr_trims_i,
   input  logic [13:0] ovr_wdata_i,
-  // to the analog bit
+  // to the analog bit, on bclk_i
   output logic [6:0]  code_e_o,
   output logic [6:0]  code_o_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
-  // in use, for the registers
+  // in use (RX side), for the registers
   output logic [13:0] codes_o,
   output logic [11:0] trims_o,
   // status
@@ -92,6 +94,10 @@ module rx_bit (
   logic [15:0] errcnt_q, errcnt_d;
   logic [6:0]  ovr_code_e_q, ovr_code_o_q;
   logic [5:0]  ovr_trim_e_q, ovr_trim_o_q;
+  logic [6:0]  tgt_e, tgt_o;
+  logic [5:0]  trim_e, trim_o;
+  logic [6:0]  use_code_e, use_code_o;
+  logic [5:0]  use_trim_e, use_trim_o;
 
   rst_sync u_brst_sync (
     .clk_i  (bclk_i),
@@ -135,9 +141,12 @@ module rx_bit (
     .word_o  (word_o)
   );
 
+  // PipeWords 7: a trim reaches the slicer through bit_ctl_cdc (up to 20 ns), the slicer, des2to8,
+  // the elastic buffer and des8to16's window before a word is made wholly at it (logic
+  // description, "Clocks and crossings")
   offset_cal #(
     .WordsPerStep (16),
-    .PipeWords    (4)
+    .PipeWords    (7)
   ) u_cal (
     .clk_i        (clk_i),
     .rst_ni       (rst_ni),
@@ -152,14 +161,12 @@ module rx_bit (
   );
 
   deskew_ctl #(
-    .MaxWin      (4),
-    .MaxCodeStep (8)
+    .MaxWin (4)
   ) u_deskew (
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
     .byte_valid_i  (byte_valid),
     .byte_i        (byte_d),
-    .wstb_i        (wstb_i),
     .sw_start_i    (sw_start_i),
     .recentre_i    (recentre_i),
     .span_i        (span_i),
@@ -173,9 +180,8 @@ module rx_bit (
     .ovr_en_i      (code_ovr_i),
     .ovr_e_i       (ovr_code_e_q),
     .ovr_o_i       (ovr_code_o_q),
-    .code_e_o      (code_e_o),
-    .code_o_o      (code_o_o),
-    .at_target_o   (at_target_o),
+    .tgt_e_o       (tgt_e),
+    .tgt_o_o       (tgt_o),
     .done_o        (desk_done_o),
     .fail_o        (desk_fail_o)
   );
@@ -230,11 +236,34 @@ module rx_bit (
   end
 
   // trims: offset_cal while it runs, else the override when enabled
-  assign trim_e_o = (trim_ovr_i && !cal_busy) ? ovr_trim_e_q : cal_trim_e;
-  assign trim_o_o = (trim_ovr_i && !cal_busy) ? ovr_trim_o_q : cal_trim_o;
+  assign trim_e = (trim_ovr_i && !cal_busy) ? ovr_trim_e_q : cal_trim_e;
+  assign trim_o = (trim_ovr_i && !cal_busy) ? ovr_trim_o_q : cal_trim_o;
 
-  assign codes_o = {code_o_o, code_e_o};
-  assign trims_o = {trim_o_o, trim_e_o};
+  // codes and trims into the bit's own word clock, codes in steps of at most 8
+  bit_ctl_cdc #(
+    .MaxCodeStep (8)
+  ) u_ctl_cdc (
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .tgt_e_i   (tgt_e),
+    .tgt_o_i   (tgt_o),
+    .trim_e_i  (trim_e),
+    .trim_o_i  (trim_o),
+    .code_e_o  (use_code_e),
+    .code_o_o  (use_code_o),
+    .trim_e_o  (use_trim_e),
+    .trim_o_o  (use_trim_o),
+    .arrived_o (at_target_o),
+    .bclk_i    (bclk_i),
+    .brst_ni   (brst_n),
+    .bcode_e_o (code_e_o),
+    .bcode_o_o (code_o_o),
+    .btrim_e_o (trim_e_o),
+    .btrim_o_o (trim_o_o)
+  );
+
+  assign codes_o = {use_code_o, use_code_e};
+  assign trims_o = {use_trim_o, use_trim_e};
 
   assign eb_valid_o  = byte_valid;
   assign cal_busy_o  = cal_busy;

@@ -3,12 +3,14 @@
 // Function: runs the training and keeps its status. Phases (architecture, "Training and logic";
 //   the training rules 1 to 4; the logic description has the word budget):
 //   CAL      sideband CmdIdle (data drivers idle), elastic buffers restarted, offset_cal on every
-//            bit (6 SAR steps of 4 + 16 words); a trim range error fails;
+//            bit (6 SAR steps of 7 + 16 words); a trim range error fails;
 //   PATTERN  sideband CmdPrbs (PRBS7 on all bits);
 //   DESKEW   the codes of both lines of every bit step together through the span, one code a
-//            step: PipeWords words ignored, CountWords words counted; then each bit's choice
-//            (deskew_ctl); no choice on some bit fails; the codes move to the chosen ones, the
-//            elastic buffers restart (their write clocks have moved);
+//            step of PipeWords + CountWords words: the next step's code is set one word before
+//            the step ends (it reaches the bit through its retiming, bit_ctl_cdc, while the last
+//            words are counted), PipeWords words ignored, CountWords words counted; then each
+//            bit's choice (deskew_ctl); no choice on some bit fails; the codes move to the chosen
+//            ones, the elastic buffers restart (their write clocks have moved);
 //   ALIGN    marker capture armed, sideband CmdFrames, each bit's first marker found, slips and
 //            whole-word delays applied (word_align);
 //   CHECK    CheckWords aligned words: every marker slot holds the marker on every bit, the
@@ -25,8 +27,8 @@
 //   settings (timeout_i per phase CAL..END, span_i); the sideband (sb_*, sb_ack_cmd_i the
 //   command an answer names); the word strobe
 //   wstb_o; controls and status of the 16 rx_bits and of word_align; the status outputs.
-// Topology: the state register, a word-phase flop, word counters (wait, phase time-out, step,
-//   word within step, check words, training words), retry and result registers.
+// Topology: the state register, a word-phase flop, word counters (wait, phase time-out, step and
+//   targeted step, word within step, check words, training words), retry and result registers.
 
 `timescale 1ns / 1ps
 
@@ -141,7 +143,8 @@ module train_seq
   logic        wstb_q;
   logic [7:0]  wait_q, wait_d;       // words in the current wait
   logic [11:0] tmo_q, tmo_d;         // words in the current phase
-  logic [6:0]  step_q, step_d;
+  logic [6:0]  step_q, step_d;       // the step whose words are counted
+  logic [6:0]  cstep_q, cstep_d;     // the step whose code is the target (one word ahead)
   logic [6:0]  rep_q, rep_d;         // the step whose counts are reported
   logic [3:0]  wc_q, wc_d;           // word within a step
   logic        pend_end_q, pend_end_d;
@@ -177,6 +180,7 @@ module train_seq
     wait_d      = wait_q;
     tmo_d       = tmo_q;
     step_d      = step_q;
+    cstep_d     = cstep_q;
     rep_d       = rep_q;
     wc_d        = wc_q;
     pend_end_d  = 1'b0;
@@ -277,6 +281,7 @@ module train_seq
           st_d        = StDskRamp;
           wait_d      = '0;
           step_d      = '0;
+          cstep_d     = '0;
           wc_d        = '0;
           nsteps_m1_d = recentre_q ? {1'b0, span_i, 1'b0} : 8'd127;
         end
@@ -288,6 +293,13 @@ module train_seq
         end
       end
       StDskStep: begin
+        // the next step's code is set one word before the step ends (first clock of word 10:
+        // it leaves the RX side at the start of word 11), so that it reaches the bit through
+        // its retiming (bit_ctl_cdc) and the pipeline while this step's last words are counted;
+        // the first counted word of the next step comes 5 words after it left (logic description)
+        if (word_a && wc_q == 4'(PipeWords + CountWords - 2) && {1'b0, step_q} != nsteps_m1_q) begin
+          cstep_d = step_q + 7'd1;
+        end
         if (word_b) begin
           if (wc_q == 4'(PipeWords + CountWords - 1)) begin
             wc_d       = '0;
@@ -472,6 +484,7 @@ module train_seq
       wait_q      <= '0;
       tmo_q       <= '0;
       step_q      <= '0;
+      cstep_q     <= '0;
       rep_q       <= '0;
       wc_q        <= '0;
       pend_end_q  <= 1'b0;
@@ -497,6 +510,7 @@ module train_seq
       wait_q      <= wait_d;
       tmo_q       <= tmo_d;
       step_q      <= step_d;
+      cstep_q     <= cstep_d;
       rep_q       <= rep_d;
       wc_q        <= wc_d;
       pend_end_q  <= pend_end_d;
@@ -523,7 +537,7 @@ module train_seq
   assign sw_recentre_o = recentre_q;
   assign sw_active_o   = (st_q == StDskRamp) || (st_q == StDskStep) || (st_q == StDskLast) ||
                          (st_q == StDskSearch);
-  assign sw_step_o     = step_q;
+  assign sw_step_o     = cstep_q;
   assign sw_rep_step_o = rep_q;
   assign sw_count_o    = (st_q == StDskStep) && (wc_q >= 4'(PipeWords));
   assign sw_step_end_o = pend_end_q;

@@ -21,7 +21,8 @@
 // read from +lane_dir=DIR (skew.hex, code_k.hex, code_perr.hex, trim_pone.hex) when given, or
 // written by the bench. Decisions come from an xorshift64 generator seeded by the bench.
 // Test hooks (set by the bench): dead[b] (bit b's slicers read 0), inject[b] (extra error
-// probability / 65536 on bit b's data decisions).
+// probability / 65536 on bit b's data decisions). For the bench's checks it keeps, per bit, the
+// codes and trims its last word was made at (w_code_e, w_code_o, w_trim_e, w_trim_o).
 
 `timescale 1ps / 1ps
 
@@ -69,6 +70,8 @@ module lane_standin (
   logic [7:0]  ring_d [16][Ring];
   bit          ring_idle [16][Ring];
   int          causality_errors = 0;
+  logic [6:0]  w_code_e [16], w_code_o [16];
+  logic [5:0]  w_trim_e [16], w_trim_o [16];
 
   function automatic int unsigned rand16();
     rng = rng ^ (rng << 13);
@@ -199,7 +202,11 @@ module lane_standin (
               q[2*i]   = decide(b, 0, m + i, int'(code_e_i[b]), int'(trim_e_i[b]));
               q[2*i+1] = decide(b, 1, m + i, int'(code_o_i[b]), int'(trim_o_i[b]));
             end
-            q_o[b] = q;
+            q_o[b]      = q;
+            w_code_e[b] = code_e_i[b];
+            w_code_o[b] = code_o_i[b];
+            w_trim_e[b] = trim_e_i[b];
+            w_trim_o[b] = trim_o_i[b];
           end
         end
       end

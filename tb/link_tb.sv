@@ -236,7 +236,8 @@ module link_tb;
   int  fd_trace = 0, fd_cal = 0;
   int  sweep_steps = 0;              // step ends seen in this run
   int  sweep_order_errors = 0;       // reported codes not in order 0, 1, 2, ...
-  int  sweep_code_errors = 0;        // a counted word made at a code other than the reported one
+  int  sweep_code_errors = 0;        // a counted decision made at a code other than its step's
+  int  cal_trim_errors = 0;          // a word counted by offset_cal made at another trim
   int  false_errors = 0;             // errors at a code whose decisions can't be wrong (perr 0)
   int  last_rep = -1;
   bit  mon_full_sweep = 1'b0;        // the sweep is a full one (order check)
@@ -253,27 +254,64 @@ module link_tb;
     end
   end
 
+  // Per bit: the codes and trims that each word was made at (the stand-in's w_code_*, w_trim_*)
+  // follow the word through a copy of the elastic buffer's entries and des8to16's window, so that
+  // every decision the RTL counts can be traced to the codes and trims it was made at (DR-10's
+  // retiming and the pipeline words). Also the error counts of each swept code (trace).
+  typedef logic [25:0] tag_t;        // {code_e, code_o, trim_e, trim_o}
+
   for (genvar gb = 0; gb < 16; gb++) begin : g_mon
+    tag_t tag_mem [4];
+    tag_t rtag;                      // the tag of the elastic buffer's output byte
+    tag_t wtag [4];                  // des8to16's window, wtag[0] the oldest byte
+    tag_t wd_tag [2];                // the bytes of des8to16's word
+    int   ee = 0, eo = 0;            // errors of the step so far
+
+    always @(posedge bclk[gb]) begin
+      if (u_rx.g_bit[gb].u_bit.u_eb.wr_run_q) begin
+        tag_mem[u_rx.g_bit[gb].u_bit.u_eb.wptr_q] <= {u_lane.w_code_e[gb], u_lane.w_code_o[gb],
+                                                      u_lane.w_trim_e[gb], u_lane.w_trim_o[gb]};
+      end
+    end
+
     always @(posedge rx_clk) begin
-      if (u_rx.u_seq.sw_count_o) begin
-        // the codes the lane sees while words are counted are the step's codes
-        if (code_e[gb] != u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q + u_rx.u_seq.step_q ||
-            code_o[gb] != u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q + u_rx.u_seq.step_q) begin
-          sweep_code_errors++;
+      logic [6:0] se, so;
+      logic [5:0] te, to;
+      int ce, co;
+      if (u_rx.g_bit[gb].u_bit.u_eb.rd_run) rtag <= tag_mem[u_rx.g_bit[gb].u_bit.u_eb.rptr_q];
+      if (u_rx.g_bit[gb].u_bit.u_eb.rvalid_q) wtag <= '{wtag[1], wtag[2], wtag[3], rtag};
+      if (u_rx.wstb) begin
+        int s0;
+        s0 = int'(u_rx.g_bit[gb].u_bit.slip_i);
+        wd_tag <= '{wtag[s0 / 8], wtag[(s0 + 15) / 8]};
+      end
+      // a counted byte of a sweep step: made at the step's codes
+      if (u_rx.u_seq.sw_count_o && u_rx.g_bit[gb].u_bit.u_eb.rvalid_q) begin
+        se = u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q + u_rx.u_seq.step_q;
+        so = u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q + u_rx.u_seq.step_q;
+        if (rtag[25:19] != se || rtag[18:12] != so) sweep_code_errors++;
+        ee += int'(u_rx.g_bit[gb].u_bit.u_deskew.err_e);
+        eo += int'(u_rx.g_bit[gb].u_bit.u_deskew.err_o);
+      end
+      // a word counted by offset_cal: made at the trims of its step
+      if (u_rx.g_bit[gb].u_bit.u_cal.counting) begin
+        te = u_rx.g_bit[gb].u_bit.u_cal.trim_e_q;
+        to = u_rx.g_bit[gb].u_bit.u_cal.trim_o_q;
+        for (int i = 0; i < 2; i++) begin
+          if (wd_tag[i][11:6] != te || wd_tag[i][5:0] != to) cal_trim_errors++;
         end
       end
       if (u_rx.u_seq.sw_step_end_o) begin
-        int ce, co, ee, eo;
         ce = int'(u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q) + int'(u_rx.u_seq.rep_q);
         co = int'(u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q) + int'(u_rx.u_seq.rep_q);
-        ee = int'(u_rx.g_bit[gb].u_bit.u_deskew.cnt_e_q);
-        eo = int'(u_rx.g_bit[gb].u_bit.u_deskew.cnt_o_q);
         if (u_lane.code_perr[(gb * 2) * 128 + ce] == 0 && ee != 0) false_errors++;
         if (u_lane.code_perr[(gb * 2 + 1) * 128 + co] == 0 && eo != 0) false_errors++;
         if (fd_trace != 0) begin
           $fwrite(fd_trace, "%0d,0,%0d,%0d,%0d\n", gb, ce, ee, 8 * 8);
           $fwrite(fd_trace, "%0d,1,%0d,%0d,%0d\n", gb, co, eo, 8 * 8);
         end
+        ee = 0;
+        eo = 0;
       end
       if (u_rx.g_bit[gb].u_bit.u_cal.last_word && fd_cal != 0) begin
         $fwrite(fd_cal, "%0d,0,%0d,%0d,%0d,%0d\n", gb, int'(u_rx.g_bit[gb].u_bit.u_cal.step_q) + 1,
@@ -283,6 +321,34 @@ module link_tb;
                 int'(u_rx.g_bit[gb].u_bit.u_cal.trim_o_q), int'(u_rx.g_bit[gb].u_bit.u_cal.tot_o),
                 16 * 8);
       end
+    end
+  end
+
+  // DR-10: the lane's codes and trims change only on a rising edge of the bit's own word clock,
+  // codes by at most 8 a change; the time of the last change of any lane code and of the last
+  // elastic-buffer restart (the buffers are restarted after the deskew's codes have arrived)
+  int     retime_errors = 0;         // a change of a bit's codes or trims off its word clock's edge
+  int     step_errors = 0;           // a code change of more than 8 codes
+  longint t_code_change = 0;         // ps
+  longint t_eb_restart = 0;          // ps
+
+  always @(posedge rx_clk) if (u_rx.eb_restart) t_eb_restart = $time;
+
+  for (genvar gb = 0; gb < 16; gb++) begin : g_retime
+    longint t_rise = -1;
+    logic [6:0] pe = '0, po = '0;
+    always @(posedge bclk[gb]) t_rise = $time;
+    always @(code_e[gb] or code_o[gb] or trim_e[gb] or trim_o[gb]) begin
+      int de, dd;
+      if (u_rx.g_bit[gb].u_bit.brst_n) begin   // (a reset clears them at once: not counted)
+        if ($time != t_rise) retime_errors++;
+        de = int'(code_e[gb]) - int'(pe);
+        dd = int'(code_o[gb]) - int'(po);
+        if (de > 8 || de < -8 || dd > 8 || dd < -8) step_errors++;
+        if (code_e[gb] != pe || code_o[gb] != po) t_code_change = $time;
+      end
+      pe = code_e[gb];
+      po = code_o[gb];
     end
   end
 
@@ -458,6 +524,8 @@ module link_tb;
     emit_hi = 0;
     emit_lo = 0;
     tb_ack = 1'b0;
+    retime_errors = 0;
+    step_errors = 0;
     u_lane.fwd_run = 1'b1;
     for (int b = 0; b < 16; b++) begin
       u_lane.dead[b]   = 1'b0;
@@ -481,6 +549,7 @@ module link_tb;
     sweep_order_errors = 0;
     sweep_code_errors  = 0;
     false_errors       = 0;
+    cal_trim_errors    = 0;
     for (int b = 0; b < 16; b++) tx_word[b] = 16'(trand());
     #20000;
   endtask
@@ -656,7 +725,7 @@ module link_tb;
       bring_up(urange(0, 15), ok);
       if (ok) run_mission(32);
       fe += false_errors;
-      if (!ok || mis_errors != 0 || false_errors != 0 || sweep_code_errors != 0) begin
+      if (!ok || mis_errors != 0 || false_errors != 0 || sweep_code_errors != 0 || cal_trim_errors != 0) begin
         bad++;
         why = $sformatf("run %0d: link %0b, %0d false errors, %0d counted at a wrong code, %0d word errors",
                         r, ok, false_errors, sweep_code_errors, mis_errors);
@@ -1127,6 +1196,22 @@ module link_tb;
            "eyes moved 6 codes: an 81-code sweep around each code re-centred every line within one code; words equal")))));
   endtask
 
+  // DR-10: a training on the default lane with random phases; every change of a bit's codes and
+  // trims reaches the lane on a rising edge of that bit's own word clock, no code moves by more
+  // than 8 at once, every decision counted in the sweep was made at its step's codes, every word
+  // offset_cal counted at its step's trims
+  task automatic t_dr10();
+    bit ok;
+    lane_default(7, 1'b0);
+    bring_up(urange(0, 15), ok);
+    if (ok) run_mission(16);
+    report("dr10_codes_on_bit_clock",
+           ok && mis_errors == 0 && retime_errors == 0 && step_errors == 0 && sweep_code_errors == 0 &&
+           cal_trim_errors == 0,
+           $sformatf("link %0b, word errors %0d; changes off the bit's clock edge %0d, steps over 8 codes %0d, swept decisions at another code %0d, calibration words at another trim %0d",
+                     ok, mis_errors, retime_errors, step_errors, sweep_code_errors, cal_trim_errors));
+  endtask
+
   // A late sideband answer: the TX's answer to the first CmdPrbs is held back until PATTERN has
   // timed out and the retry's CmdIdle has gone out, then arrives, just before the answer to
   // that CmdIdle. The RX must wait for the answer that names CmdIdle.
@@ -1193,6 +1278,7 @@ module link_tb;
     if (want("apb_override_codes_trims"))      t_apb_override();
     if (want("check_errors_retry"))            t_check_retry();
     if (want("recentre"))                      t_recentre();
+    if (want("dr10_codes_on_bit_clock"))       t_dr10();
     if (want("sideband_late_answer"))          t_late_answer();
   endtask
 
