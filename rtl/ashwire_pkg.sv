@@ -75,6 +75,25 @@ package ashwire_pkg;
     logic [15:0]       fail_bits;
   } st_t;
 
+  // ---- deskew: the state of one line's window tracking (window_track), relative codes ----
+  typedef struct packed {
+    logic       in_run;      // a passing run is open
+    logic       qual;        // it has reached the narrowest width
+    logic [6:0] run_a;       // its first code
+    logic       have_last;   // a qualifying run has ended
+    logic [6:0] last_end;    // its last code
+    logic       pend;        // a complete window waits for the end of its following region
+    logic [6:0] pb;          // its last code
+    logic [7:0] pc2;         // its doubled centre
+    logic [7:0] pmlo2;       // the doubled middle of the failing region before it
+    logic       fv;          // the latest finished window: valid
+    logic [7:0] fc2;         //   doubled centre
+    logic [7:0] fmlo2;       //   doubled middles of the failing regions before and after it
+    logic [7:0] fmhi2;
+    logic       hv;          // re-centre: the complete window holding the trained code, valid
+    logic [6:0] hc;          //   its centre
+  } line_st_t;
+
   // ---- a per-bit register access, APB clock to RX word clock (reqack_cdc); 16-bit answer ----
   localparam logic [1:0] BrCodes  = 2'd0;   // CODES: [6:0] e, [14:8] o
   localparam logic [1:0] BrTrims  = 2'd1;   // TRIMS: [5:0] e, [13:8] o

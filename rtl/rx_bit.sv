@@ -2,13 +2,15 @@
 //
 // Function: moves the bit's des2to8 words into the RX word clock (elastic_buf), packs them into
 //   16-bit words at the bit's slip (des8to16), delays them by whole words (word_delay), and
-//   holds the bit's offset calibration (offset_cal, both slicers), deskew training (deskew_ctl)
+//   holds the bit's offset calibration (offset_cal, both slicers), its part of the deskew
+//   training (deskew_ctl: error flags and code targets; the choice is deskew_engine's)
 //   and frame check (frame_check), the register overrides of its codes and trims, a saturating
 //   count of the frame checker's errors, and the retiming of its codes and trims into its own
 //   word clock (bit_ctl_cdc: they change only on an edge of that clock, DR-10).
 // Ports: clk_i, rst_ni (RX word clock, its synchronised reset); bclk_i (the bit's des2to8 ck250),
 //   brst_ni (the chip's reset, synchronised here into bclk_i); q_i (q0..q7 of des2to8); the
-//   common controls of train_seq and word_align (see rx_top); the override enables and the
+//   common controls of train_seq and word_align (see rx_top); the swept span's first codes and
+//   the trained codes from deskew_engine, and the error flags to it; the override enables and the
 //   override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
 //   register); the analog controls on bclk_i: code_e_o, code_o_o (deskew e6..e0, o6..o0) and
 //   trim_e_o, trim_o_o (slicer {t5, t4..t0}); the values in use for the registers (codes_o,
@@ -32,15 +34,15 @@ module rx_bit (
   input  logic        eb_restart_i,
   input  logic        cal_start_i,
   input  logic        sw_start_i,
-  input  logic        recentre_i,
-  input  logic [5:0]  span_i,
-  input  logic [6:0]  min_width_i,
   input  logic        sw_active_i,
   input  logic [6:0]  sw_step_i,
-  input  logic [6:0]  sw_rep_step_i,
   input  logic        sw_count_i,
   input  logic        sw_step_end_i,
-  input  logic        sw_finish_i,
+  // from deskew_engine
+  input  logic [6:0]  lo_e_i,
+  input  logic [6:0]  lo_o_i,
+  input  logic [6:0]  trained_e_i,
+  input  logic [6:0]  trained_o_i,
   input  logic [3:0]  slip_i,
   input  logic [2:0]  delay_i,
   input  logic        chk_clear_i,
@@ -67,8 +69,8 @@ module rx_bit (
   output logic        cal_done_o,
   output logic        cal_range_err_o,
   output logic        at_target_o,
-  output logic        desk_done_o,
-  output logic        desk_fail_o,
+  output logic        bad_e_o,
+  output logic        bad_o_o,
   output logic        mk_found_o,
   output logic [3:0]  mk_slip_o,
   output logic        raw_valid_o,
@@ -160,30 +162,27 @@ module rx_bit (
     .range_err_o  (cal_range_err_o)
   );
 
-  deskew_ctl #(
-    .MaxWin (4)
-  ) u_deskew (
+  deskew_ctl u_deskew (
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
     .byte_valid_i  (byte_valid),
     .byte_i        (byte_d),
     .sw_start_i    (sw_start_i),
-    .recentre_i    (recentre_i),
-    .span_i        (span_i),
-    .min_width_i   (min_width_i),
     .sw_active_i   (sw_active_i),
     .sw_step_i     (sw_step_i),
-    .sw_rep_step_i (sw_rep_step_i),
     .sw_count_i    (sw_count_i),
     .sw_step_end_i (sw_step_end_i),
-    .sw_finish_i   (sw_finish_i),
+    .bad_e_o       (bad_e_o),
+    .bad_o_o       (bad_o_o),
+    .lo_e_i        (lo_e_i),
+    .lo_o_i        (lo_o_i),
+    .trained_e_i   (trained_e_i),
+    .trained_o_i   (trained_o_i),
     .ovr_en_i      (code_ovr_i),
     .ovr_e_i       (ovr_code_e_q),
     .ovr_o_i       (ovr_code_o_q),
     .tgt_e_o       (tgt_e),
-    .tgt_o_o       (tgt_o),
-    .done_o        (desk_done_o),
-    .fail_o        (desk_fail_o)
+    .tgt_o_o       (tgt_o)
   );
 
   frame_check u_frame (

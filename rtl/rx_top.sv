@@ -19,9 +19,12 @@
 //     toggle request and acknowledge each through sync2; the status arrivals feed the watchdog;
 //   - pclk_i <-> clk_i, the per-bit registers: reqack_cdc, one request and its answer, each a
 //     held bus with a toggle through sync2;
+//   - clk_i -> each bclk_i: the bit's codes and trims (bit_ctl_cdc inside rx_bit), a held bus
+//     with a toggle request and acknowledge through sync2;
 //   - resets: rst_sync in clk_i and in each bclk_i (inside rx_bit); presetn_i is the APB's own,
 //     synchronised by the APB master's system.
-// Topology: 16 rx_bit, train_seq, word_align, rx_sideband, apb_regs, two snapshot_cdc,
+// Topology: 16 rx_bit, deskew_engine, train_seq, word_align, rx_sideband, apb_regs, two
+//   snapshot_cdc,
 //   reqack_cdc with the per-bit register multiplexer and write strobes.
 
 `timescale 1ns / 1ps
@@ -167,7 +170,10 @@ module rx_top
   logic [1:0]  retries;
   logic [15:0] train_words, fail_bits;
 
-  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_done, desk_fail;
+  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail;
+  logic [15:0]       bad_e, bad_o;
+  logic [15:0][6:0]  lo_e, lo_o, trained_e, trained_o;
+  logic              desk_busy, desk_done;
   logic [15:0]       mk_found, raw_valid, mk_err, chk_err, is_marker, is_end;
   logic [15:0][3:0]  mk_slip, slip;
   logic [15:0][2:0]  delay;
@@ -219,7 +225,8 @@ module rx_top
     .sw_step_end_o  (sw_step_end),
     .sw_finish_o    (sw_finish),
     .at_target_i    (at_target),
-    .desk_done_i    (desk_done),
+    .desk_busy_i    (desk_busy),
+    .desk_done_i    ({16{desk_done}}),
     .desk_fail_i    (desk_fail),
     .al_clear_o     (al_clear),
     .al_capture_o   (al_capture),
@@ -265,6 +272,28 @@ module rx_top
     .spread_err_o (al_spread)
   );
 
+  // ---- the deskew choice of the 16 bits: one engine visiting them in turn ----
+  deskew_engine u_desk (
+    .clk_i         (clk_i),
+    .rst_ni        (rst_n),
+    .sw_start_i    (sw_start),
+    .recentre_i    (sw_recentre),
+    .span_i        (cfg.span),
+    .min_width_i   (cfg.min_width),
+    .sw_rep_step_i (sw_rep_step),
+    .sw_step_end_i (sw_step_end),
+    .sw_finish_i   (sw_finish),
+    .bad_e_i       (bad_e),
+    .bad_o_i       (bad_o),
+    .lo_e_o        (lo_e),
+    .lo_o_o        (lo_o),
+    .trained_e_o   (trained_e),
+    .trained_o_o   (trained_o),
+    .busy_o        (desk_busy),
+    .done_o        (desk_done),
+    .fail_o        (desk_fail)
+  );
+
   // ---- the 16 bits ----
   for (genvar b = 0; b < 16; b++) begin : g_bit
     rx_bit u_bit (
@@ -277,15 +306,14 @@ module rx_top
       .eb_restart_i    (eb_restart),
       .cal_start_i     (cal_start),
       .sw_start_i      (sw_start),
-      .recentre_i      (sw_recentre),
-      .span_i          (cfg.span),
-      .min_width_i     (cfg.min_width),
       .sw_active_i     (sw_active),
       .sw_step_i       (sw_step),
-      .sw_rep_step_i   (sw_rep_step),
       .sw_count_i      (sw_count),
       .sw_step_end_i   (sw_step_end),
-      .sw_finish_i     (sw_finish),
+      .lo_e_i          (lo_e[b]),
+      .lo_o_i          (lo_o[b]),
+      .trained_e_i     (trained_e[b]),
+      .trained_o_i     (trained_o[b]),
       .slip_i          (slip[b]),
       .delay_i         (delay[b]),
       .chk_clear_i     (chk_clear),
@@ -308,8 +336,8 @@ module rx_top
       .cal_done_o      (cal_done[b]),
       .cal_range_err_o (cal_range[b]),
       .at_target_o     (at_target[b]),
-      .desk_done_o     (desk_done[b]),
-      .desk_fail_o     (desk_fail[b]),
+      .bad_e_o         (bad_e[b]),
+      .bad_o_o         (bad_o[b]),
       .mk_found_o      (mk_found[b]),
       .mk_slip_o       (mk_slip[b]),
       .raw_valid_o     (raw_valid[b]),

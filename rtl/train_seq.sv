@@ -8,9 +8,9 @@
 //   DESKEW   the codes of both lines of every bit step together through the span, one code a
 //            step of PipeWords + CountWords words: the next step's code is set one word before
 //            the step ends (it reaches the bit through its retiming, bit_ctl_cdc, while the last
-//            words are counted), PipeWords words ignored, CountWords words counted; then each
-//            bit's choice (deskew_ctl); no choice on some bit fails; the codes move to the chosen
-//            ones, the elastic buffers restart (their write clocks have moved);
+//            words are counted), PipeWords words ignored, CountWords words counted; then the
+//            choice of every bit (deskew_engine); no choice on some bit fails; the codes move to
+//            the chosen ones, the elastic buffers restart (their write clocks have moved);
 //   ALIGN    marker capture armed, sideband CmdFrames, each bit's first marker found, slips and
 //            whole-word delays applied (word_align);
 //   CHECK    CheckWords aligned words: every marker slot holds the marker on every bit, the
@@ -25,8 +25,8 @@
 //   train_words_o: words (16-bit, 125 MHz) from the start of the request to data-valid.
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); requests (start_i, recentre_i),
 //   settings (timeout_i per phase CAL..END, span_i); the sideband (sb_*, sb_ack_cmd_i the
-//   command an answer names); the word strobe
-//   wstb_o; controls and status of the 16 rx_bits and of word_align; the status outputs.
+//   command an answer names); the word strobe wstb_o; controls and status of the 16 rx_bits,
+//   of deskew_engine and of word_align; the status outputs.
 // Topology: the state register, a word-phase flop, word counters (wait, phase time-out, step and
 //   targeted step, word within step, check words, training words), retry and result registers.
 
@@ -69,6 +69,7 @@ module train_seq
   output logic             sw_step_end_o,
   output logic             sw_finish_o,
   input  logic [15:0]      at_target_i,
+  input  logic             desk_busy_i,    // deskew_engine: a turn of its ring is under way
   input  logic [15:0]      desk_done_i,
   input  logic [15:0]      desk_fail_i,
   output logic             al_clear_o,
@@ -287,7 +288,7 @@ module train_seq
         end
       end
       StDskRamp: begin
-        if (wait_q != '0 && (&at_target_i) && word_b) begin
+        if (wait_q != '0 && !desk_busy_i && (&at_target_i) && word_b) begin
           st_d = StDskStep;
           wc_d = '0;
         end

@@ -1,162 +1,120 @@
-// window_track: finds the complete windows in one deskew line's error map, code by code.
+// window_track: one step of the window search on one deskew line's error map (combinational).
 //
-// Function: fed one code at a time in rising order (step_i with code_i and pass_i: no error at
-//   that code), it records up to MaxWin complete windows: runs of passing codes at least
-//   min_width_i codes long with a failing code on each side inside the swept span lo_i..hi_i
-//   (a run touching lo_i or hi_i is incomplete). A failing code always ends a run, so a gap of
-//   one failing code between two eyes is never stepped over (the training rules, rule 2); a passing
-//   run shorter than min_width_i (a ragged eye edge) counts as failing codes. For each window it
-//   keeps a, b (first and last passing code) and the doubled middles of the failing regions
-//   before and after it, mid_lo2 and mid_hi2: the eye's neighbours' boundaries, half a UI from
-//   its centre on either side, which the pair rule uses (deskew_ctl). Where a failing region is
-//   cut by the end of the span its middle is taken at the cut region's middle, which lies nearer
-//   the window than the true one (so the rule is only made stricter).
-// Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); start_i (clear; span lo_i..hi_i;
-//   min_width_i); step_i, code_i, pass_i (one swept code); finish_i (after the last code);
-//   win_valid_o, win_a_o, win_b_o, win_mid_lo2_o, win_mid_hi2_o (MaxWin entries, earliest
-//   first).
-// Topology: run tracker (in-run flag, run start, end of the last qualifying run) and MaxWin
-//   window registers with a pending index for the window whose following region is still open.
+// Function: the line's state st_i (line_st_t) and one swept code (step_i with code_i, a code
+//   relative to the swept span's first code, and pass_i: no error at that code), or the end of
+//   the sweep (finish_i), give the next state st_o. Codes arrive in rising order. A complete
+//   window is a run of passing codes at least min_width_i codes long with a failing code on each
+//   side inside the swept span 0..hi_i (a run that starts at code 0 or is still open at hi_i is
+//   incomplete). A failing code always ends a run, so a gap of one failing code between two eyes
+//   is never stepped over (the training rules, rule 2); a passing run shorter than min_width_i
+//   (a ragged eye edge) counts as failing codes. A window is described by its doubled centre
+//   c2 = a + b (a, b its first and last passing codes) and the doubled middles of the failing
+//   regions before and after it, mlo2 and mhi2: the eye's neighbour boundaries, half a UI from
+//   its centre on either side, which the pair rule uses (deskew_engine). mlo2 = (last code of the
+//   last qualifying run before it) + a, or a - 1 when none; mhi2 = b + (first code of the next
+//   qualifying run), or b + 1 + hi when none (where a failing region is cut by the end of the span
+//   its middle is taken at the cut region's middle, nearer the window than the true one, so the
+//   rule is only made stricter). A complete window waits (pend) until the next run reaches
+//   min_width_i codes, or the sweep ends: then its mhi2 is known and it becomes the line's latest
+//   finished window (fv, fc2, fmlo2, fmhi2) and fin_o is high. Nothing else is kept: windows are
+//   judged as they finish. Re-centre: the complete window holding trel_i (the trained code,
+//   relative) is kept (hv, hc, its centre); windows are disjoint, so there is at most one.
+//   clear_i: the state at the start of a sweep.
+// Ports: st_i, clear_i, step_i, code_i, pass_i, finish_i, min_width_i, hi_i, trel_i; st_o, fin_o.
+// Topology: run-length compare, three adders (centre, lower and upper middle), the re-centre
+//   compare; no flops (the state is kept by deskew_engine).
 
 `timescale 1ns / 1ps
 
-module window_track #(
-  parameter int unsigned MaxWin = 4  // windows kept a line (128 codes hold at most 3 at a 31-code UI)
-) (
-  input  logic                   clk_i,
-  input  logic                   rst_ni,
-  input  logic                   start_i,
-  input  logic [6:0]             lo_i,
-  input  logic [6:0]             hi_i,
-  input  logic [6:0]             min_width_i,
-  input  logic                   step_i,
-  input  logic [6:0]             code_i,
-  input  logic                   pass_i,
-  input  logic                   finish_i,
-  output logic [MaxWin-1:0]      win_valid_o,
-  output logic [MaxWin-1:0][6:0] win_a_o,
-  output logic [MaxWin-1:0][6:0] win_b_o,
-  output logic [MaxWin-1:0][8:0] win_mid_lo2_o,
-  output logic [MaxWin-1:0][8:0] win_mid_hi2_o
+module window_track
+  import ashwire_pkg::*;
+(
+  input  line_st_t   st_i,
+  input  logic       clear_i,
+  input  logic       step_i,
+  input  logic [6:0] code_i,
+  input  logic       pass_i,
+  input  logic       finish_i,
+  input  logic [6:0] min_width_i,
+  input  logic [6:0] hi_i,
+  input  logic [6:0] trel_i,
+  output line_st_t   st_o,
+  output logic       fin_o
 );
 
-  localparam int unsigned IdxW = $clog2(MaxWin);
+  logic [6:0] start;       // first code of the run that holds code_i
+  logic [7:0] len;         // its length up to code_i
+  logic       newly_qual;  // it reaches min_width codes at code_i
+  logic [6:0] b;           // last code of a run that a failing code_i closes
+  logic [7:0] c2, mlo2;    // the window [run_a, b]
+  logic [7:0] mhi2;        // the pending window's upper middle
 
-  logic                   in_run_q, in_run_d;
-  logic [6:0]             run_a_q, run_a_d;
-  logic                   have_last_q, have_last_d;  // a qualifying run has ended
-  logic [6:0]             last_end_q, last_end_d;
-  logic [IdxW:0]          nwin_q, nwin_d;
-  logic                   pend_q, pend_d;            // window nwin-1 waits for its next run
-  logic [MaxWin-1:0]      valid_q, valid_d;
-  logic [MaxWin-1:0][6:0] a_q, a_d, b_q, b_d;
-  logic [MaxWin-1:0][8:0] mlo_q, mlo_d, mhi_q, mhi_d;
-  logic [6:0]             lo_q, hi_q;
-
-  // length of the run that ends just before code_i (or includes hi at finish)
-  logic [7:0] len_end, len_fin;
-  assign len_end = {1'b0, code_i} - {1'b0, run_a_q};
-  assign len_fin = {1'b0, hi_q} - {1'b0, run_a_q} + 8'd1;
-
-  logic [IdxW-1:0] pidx;
-  assign pidx = IdxW'(nwin_q - (IdxW+1)'(1));
+  assign start      = st_i.in_run ? st_i.run_a : code_i;
+  assign len        = {1'b0, code_i} - {1'b0, start} + 8'd1;
+  assign newly_qual = pass_i && !(st_i.in_run && st_i.qual) && (len >= {1'b0, min_width_i});
+  assign b          = code_i - 7'd1;
+  assign c2         = {1'b0, st_i.run_a} + {1'b0, b};
+  assign mlo2       = st_i.have_last ? ({1'b0, st_i.last_end} + {1'b0, st_i.run_a})
+                                     : ({1'b0, st_i.run_a} - 8'd1);
+  assign mhi2       = {1'b0, st_i.pb} + (finish_i ? ({1'b0, hi_i} + 8'd1) : {1'b0, start});
 
   always_comb begin
-    in_run_d    = in_run_q;
-    run_a_d     = run_a_q;
-    have_last_d = have_last_q;
-    last_end_d  = last_end_q;
-    nwin_d      = nwin_q;
-    pend_d      = pend_q;
-    valid_d     = valid_q;
-    a_d         = a_q;
-    b_d         = b_q;
-    mlo_d       = mlo_q;
-    mhi_d       = mhi_q;
-
-    if (start_i) begin
-      in_run_d    = 1'b0;
-      have_last_d = 1'b0;
-      nwin_d      = '0;
-      pend_d      = 1'b0;
-      valid_d     = '0;
+    st_o  = st_i;
+    fin_o = 1'b0;
+    if (clear_i) begin
+      st_o.in_run    = 1'b0;
+      st_o.qual      = 1'b0;
+      st_o.have_last = 1'b0;
+      st_o.pend      = 1'b0;
+      st_o.fv        = 1'b0;
+      st_o.hv        = 1'b0;
     end else if (step_i) begin
       if (pass_i) begin
-        if (!in_run_q) begin
-          in_run_d = 1'b1;
-          run_a_d  = code_i;
+        st_o.in_run = 1'b1;
+        st_o.run_a  = start;
+        if (newly_qual) begin
+          st_o.qual = 1'b1;
+          // a qualifying run starts: the pending window's following region ends before it
+          if (st_i.pend) begin
+            st_o.fv    = 1'b1;
+            st_o.fc2   = st_i.pc2;
+            st_o.fmlo2 = st_i.pmlo2;
+            st_o.fmhi2 = mhi2;
+            st_o.pend  = 1'b0;
+            fin_o      = 1'b1;
+          end
         end
-      end else if (in_run_q) begin
-        in_run_d = 1'b0;
-        if (len_end >= {1'b0, min_width_i}) begin
-          // a qualifying run [run_a, code-1]: it closes the pending window's following region
-          if (pend_q) begin
-            mhi_d[pidx] = {2'b00, b_q[pidx]} + {2'b00, run_a_q};
-            pend_d      = 1'b0;
+      end else if (st_i.in_run) begin
+        st_o.in_run = 1'b0;
+        st_o.qual   = 1'b0;
+        if (st_i.qual) begin
+          // a qualifying run [run_a, b] ends; complete unless it started at the span's first code
+          if (st_i.run_a != 7'd0) begin
+            st_o.pend  = 1'b1;
+            st_o.pb    = b;
+            st_o.pc2   = c2;
+            st_o.pmlo2 = mlo2;
+            if (st_i.run_a <= trel_i && trel_i <= b) begin
+              st_o.hv = 1'b1;
+              st_o.hc = c2[7:1];
+            end
           end
-          // complete if it did not start at the span's first code
-          if (run_a_q != lo_q && nwin_q < (IdxW+1)'(MaxWin)) begin
-            valid_d[nwin_q[IdxW-1:0]] = 1'b1;
-            a_d[nwin_q[IdxW-1:0]]     = run_a_q;
-            b_d[nwin_q[IdxW-1:0]]     = code_i - 7'd1;
-            mlo_d[nwin_q[IdxW-1:0]]   = have_last_q ? ({2'b00, last_end_q} + {2'b00, run_a_q})
-                                                    : ({2'b00, lo_q} + {2'b00, run_a_q} - 9'd1);
-            mhi_d[nwin_q[IdxW-1:0]]   = {2'b00, code_i} + {2'b00, hi_q};  // (b+1) + hi until a run follows
-            nwin_d                    = nwin_q + (IdxW+1)'(1);
-            pend_d                    = 1'b1;
-          end
-          have_last_d = 1'b1;
-          last_end_d  = code_i - 7'd1;
+          st_o.have_last = 1'b1;
+          st_o.last_end  = b;
         end
       end
     end else if (finish_i) begin
-      // a run still open at hi: incomplete, but it bounds the pending window's region
-      if (in_run_q && len_fin >= {1'b0, min_width_i} && pend_q) begin
-        mhi_d[pidx] = {2'b00, b_q[pidx]} + {2'b00, run_a_q};
+      if (st_i.pend) begin
+        st_o.fv    = 1'b1;
+        st_o.fc2   = st_i.pc2;
+        st_o.fmlo2 = st_i.pmlo2;
+        st_o.fmhi2 = mhi2;
+        fin_o      = 1'b1;
       end
-      in_run_d = 1'b0;
-      pend_d   = 1'b0;
+      st_o.in_run = 1'b0;
+      st_o.qual   = 1'b0;
+      st_o.pend   = 1'b0;
     end
   end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      in_run_q    <= 1'b0;
-      run_a_q     <= '0;
-      have_last_q <= 1'b0;
-      last_end_q  <= '0;
-      nwin_q      <= '0;
-      pend_q      <= 1'b0;
-      valid_q     <= '0;
-      a_q         <= '0;
-      b_q         <= '0;
-      mlo_q       <= '0;
-      mhi_q       <= '0;
-      lo_q        <= '0;
-      hi_q        <= 7'd127;
-    end else begin
-      in_run_q    <= in_run_d;
-      run_a_q     <= run_a_d;
-      have_last_q <= have_last_d;
-      last_end_q  <= last_end_d;
-      nwin_q      <= nwin_d;
-      pend_q      <= pend_d;
-      valid_q     <= valid_d;
-      a_q         <= a_d;
-      b_q         <= b_d;
-      mlo_q       <= mlo_d;
-      mhi_q       <= mhi_d;
-      if (start_i) begin
-        lo_q <= lo_i;
-        hi_q <= hi_i;
-      end
-    end
-  end
-
-  assign win_valid_o   = valid_q;
-  assign win_a_o       = a_q;
-  assign win_b_o       = b_q;
-  assign win_mid_lo2_o = mlo_q;
-  assign win_mid_hi2_o = mhi_q;
 
 endmodule

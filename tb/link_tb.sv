@@ -287,8 +287,8 @@ module link_tb;
       end
       // a counted byte of a sweep step: made at the step's codes
       if (u_rx.u_seq.sw_count_o && u_rx.g_bit[gb].u_bit.u_eb.rvalid_q) begin
-        se = u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q + u_rx.u_seq.step_q;
-        so = u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q + u_rx.u_seq.step_q;
+        se = u_rx.u_desk.lo_e_q[gb] + u_rx.u_seq.step_q;
+        so = u_rx.u_desk.lo_o_q[gb] + u_rx.u_seq.step_q;
         if (rtag[25:19] != se || rtag[18:12] != so) sweep_code_errors++;
         ee += int'(u_rx.g_bit[gb].u_bit.u_deskew.err_e);
         eo += int'(u_rx.g_bit[gb].u_bit.u_deskew.err_o);
@@ -302,8 +302,8 @@ module link_tb;
         end
       end
       if (u_rx.u_seq.sw_step_end_o) begin
-        ce = int'(u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q) + int'(u_rx.u_seq.rep_q);
-        co = int'(u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q) + int'(u_rx.u_seq.rep_q);
+        ce = int'(u_rx.u_desk.lo_e_q[gb]) + int'(u_rx.u_seq.rep_q);
+        co = int'(u_rx.u_desk.lo_o_q[gb]) + int'(u_rx.u_seq.rep_q);
         if (u_lane.code_perr[(gb * 2) * 128 + ce] == 0 && ee != 0) false_errors++;
         if (u_lane.code_perr[(gb * 2 + 1) * 128 + co] == 0 && eo != 0) false_errors++;
         if (fd_trace != 0) begin
