@@ -5,7 +5,7 @@
 //   - the logic bench (default): runs the tests listed in run_tests, each printed as
 //     "test NAME PASS|FAIL|KNOWN-MISS: reason", then "tests = N", "failures = N",
 //     "known_misses = N". A test in known_miss that fails is counted as a known miss, not a
-//     failure (none is listed now). +only=NAME runs one test.
+//     failure (the list is below, with its reasons). +only=NAME runs one test.
 //   - the training harness (+lane_dir=DIR, read by lane_standin): one training of all 16 bits on
 //     the lane in DIR with random clock phases from +seed=N; prints train_word_clocks = N (the
 //     RTL's count of 16-bit words from the start of training to data-valid, or to the error flag),
@@ -334,6 +334,16 @@ module link_tb;
 
   always @(posedge rx_clk) if (u_rx.eb_restart) t_eb_restart = $time;
 
+  // the largest word delay of word alignment met in the bench (reported by dr3_random_phases)
+  int max_delay_seen = 0;
+  always @(posedge rx_clk) begin
+    if (u_rx.u_seq.al_apply_o) begin
+      for (int b = 0; b < 16; b++) begin
+        if (int'(u_rx.u_align.dly_q[b]) > max_delay_seen) max_delay_seen = int'(u_rx.u_align.dly_q[b]);
+      end
+    end
+  end
+
   for (genvar gb = 0; gb < 16; gb++) begin : g_retime
     longint t_rise = -1;
     logic [6:0] pe = '0, po = '0;
@@ -386,16 +396,6 @@ module link_tb;
     end
   end
 
-  // the largest word delay of word alignment met in the bench (reported by dr3_random_phases)
-  int max_delay_seen = 0;
-  always @(posedge rx_clk) begin
-    if (u_rx.u_seq.al_apply_o) begin
-      for (int b = 0; b < 16; b++) begin
-        if (int'(u_rx.u_align.dly_q[b]) > max_delay_seen) max_delay_seen = int'(u_rx.u_align.dly_q[b]);
-      end
-    end
-  end
-
   // +debug: the sequencer's states as they change
   bit debug = 1'b0;
   initial debug = $test$plusargs("debug");
@@ -443,6 +443,7 @@ module link_tb;
       u_lane.code_k[idx]    = unsigned'(k);
       u_lane.code_perr[idx] = unsigned'(int'($floor(p * 65536.0 + 0.5)));
     end
+    u_lane.have_delay = 1'b0;   // the stand-in derives the line delays from k (set_latency)
     line_x0[b][l]  = x0;
     line_cpu[b][l] = cpu;
   endfunction
@@ -504,6 +505,7 @@ module link_tb;
     kmax = 0;
     for (int i = 0; i < 16 * 2 * 128; i++) if (int'(u_lane.code_k[i]) > kmax) kmax = int'(u_lane.code_k[i]);
     u_lane.lat_ui = (kmax + 8 > 16) ? kmax + 8 : 16;
+    if (!u_lane.have_delay) u_lane.derive_delays();
   endfunction
 
   // ---------------------------------------------------------------------------------------------
@@ -614,8 +616,10 @@ module link_tb;
   //     the residue lies below one LSB only without noise; with 0.4 LSB of slicer noise the last
   //     comparison goes the wrong way when the offset lies within a few hundredths of an LSB
   //     above a code, and a residue a few hundredths above one LSB occurs (on one slicer of 32 in
-  //     the bench's run). Rounding to the nearer code needs a seventh comparison, a change of the
-  //     shared interface. The nearly noise-free case is offset_cal_quiet_within_1lsb.
+  //     the first bench's draws, 1.01 LSB; the draws have changed with the bench since, and the
+  //     case can pass, but its cause stays). Rounding to the nearer code needs a seventh
+  //     comparison, a change of the shared interface. The nearly noise-free case is
+  //     offset_cal_quiet_within_1lsb.
   string known_miss [$] = {"offset_cal_within_1lsb"};
   string only = "";
 
@@ -1212,6 +1216,72 @@ module link_tb;
                      ok, mis_errors, retime_errors, step_errors, sweep_code_errors, cal_trim_errors));
   endtask
 
+  // The elastic buffers under real phase movement: each bit's word clock moves with its e line's
+  // delay (1446 ps over the 127 codes, the deskew's range at slow, its header). After training
+  // (the buffers restarted once the deskew's codes arrived, checked here), the lane is made one
+  // whose decisions can't be wrong at any code (each line's k at its trained code everywhere,
+  // perr 0), and the codes of all 16 bits are walked by override over the whole range, 0 to 127
+  // and back, in steps of 8, while mission words flow: a slip or a corrupted word of an elastic
+  // buffer shows as a word error or a lost word.
+  task automatic t_eb_walk();
+    bit ok, pass, restart_ok;
+    int nwords;
+    string why;
+    int targets [4] = '{0, 127, 0, -1};
+    lane_default(3, 1'b1);
+    for (int i = 0; i < 32; i++) begin
+      for (int c = 0; c < 128; c++) u_lane.code_delay[i * 128 + c] = unsigned'((1446 * c + 63) / 127);
+    end
+    u_lane.have_delay = 1'b1;
+    bring_up(urange(0, 15), ok);
+    restart_ok = ok && t_eb_restart > t_code_change;
+    pass = ok && restart_ok;
+    why  = !ok ? "no link" : (!restart_ok ? "the codes moved after the last elastic-buffer restart" : "");
+    if (pass) begin
+      logic [31:0] v;
+      logic [15:0][6:0] te, to;
+      for (int b = 0; b < 16; b++) begin
+        te[b] = code_e[b];
+        to[b] = code_o[b];
+        for (int c = 0; c < 128; c++) begin
+          u_lane.code_k[(b * 2) * 128 + c]        = u_lane.code_k[(b * 2) * 128 + int'(te[b])];
+          u_lane.code_k[(b * 2 + 1) * 128 + c]    = u_lane.code_k[(b * 2 + 1) * 128 + int'(to[b])];
+          u_lane.code_perr[(b * 2) * 128 + c]     = 0;
+          u_lane.code_perr[(b * 2 + 1) * 128 + c] = 0;
+        end
+      end
+      run_mission(16);
+      nwords = mis_words;
+      foreach (targets[i]) begin
+        for (int b = 0; b < 16; b++) begin
+          if (targets[i] < 0) v = {17'd0, to[b], 1'b0, te[b]};
+          else v = {17'd0, 7'(targets[i]), 1'b0, 7'(targets[i])};
+          wr(a_codes(b), v);
+        end
+        wr(ACtrl, 32'h4);
+        wait_words(80);     // 127 codes at 8 a transfer of about 3 words
+        for (int b = 0; b < 16; b++) begin
+          logic [6:0] want;
+          want = (targets[i] < 0) ? te[b] : 7'(targets[i]);
+          if (code_e[b] != want || code_o[b] != ((targets[i] < 0) ? to[b] : want)) begin
+            pass = 1'b0;
+            why  = $sformatf("bit %0d: codes %0d/%0d not at the walk's target", b, code_e[b], code_o[b]);
+          end
+        end
+      end
+      wr(ACtrl, 32'h0);
+      run_mission(16);
+      nwords = mis_words - nwords;
+      if (pass && (mis_errors != 0 || nwords < 4 * 80 + 16 - 8)) begin
+        pass = 1'b0;
+        why  = $sformatf("%0d word errors, %0d words received during the walks", mis_errors, nwords);
+      end
+    end
+    report("eb_code_walk", pass, pass ?
+           $sformatf("buffers restarted after the deskew's codes arrived; codes of all 16 bits walked 0, 127, 0 and back (word clocks moved up to 1446 ps): %0d words on each bit, all equal, none lost",
+                     nwords) : why);
+  endtask
+
   // A late sideband answer: the TX's answer to the first CmdPrbs is held back until PATTERN has
   // timed out and the retry's CmdIdle has gone out, then arrives, just before the answer to
   // that CmdIdle. The RX must wait for the answer that names CmdIdle.
@@ -1279,6 +1349,7 @@ module link_tb;
     if (want("check_errors_retry"))            t_check_retry();
     if (want("recentre"))                      t_recentre();
     if (want("dr10_codes_on_bit_clock"))       t_dr10();
+    if (want("eb_code_walk"))                  t_eb_walk();
     if (want("sideband_late_answer"))          t_late_answer();
   endtask
 
