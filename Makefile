@@ -83,8 +83,15 @@ train-harness:
 	  -Wno-UNUSEDPARAM -Wno-DECLFILENAME -Wno-ZERODLY --top-module link_tb -Mdir $(OUT)/obj \
 	  $(RTL_SRC) tb/lane_standin.sv tb/link_tb.sv > $(OUT)/build.log 2>&1 || { tail -30 $(OUT)/build.log; exit 1; }
 
-# Synthesis check: Yosys (read_slang built in) synthesises the TX top and the RX top.
+# Synthesis check: Yosys (read_slang built in) synthesises the TX top and the RX top with their
+# hierarchy kept, and prints the cells of each module and of the whole (stat).
 rtl-synth:
 	@mkdir -p $(OUT)
-	yosys -q -l $(OUT)/synth_tx_top.log -p "read_slang $(RTL_SRC) --top tx_top; synth -top tx_top; check -assert; stat"
-	yosys -q -l $(OUT)/synth_rx_top.log -p "read_slang $(RTL_SRC) --top rx_top; synth -top rx_top; check -assert; stat"
+	@for top in tx_top rx_top; do \
+	  yosys -q -l $(OUT)/synth_$$top.log -p "read_slang $(RTL_SRC) --top $$top --keep-hierarchy; synth -top $$top; check -assert; tee -q -o $(OUT)/stat_$$top.txt stat" || exit 1; \
+	  echo "== $$top (Yosys stat, $(OUT)/stat_$$top.txt): module, instances, cells and flops of all its instances"; \
+	  awk '/^=== design hierarchy/{m=""} /^=== /{if ($$2 != "design") {m=$$2; sub(/[$$].*/, "", m); n[m]++}} \
+	       / cells$$/{if (m != "") c[m] += $$1} /[$$]_.*DFF/{if (m != "") f[m] += $$1} \
+	       END{for (k in c) {printf "  %-16s %3d %7d %6d\n", k, n[k], c[k], f[k]; tc += c[k]; tf += f[k]} \
+	           printf "  %-16s %3s %7d %6d\n", "total", "-", tc, tf}' $(OUT)/stat_$$top.txt | sort -k3 -n -r; \
+	done
