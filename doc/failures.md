@@ -311,3 +311,40 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
 - **The SAR lands up to one LSB (and a little more with noise) from the offset.** Open: a known
   miss of the bench (offset_cal_within_1lsb); the shared interface's SAR truncates; rounding needs a
   seventh comparison.
+- **Codes and trims changed on the RX word clock (DR-10).** The first build put each bit's deskew
+  codes and slicer trims out from RX-word-clock registers, so a change could land anywhere in the
+  bit's sampling cycle, against DR-10 and the deskew and slicer cells' headers. Fix: bit_ctl_cdc
+  retimes them into the bit's own word clock (a request/acknowledge handshake with a held bus) and
+  walks the codes at most 8 a transfer; the bench checks that every change reaches the lane on that
+  clock's edge (dr10_codes_on_bit_clock).
+- **The retiming ate the pipeline words.** The handshake delays a change by up to 16 ns, so 4
+  ignored words no longer covered a code step in hardware (by the cells' headers) nor a trim step
+  in the stand-in: with 4 ignored words a calibration step, 165 words were counted at the previous
+  trim (a copy of the tree, bench test dr10_codes_on_bit_clock, 2026-12-20). Fix: the sweep sets
+  the next step's code one word before the step ends (12 words a code kept), and offset_cal
+  ignores 7 words a step (18 words more in CAL).
+- **The elastic buffers were never shown under a moving clock.** The stand-in kept each bit's word
+  clock at a fixed phase while its codes moved. Fix: the stand-in moves it with the e line's delay
+  (code_delay.hex, or derived from k); eb_code_walk walks every bit's codes over the whole range in
+  mission with 1446 ps of movement: no word lost or wrong (and 956 word errors when the movement is
+  made 9000 ps, a changed copy, so the test can fail).
+- **A late sideband answer could be taken for the next command's.** The answer was a toggle, so
+  any answer ended any wait. Fix: the answer is a pulse as long as its command's, and the RX waits
+  for the one that names the command it sent (sideband_late_answer; the old behaviour on a changed
+  copy: "it took the late answer").
+- **The RX logic was too large.** rx_top synthesised flat to 93,838 cells and 14,916 flops, far too
+  many for a flow run in CI. Causes (Yosys stat per module): each of the 16 bits kept up to four
+  windows a line and searched every pair after the sweep (deskew_ctl and window_track, 63,700
+  cells); every per-bit register had a copy on each side of the APB crossing (about 2,450 flops);
+  7-word delays (the bench met at most 1); word alignment by a strobe count a bit, a maximum and 16
+  subtractions. A first fix, windows judged as they finish but still a search in every bit, came
+  to 60,021 cells. Fix: one deskew engine for the 16 bits, their window searches kept in a ring of
+  16 slots and turned once a sweep step; per-bit registers reached through one request and its
+  answer (APB wait states); 5-word delays; a delay counter a bit. rx_top now 37,737 cells and
+  10,060 flops with its hierarchy kept (36,232 and 9,773 flat), `make rtl-synth`, 2026-12-20.
+- **DR-5's one-code check is marginal.** dr5_centre_at_code0 failed at 1.01 codes against its
+  tolerance of 1 at two commits of this work (before the stand-in's clocks moved), and with other
+  seeds 4 of 24 DR-5 runs land 1.00 to 1.03 codes off (2 of 24 in the first build). Cause: the
+  chosen code is the floor of the measured window's centre, and an edge code whose error
+  probability lies between 0 and 1/2 passes or fails by chance. Open: neither the check nor the
+  choice is changed; the bench's fixed seed passes.

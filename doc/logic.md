@@ -12,26 +12,54 @@ below name the run that made them.
 |---|---|---|
 | TX | tx_top | reset synchroniser, sideband, framer, 17 ser16to8 (lane 16: the clock, 10101010 with d0 = 1 first) |
 | TX | tx_framer, prbs7_gen | the word of every data bit each word cycle: idle, PRBS7, frames (16'hff00 then 7 PRBS7 words), one 16'h00ff, mission words; txdrv's idle per bit |
-| TX | tx_sideband | decodes RX commands from the length of a pulse, answers each by a toggle |
+| TX | tx_sideband | decodes RX commands from the length of a pulse, answers each by a pulse of the same length (the answer names its command) |
 | TX | ser16to8 | a 16-bit word every other TX clock into two ser8 bytes, bit 0 first |
-| RX | rx_top | 16 rx_bit, train_seq, word_align, rx_sideband, apb_regs, two snapshot_cdc |
-| RX | rx_bit | per bit: elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, frame_check, register overrides, error counter |
+| RX | rx_top | 16 rx_bit, deskew_engine, train_seq, word_align, rx_sideband, apb_regs, two snapshot_cdc, reqack_cdc with the per-bit register multiplexer |
+| RX | rx_bit | per bit: elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, bit_ctl_cdc, frame_check, override registers, error counter |
 | RX | elastic_buf | 4 entries of 8 bits from the bit's des2to8 ck250 into the RX word clock, pointers restarted on request |
 | RX | des8to16 | 32-decision window, the 16-bit word at the bit's slip, marker search at all 16 slips |
-| RX | word_delay | 0 to 7 whole words of delay (word alignment) |
+| RX | word_delay | 0 to 5 whole words of delay (word alignment) |
 | RX | offset_cal | SAR on both slicers' 6-bit trims, as the shared interface defines it |
-| RX | deskew_ctl, window_track | per-slicer PRBS7 error maps over the sweep, complete windows, the pair of windows, codes, code ramp |
+| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error flags of a sweep step, the code targets |
+| RX | deskew_engine, window_track | one engine for the 16 bits: a ring of the bits' window searches, turned once a sweep step; complete windows, the pair of windows, trained codes |
+| RX | bit_ctl_cdc | per bit: codes (in steps of at most 8) and trims into the bit's own word clock (DR-10) |
 | RX | frame_check, prbs7_check | markers in their slots and a PRBS7 check of the other 7 words |
-| RX | word_align | each bit's first marker: slip and whole-word delay |
+| RX | word_align | each bit's first marker: slip, and the words until the last bit's marker (its delay) |
 | RX | train_seq | the sequence, time-outs, one retry, status |
-| RX | rx_sideband | sends a command pulse, reports the TX's answer toggles |
+| RX | rx_sideband | sends a command pulse, decodes the TX's answer pulses |
 | RX | apb_regs | APB registers; watchdog on the APB clock |
-| both | sync2, rst_sync, snapshot_cdc, ashwire_pkg | synchronisers, reset synchroniser, bus crossing, shared constants |
+| both | sync2, rst_sync, snapshot_cdc, reqack_cdc, ashwire_pkg | synchronisers, reset synchroniser, bus crossings, shared constants and types |
 
-Synthesis check (`make rtl-synth OUT=DIR`, Yosys with read_slang, `synth -top`, `check -assert`,
-2026-12-20): tx_top 1363 cells, 290 flops; rx_top 93838 cells, 14916 flops (of which 512 are the
-elastic buffers' entries, without reset, and about 2450 the two register snapshots), no latch.
-Lint: `make rtl-lint` (Verilator -Wall on both tops) is clean.
+Synthesis check: `make rtl-synth OUT=DIR` (Yosys 0.69 with read_slang, the hierarchy kept,
+`synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-20 on
+this tree: tx_top 1,158 cells, 317 flops; rx_top 37,737 cells, 10,060 flops, no latch. The same
+tops synthesised flat (`synth` without --keep-hierarchy, run by hand the same day): rx_top 36,232
+cells, 9,773 flops; tx_top 1,401 cells, 302 flops. The first build of this logic synthesised
+flat to rx_top 93,838 cells and 14,916 flops (design failures, Logic: "The RX logic was too
+large"). Per module, cells of all instances (flops), hierarchy kept, before and after:
+
+| module (instances) | first build | now | what changed |
+|---|---|---|---|
+| deskew_ctl (16) | 37,733 (1,488) | 1,964 (32) | the window search and the choice left the bits: only the checkers' error flags and the targets stay |
+| window_track | 25,984 (5,312), 32 with state | 1,256 (0), 2 combinational | one step of one line; the state is kept in deskew_engine's ring |
+| deskew_engine (1) | - | 5,768 (3,266) | new: 16 slots of 172 flops and one engine for all bits |
+| word_delay (16) | 5,872 (2,064) | 2,976 (1,552) | 5 words deep, not 7 (the bench met at most 1) |
+| offset_cal (16) | 4,498 (656) | 4,467 (656) | unchanged (the shared interface's module) |
+| des8to16 (16) | 4,128 (864) | 4,112 (864) | unchanged |
+| bit_ctl_cdc (16) | - | 3,788 (864) | new: DR-10's retiming; the code ramps moved here from deskew_ctl |
+| prbs7_check (48) | 3,632 (448) | 3,616 (448) | unchanged |
+| apb_regs (1) | 2,544 (516) | 556 (101) | per-bit registers live in the RX clock, reached through reqack_cdc; no per-bit copy on the APB side |
+| snapshot_cdc (2) | 2,462 (2,456) | 286 (280) | settings and status carry only the global fields (91 and 47 bits, from 507 and 719) |
+| rx_bit (16) | 2,112 (272) | 2,526 (688) | now holds its override registers (416 flops in all) |
+| rx_top (1) | 520 (4) | 2,121 (4) | the per-bit register multiplexer (was in apb_regs) |
+| word_align (1) | 1,943 (329) | 613 (145) | a delay counter a bit instead of a strobe count, a maximum and 16 subtractions |
+| elastic_buf (16) | 1,440 (768) | 1,440 (768) | unchanged |
+| train_seq (1) | 1,322 (137) | 1,321 (144) | the targeted step, answers that name their command |
+| frame_check (16) | 624 (16) | 624 (16) | unchanged |
+| others (sync2, rst_sync, rx_sideband, reqack_cdc) | 159 | 303 | the answer decoder, 34 more sync2 (bit_ctl_cdc, reqack_cdc) |
+| rx_top, all | 94,973 (15,450) | 37,737 (10,060) | |
+
+Lint: `make rtl-lint` (Verilator 5.046 -Wall on both tops) is clean.
 
 ## Clocks and crossings
 
@@ -39,8 +67,8 @@ Lint: `make rtl-lint` (Verilator -Wall on both tops) is clean.
 |---|---|---|
 | TX clock | ck250 of one ser8 (DR-3: all 17 ser8 dividers reset together) | tx_top |
 | RX word clock | clkbuf's ck250 (the forwarded clock / 4) | rx_top, except below |
-| bit word clock, one a bit | that bit's des2to8 ck250 (same frequency, own phase) | the write side of the bit's elastic buffer |
-| APB clock | the system's, asynchronous | apb_regs, the APB sides of the snapshots |
+| bit word clock, one a bit | that bit's des2to8 ck250 (cke / 4, cke = the bit's sck_e; same frequency, own phase) | the write side of the bit's elastic buffer; the bit side of its bit_ctl_cdc (the codes and trims it puts out) |
+| APB clock | the system's, asynchronous | apb_regs, the APB sides of the snapshots and of reqack_cdc |
 
 The TX clock and the RX word clock have the same frequency (the forwarded clock is the TX's), any
 phase. ser16to8's bytes and the idle controls are registered on the TX clock's rising edge, so they
@@ -49,25 +77,93 @@ header).
 
 | crossing | from, to | scheme |
 |---|---|---|
-| des2to8 words | bit word clock, RX word clock | elastic_buf: 4 entries written in turn, read in turn; a word is read 4 to 12 ns after it is written and at least 4 ns before it is overwritten |
+| des2to8 words | bit word clock, RX word clock | elastic_buf: 4 entries written in turn, read in turn; a word is read 4 to 12 ns after it is written and at least 4 ns before it is overwritten; the bit's clock moves with its e line's code by up to 1.45 ns (the deskew's range at slow), inside those margins (test eb_code_walk) |
 | elastic buffer control | RX word clock to bit clock (write enable), back (write running) | sync2 on each level; each changes once per restart |
+| codes and trims | RX word clock, bit word clock | bit_ctl_cdc, one a bit: two-phase request/acknowledge handshake with a held bus (26 bits held from the request toggle until the acknowledge returns; the bit side copies them 2 to 4 of its clocks after the toggle); the RX side walks each code to its target by at most 8 codes a transfer |
 | sideband request | RX word clock, TX clock | sync2 on sb_req (a level held 4 to 16 clocks) |
-| sideband answer | TX clock, RX word clock | sync2 on a toggle |
+| sideband answer | TX clock, RX word clock | sync2 on sb_ack (a level held 4 to 16 clocks; the answer is a pulse that names its command) |
 | settings | APB clock, RX word clock | snapshot_cdc: the bus held in a register while a request toggle crosses (sync2), copied on arrival, acknowledged by a toggle back (sync2); start and re-centre travel as 2-bit request counts (two requests within one round trip count as one) |
 | status | RX word clock, APB clock | snapshot_cdc, the same; each arrival also restarts the watchdog |
+| per-bit registers | APB clock to RX word clock and back | reqack_cdc: one request (write, register, bit, data) held and its toggle through sync2; the RX side acts on it, holds the 16-bit answer and toggles back through sync2; the APB access waits (PREADY low) for it |
 | resets | chip reset into each domain | rst_sync (asynchronous assertion, release on the domain's clock) in the TX clock, the RX word clock and each bit word clock; the APB side uses PRESETn |
 
 The settings reach the RX, and the status the APB, within about one round trip (2 to 3 clocks of
 each domain each way): a status read just after an event can show the state before it.
+
+### Codes and trims on the bit's own clock (DR-10)
+
+Each bit's deskew codes e6..e0, o6..o0 and its two slicer trims leave the logic from bit_ctl_cdc's
+bit-side register, clocked by that bit's word clock: every change reaches the analog bit on an edge
+of the bit's own clock, a fixed phase against its sampling clocks, and never on the RX word clock.
+A change takes at most 16 ns from the RX side's register (t_h) to the bit side's (t_c): the request
+toggle is sampled by the bit clock's next edge (within 4 ns, plus one clock if the first flop
+resolves late), passes the second flop, and the copy is made on the edge after (t_c <= t_h + 16 ns;
+at least t_h + 8 ns).
+
+What that costs in the sweep, and how the sequencer pays for it (figures from the cells' headers;
+the stand-in is kinder, below). A word that the bit's des2to8 hands over on a ck250 rising edge
+holds decisions made 6 to 2 ns before that edge, so the first word made wholly at a new code is
+the one taken on the second bit-clock edge after t_c, at most t_h + 24 ns; the elastic buffer
+reads it 4 to 12 ns after writing (13.5 ns with its clock moving), and the error flag counts it a
+clock after the read. A sweep step is 12 words: 4 ignored, 8 counted (words 4 to 11). The next
+step's code is set at the first clock of word 10, so it leaves the RX side at the start of word 11
+(t_h): the words still counted for this step (the reads of word 11) were written by t_h and made
+by t_h - 2 ns, before any new code can land (t_c >= t_h + 8 ns); the first counted read of the
+next step comes 10 clocks (40 ns) after t_h, when the word it reads was written at t_h + 26.5 ns or
+later, after the first clean word (by t_h + 24 ns). Margin 2.5 ns at the worst sum, none spent
+from the 8 + 4 words of the plan. Offset calibration cannot lead its trims (each SAR step's trim
+depends on the last step's count), so its ignored words grow from 4 to 7 (offset_cal's PipeWords;
+18 words more in CAL). The bench checks the outcome in the stand-in: every decision counted in a
+sweep step was made at that step's codes, and every word offset_cal counted at its step's trims
+(test dr10_codes_on_bit_clock).
+
+The stand-in applies a code to the word it makes after the change (the shared interface text), a
+word earlier than des2to8 does, so the bench's margins are a word wider than the hardware's: the
+2.5 ns above comes from the analysis, not from the bench.
+
+### Constraints for the flow (the next piece of work; nothing checks them yet)
+
+1. The change of a bit's codes and trims must land while the line it feeds is low. The slicers'
+   and the deskew cell's headers ask for "while the bit's clocks are low"; sck_e and sck_o are
+   both low only for |d - 500 ps| of each 1 ns (d = sck_o - sck_e, 250 to 750 ps after training,
+   about 500 ps: the des2to8 cell's header), so there is no joint window at the usual d, and the
+   constraint is kept a line at a time. With T the rising edge of sck_e that makes the bit's
+   ck250 rise (ck250 follows it by the divider's delay), the outputs of bit_ctl_cdc's bit-side
+   register (copy_q; no logic between it and the analog pins) must settle at the pins:
+   - e group (code_e e6..e0 to the deskew's e line, trim_e to slicer_e): between T + 550 ps and
+     T + 750 ps (sck_e is low from T + 500 to T + 1000 ps; 50 ps after its fall, and 250 ps before
+     its rise for the deskew's control lines, which move in 100 to 250 ps);
+   - o group (code_o o6..o0, trim_o to slicer_o): between T + 1100 ps and T + 1200 ps, the same
+     window a UI later, which holds for d from 450 to 550 ps (sck_o low from T + d + 500 to
+     T + d + 1000 ps). A trained d outside that range puts the o group's change in sck_o's high
+     phase, where it can upset the decision being made; the logic ignores the words around every
+     change in training, and in mission the codes change only by override.
+   Both are minimum and maximum delays from the bit clock's pin of copy_q to the output ports
+   (about 0.5 to 1.2 ns: the flow has to add delay to the o group).
+2. Held buses: the destination samples them only while they are held. bit_ctl_cdc's hold_q to
+   copy_q, reqack_cdc's and snapshot_cdc's held registers to their copies: at most one clock of
+   the destination (4 ns; 9.7 ns on the APB side of the status and of the per-bit answers) from
+   source register to destination register, data path only.
+3. The elastic buffer's entries (bit clock) to its read multiplexer and output register (RX word
+   clock): at most 2 ns, data path only (a word is read at least 4 ns after it is written, 2.5 ns
+   when the bit's clock has moved its furthest).
+4. The first flop of every sync2 and rst_sync takes an asynchronous input: no timing check on its
+   D pin; keep the two flops of each next to each other.
+5. Clocks: the RX word clock, 16 bit word clocks and the TX clock at 250 MHz (4 ns), the APB clock
+   as the system gives it (the bench uses 103 MHz); no path is timed between them except the
+   bounds above.
 
 ## Sideband
 
 One slow wire each way (DR-9). RX to TX: a command is one high pulse of (code + 1) x 4 RX word
 clocks, then at least 4 low clocks; TX measures it in its own clocks (same frequency) and decodes it
 halfway between the lengths (4, 8, 12, 16). Codes: 0 idle (data drivers idle), 1 PRBS7 on all 16
-bits, 2 frames, 3 end. TX to RX: a toggle when the command has taken effect (its first word has been
-handed to the ser8s). CmdEnd waits for the next marker slot of a frame and puts one 16'h00ff there;
-the word after it is the first mission word.
+bits, 2 frames, 3 end. TX to RX: when the command has taken effect (its first word has been handed
+to the ser8s), a pulse of the same form and length, so the answer names its command; the RX takes
+only the answer to the command it waits for, so an answer that comes after its phase timed out is
+never taken for the next command's (test sideband_late_answer; one answer waiting at the TX is
+kept while another goes out). CmdEnd waits for the next marker slot of a frame and puts one
+16'h00ff there; the word after it is the first mission word.
 
 ## Training sequence
 
@@ -75,31 +171,44 @@ Started by CTRL.start; all 16 bits at once. Each phase has a time-out (words of 
 TIMEOUT registers); any failure retries once from the start of the request; a second failure sets
 train_error (and link_err_o). Status gives the phase that failed and the reason.
 
-1. CAL: CmdIdle, answer, 8 words to settle (lane and RX pipeline); every elastic buffer restarted and
-   4 words of fill; slips cleared (slip 0: slicer_e's decisions in the even bits); offset_cal on
-   every bit (6 steps of 4 ignored and 16 counted words: 128 decisions a slicer a step). A trim that
-   ends at magnitude 31 still on one side is a range error (reason 2), never a guess.
-2. PATTERN: CmdPrbs, answer, 8 words.
-3. DESKEW: the codes of both lines of every bit walk to the sweep's first code (at most 8 codes a
-   word, below), then step together through every code, 0 to 127, once each (no coarse pass:
-   rule 2); at each code 4 words are ignored and 8 counted; each slicer's decisions (slicer_e: q0,
-   q2, q4, q6; slicer_o: q1, q3, q5, q7) go through their own self-synchronising PRBS7 checker, and
-   a code passes a line when its 8 words hold no error. window_track keeps each line's complete
-   windows: runs of passing codes with a failing code on each side inside the sweep, at least the
-   SWEEP register's narrowest width (6 codes; a shorter run, such as a ragged eye edge, counts as
-   failing codes). A single failing code always ends a window, so a gap between eyes is never
-   stepped over. The pair (rule 1): the earliest pair of complete windows, one a line, whose
-   centres differ by less than half a UI, judged on the lines' own maps: the o window's centre must
-   lie between the middles of the failing regions on either side of the e window, and the other
-   way round (each middle is half a UI from the window's centre; the two lines of a bit are one
-   cell's matched lines, so codes compare as delays); earliest = the smallest sum of the centres.
-   Each line's code is its window's centre. No pair on some bit: reason 3 (FAIL_BITS names the
-   bits) and that bit keeps its codes (never a guess). The codes walk to the chosen ones, 4 words,
+1. CAL: CmdIdle, its answer, 8 words to settle (lane and RX pipeline); every elastic buffer
+   restarted and 4 words of fill; slips cleared (slip 0: slicer_e's decisions in the even bits);
+   offset_cal on every bit (6 steps of 7 ignored and 16 counted words: 128 decisions a slicer a
+   step; 7, not the plan's 4, because a trim now reaches the slicer through bit_ctl_cdc, above). A
+   trim that ends at magnitude 31 still on one side is a range error (reason 2), never a guess.
+2. PATTERN: CmdPrbs, its answer, 8 words.
+3. DESKEW: deskew_engine sets each line's swept span (a turn of its ring, 16 clocks); the codes
+   of both lines of every bit walk to the sweep's first code (at most 8 codes a transfer, below),
+   then step together through every code, 0 to 127, once each (no coarse pass: rule 2); at each
+   code 4 words are ignored and 8 counted, and the next code is set one word before the step ends
+   (above); each slicer's decisions (slicer_e: q0, q2, q4, q6; slicer_o: q1, q3, q5, q7) go through
+   their own self-synchronising PRBS7 checker, and a code passes a line when its 8 words hold no
+   error. At each step's end deskew_engine turns its ring once: each bit's two window searches
+   (window_track) take the step's pass bits. A complete window is a run of passing codes with a
+   failing code on each side inside the sweep, at least the SWEEP register's narrowest width (6
+   codes; a shorter run, such as a ragged eye edge, counts as failing codes). A single failing code
+   always ends a window, so a gap between eyes is never stepped over. The pair (rule 1): a pair of
+   complete windows, one a line, whose centres differ by less than half a UI, judged on the lines'
+   own maps: the o window's centre must lie between the middles of the failing regions on either
+   side of the e window, and the other way round (each middle is half a UI from the window's
+   centre; the two lines of a bit are one cell's matched lines, so codes compare as delays). A
+   window is judged when it is finished (the next run on its line has reached the narrowest width,
+   or the sweep has ended: then the middle after it is known), against the other line's latest
+   finished window; when both lines finish one at the same code, the new e window is judged
+   against the o line's previous and new windows. Of the pairs that pass, the earliest (the
+   smallest sum of the centres) is kept. Each line's code is its window's centre. No pair on some
+   bit: reason 3 (FAIL_BITS names the bits) and that bit keeps its codes (never a guess). The
+   first build kept up to four windows a line and judged every pair of them after the sweep; on
+   lanes whose eyes lie a UI apart on both lines (all the bench's and the example's) both give the
+   same pair; a map with a line's windows closer than a UI (an eye split by a failing code) can
+   make the streaming search miss a pair that the other found, and then take a later pair or
+   none (an error), never a pair that breaks the rule. The codes walk to the chosen ones, 4 words,
    every elastic buffer is restarted (the bits' clocks have moved) and 4 words of fill.
 4. ALIGN: marker capture armed, CmdFrames. Each bit's first marker (the first frame is the first
    word of frames mode, and PRBS7 words hold no marker) gives its slip (0..15) and the word on which
-   it came; the early bits are delayed by whole words to the latest one (0..7 words; more is reason
-   4). 8 words for the delays to fill.
+   it came; the early bits are delayed by whole words to the latest one (0..5 words, counted from
+   each bit's marker until the last bit has found its own; more is reason 4; the bench met at most
+   1). 8 words for the delays to fill.
 5. CHECK: from the first aligned marker, 16 words (two frames): every marker slot holds 16'hff00 on
    every bit, the PRBS7 words pass a PRBS7 checker (frame_check, which skips the marker slots), and
    all 16 bits carry the same word (the TX sends the same training word on all bits). Else reason 5.
@@ -115,17 +224,23 @@ The span must hold a whole eye: the lane's eyes are 38 to 51 codes wide (0.86 to
 complete window (the design failures, Logic).
 
 Codes put out move towards their target (sweep code, override or trained code) by at most 8 codes a
-word: the deskew cell asks for small steps (its header: a pulse in flight narrows or widens by the
-delay change, about 200 ps for 16 units at ss).
+change, one change a transfer of bit_ctl_cdc (16 to 28 ns, so fewer than 8 codes a word on
+average): the deskew cell asks for small steps (its header: a pulse in flight narrows or widens by
+the delay change, about 200 ps for 16 units at ss).
 
 Word budget: words from CTRL.start reaching the RX to data-valid (TRAIN_WORDS register; the
-harness prints it). On the example lane (tb/example_lane), seeds 1 to 8, 2026-12-20:
-1804 to 1807 words, against the specification's 2000 and the plan's 1720. Seed 1, by phase: CAL
-144 (commands and settling 14, buffer restart 9, calibration 120), PATTERN 16.5, DESKEW 1575 (the
-sweep 1536; walking the codes, choice and buffer restart 39), ALIGN 23, CHECK 24, END 23.5. The
-plan's 64 words for what is not calibration or sweep became about 270: three sideband handshakes
-with their settling, two buffer restarts, the code walks, a 16-word check and the end marker's wait
-for its slot.
+harness prints it). On the example lane (tb/example_lane, with its code_delay.hex), seeds 1 to 8,
+`make train-harness` and `OUT/obj/Vlink_tb +lane_dir=tb/example_lane +seed=N`, 2026-12-20: 1863
+to 1869 words, against the specification's 2000 and the plan's 1720 (the first build: 1804 to
+1807). Seed 1, by phase (+debug's state times): CAL 164 (commands, answer and settling 16.5,
+buffer restart 9, calibration 138.5), PATTERN 20.5, DESKEW 1609 (spans and walk to the first code
+9, the sweep 1536, the last turns and the choice 17.5, walk to the chosen codes 36.5, buffer
+restart 10), ALIGN 23, CHECK 24, END 23.5. Against the first build: calibration +18.5 (7 ignored
+words a step), answers that name their command +6 (they are as long as the commands), the
+engine's turns +25, the walks through bit_ctl_cdc about +10. The plan's 64 words for what is not
+calibration or sweep became about 190: two sideband handshakes with their settling, the commands
+for frames and end, two buffer restarts, the code walks, the engine's turns, a 16-word check and
+the end marker's wait for its slot.
 
 ## Registers (APB, byte addresses, 32-bit)
 
@@ -137,15 +252,20 @@ for its slot.
 | 0x00c | FAIL_BITS | ro | [15:0] bits that failed (range error, no window, check errors, end marker) |
 | 0x010 | SWEEP | rw | [6:0] narrowest window, codes (6); [13:8] re-centre span, codes (40) |
 | 0x020 + 4 (p - 1) | TIMEOUT p | rw | [11:0] words; p = 1 CAL (256), 2 PATTERN (64), 3 DESKEW (1800), 4 ALIGN (96), 5 CHECK (64), 6 END (64) |
-| 0x100 + 16 b | CODES of bit b | rw | read: codes in use, [6:0] e, [14:8] o; write: override codes |
-| 0x104 + 16 b | TRIMS of bit b | rw | read: trims in use, [5:0] e, [13:8] o ({t5, t4..t0}); write: override trims |
-| 0x108 + 16 b | ERRCNT of bit b | ro | [15:0] frame-check errors since the last start (saturating) |
+| 0x100 + 16 b | CODES of bit b | rw, waits | read: codes in use (sent last to the bit), [6:0] e, [14:8] o; write: override codes (0) |
+| 0x104 + 16 b | TRIMS of bit b | rw, waits | read: trims in use, [5:0] e, [13:8] o ({t5, t4..t0}); write: override trims (0) |
+| 0x108 + 16 b | ERRCNT of bit b | ro, waits | [15:0] frame-check errors since the last start (saturating) |
 
 Phases: 0 off, 1 CAL, 2 PATTERN, 3 DESKEW, 4 ALIGN, 5 CHECK, 6 END, 7 done. Reasons: 0 none,
 1 time-out, 2 trim range, 3 no window, 4 spread, 5 check, 6 end marker. Overrides apply outside a
 sweep (codes) and outside calibration (trims), to all 16 bits at once. Any other address, a
 misaligned one, or a write to a read-only register answers PSLVERR and changes nothing; a read
-answers 0. Reset values in brackets.
+answers 0. Reset values in brackets. The per-bit registers (waits) live in the RX word clock: an
+access to one is carried there and back (reqack_cdc) while PREADY stays low, about 3 APB and 3 RX
+word clocks; while the RX word clock is missing (the watchdog below) such an access ends at once,
+or when the watchdog fires, with PSLVERR and data 0. Every other access takes no wait state. (The
+first build kept a copy of every per-bit register on the APB side, 1,300 flops with their
+crossing, and answered at once.)
 
 Watchdog (rule 4): the status snapshots arrive every few clocks while the RX word clock runs; when
 none arrives for 64 APB clocks the watchdog flag is set and link_err_o rises (with train_error,
@@ -158,21 +278,29 @@ build of tb/link_tb.sv, every test; it prints each test with PASS, FAIL or KNOWN
 then `tests = N`, `failures = N`, `known_misses = N`; any other line, a crash or a run past its
 word limit fails the run. The lane is tb/lane_standin.sv, behavioural, as the shared interface
 text defines it: per bit skew, code tables (k, perr), trim table, random des2to8 word phase and own
-word clock phase, a stoppable forwarded clock; the bench writes its own hand-made tables (a line's
-sampling point moves 1/cpu UI a code; perr from an erfc bathtub).
+word clock phase, each bit's word clock moving with its e line's delay at its current code (the
+fifth file code_delay.hex, or derived from k), a stoppable forwarded clock; the bench writes its
+own hand-made tables (a line's sampling point moves 1/cpu UI a code; perr from an erfc bathtub).
+The bench follows every word through a copy of each elastic buffer's entries and des8to16's
+window with the codes and trims it was made at, so it can tell at what codes each counted decision
+was made.
 
-Tests (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20): 24 tests, 0 failures, 1
-known miss; CPU time of that run: lint and build 96.9 s, the tests 28.8 s.
+Tests (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20): 27 tests, 0 failures,
+0 known misses (the listed known miss passed in this run, below); CPU time of that run: lint and
+build 135.6 s, the tests 36.9 s.
 
 | test | what it shows |
 |---|---|
 | dr1_tx_offsets | DR-1: TX reset at each of 16 bit offsets, skew 0..3 UI a bit: link up, 48 words on each bit equal to those sent |
-| dr3_random_phases | DR-3: 4 runs of random clock and divider phases, skew 0..15 UI: no error counted at any code whose decisions can't be wrong (perr 0), words equal |
+| dr3_random_phases | DR-3: 4 runs of random clock and divider phases, skew 0..15 UI: no error counted at any code whose decisions can't be wrong (perr 0), every counted decision made at its step's codes and every calibration word at its trims, words equal; it reports the largest word delay met so far (1 of 5 in the run above) |
 | dr5_centre_at_code0, dr5_centre_at_last_code | DR-5: eye centre planted at code 0 / 127: every chosen code within one code of an eye centre |
 | dr9_case3_first_mission_word | DR-9, review case 3: data-valid on the first mission word on all 16 bits, none before |
+| dr10_codes_on_bit_clock | DR-10: over a training, every change of a bit's codes and trims reaches the lane on a rising edge of that bit's own word clock, no code moves by more than 8 at once, every decision counted in the sweep was made at its step's codes, every word offset_cal counted at its step's trims |
 | case1_pair_rule | review case 1: slicer_e's first window cut at code 0; slicer_o samples the UI after slicer_e's on every bit |
-| case2_every_code_narrow_gap | review case 2: 128 codes swept once in order on both lines, the lane sees the reported code while counting; gaps of 1..3 codes kept |
+| case2_every_code_narrow_gap | review case 2: 128 codes swept once in order on both lines, every counted decision made at its step's codes; gaps of 1..3 codes kept |
 | case4_watchdog | review case 4: no flag over 200 mission words; flag and link_err within 144 APB clocks of stopping the forwarded clock, in mission and in DESKEW |
+| eb_code_walk | the elastic buffers under real phase movement: each bit's word clock moves with its e line's delay (1446 ps over the 127 codes, the deskew's range at slow); the buffers are restarted after the deskew's codes arrived (no code moved after the last restart); then, on a lane whose decisions can't be wrong at any code, every bit's codes walk 0, 127, 0 and back by override in mission: no word lost or wrong (757 words on each bit in the run above) |
+| sideband_late_answer | the TX's answer to the first CmdPrbs held past PATTERN's time-out and sent just before the answer to the retry's CmdIdle: the RX waits for the answer that names CmdIdle; the link comes up after one retry |
 | timeout_cal ... timeout_end | a time-out in each of the six phases (limit below the phase's length): error flag, that phase, reason time-out, one retry, no data-valid |
 | timeout_sideband_cut | a phase stalled for real: TX's answer wire cut, CAL times out |
 | no_window_no_errors, no_window_all_errors | a line with no error at any code / errors at every code: error flag, its bit named, its codes not guessed |
@@ -184,8 +312,19 @@ known miss; CPU time of that run: lint and build 96.9 s, the tests 28.8 s.
 | check_errors_retry | errors planted during CHECK: the check fails, counts them (ERRCNT), the retry links |
 | recentre | eyes moved 6 codes after training: an 81-code re-centre puts every line within one code of the new centre |
 
-Known miss: offset_cal_within_1lsb (32 slicers, noise 0.4 LSB): one trim lands a few hundredths
-of an LSB beyond one LSB from its planted offset. The SAR of the shared interface (keep a bit while
+What the new tests can catch, each shown once by a changed copy of the tree built without lint
+(`verilator --binary` as the bench does, one test, 2026-12-20; copies thrown away):
+sideband_late_answer fails when train_seq takes any answer (the first build's behaviour: "it took
+the late answer"); dr10_codes_on_bit_clock fails when bit_ctl_cdc puts out its RX-side register
+(2252 changes off the bit's clock edge), when the next step's code is set four words before the
+step ends instead of one (6224 swept decisions at another code), and when offset_cal ignores 4
+words a step instead of 7 (165 calibration words at another trim); eb_code_walk fails when the word
+clocks move by up to 9000 ps instead of 1446 (956 word errors).
+
+Known miss: offset_cal_within_1lsb (32 slicers, noise 0.4 LSB): a trim can land a few hundredths
+of an LSB beyond one LSB from its planted offset (1.01 LSB on one slicer of 32 in the first
+build's run; the bench's random draws have changed since, and it passed in the run above with a
+worst residue of 1.00 LSB, but its cause stays). The SAR of the shared interface (keep a bit while
 the count stays on its starting side) ends at the code on the near side of the offset: the
 residue is below one LSB only without noise, and with noise the last comparison can go the wrong
 way when the offset lies just above a code. Rounding to the nearer code needs a seventh comparison,
@@ -193,27 +332,37 @@ which changes the shared interface; at the slicer's LSB (1.95 mV, the slicer cel
 residue is about 2 mV against the 10 mV row.
 
 Planted faults (tests/faults, each a [[fault]] on row logic_failures): offset_cal_sign_swapped
-(the trim sign swapped: 20 of 24 tests fail) and prbs_check_stuck (every PRBS7 checker's error
-output at 0: 16 of 24 fail); each applied by hand to a copy and run through the bench, 2026-12-20.
+(the trim sign swapped: 23 of 27 tests fail) and prbs_check_stuck (every PRBS7 checker's error
+output at 0: 19 of 27 fail); each applied with `patch -p1` to a copy and run through the bench
+(`python3 tb/run_logic.py OUT`), 2026-12-20.
 
 The training harness for the model: `make train-harness OUT=DIR` builds the same bench binary,
 run as `DIR/obj/Vlink_tb +lane_dir=LANE +seed=N [+trace=FILE] [+cal_trace=FILE]`: one training on
-the four files of LANE; it prints `train_word_clocks = N`, `train_error = 0|1` and a line a bit
-(`bit B code_e C code_o C trim_e T trim_o T`). tb/example_lane is an example, generated by
-tb/make_example_lane.py; doc/plots/training_trace_example.png shows its sweep and SAR traces for
-four bits (tb/plot_training.py, harness +seed=1, 2026-12-20; made-up lane figures, not a model
-run).
+the files of LANE (the four of the shared interface, and code_delay.hex when present); it prints
+`train_word_clocks = N`, `train_error = 0|1` and a line a bit (`bit B code_e C code_o C trim_e T
+trim_o T`). tb/example_lane is an example, generated by tb/make_example_lane.py (with a
+code_delay.hex since this build); doc/plots/training_trace_example.png shows its sweep and SAR
+traces for four bits (tb/plot_training.py, harness +seed=1, 2026-12-20; made-up lane figures, not
+a model run).
 
 ## Open
 
-- Codes change on the RX word clock, not while the bit's own clocks are low (DR-10 and the deskew
-  cell's header ask for the latter). The RTL cannot see the bits' sampling clocks; the change is
-  kept small (one code a step in a sweep, at most 8 codes a word otherwise), and the elastic
-  buffers are restarted after every large move. A retiming of the codes on each bit's clocks
-  belongs to the deskew cell or the bit's own logic; it is not built.
-- The stand-in keeps each bit's word clock at a fixed phase while its codes move; the real des2to8
-  clock moves with the deskew (up to 1.45 ns at slow), which the elastic buffer's margins (4 ns) are
-  sized for but no test exercises.
+- The phase windows of the codes and trims at the analog pins (constraints for the flow, 1) are
+  written, not checked: no flow exists yet. The o group's window serves a trained sck_o - sck_e
+  of 450 to 550 ps only; a wider range needs the latch or retiming inside the analog bit (the
+  deskew or slicer cell), which the logic cannot provide from its word clock.
+- The bench's stand-in applies a new code a word earlier than des2to8 does; the sweep's margin in
+  hardware (2.5 ns, above) rests on the analysis of the cells' headers.
+- The streaming pair search judges each finished window against the other line's latest finished
+  window only (Training sequence, DESKEW); no test plants a map whose windows lie closer than a UI.
+- The DR-5 tests pass at the bench's seed, but their check, every chosen code within one code of
+  an eye centre, is marginal: with +seed=2 to 13 (`Vlink_tb +only=dr5_centre_at_code0` and
+  `dr5_centre_at_last_code`, this tree, 2026-12-20) 4 of 24 runs put a chosen code 1.00 to 1.03
+  codes from the centre, and the first build 2 of 24; the commits of this work before the
+  stand-in's moving clocks failed dr5_centre_at_code0 at 1.01 codes. The chosen code is the floor
+  of the measured window's centre, and each window edge is one code uncertain where the edge code's
+  error probability lies between 0 and 1/2, so the error reaches about one code. Neither the check
+  nor the choice is changed here.
 - The SAR's residue (known miss above).
-- A sideband answer that arrives after its phase has timed out could be taken for the next
-  command's answer; the next phase's checks (windows, markers, check) would then fail and retry.
+- The Verilator build of the bench takes about 2.3 CPU minutes (one test coroutine of about 51,000
+  lines of C++); the tests 37 s.
