@@ -6,94 +6,87 @@
 *         vdd vss  1.2 V supply and ground
 *
 * Function: M1 (common gate, source at pad) with the booster M2/R2 holding its gate (RGC) takes the
-* line current at low input impedance, Zin = 1/(gm1 (1 + gm2 R2)); cascode MC holds M1's drain;
-* R1 turns the current into voltage at d1. A replica RGC at a quarter of the current, with no
-* input, gives d1r, the level of d1 at zero line current (filtered by Cf). The one gain stage is a
-* resistively loaded differential pair M3a/M3b: out follows d1, ref follows d1r, so
-* out - ref = Z_T x I(pad) with the common mode (out + ref)/2 fixed by the tail current.
+* line current at low input impedance, Zin = 1/(gm1 (1 + gm2 R2)); R1, straight in M1's drain,
+* turns the current into voltage at d1. A replica RGC with no input gives d1r, the level of d1 at
+* zero line current, filtered by Cf to vdd. The one gain stage is a resistively loaded differential
+* pair M3a/M3b: out follows d1, ref follows d1r, so out - ref = Z_T x I(pad) with the common mode
+* (out + ref)/2 fixed by the tail current. Cn (out to g1) neutralises M1's gate-drain capacitance.
 * Own bias: a beta multiplier (constant gm, with start-up) sets the pad sinks; a resistor-fed
 * diode sets the pair's tail so that the output common mode stays put over the corners.
+*
+* Topology and why (the stack, DR-15 and the second review's FL-1/FL-5): vdd = I2 R2 + V_GS1 +
+* pad, pad = V_GS2. At ss, 1.14 V, -40 C the thresholds are at their highest, and every device
+* keeps fingers of 10 um or less (wider fingers have a lower threshold in this kit, which the
+* first cut leaned on). I2 R2 >= 0.3 V there leaves pad + V_GS1 <= 0.84 V, so M1 and M2 run at
+* low current density at L 0.25 um and 0.5 um (the kit's reverse short-channel effect: the
+* threshold falls with L up to about 0.5 um), and the pad sits lower than in the first cut. M1
+* has no cascode: with its gate at vdd a cascode could not both leave M1 0.2 V of drain margin
+* cold at ss (it needs a small V_GS) and stay out of triode hot at ff (R1 drops 0.35 V at 1 mA);
+* without it M1's drain sits at d1, 0.45 V or more above V_G1 - V_T1. The cascode had kept d1's
+* swing off g1; Cn from out (which swings opposite to d1, about 2x) gives that charge back.
+* Supply: Cf goes to vdd, so d1r follows vdd as d1 does (a filter to vss held d1r still and
+* turned supply ripple into out - ref above 100 MHz, FL-3). The main booster is sized for Zin;
+* the replica's only job is its DC level, so its booster is 2 of the 48 main M2 fingers with 24x
+* R2 as six R2 units in series (same current density, same resistor units: no systematic offset).
 *
 * Polarity: +I/2 into pad (the driver sources, din = 1) lowers M1's current, d1 rises, so
 * out FALLS and ref RISES; slicer inp takes ref, inn takes out. Both outputs move, each by half
 * of out - ref.
-* Timing: no clock; a linear path, 1.6 GHz (slow) to 2.0 GHz (fast) of bandwidth with the 150 fF
-* pad capacitor, no peaking; about 0.2 ns from pad current to out - ref (see below).
+* Timing: no clock; a linear path, no peaking (figures below).
 *
-* DR-15 voltage stack at slow (1.14 V, 125 C; typ in brackets): pad = V_GS2 = 0.345 V [0.371 V];
-* V_G1 = pad + V_GS1 = 0.75 V; I2 R2 = vdd - V_G1 = 0.387 V [0.420 V]; gm2 R2 (dV_G1/dV_pad)
-* = 4.55 [5.52]; M1's drain s1 = vdd - V_GS(MC) = 0.65 V, 0.220 V above V_G1 - V_T1 at the
-* largest signal (-0.25 mA into pad; V_T1 the model's threshold) [0.282 V]; with the
-* constant-current threshold (0.1 uA x W/L) instead, 0.163 V [0.240 V]. M1 and M2 at L 0.18 um:
-* the kit's reverse short-channel effect gives them an 80 mV lower threshold than at 0.13 um,
-* which is what makes the stack fit.
-*
-* Measured with benches/rx_front_ac.sp (signoff sim signoff/ashwire.toml rx_front_ac --corner X,
-* schematic, 2026-12-19; out and ref loaded with 25 fF each):
-*   figure                          typ      slow     fast
-*   zin_ohm (1 GHz, pad excluded)   21.1     29.2     15.4
-*   zt_ohm (out - ref, 1 MHz)       1071     985      1081
-*   bw_ghz (150 fF at pad)          1.82     1.60     1.97     peaking_db 0.0 at all three
-*   vpad_v                          0.371    0.345    0.377
-*   vout_cm_v = vref_cm_v           0.805    0.792    0.806
-*   swing_pos/neg_mv (+-0.2 mA DC)  -208/+211 -193/+194 -201/+213
-*   power_mw (with replica, bias)   3.37     2.92     4.23     typ: 1.69 pJ/bit at 2 Gb/s
-*   noise_out_uv (1 MHz-4 GHz rms)  971      984      926
-*   noise_in_pa_rthz (1 GHz)        17.0     19.6     15.8
-* Scratch runs (ngspice on this netlist, same corners, 2026-12-19, not in signoff):
-*   out - ref offset, 30 mismatch seeds: sigma 11.0 / 9.0 / 12.7 mV, largest 26 / 23 / 30 mV
-*   eye of out - ref, +-0.2 mA PRBS7 (254 bits, 40 ps edges) through 150 fF: inner height
-*   392 / 364 / 385 mV, width 490-495 ps; through the 3 mm data channel model (chan3mm_data, a
-*   150 fF pad at each end): 404 / 376 / 397 mV
-*   delay, pad current 50 % to out - ref = 0 (+-0.2 mA step): 158-200 / 181-221 / 144-184 ps
-*   start-up from vdd = 0 (10 ns and 1 us ramps): settles to the operating point at all three
-*
-* Resistors are rppd (260 Ohm/sq): 317 Ohm to 26 kOhm in a few squares with little parasitic
-* capacitance; rsil (7 Ohm/sq) would need 45 to 3700 squares. Main-path devices are four copies
-* (m=4) of the replica's unit devices, so main and replica match by construction.
+* Resistors are rppd (260 Ohm/sq): 360 Ohm to 31 kOhm in a few squares with little parasitic
+* capacitance; rsil (7 Ohm/sq) would need 50 to 4500 squares. Main-path devices are four copies
+* (m=4) of the replica's unit devices (sink, M1, R1), so main and replica match by construction.
 * Wire-load estimates: 2 fF on each internal net (schematic only; removed once the cell is drawn).
 
 .subckt rx_front pad out ref vdd vss
 
-* ---- main RGC: four units (m=4) of the replica's devices ----
-XMB   pad nbs vss vss sg13_lv_nmos w=24u l=1u ng=12 m=4   ; pad sink, 6x MNa a unit: 0.64 mA typ (0.72 slow), 2.5x the 0.25 mA peak so M1 never cuts off; 96 um2 a unit for matching (DR-2); Vdsat 0.20-0.28 V < pad
-XM1   s1 g1 pad vss sg13_lv_nmos w=48u l=0.18u ng=2 m=4   ; common gate, 192 um at 3.3 uA/um: gm1 11.6 mS at gm/Id 18; L 0.18u: 80 mV lower Vt than 0.13u (reverse short-channel effect); 24 um fingers
-XMC   d1 vdd s1 vss sg13_lv_nmos w=28u l=0.25u ng=2 m=4   ; cascode, gate at vdd: keeps d1's swing off M1's Cgd and gds (Zin 1 GHz at slow 29 Ohm, 37 Ohm without it); 112 um: Vgs 0.49 V (slow) leaves M1 0.22 V of margin; wider loads d1
-XM2   g1 pad vss vss sg13_lv_nmos w=60u l=0.18u ng=3 m=4  ; booster, 1.05 mA at gm/Id 17: gm2 18 mS; its gm2/C(g1) sets Zin at 1 GHz; pad = its V_GS, 0.34-0.38 V
-XR2   vdd g1 vss rppd w=1u l=5.92u m=4                   ; R2 400 Ohm: I2 R2 0.39-0.49 V, gm2 R2 4.5-6.6; 600 Ohm (0.7x the current) gives 34 Ohm Zin at slow
-XR1   vdd d1 vss rppd w=2u l=9.5u m=4                    ; R1 317 Ohm: 0.32 V/mA at d1, x3.4 in the pair: Z_T 1.07 kOhm; 2 um wide for matching; larger R1 slows d1
+* ---- main RGC: four units (m=4) of the replica's sink, M1 and R1 ----
+XMB   pad nbs vss vss sg13_lv_nmos w=24u l=1u ng=12 m=4   ; pad sink, 6x MNa a unit: 0.62 mA typ (0.40 at ss -40 C), 2.5x the 0.25 mA peak at typ so M1 never cuts off; 96 um2 a unit for matching (DR-2)
+XM1   d1 g1 pad vss sg13_lv_nmos w=50u l=0.25u ng=5 m=4   ; common gate, 200 um in 10 um fingers at 3.1 uA/um typ: gm1 11 mS; L 0.25u: the lowest V_GS (0.45 V at ss -40 C) for its gate capacitance, which sets the booster's bandwidth
+XM2   g1 pad vss vss sg13_lv_nmos w=120u l=0.5u ng=12 m=4 ; booster, 480 um in 10 um fingers at 2.9 uA/um typ: gm2 22 mS; pad = its V_GS, 0.37 V at ss -40 C (L 0.5u for the low threshold: the stack); its gate capacitance sits on pad
+XR2   vdd g1 vss rppd w=1u l=5.5u m=4                    ; R2 371 Ohm: I2 R2 0.51 V typ, 0.32 V at ss 1.14 V -40 C (DR-15 >= 0.3); gm2 R2 4.9-8; less R2 means more booster current
+XR1   vdd d1 vss rppd w=2u l=9u m=4                      ; R1 292 Ohm: 0.29 V/mA at d1, x3.4 in the pair: Z_T 1 kOhm; 2 um wide for matching; larger R1 slows d1 (M1's drain sits on it)
+XCn   out g1 cap_cmim w=7u l=7u                           ; Cn 75 fF (the kit's smallest MIM): out swings about -2x d1, so Cn returns to g1 the charge that M1's Cgd takes from it; Zin 1 GHz at slow 39 Ohm, 44 without
 Cw_g1 g1 vss 2f    ; wire-load estimate
-Cw_s1 s1 vss 2f    ; wire-load estimate
 Cw_d1 d1 vss 2f    ; wire-load estimate
 
-* ---- replica RGC: one unit, no input current; d1r is d1 at zero line current ----
-XMBr  padr nbs vss vss sg13_lv_nmos w=24u l=1u ng=12 m=1  ; replica sink, a quarter of XMB: 0.16 mA
-XM1r  s1r g1r padr vss sg13_lv_nmos w=48u l=0.18u ng=2 m=1 ; replica of XM1 (one unit)
-XMCr  d1r vdd s1r vss sg13_lv_nmos w=28u l=0.25u ng=2 m=1 ; replica of XMC (one unit)
-XM2r  g1r padr vss vss sg13_lv_nmos w=60u l=0.18u ng=3 m=1 ; replica of XM2 (one unit)
-XR2r  vdd g1r vss rppd w=1u l=5.92u m=1                  ; replica R2, 1.6 kOhm (4x, at a quarter of the current)
-XR1r  vdd d1r vss rppd w=2u l=9.5u m=1                   ; replica R1, 1.27 kOhm (4x, at a quarter of the current)
-XCf   d1r vss cap_cmim w=18u l=18u                       ; 0.49 pF: with R1r a 260 MHz pole, keeps the replica's noise off ref
+* ---- replica RGC: no input current; d1r is d1 at zero line current ----
+XMBr  padr nbs vss vss sg13_lv_nmos w=24u l=1u ng=12 m=1  ; replica sink, a quarter of XMB: 0.16 mA typ
+XM1r  d1r g1r padr vss sg13_lv_nmos w=50u l=0.25u ng=5 m=1 ; replica of XM1 (one unit)
+XM2r  g1r padr vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=1  ; replica booster: 2 of XM2's 48 fingers at the same density, 58 uA typ; it only holds padr at pad's level
+XR2ra vdd r2s1 vss rppd w=1u l=5.5u m=1                   ; replica R2: six R2 units in series (24x R2, as XM2r is 1/24 of XM2)
+XR2rb r2s1 r2s2 vss rppd w=1u l=5.5u m=1                  ; replica R2, unit 2 of 6
+XR2rc r2s2 r2s3 vss rppd w=1u l=5.5u m=1                  ; replica R2, unit 3 of 6
+XR2rd r2s3 r2s4 vss rppd w=1u l=5.5u m=1                  ; replica R2, unit 4 of 6
+XR2re r2s4 r2s5 vss rppd w=1u l=5.5u m=1                  ; replica R2, unit 5 of 6
+XR2rf r2s5 g1r vss rppd w=1u l=5.5u m=1                   ; replica R2, unit 6 of 6
+XR1r  vdd d1r vss rppd w=2u l=9u m=1                      ; replica R1, 1.17 kOhm (4x, at a quarter of the current)
+XCf   d1r vdd cap_cmim w=18u l=18u                        ; 0.49 pF to vdd: with R1r a 280 MHz pole that keeps the replica's noise off ref, while d1r follows vdd like d1 (FL-3)
 Cw_padr padr vss 2f ; wire-load estimate
 Cw_g1r g1r vss 2f   ; wire-load estimate
-Cw_s1r s1r vss 2f   ; wire-load estimate
 Cw_d1r d1r vss 2f   ; wire-load estimate
+Cw_r2s1 r2s1 vss 2f ; wire-load estimate
+Cw_r2s2 r2s2 vss 2f ; wire-load estimate
+Cw_r2s3 r2s3 vss 2f ; wire-load estimate
+Cw_r2s4 r2s4 vss 2f ; wire-load estimate
+Cw_r2s5 r2s5 vss 2f ; wire-load estimate
 
 * ---- gain stage: one resistively loaded differential pair ----
-XM3a  out d1 tail vss sg13_lv_nmos w=24u l=0.18u ng=6    ; 0.30 mA at gm/Id 11.6: gm3 3.5 mS, gain gm3 (R3||ro3) 3.4; 4.3 um2 for matching (its Vt mismatch is the larger part of the 11 mV offset sigma, estimate); bigger loads d1
+XM3a  out d1 tail vss sg13_lv_nmos w=24u l=0.18u ng=6    ; 0.26 mA at gm/Id 12: gm3 3.2 mS, gain gm3 (R3||ro3) 3.4; 4.3 um2 for matching (its Vt mismatch is the larger part of the offset sigma); bigger loads d1
 XM3b  ref d1r tail vss sg13_lv_nmos w=24u l=0.18u ng=6   ; matched to XM3a
-XMT   tail nbt vss vss sg13_lv_nmos w=80u l=0.5u ng=40   ; tail, 20x MTd: 0.61 mA; Vdsat 0.15-0.21 V below the 0.36-0.51 V tail node
-XR3a  vdd out vss rppd w=1u l=4.8u                       ; R3 1.31 kOhm: drop I_T/2 R3 0.40 V, out CM 0.79-0.81 V; more R3 squeezes the pair's Vds at fast (d1 1.08 V)
-XR3b  vdd ref vss rppd w=1u l=4.8u                       ; matched to XR3a
+XMT   tail nbt vss vss sg13_lv_nmos w=80u l=0.5u ng=40   ; tail, 20x MTd: 0.53 mA typ; Vdsat 0.13-0.23 V below the 0.41-0.50 V tail node
+XR3a  vdd out vss rppd w=1u l=5.2u                       ; R3 1.41 kOhm: drop I_T/2 R3 0.37 V, out CM 0.73-0.88 V over the range; more R3 slows out (Cn and the slicers load it)
+XR3b  vdd ref vss rppd w=1u l=5.2u                       ; matched to XR3a
 Cw_tail tail vss 2f ; wire-load estimate
 
-* ---- tail reference: I_T = 20 (vdd - V_GS(MTd)) / Rt, so (out + ref)/2 = vdd - 10 R3/Rt (vdd - V_GS) ~ 0.45 vdd + 0.55 V_GS ----
-XRt   vdd nbt vss rppd w=0.5u l=50u                      ; Rt 25.8 kOhm: 30 uA; R3/Rt sets the common mode, both rppd, so the sheet corner cancels
-XMTd  nbt nbt vss vss sg13_lv_nmos w=4u l=0.5u ng=2      ; diode, 2 um fingers as in XMT: V_GS 0.43 V at all three corners (near its zero-temperature-coefficient point)
+* ---- tail reference: I_T = 20 (vdd - V_GS(MTd)) / Rt, so (out + ref)/2 = vdd - 10 R3/Rt (vdd - V_GS) ~ 0.47 vdd + 0.53 V_GS ----
+XRt   vdd nbt vss rppd w=0.5u l=60u                      ; Rt 31 kOhm: 26 uA typ; R3/Rt sets the common mode, both rppd, so the sheet corner cancels
+XMTd  nbt nbt vss vss sg13_lv_nmos w=4u l=0.5u ng=2      ; diode, 2 um fingers as in XMT: V_GS 0.42 V typ (near its zero-temperature-coefficient point)
 XCbt  nbt vss cap_cmim w=15u l=15u                       ; 0.34 pF: bypasses the tail's gate (bias noise, supply coupling)
 Cw_nbt nbt vss 2f   ; wire-load estimate
 
-* ---- pad-sink reference: beta multiplier, K = 4, 27 uA typ (31 slow, 26 fast): gm(MNa) follows 1/Rs ----
+* ---- pad-sink reference: beta multiplier, K = 4, 27 uA typ (17 at ss -40 C, 47 at ff 125 C): gm(MNa) follows 1/Rs ----
 XMPa  pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2        ; PMOS mirror 1:1, L 0.5u for rout
 XMPb  nbs pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2       ; PMOS mirror output into MNa
 XMNa  nbs nbs vss vss sg13_lv_nmos w=4u l=1u ng=2        ; 1x diode, the unit the pad sinks copy (2 um fingers, L 1u as in XMB)
