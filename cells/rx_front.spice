@@ -10,7 +10,7 @@
 * turns the current into voltage at d1. A replica RGC with no input gives d1r, the level of d1 at
 * zero line current, filtered by Cf to vdd. The one gain stage is a resistively loaded differential
 * pair M3a/M3b: out follows d1, ref follows d1r, so out - ref = Z_T x I(pad) with the common mode
-* (out + ref)/2 fixed by the tail current. Cn (out to g1) neutralises M1's gate-drain capacitance.
+* (out + ref)/2 fixed by the tail current.
 * Own bias: a beta multiplier (constant gm, with start-up) sets the pad sinks; a resistor-fed
 * diode sets the pair's tail so that the output common mode stays put over the corners.
 *
@@ -22,8 +22,10 @@
 * threshold falls with L up to about 0.5 um), and the pad sits lower than in the first cut. M1
 * has no cascode: with its gate at vdd a cascode could not both leave M1 0.2 V of drain margin
 * cold at ss (it needs a small V_GS) and stay out of triode hot at ff (R1 drops 0.35 V at 1 mA);
-* without it M1's drain sits at d1, 0.45 V or more above V_G1 - V_T1. The cascode had kept d1's
-* swing off g1; Cn from out (which swings opposite to d1, about 2x) gives that charge back.
+* without it M1's drain sits at d1, 0.45 V or more above V_G1 - V_T1. The price: d1's swing now
+* reaches g1 through M1's Cgd (Zin at slow 44 Ohm). A neutralising MIM from out to g1 (the kit's
+* smallest, 75 fF) gave 39 Ohm but took 18 % of the clock lane's 1 GHz swing into clkbuf at slow,
+* and DR-12 failed there (the design failures, rx_front); it is not used.
 * Supply: Cf goes to vdd, so d1r follows vdd as d1 does (a filter to vss held d1r still and
 * turned supply ripple into out - ref above 100 MHz, FL-3). The main booster is sized for Zin;
 * the replica's only job is its DC level, so its booster is 2 of the 48 main M2 fingers with 24x
@@ -33,6 +35,45 @@
 * out FALLS and ref RISES; slicer inp takes ref, inn takes out. Both outputs move, each by half
 * of out - ref.
 * Timing: no clock; a linear path, no peaking (figures below).
+*
+* Measured with benches/rx_front_ac.sp (signoff sim signoff/ashwire.toml rx_front_ac --corner X,
+* schematic, 2026-12-20; out and ref loaded with 25 fF each):
+*   figure                          typ      slow     fast
+*   zin_ohm (1 GHz, pad excluded)   27.5     44.0     17.8     (limit 50; the architecture's aim 30)
+*   zt_ohm (out - ref, 1 MHz)       998      913      1021
+*   bw_ghz (150 fF at pad)          2.05     1.70     2.37     peaking_db 0.0 at all three
+*   vpad_v                          0.315    0.293    0.318
+*   vout_cm_v = vref_cm_v           0.831    0.813    0.837
+*   swing_pos/neg_mv (+-0.2 mA DC)  -195/+197 -180/+180 -194/+202
+*   power_mw (with replica, bias)   3.39     2.95     4.20     typ: 1.70 pJ/bit at 2 Gb/s
+*   noise_out_uv (1 MHz-4 GHz rms)  1037     1037     1011
+*   noise_in_pa_rthz (1 GHz)        17.9     21.0     16.5
+*   i2r2_v / gm2r2 / m1_margin_v    0.512/6.37/0.577  0.477/4.86/0.467  0.581/7.96/0.666
+*   psr_vdd 100 MHz/500 MHz/1 GHz   0.16/0.97/2.04  0.19/1.10/2.19  0.14/0.84/1.80 (out - ref per V)
+*   psr_gnd 100 MHz/500 MHz/1 GHz   0.49/2.41/4.88  0.45/2.24/4.44  0.50/2.43/4.88
+* Over the range (the same runs: --at temp = -40, 125 and vdd = 1.14, 1.26 at each corner, rows
+* *_range): i2r2_v 0.318 V at worst (ss, 1.14 V, -40 C), gm2r2 4.86 at worst (ss, 1.14 V, 125 C),
+* m1_margin_v 0.467 V at worst (ss, 1.14 V, 125 C), zin_ohm 44.0 at worst (ss, 1.14 V, 125 C);
+* vpad_v 0.240 (ff, 1.14 V, 125 C) to 0.381 V (ss, 1.26 V, -40 C); bw_ghz 1.70 to 2.37; zt_ohm
+* 742 (ff, 1.14 V, 125 C) to 1261 (ss, 1.26 V, -40 C); out CM 0.758 to 0.902 V; power_mw 2.00 to
+* 5.41.
+* Passives against transistors (the slow and fast run.sp of those runs with res and cap swapped to
+* bcs at slow and wcs at fast, ngspice -b, 2026-12-20): slow with bcs: zin 35.4, i2r2
+* 0.446, gm2r2 4.48, margin 0.442, Z_T 709, bw 1.96; fast with wcs: zin 22.1, i2r2 0.602, Z_T 1294.
+* benches/rx_front_ripple.sp (signoff sim ... rx_front_ripple --corner X, 2026-12-20): PRBS7 from
+* a txdrv through the 3 mm channel (quiet aggressors), eye at ref - out, clean / with three 10 mV
+* tones (103 MHz, 517 MHz, 1.013 GHz) on the RX supply: typ 381.5 mV x 0.916 UI / 345.5 x 0.876,
+* slow 335.1 x 0.876 / 287.8 x 0.812, fast 389.1 x 0.924 / 352.8 x 0.898. The first cut, same bench, typ:
+* 404.7 x 0.938 / 320.0 x 0.884.
+* The clock lane's rx_front into clkbuf (signoff sim ... clkbuf_rx_mm --corner X --samples 30,
+* 2026-12-20): worst spacing error 20.7 / 33.8 / 17.4 ps typ/slow/fast (row dr12_spacing, 25 ps:
+* missed at slow by one sample); out carries 174 mV peak-to-peak at 1 GHz there at slow.
+* Scratch runs (not in signoff): out - ref offset from mismatch, 30 samples of signoff's mismatch
+* draw on an operating-point deck: sigma 14.0 / 11.4 / 16.3 mV typ/slow/fast (the first cut, the
+* same way at typ: 14.1 mV); of the part from thresholds the pair carries about three quarters of
+* the variance, the sinks one quarter (sensitivity per device, typ). Start-up
+* from vdd = 0 (10 ns and 1 us ramps) at typ, slow, fast and at ss/-40 C/1.14 V, tt/-40 C/1.14 V,
+* ff/125 C/1.26 V: settles to the operating point.
 *
 * Resistors are rppd (260 Ohm/sq): 360 Ohm to 31 kOhm in a few squares with little parasitic
 * capacitance; rsil (7 Ohm/sq) would need 50 to 4500 squares. Main-path devices are four copies
@@ -47,7 +88,6 @@ XM1   d1 g1 pad vss sg13_lv_nmos w=50u l=0.25u ng=5 m=4   ; common gate, 200 um 
 XM2   g1 pad vss vss sg13_lv_nmos w=120u l=0.5u ng=12 m=4 ; booster, 480 um in 10 um fingers at 2.9 uA/um typ: gm2 22 mS; pad = its V_GS, 0.37 V at ss -40 C (L 0.5u for the low threshold: the stack); its gate capacitance sits on pad
 XR2   vdd g1 vss rppd w=1u l=5.5u m=4                    ; R2 371 Ohm: I2 R2 0.51 V typ, 0.32 V at ss 1.14 V -40 C (DR-15 >= 0.3); gm2 R2 4.9-8; less R2 means more booster current
 XR1   vdd d1 vss rppd w=2u l=9u m=4                      ; R1 292 Ohm: 0.29 V/mA at d1, x3.4 in the pair: Z_T 1 kOhm; 2 um wide for matching; larger R1 slows d1 (M1's drain sits on it)
-XCn   out g1 cap_cmim w=7u l=7u                           ; Cn 75 fF (the kit's smallest MIM): out swings about -2x d1, so Cn returns to g1 the charge that M1's Cgd takes from it; Zin 1 GHz at slow 39 Ohm, 44 without
 Cw_g1 g1 vss 2f    ; wire-load estimate
 Cw_d1 d1 vss 2f    ; wire-load estimate
 
@@ -76,7 +116,7 @@ Cw_r2s5 r2s5 vss 2f ; wire-load estimate
 XM3a  out d1 tail vss sg13_lv_nmos w=24u l=0.18u ng=6    ; 0.26 mA at gm/Id 12: gm3 3.2 mS, gain gm3 (R3||ro3) 3.4; 4.3 um2 for matching (its Vt mismatch is the larger part of the offset sigma); bigger loads d1
 XM3b  ref d1r tail vss sg13_lv_nmos w=24u l=0.18u ng=6   ; matched to XM3a
 XMT   tail nbt vss vss sg13_lv_nmos w=80u l=0.5u ng=40   ; tail, 20x MTd: 0.53 mA typ; Vdsat 0.13-0.23 V below the 0.41-0.50 V tail node
-XR3a  vdd out vss rppd w=1u l=5.2u                       ; R3 1.41 kOhm: drop I_T/2 R3 0.37 V, out CM 0.73-0.88 V over the range; more R3 slows out (Cn and the slicers load it)
+XR3a  vdd out vss rppd w=1u l=5.2u                       ; R3 1.41 kOhm: drop I_T/2 R3 0.37 V, out CM 0.76-0.90 V over the range; more R3 slows out (the slicers or clkbuf load it)
 XR3b  vdd ref vss rppd w=1u l=5.2u                       ; matched to XR3a
 Cw_tail tail vss 2f ; wire-load estimate
 
