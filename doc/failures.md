@@ -130,6 +130,85 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   read inoise_spectrum by index after `setplot previous`. `PWL file=` is refused for a current
   source: the scratch PRBS source is an inline PWL.
 
+Second cut (the built lane's review, FL-1, FL-3 and FL-5). Figures from scratch runs of ngspice on
+the kit's models unless a bench is named; dates 2026-12-20.
+
+- **The first cut failed its own stack cold (FL-1).** rx_front_ac at ss, 1.14 V, -40 C: I2 R2 0.214 V,
+  M1 drain margin 0.114 V (DR-15: 0.3 and 0.2); at tt, 1.14 V, -40 C too (0.298 V, 0.187 V). Cause:
+  the stack vdd = I2 R2 + V_GS1 + V_GS2 was sized at the locked slow corner (ss with 125 C); the
+  thresholds are highest at ss and -40 C, where V_GS1 + pad reached 0.93 V. Fix: as below, and rows
+  dr15_*_range and rgc_zin_range hold the crossings (-40 and 125 C, 1.14 and 1.26 V at each corner).
+- **Fingers of 10 um or less cost 40 mV of stack (FL-5).** The first cut in the same sizes with
+  10 um fingers: I2 R2 0.178 V at ss, 1.14 V, -40 C. Cause: the kit's threshold rises as fingers
+  narrow. Fix: V_GS lowered by length instead: the threshold keeps falling with L up to about 0.5 um
+  (ss, -40 C, 10 um fingers, 3 uA/um: 0.477 V at L 0.18 um, 0.443 V at 0.25 um, 0.422 V at 0.35 um).
+  M1 at L 0.25 um (at a given V_GS it has the most gm per gate capacitance: L 0.35 um and longer put
+  more capacitance on g1 than their lower V_GS is worth), M2 at L 0.5 um, both at about 3 uA/um typ.
+  The stack then leaves I2 R2 0.318 V at ss, 1.14 V, -40 C, but only with the pad at 0.37 V there
+  (0.43 V in the first cut): over the range the pad sits at 0.240 to 0.381 V (first cut 0.284 to
+  0.445 V), the price of the rows; txdrv's N half sees the lower pad (FL-2).
+- **A cascode with its gate at vdd has no window over the range.** Cold at ss it must have a small
+  V_GS (M1's margin: vdd - V_GS(MC) - V_G1 + V_T1 >= 0.2 V); hot at ff the constant-gm sinks carry
+  1.0 mA and R1 drops 0.35 V, so the same device sits in triode (bandwidth 0.77 GHz at ff, 1.26 V,
+  125 C with a 160 um, L 0.5 um cascode that met the margin cold). A gate below vdd (a resistor fed
+  by a copy of the sink current) needed a pF of bypass: with 0.15 pF the gate followed d1 through
+  the cascode's Cgd and Zin at ss, -40 C rose from 33.5 to 40.7 Ohm. Fix: no cascode. M1's drain margin
+  is then 0.47 V or more everywhere.
+- **Without the cascode d1's swing reaches g1.** Zin at slow 44 Ohm; in an earlier sizing 47.6 Ohm,
+  and 31.5 Ohm in that circuit with d1 held still by a large capacitor: M1's Cgd sees d1 move about
+  4x g1. A neutralising MIM from out
+  (which swings about -2x d1) to g1 brought it to 39 Ohm with the kit's smallest MIM (7 um x 7 um,
+  75 fF; a 40 fF neutraliser can't be drawn as one MIM).
+- **The neutraliser starved clkbuf (DR-12 failed at slow).** With Cn on out, the clock lane's out
+  carried 143 mV peak-to-peak at 1 GHz into clkbuf at slow (the first cut 174 mV), and
+  `signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner slow --samples 30 -j 2` gave a worst
+  spacing error of 93.4 ps, 9 of 30 samples over 25 ps (typ and fast held: 15.5 and 15.1 ps).
+  Cause: Cn loads out and feeds it back into g1, and clkbuf turns its own offsets into time in
+  inverse proportion to its input's slope. Fix: Cn removed (out swings 174 mV peak-to-peak at slow,
+  as in the first cut); Zin at slow is 44 Ohm. Open: the same bench at slow then gave 33.8 ps, 1 of
+  30 samples over 25 ps (mean 2.8 ps, sigma 8.4 ps); the first cut through it today gives 23.2 ps
+  worst (sigma 8.6 ps). The draws differ: they follow the netlist's device order, and rx_front's
+  device list changed. rx_front's own mismatch moves its out's duty by 0.33 ps sigma (30 samples
+  at slow, out alone into 71 fF), and 12 % more swing at out took sample 8 only from 33.8 to
+  31.9 ps: the spread is clkbuf's offset against a 1 GHz input of about +-90 mV at slow, below the
+  +-100 mV it was designed down to.
+- **The replica filter to vss turned supply ripple into signal (FL-3).** First cut: out - ref per
+  volt of vdd 1.11 / 2.38 / 2.22 at 100 MHz / 500 MHz / 1 GHz (typ, through the 3 mm channel).
+  Cause: Cf held d1r to vss while d1 followed vdd through R1. Fix: Cf to vdd: 0.14 / 0.82 / 1.74
+  (rx_front_ac, typ). What is left: the pad follows vdd by about 1/(gm2 R2) through R2 and g1, and
+  that motion drives current through the pad's, the line's and M2's gate capacitance into M1; the
+  replica can't follow it above Cf's 280 MHz pole. Without Cf the replica does follow (0.04 / 0.19 /
+  0.28 with a quarter-scale replica booster and 37.5 fF on padr, 150 fF pad, no line) but its own
+  noise reaches ref: input noise 31.5 instead of 18 pA/rtHz
+  at 1 GHz (typ). A PMOS-loaded booster (booster current from a bias, not from vdd through R2) left
+  the pad's motion at 1 GHz unchanged (0.12 V/V, through capacitance) and its drain on g1 raised
+  Zin at slow to 49 Ohm. A dummy pad capacitor on padr (50 to 200 fF) gained 0.04 at 100 MHz and
+  nothing above. Kept: Cf to vdd. Ground bounce (the cell's ground against the line's) stays about
+  as it was (0.49 / 2.28 / 4.41, typ): the pad is held above the cell's own ground, the line's
+  capacitance is to the other, and the replica has no line.
+- **A scaled replica booster gave a systematic offset that drifts with temperature.** Replica
+  booster at 1/32 of the main one, as one long resistor and 7.5 um fingers: out - ref at zero input
+  -2 to -8 mV over the range (none in the first cut). Cause: rppd's contact resistance has another
+  temperature coefficient than its sheet, so one long resistor does not scale with the short R2
+  units; and the narrower fingers have another threshold. Fix: the replica booster is 2 of the
+  main booster's 10 um fingers and its R2 six R2 units in series: offset below 0.002 mV everywhere.
+- **Offset from mismatch is larger than the first cut's header said.** 30 samples of signoff's
+  mismatch draw on an operating-point deck: sigma 14.0 / 11.4 / 16.3 mV typ/slow/fast (15.7 / 13.0 /
+  18.2 mV with the neutraliser in, whose extra device shifts every later draw); the first cut the
+  same way at typ: 14.1 mV (its header's 11.0 mV came from another scratch method). Of the part from
+  thresholds the pair carries about three quarters of the variance, the sinks one quarter. A pair
+  1.7x as wide took 1.4 mV of threshold sigma off and 0.08 GHz of bandwidth at slow: not kept. Open:
+  3 sigma at fast is 49 mV against the slicer's +-60 mV trim, which must also hold the slicer's own
+  offset.
+- **The supply-rejection instances made rx_front_ac 85 s a corner.** Each operating point of the
+  deck needs gmin stepping (the cell alone does too), now over the two channel ladders; the margin
+  loop ran 6 operating points and 3 DC sweeps of 800 points. Fix: XT1 follows M1's operating point
+  through voltage-controlled sources, and one DC sweep of pad current gives gm2 R2, the margins and
+  the swings: 18 s.
+- **Ripple bench too slow with four copies.** Clean plus one copy a tone (103 MHz, 517 MHz,
+  1.013 GHz): 506 CPU s at typ. Fix: one rippled copy carrying all three tones: 197 s. The per-tone
+  rejection is rx_front_ac's psr_vdd figures.
+
 ## clkbuf
 
 - **Wide single-finger final driver too slow.** A 48 um single-finger sg13_lv_pmos carried 3.3 mA
