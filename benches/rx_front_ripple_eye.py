@@ -54,14 +54,40 @@ def main():
     if errors:
         sys.exit(f"rx_front_ripple_eye: the bench's data are not PRBS7 ({errors} of {BITS} bits off)")
     slots = list(zip(launch, bits))
-    heights = {}
+    heights, eyes, traces = {}, {}, {}
     for column, name in enumerate(COPIES, start=2):
-        eye = Waves.eye(Trace(time, table[:, column]), slots)
+        traces[name] = Trace(time, table[:, column])
+        eye = eyes[name] = Waves.eye(traces[name], slots)
         heights[name] = eye.height * 1e3
         print(f"eye_height_mv_{name} = {eye.height * 1e3:.2f}")
         print(f"eye_width_ui_{name} = {eye.width / UI:.4f}")
     for name in COPIES[1:]:
         print(f"eye_loss_mv_{name} = {heights['clean'] - heights[name]:.2f}")
+    plot(folder, slots, traces, eyes)
+
+
+def plot(folder, slots, traces, eyes):
+    """Both eyes, each bit's ref - out from one UI before to one UI after the clean eye's centre."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    corner = os.environ.get("SIGNOFF_CORNER", "run")
+    s = np.arange(-UI, UI, 2e-12)
+    centre = eyes["clean"].centre
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80, sharey=True)
+    for ax, name, label in zip(axes, COPIES, ["clean RX supply", "RX supply + 10 mV tones at 103, 517, 1013 MHz"]):
+        trace = traces[name]
+        for t0, bit in slots:
+            ax.plot(s * 1e12, np.interp(t0 + centre + s, trace.t, trace.diff) * 1e3,
+                    color="tab:blue" if bit else "tab:red", lw=0.4, alpha=0.35)
+        ax.axhline(0, color="k", lw=0.5)
+        ax.set_title(f"{label}\neye {eyes[name].height * 1e3:.0f} mV x {eyes[name].width / UI:.2f} UI", fontsize=8)
+        ax.set_xlabel("time from the clean eye's centre (ps)", fontsize=8)
+    axes[0].set_ylabel("ref - out (mV)", fontsize=8)
+    fig.suptitle(f"rx_front through the 3 mm channel, {corner} corner, 127 bits of PRBS7", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(folder / f"rx_front_ripple_{corner}.png")
+    plt.close(fig)
 
 
 if __name__ == "__main__":
