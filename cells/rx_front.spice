@@ -58,22 +58,22 @@
 * 742 (ff, 1.14 V, 125 C) to 1261 (ss, 1.26 V, -40 C); out CM 0.758 to 0.902 V; power_mw 2.00 to
 * 5.41.
 * Passives against transistors (the slow and fast run.sp of those runs with res and cap swapped to
-* bcs at slow and wcs at fast, ngspice -b, 2026-12-20): slow with bcs: zin 35.4, i2r2
-* 0.446, gm2r2 4.48, margin 0.442, Z_T 709, bw 1.96; fast with wcs: zin 22.1, i2r2 0.602, Z_T 1294.
+* bcs at slow and wcs at fast, ngspice -b, 2026-12-20): slow with bcs: zin 35.4, i2r2 0.446,
+* gm2r2 4.48, margin 0.442, Z_T 709, bw 1.96; fast with wcs: zin 22.1, i2r2 0.602, Z_T 1294.
 * benches/rx_front_ripple.sp (signoff sim ... rx_front_ripple --corner X, 2026-12-20): PRBS7 from
 * a txdrv through the 3 mm channel (quiet aggressors), eye at ref - out, clean / with three 10 mV
 * tones (103 MHz, 517 MHz, 1.013 GHz) on the RX supply: typ 381.5 mV x 0.916 UI / 345.5 x 0.876,
-* slow 335.1 x 0.876 / 287.8 x 0.812, fast 389.1 x 0.924 / 352.8 x 0.898. The first cut, same bench, typ:
-* 404.7 x 0.938 / 320.0 x 0.884.
+* slow 335.1 x 0.876 / 287.8 x 0.812, fast 389.1 x 0.924 / 352.8 x 0.898. The first cut, same
+* bench, typ: 404.7 x 0.938 / 320.0 x 0.884.
 * The clock lane's rx_front into clkbuf (signoff sim ... clkbuf_rx_mm --corner X --samples 30,
 * 2026-12-20): worst spacing error 20.7 / 33.8 / 17.4 ps typ/slow/fast (row dr12_spacing, 25 ps:
 * missed at slow by one sample); out carries 174 mV peak-to-peak at 1 GHz there at slow.
 * Scratch runs (not in signoff): out - ref offset from mismatch, 30 samples of signoff's mismatch
 * draw on an operating-point deck: sigma 14.0 / 11.4 / 16.3 mV typ/slow/fast (the first cut, the
 * same way at typ: 14.1 mV); of the part from thresholds the pair carries about three quarters of
-* the variance, the sinks one quarter (sensitivity per device, typ). Start-up
-* from vdd = 0 (10 ns and 1 us ramps) at typ, slow, fast and at ss/-40 C/1.14 V, tt/-40 C/1.14 V,
-* ff/125 C/1.26 V: settles to the operating point.
+* the variance, the sinks one quarter (sensitivity per device, typ). Start-up from vdd = 0 (10 ns
+* and 1 us ramps) at typ, slow, fast and at ss/-40 C/1.14 V, tt/-40 C/1.14 V, ff/125 C/1.26 V:
+* settles to the operating point.
 *
 * Resistors are rppd (260 Ohm/sq): 360 Ohm to 31 kOhm in a few squares with little parasitic
 * capacitance; rsil (7 Ohm/sq) would need 50 to 4500 squares. Main-path devices are four copies
