@@ -32,6 +32,7 @@ Definitions of the printed figures:
 - pad_latency_ps: mean delay from the receive pad's crossing to the slicer input's zero crossing.
 - cpu_s_per_bit: CPU seconds of the whole-lane run over the bits it simulated.
 - sck_e_spread_ps: peak-to-peak of slicer_e's clock edges against a straight 1 ns grid (DR-13).
+- trim_e, trim_o, code_e, code_o: the slicers' trims and the deskew codes the run used.
 """
 
 import argparse
@@ -280,7 +281,14 @@ class Lane:
                      f"centre and ck{'0' if line == 'e' else '180'} and the deskew table)")
 
     # ---- 3. the whole lane ----
-    def full_run(self):
+    def full_run(self, code_e, code_o, trim_e=0, trim_o=0):
+        """The corner's whole transistor deck (lane/lane_top.sp) at deskew codes code_e, code_o
+        (7-bit) and slicer trims trim_e, trim_o (6-bit {t5, t4..t0}: t5 the sign, 0 raising the
+        threshold). Returns the run's Waves and its end time."""
+        for name, value, top in (("code_e", code_e, 128), ("code_o", code_o, 128), ("trim_e", trim_e, 64), ("trim_o", trim_o, 64)):
+            if not 0 <= int(value) < top:
+                raise spice.SimError(f"{name} = {value} is not a {top.bit_length() - 1}-bit code")
+        self.code_e, self.code_o, self.trim_e, self.trim_o = int(code_e), int(code_o), int(trim_e), int(trim_o)
         n_words = CHECK_WORDS + int(math.ceil((SETTLE_NS * 1e-9 - self.word_change) / WORD)) + 5
         bits = prbs.prbs7(8 * n_words)
         t_end = self.word_change + (n_words - 1) * WORD
@@ -294,7 +302,8 @@ class Lane:
         body += [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
         for line, code in (("e", self.code_e), ("o", self.code_o)):
             body += [f"V{line}{bit} {line}{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(7)]
-            body += [f"Vt{line}{bit} t{line}{bit} 0 0" for bit in range(6)]   # slicer trim: code 0
+        for line, trim in (("e", self.trim_e), ("o", self.trim_o)):
+            body += [f"Vt{line}{bit} t{line}{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(6)]
         supplies = DATA_SUPPLIES + CLOCK_SUPPLIES + ["agg"]
         body += [f"Vdd_{s} vdd_{s} 0 {LOGIC_SUPPLY if s in LOGIC_SUPPLIES else SUPPLY}" for s in supplies]
         ports = (" ".join(f"d{i}" for i in range(8)) + " ck1g rstn_tx rstn_rx idle " +
@@ -348,6 +357,7 @@ class Lane:
             fig[f"e_{s}_pj"] = energy[s] / n * 1e12
         fig["cpu_s_per_bit"] = self.lane_cpu / self.sim_bits
         fig["code_e"], fig["code_o"] = self.code_e, self.code_o
+        fig["trim_e"], fig["trim_o"] = self.trim_e, self.trim_o
         self.eye, self.w, self.slots = eye, w, slots
         return fig
 
@@ -585,6 +595,8 @@ def main():
     parser.add_argument("--behavioural", action="store_true",
                         help="the behavioural stand-ins of model/behavioural.sp, typical corner, outside signoff")
     parser.add_argument("--out", default="build/lane_behavioural", help="run folder for --behavioural")
+    parser.add_argument("--trim-e", type=int, default=0, help="slicer_e's trim {t5, t4..t0} (0..63; t5 = 1 lowers the threshold)")
+    parser.add_argument("--trim-o", type=int, default=0, help="slicer_o's trim, as --trim-e")
     args = parser.parse_args()
     try:
         lane = Lane(args)
@@ -592,7 +604,7 @@ def main():
         lane.deskew_table()
         lane.front_run()
         lane.choose_codes()
-        waves, t_end = lane.full_run()
+        waves, t_end = lane.full_run(lane.code_e, lane.code_o, args.trim_e, args.trim_o)
         fig = lane.figures(waves, t_end)
     except spice.SimError as error:
         print(f"lane: the run failed: {error}", file=sys.stderr)
