@@ -6,9 +6,11 @@
 * - The clock lane reaches the spine: 850 um a phase (170 fF, estimate) and the deskew inputs of
 *   the other 15 bits, lumped as cdsk15 (15 times a deskew input's capacitance, measured by the
 *   lane script at the corner and passed in).
+* - idle holds the data bit's driver and both aggressors' with no line current (calibration);
+*   cidle does the same for the clock lane, at the bench's start only (lane/clock_lane.sp).
 * Supplies: every block of the data bit and of the clock path has its own, for the energy split;
 * the aggressors share vdd_agg, which counts nowhere.
-.subckt lane_top d0 d1 d2 d3 d4 d5 d6 d7 ck1g rstn_tx rstn_rx idle
+.subckt lane_top d0 d1 d2 d3 d4 d5 d6 d7 ck1g rstn_tx rstn_rx idle cidle
 + e6 e5 e4 e3 e2 e1 e0 o6 o5 o4 o3 o2 o1 o0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0
 + q0 q1 q2 q3 q4 q5 q6 q7 ck250b ck250rx
 + vdd_ser vdd_drv vdd_rxf vdd_slc vdd_dsk vdd_des vdd_cser vdd_cdrv vdd_crxf vdd_cbuf vdd_agg vss
@@ -31,7 +33,7 @@ Xp6 pra2 vss pad_esd
 Xra1 pra1 oa1 ra1 vdd_agg vss rx_front
 Xra2 pra2 oa2 ra2 vdd_agg vss rx_front
 * forwarded clock and spine
-Xck ck1g rstn_tx ck0 ck180 ck250rx vdd_cser vdd_cdrv vdd_crxf vdd_cbuf vss clock_lane
+Xck ck1g rstn_tx cidle ck0 ck180 ck250rx vdd_cser vdd_cdrv vdd_crxf vdd_cbuf vss clock_lane
 Csp0 ck0 vss 170f       ; spine estimate: 850 um a phase at 0.2 fF/um
 Csp180 ck180 vss 170f   ; spine estimate: 850 um a phase at 0.2 fF/um
 Cdk0 ck0 vss {cdsk15}   ; the other 15 bits' deskew inputs on ck0 (measured at the corner)

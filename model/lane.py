@@ -32,6 +32,9 @@ Definitions of the printed figures:
 - pad_latency_ps: mean delay from the receive pad's crossing to the slicer input's zero crossing.
 - cpu_s_per_bit: CPU seconds of the whole-lane run over the bits it simulated.
 - sck_e_spread_ps: peak-to-peak of slicer_e's clock edges against a straight 1 ns grid (DR-13).
+- sck_e_settle_ps: how far the first two checked words' sck_e edges lie from edges of the same place
+  in the word over the run's second half (the run's settling; the RX word clock's divider loads the
+  clock in a 4 ns pattern, which is not settling).
 - trim_e, trim_o, code_e, code_o: the slicers' trims and the deskew codes the run used.
 """
 
@@ -59,21 +62,30 @@ LANE_FILES = ["lane/chan3mm.sp", "lane/tx_bit.sp", "lane/rx_bit.sp", "lane/clock
 DATA_SUPPLIES = ["ser", "drv", "rxf", "slc", "dsk", "des"]
 CLOCK_SUPPLIES = ["cser", "cdrv", "crxf", "cbuf"]
 
-# The run's length, in bits: the lane settles (clkbuf's RC mean, the dividers) before the checker
-# starts; the checked part holds at least 254 bits through both slicers.
-SETTLE_NS = 30.0         # clkbuf's RC mean settles; des2to8's reset is released here, the checker starts a word later
-CHECK_WORDS = 33         # words checked after that: 264 bits through both slicers
+# The front run's length: the analog front settles (clkbuf's RC mean) before its eye is read.
+SETTLE_NS = 30.0         # the front run's settling
 PRE_BITS = 48            # bits of the front run after its settling
 TMAX = "10p"             # largest time step of every transient
 # The analog cells (drivers, front ends, deskew, clkbuf) start from their operating point, with
-# their own biases settled, as in mission mode. The logic (ser8, the slicers, des2to8) powers up:
-# its supplies ramp from 0 V over the first nanosecond, so its latches need no operating point (a
-# whole lane's latches gave ngspice none at the fast corner) and its resets set it. A ramp on every
-# supply was tried: txdrv's reference then takes 50 to 100 ns to start (doc/failures.md), longer
-# than the lane settles.
+# their own biases settled, as in mission mode. The logic (ser8, des2to8) powers up: its supplies
+# ramp from 0 V over the first nanosecond, so its latches need no operating point (a whole lane's
+# latches gave ngspice none at the fast corner) and its resets set it. A ramp on every supply was
+# tried: txdrv's reference then takes 50 to 100 ns to start (doc/failures.md), longer than the
+# lane settles.
 SUPPLY = "{vdd}"
 LOGIC_SUPPLY = "PWL(0 0 1n {vdd})"
-LOGIC_SUPPLIES = {"ser", "slc", "des", "cser"}
+
+# The whole-lane run (full_run). The slicers start from their operating point with the analog
+# cells, so a trimmed slicer's trim reference (an OTA loop that needs about 300 ns from a ramped
+# supply) holds its rails from t = 0 (FL-6). The clock lane's driver is idle over the operating
+# point and the first 2 ns, so clkbuf's RC mean starts at the clock's mean, not at one rail of it.
+# clkbuf's duty servo still rings when the clock starts (about 8 ns a period, 3.5 ps left at 20 ns
+# at slow, below 1 ps from 28 ns), which sets when the checker may start.
+LANE_LOGIC_SUPPLIES = {"ser", "des", "cser"}
+T_CIDLE = 2.0e-9         # the clock lane's driver leaves idle: ser8 toggles from about 1.2 ns on
+LANE_RX_RESET_NS = 24.0  # des2to8's reset is released here; the checker starts a word later
+CHECK_WORDS = 33         # words checked: 264 bits through both slicers and des2to8
+TAIL_WORDS = 1           # after the last checked word: a read falls half a word after q changes
 DESKEW_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
 SCK_LOAD = "30f"         # estimate: a slicer's and des2to8's clock inputs and 40 um of wire
 SLICER_IN_LOAD = 30e-15  # estimate: two slicer inputs and 30 um of wire on out and on ref
@@ -284,20 +296,25 @@ class Lane:
     def full_run(self, code_e, code_o, trim_e=0, trim_o=0):
         """The corner's whole transistor deck (lane/lane_top.sp) at deskew codes code_e, code_o
         (7-bit) and slicer trims trim_e, trim_o (6-bit {t5, t4..t0}: t5 the sign, 0 raising the
-        threshold). Returns the run's Waves and its end time."""
+        threshold). The TX sends PRBS7 from its reset; des2to8's reset is released at
+        LANE_RX_RESET_NS and the checker reads CHECK_WORDS words from a word later (self.check_start
+        to self.check_stop). Returns the run's Waves and its end time."""
         for name, value, top in (("code_e", code_e, 128), ("code_o", code_o, 128), ("trim_e", trim_e, 64), ("trim_o", trim_o, 64)):
             if not 0 <= int(value) < top:
                 raise spice.SimError(f"{name} = {value} is not a {top.bit_length() - 1}-bit code")
         self.code_e, self.code_o, self.trim_e, self.trim_o = int(code_e), int(code_o), int(trim_e), int(trim_o)
-        n_words = CHECK_WORDS + int(math.ceil((SETTLE_NS * 1e-9 - self.word_change) / WORD)) + 5
+        t_rx = LANE_RX_RESET_NS * 1e-9
+        self.check_start = t_rx + WORD                   # the checker starts a word after des2to8's reset
+        self.check_stop = self.check_start + (CHECK_WORDS + 0.75) * WORD
+        t_end = self.check_stop + TAIL_WORDS * WORD
+        n_words = int(math.ceil((t_end - self.word_change) / WORD)) + 2
         bits = prbs.prbs7(8 * n_words)
-        t_end = self.word_change + (n_words - 1) * WORD
-        t_rx = SETTLE_NS * 1e-9
         body = [self.lane_includes(), self.clock_source(),
                 f"Vrstn_tx rstn_tx 0 PWL(0 0 {T_RSTN_TX - EDGE / 2:.4e} 0 {T_RSTN_TX + EDGE / 2:.4e} {{vdd}})",
                 f"Vrstn_rx rstn_rx 0 PWL(0 0 {t_rx - EDGE / 2:.4e} 0 {t_rx + EDGE / 2:.4e} {{vdd}})",
-                "Vidle idle 0 0"]
-        # the RTL's word register, changing 0.5 ns after ck250 rises
+                "Vidle idle 0 0",
+                f"Vcidle cidle 0 PWL(0 {{vdd}} {T_CIDLE - EDGE / 2:.4e} {{vdd}} {T_CIDLE + EDGE / 2:.4e} 0)"]
+        # the RTL's word register, changing 0.5 ns after ck250 rises; word 0 is there from t = 0
         changes = [self.word_change + (w - 1) * WORD for w in range(n_words)]
         body += [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
         for line, code in (("e", self.code_e), ("o", self.code_o)):
@@ -305,8 +322,8 @@ class Lane:
         for line, trim in (("e", self.trim_e), ("o", self.trim_o)):
             body += [f"Vt{line}{bit} t{line}{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(6)]
         supplies = DATA_SUPPLIES + CLOCK_SUPPLIES + ["agg"]
-        body += [f"Vdd_{s} vdd_{s} 0 {LOGIC_SUPPLY if s in LOGIC_SUPPLIES else SUPPLY}" for s in supplies]
-        ports = (" ".join(f"d{i}" for i in range(8)) + " ck1g rstn_tx rstn_rx idle " +
+        body += [f"Vdd_{s} vdd_{s} 0 {LOGIC_SUPPLY if s in LANE_LOGIC_SUPPLIES else SUPPLY}" for s in supplies]
+        ports = (" ".join(f"d{i}" for i in range(8)) + " ck1g rstn_tx rstn_rx idle cidle " +
                  " ".join(f"e{b}" for b in range(6, -1, -1)) + " " + " ".join(f"o{b}" for b in range(6, -1, -1)) + " " +
                  " ".join(f"te{b}" for b in range(5, -1, -1)) + " " + " ".join(f"to{b}" for b in range(5, -1, -1)) + " " +
                  " ".join(f"q{i}" for i in range(8)) + " ck250b ck250rx " + " ".join(f"vdd_{s}" for s in supplies) + " 0")
@@ -316,13 +333,14 @@ class Lane:
                  f"tran 5p {t_end:.4e} 0 {TMAX}", "write lane.raw", ".endc"]
         raw, cpu = self.sim("\n".join(body), "lane", minutes=100)
         self.lane_cpu, self.sim_bits = cpu, int((t_end - T_FIRST) / UI)
+        self.log(f"lane: codes {self.code_e}/{self.code_o}, trims {self.trim_e}/{self.trim_o} (e/o); {self.sim_bits} bits "
+                 f"simulated, {CHECK_WORDS} words checked from {self.check_start * 1e9:.1f} ns")
         return Waves(raw, self.vdd, LANE_PROBES), t_end
 
     # ---- 4. the figures ----
     def figures(self, w, t_end):
         fig = {}
-        start = SETTLE_NS * 1e-9 + WORD                 # the checker starts a word after des2to8's reset
-        stop = t_end - 3 * WORD                         # the last words are still in the pipeline
+        start, stop = self.check_start, self.check_stop  # the checked words (full_run)
         stream = w.words(start, stop)                   # des2to8's words, q0 first
         if stream.size < 254:
             raise spice.SimError(f"only {stream.size} bits came out of des2to8 after settling")
@@ -342,6 +360,10 @@ class Lane:
         edges = w.edges("sck_e", start)
         residual = edges - edges[0] - PERIOD * np.round((edges - edges[0]) / PERIOD)
         fig["sck_e_spread_ps"] = float(np.ptp(residual)) * 1e12
+        # settling: the first two words' sampling edges against edges of the same place in the word
+        # (the RX word clock's divider loads the clock in a 4 ns pattern) over the run's second half
+        late = {k: np.mean(residual[len(residual) // 2:][(np.arange(len(residual)) % 4)[len(residual) // 2:] == k]) for k in range(4)}
+        fig["sck_e_settle_ps"] = float(max(abs(residual[k] - late[k % 4]) for k in range(8))) * 1e12
         lat = w.latencies(slots, decisions, eye.centre)
         fig["latency_ns"] = float(np.max(lat)) * 1e9
         fig["latency_mean_ns"] = float(np.mean(lat)) * 1e9
