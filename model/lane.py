@@ -41,6 +41,8 @@ Definitions of the printed figures:
 import argparse
 import math
 import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -86,6 +88,19 @@ T_CIDLE = 2.0e-9         # the clock lane's driver leaves idle: ser8 toggles fro
 LANE_RX_RESET_NS = 24.0  # des2to8's reset is released here; the checker starts a word later
 CHECK_WORDS = 33         # words checked: 264 bits through both slicers and des2to8
 TAIL_WORDS = 1           # after the last checked word: a read falls half a word after q changes
+# Solver options of the whole-lane run, kept because the figures did not move against the
+# reference run (doc/failures.md, lane script). The operating point is found by Sparse with source
+# stepping alone (gmin stepping always failed on the lane, after some 40 s; noopiter skips the
+# direct attempt, which fails too; should source stepping fail, ngspice's whole sequence follows),
+# in a run of its own. Its node voltages hold the transient's own operating point (.ic), which KLU
+# then solves in a few iterations: KLU found no operating point for the lane (singular matrices in
+# gmin and source stepping) and breaks .noise, so it serves the transient only (the lane has no
+# HBT). abstol 1 nA, vntol 0.1 mV and reltol 2e-3 loosen Newton's convergence (15 % fewer
+# iterations); the step stays at tmax 10 ps, which sets the sampling clocks' accuracy (about 2 ps
+# against 5 ps steps; 20 ps steps: 8 ps).
+LANE_OP_OPTIONS = [".option gminsteps=0 noopiter abstol=1e-9 vntol=1e-4",
+                   ".option abstol=1e-9 vntol=1e-4"]     # if that fails: ngspice's whole sequence
+LANE_TRAN_OPTIONS = ".option klu abstol=1e-9 vntol=1e-4 reltol=2e-3"
 DESKEW_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
 SCK_LOAD = "30f"         # estimate: a slicer's and des2to8's clock inputs and 40 um of wire
 SLICER_IN_LOAD = 30e-15  # estimate: two slicer inputs and 30 um of wire on out and on ref
@@ -328,13 +343,28 @@ class Lane:
                  " ".join(f"te{b}" for b in range(5, -1, -1)) + " " + " ".join(f"to{b}" for b in range(5, -1, -1)) + " " +
                  " ".join(f"q{i}" for i in range(8)) + " ck250b ck250rx " + " ".join(f"vdd_{s}" for s in supplies) + " 0")
         body.append(f"Xlane {ports} lane_top cdsk15={15 * self.deskew_cin:.4e}")
+        # the operating point (Sparse), then the transient from it (KLU)
+        op, before = None, children_cpu()
+        for k, options in enumerate(LANE_OP_OPTIONS):
+            try:
+                op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", "op",
+                                                   "rusage totiter", f"write lane_op{k}.raw", ".endc"]), f"lane_op{k}")
+                break
+            except spice.SimError as error:
+                self.log(f"lane: no operating point with {options} ({error})")
+        op_cpu = children_cpu() - before                 # failed attempts included
+        if op is None:
+            raise spice.SimError("the lane has no operating point")
+        flat = netlist_nodes([self.netlist] + [ROOT / name for name in LANE_FILES], body, "xlane.")
+        held = [f".ic v({node})={op[f'v({node})'][0]:.10g}" for node in sorted(flat) if f"v({node})" in op]
         probes = sorted(set(LANE_PROBES.values()) | {f"v(q{i})" for i in range(8)} | {f"i(vdd_{s})" for s in supplies})
-        body += [".control", "set filetype=binary", "save " + " ".join(probes),
-                 f"tran 5p {t_end:.4e} 0 {TMAX}", "write lane.raw", ".endc"]
+        body += [LANE_TRAN_OPTIONS, *held, ".control", "set filetype=binary", "save " + " ".join(probes),
+                 f"tran 5p {t_end:.4e} 0 {TMAX}", "rusage all", "write lane.raw", ".endc"]
         raw, cpu = self.sim("\n".join(body), "lane", minutes=100)
-        self.lane_cpu, self.sim_bits = cpu, int((t_end - T_FIRST) / UI)
+        self.lane_cpu, self.sim_bits = op_cpu + cpu, int((t_end - T_FIRST) / UI)
         self.log(f"lane: codes {self.code_e}/{self.code_o}, trims {self.trim_e}/{self.trim_o} (e/o); {self.sim_bits} bits "
-                 f"simulated, {CHECK_WORDS} words checked from {self.check_start * 1e9:.1f} ns")
+                 f"simulated, {CHECK_WORDS} words checked from {self.check_start * 1e9:.1f} ns; operating point (Sparse) "
+                 f"{op_cpu:.0f} CPU s; transient (KLU): {rusage(self.folder / 'lane.log')}")
         return Waves(raw, self.vdd, LANE_PROBES), t_end
 
     # ---- 4. the figures ----
@@ -595,6 +625,73 @@ def crossings(t, y, level, direction=+1):
         change = change[above[change]]
     y0, y1, t0, t1 = y[change], y[change + 1], t[change], t[change + 1]
     return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def children_cpu():
+    """CPU seconds of this process's finished child processes (the ngspice runs)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+KIT_RESISTORS = {"rppd", "rsil", "rhigh"}
+
+
+def netlist_nodes(files, top, prefix):
+    """The nodes under `prefix` of the deck made of `files` (subcircuits) and the lines `top`,
+    flattened as ngspice names them, less those that only the kit's resistors (and elements that
+    stamp no node-to-node term: V, I, E, L) touch. KLU's matrix has no diagonal element for such a
+    node, so the transient can't hold it with .ic (ngspice: "KLU mode cannot create a new element";
+    the ten nodes were found by bisecting the .ic list: the two slicers' trim ladders)."""
+    lines = []
+    for text in [Path(f).read_text() for f in files] + ["\n".join(top)]:
+        for line in text.split("\n"):
+            line = re.split(r"\s;|\s\$\s", line)[0].strip().lower()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    subckts, body, inside = {}, [], None
+    for words in (line.split() for line in lines):
+        if words[0] == ".subckt":
+            inside = subckts[words[1]] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            inside = None
+        elif not words[0].startswith("."):
+            (inside[1] if inside else body).append(words)
+    kinds = {}
+
+    def expand(elements, path, ports):
+        for words in elements:
+            name = lambda node: "0" if node in ("0", "gnd") else ports.get(node, path + node)
+            if words[0][0] == "x":
+                pins = [w for w in words[1:] if "=" not in w]
+                if pins[-1] in subckts:
+                    formal, inner = subckts[pins[-1]]
+                    expand(inner, f"{path}{words[0]}.", dict(zip(formal, map(name, pins[:-1]))))
+                    continue
+                kind, nodes = ("res" if pins[-1] in KIT_RESISTORS else "dev"), pins[:-1]
+            elif words[0][0] in "rc":
+                kind, nodes = "dev", words[1:3]
+            elif words[0][0] in "viel":
+                kind, nodes = "branch", words[1:3]
+            else:
+                continue
+            for node in map(name, nodes):
+                kinds.setdefault(node, set()).add(kind)
+    expand(body, "", {})
+    return {node for node, found in kinds.items() if node.startswith(prefix) and "dev" in found}
+
+
+def rusage(log):
+    """ngspice's own count of a transient's work (its `rusage all` lines in the log), in one line."""
+    found = dict(re.findall(r"^(Transient timepoints|Transient iterations|Rejected timepoints|Transient analysis time|"
+                            r"Transient load time)(?: \(seconds\))? = ([0-9.eE+-]+)", Path(log).read_text(), re.M))
+    if len(found) < 5:
+        raise spice.SimError(f"{log} has no rusage account of the transient")
+    points, iters = int(found["Transient timepoints"]), int(found["Transient iterations"])
+    load = float(found["Transient load time"]) / float(found["Transient analysis time"])
+    return (f"{points} time points ({found['Rejected timepoints']} rejected), {iters} iterations "
+            f"({iters / points:.2f} a point), device evaluation {100 * load:.0f} % of its time")
 
 
 def standalone_header():

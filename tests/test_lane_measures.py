@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import prbs  # noqa: E402
-from model.lane import UI, T_FIRST, Waves, crossings  # noqa: E402
+from model.lane import UI, T_FIRST, Waves, crossings, netlist_nodes  # noqa: E402
 
 
 def test_prbs7_period_and_balance():
@@ -97,6 +97,32 @@ def test_eye_closed_by_a_wrong_bit():
     slots[50] = (slots[50][0], 1 - slots[50][1])                          # a label that the wave contradicts
     eye = w.eye(slots)
     assert eye.height <= 0 and eye.width == 0, (eye.height, eye.width)
+
+
+def test_netlist_nodes_flattens_and_leaves_out_resistor_only_nodes():
+    """The lane's transient holds every node of the lane at its operating point except those that
+    only the kit's resistors touch (KLU has no diagonal element for them)."""
+    import tempfile
+    cells = """* made-up cells
+.subckt ladder top bot vdd vss
+XR1 top mid vss rppd w=0.5u l=10u     ; only resistors touch mid
+XR2 mid bot vss rppd w=0.5u l=10u
+XM1 bot top vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt pair a vdd vss
+Xl1 a n1 vdd vss ladder
+Xl2 a gnd vdd vss ladder              ; gnd is node 0
+C1 n1 vss 2f
+L1 a x 1n                             ; x: only an inductor and a source
+V1 x 0 0
+.ends
+"""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "cells.sp"
+        path.write_text(cells)
+        found = netlist_nodes([path], ["Xtop in vdd 0 pair", "Vin in 0 0.5"], "xtop.")
+    # in is the top's, the ladders' mid nodes only resistors touch, x only L1 and V1, gnd is node 0
+    assert found == {"xtop.n1"}, found
 
 
 def main():
