@@ -35,7 +35,8 @@ Definitions of the printed figures (mV, referred to the slicer input, ref - out)
 - fe_offset_mv: out - ref at zero pad current (DC operating point), the front end's part (DR-2).
 - band_mv: the widest band of inputs in which a decision only repeats the one before (below).
 - cal_ns: how long the calibration took in the bench; cpu_s: CPU seconds of the sample (Icarus
-  compile and the four ngspice runs).
+  compile and the four ngspice runs); retries: runs repeated with gear integration after ngspice's
+  time step collapsed (below).
 
 How a threshold is measured: by bisection on a static input, one decision a clock period, inside
 one transient (the control script stops the transient, reads the slicer's held output, alters the
@@ -72,6 +73,8 @@ find it up to about 10 mV above: the two err by about as much, on opposite sides
 (near settled) cost some 20 more CPU s a sample. The SAR, its order and its rule are the RTL's,
 unchanged.
 
+A run whose time step collapses ("Timestep too small") is repeated once with gear integration in
+place of the trapezoidal rule, and counted in retries; a second failure fails the sample.
 The script exits non-zero when a simulation fails, when calibration does not finish in 300 ns, when
 the runs disagree on the mismatch, or when a search ends at its window's edge after the retry.
 """
@@ -225,7 +228,7 @@ adac [te5_d te4_d te3_d te2_d te1_d te0_d to5_d to4_d to3_d to2_d to1_d to0_d bu
 + [te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 busy done rerr] toa
 .model toa dac_bridge out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p
 aden [cen_e_d cen_o_d] [cen_e cen_o] toen
-.model toen dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+.model toen dac_bridge out_low=0 out_high=1 t_rise=30p t_fall=30p
 """
 
 
@@ -468,9 +471,20 @@ class Sample:
         self.vdd = spice.vdd()
         self.r = {}
         self.cpu = {}
+        self.retries = 0
 
     def run(self, name, deck, minutes=10):
-        log, cpu = spice.run(deck, self.folder, f"slicer_offset_{name}", minutes=minutes)
+        try:
+            log, cpu = spice.run(deck, self.folder, f"slicer_offset_{name}", minutes=minutes)
+        except spice.SimError as error:
+            # one retry with gear integration when the time step collapsed (typ sample 23 of the
+            # first 30-sample run, at a trim change in the calibration run; any small change of
+            # the numerics passed it); the retry is counted in the figure retries
+            if "Timestep too small" not in str(error) or ".option xtrtol=7\n" not in deck:
+                raise
+            self.retries += 1
+            log, cpu = spice.run(deck.replace(".option xtrtol=7\n", ".option xtrtol=7 method=gear\n"),
+                                 self.folder, f"slicer_offset_{name}_gear", minutes=minutes)
         self.cpu[name] = cpu
         got = parse(log)
         if name != "dc":
@@ -545,6 +559,7 @@ def main():
         fig["band_mv"] = band
         fig["range_err"] = r["rerr"]
         fig["cal_ns"] = r["cal_ns"] * 1e9
+        fig["retries"] = smp.retries
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         fig["cpu_s"] = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
         (folder / "slicer_offset_script.log").write_text(
@@ -556,7 +571,7 @@ def main():
         return 1
     order = ["raw_mv", "trimmed_mv", "slicer_raw_mv", "fe_offset_mv", "raw_e_mv", "raw_o_mv", "trimmed_e_mv",
              "trimmed_o_mv", "slicer_raw_e_mv", "slicer_raw_o_mv", "code_e", "code_o", "range_err", "band_mv",
-             "cal_ns", "cpu_s"]
+             "cal_ns", "retries", "cpu_s"]
     for name in order:
         print(f"{name} = {fig[name]:.6g}")
     return 0
