@@ -272,3 +272,58 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   supply ramps over 1 ns and the edges are counted from a set time (td). Measured from 40 ns, 28
   of 30 samples at slow then read up to 150 ps: rx_front's bias and clkbuf's duty servo had not
   settled. From 90 ns all 30 samples at each corner hold (figures in the review table).
+
+## slicer_offset bench (benches/slicer_offset.py, benches/slicer_offset_top.sv)
+
+Seen in scratch runs of the bench on the typ, slow and fast headers that signoff writes for
+mismatch sample 1 and 2 (2026-12-20), unless a run is named.
+
+- **A transient ran 1 us instead of stopping.** The first deck ran a DC sweep of the pad current
+  and then the transient in one ngspice run; ngspice then refused the first `stop when time >
+  0.55e-9` ("would set breakpoint in the past": the sweep had left its own variable, 150e-6, as the
+  time) and d_cosim printed "This VVP simulation has already run and can not be reused". Cause: an
+  analysis before the transient. Fix: the DC sweep has its own run of the same netlist; every
+  transient prints its operating point's ref - out, and the script fails unless it equals the
+  sweep's within 1 uV (the runs then drew the same mismatch; they did, to 0.2 uV).
+- **One sample of 30 crashed.** Typ sample 23 of the first 30-sample run stopped with "Timestep
+  too small" at 80.5 ns in the calibration run, at a trim change. 30 ps edges on the clock gate
+  (10 ps before), gear integration, or 100 ps trim edges each passed it. Fix: 30 ps gate edges, as
+  the clocks'; a run whose time step collapses is repeated once with gear integration and counted
+  in the figure retries (none in the three 30-sample runs that followed).
+- **The calibration never started.** offset_cal's and the wrapper's registers stayed X in d_cosim,
+  though the same code ran in Icarus alone. Cause: rst_n was low from t = 0, and Icarus saw no
+  falling edge, so the asynchronous resets never acted. Fix: rst_n starts high and falls at
+  0.13 ns; the script checks that both trims read code 0 before calibration.
+- **"Timestep too small" at the first alter.** The preset switches' control was a B source,
+  enable x pulse; altering the enable stepped the control while the pulse was non-zero. Fix: an
+  enable switch in series with each preset switch.
+- **306 CPU s a sample.** Causes, from ngspice's rusage: XSPICE 'A' devices set trtol to 1 (about
+  twice the time points); each pulse source adds four breakpoints a period, each followed by short
+  steps; d_cosim adds about a third to every iteration; searches of 10 to 12 bits. Fixes: option
+  xtrtol=7 (the bridges and d_cosim are digital; the analog devices keep ngspice's default trtol),
+  clocks written as tanh of a sine (no breakpoints; about a quarter fewer iterations), tmax 40 ps
+  (10, 20, 40 and 80 ps gave the same figures within one search step, typ sample 1), searches of
+  5 to 8 bits in windows about a prediction, and d_cosim only in the calibration's own run: 25,600
+  to 29,500 Newton iterations a sample on average, 92 to 102 CPU s a sample on average (at most
+  121) in the 30-sample runs of 2026-12-20 with the machine's 8 cores loaded 8 to 11 deep, 64 CPU s
+  for one sample on a lighter load: still above the 90 s a sample aimed at.
+- **One bisection gave a threshold that depended on the last decision.** At slow the StrongARM
+  leaves inputs within about 1.5 mV of its threshold unresolved at 1 GHz (t_cq at +-2 mV is 455 ps
+  of the 500 ps evaluation) and keeps its previous output: searches with the output preset low and
+  high found flip points 2.9 mV apart (slow, sample 1, slicer alone); 0.05 to 0.3 mV at typ and
+  fast. Fix: each test decision follows a preset of q and qb in the precharge half-period before it;
+  the threshold is the mean of the rising and falling flip points, and band_mv is printed.
+- **The trimmed threshold depended on when it was read.** Read 5 ns after the calibration, slicer_e
+  of typ sample 1 gave -0.06 mV at code +10; from the operating point at the same codes +2.44 mV,
+  unchanged after 300 ns of clocking. Cause: the trim reference's ladder centre dips about 17 mV at
+  a code change, recovers in some 25 ns and overshoots about 10 mV near 45 ns (typ), and the trim's
+  gain follows it. Fix: the trimmed threshold is read in a run of its own that starts from the
+  operating point at the chosen codes. Open in the slicer: see the report on the trim reference.
+- **The SAR's decisions fell in the trim reference's dip.** With 1 ns words and 2 pipeline words
+  each counted decision came 1.5 ns after its code change, where the trim is about 6 % weak (typ);
+  a change of t5 swaps the 96 fF trim rails (1 % after 5.5 ns typ, 7 ns slow). Fix: after each trim
+  change the wrapper keeps the words invalid for 12 word clocks and stops the slicers' clocks
+  meanwhile (decisions 13.5 ns after the change, ladder centre about 9 mV low; the product's are
+  32 to 160 ns after, up to 10 mV high).
+- **Every trimmed search was repeated.** Its window was centred on ref - out = 0 instead of zero
+  line current (ref - out = d0), 14 uA off. Fix: centred on d0.
