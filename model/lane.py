@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import prbs, spice  # noqa: E402
+from model import link, prbs, spice, train  # noqa: E402
 
 ROOT = spice.ROOT
 UI = 500e-12
@@ -53,6 +53,9 @@ WORD = 8 * UI            # one ser8 word, 4 ns
 EDGE = 30e-12            # bench edges
 T_FIRST = 1e-9           # first rising 50 % crossing of ck1g
 T_RSTN_TX = 2.05e-9      # rstn of the TX dividers rises 50 ps after a ck1g rising edge (retimed to ck1g)
+T_WORD1 = 8.7e-9         # ser8's run changes its word here: ck250 rises 4 ns + 0.25..0.47 ns after rstn's
+                         # edge and again 4 ns later (the ser8 cell's header), so 8.7 ns is inside the
+                         # RTL's window (0 to 1.5 ns after that edge) at every corner; checked in the run
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LANE_FILES = ["lane/chan3mm.sp", "lane/tx_bit.sp", "lane/rx_bit.sp", "lane/clock_lane.sp", "lane/lane_top.sp"]
 DATA_SUPPLIES = ["ser", "drv", "rxf", "slc", "dsk", "des"]
@@ -130,11 +133,17 @@ class Lane:
 
     # ---- 1a. the serialiser's word clock and clock-to-output after reset ----
     def ser8_timing(self):
+        """ser8 alone from reset: its word clock, its clock-to-output, and which ck1g edge launches
+        which bit of the lane's words. The word is 00000000 until T_WORD1 and 00001111 (d0 first)
+        after; T_WORD1 lies where the lane changes its word 1 (0.5 ns after ck250's second rising edge,
+        checked below), so dout's first rising edge is d0 of the lane's word 1, and dout then rises
+        every 8 UI and falls 4 UI after each rise (model/blocks.py reads this run's dout as the data
+        driver's input)."""
         body = [self.clock_source(),
                 f"Vrstn rstn 0 PWL(0 0 {T_RSTN_TX - EDGE / 2:.4e} 0 {T_RSTN_TX + EDGE / 2:.4e} {{vdd}})",
                 f"Vdd vdd 0 {LOGIC_SUPPLY}",
-                "Xs d1 d0 d1 d0 d1 d0 d1 d0 ck1g rstn dout ck250 vdd 0 ser8",
-                "Vd1 d1 0 {vdd}", "Vd0 d0 0 0",
+                "Xs d0 d0 d0 d0 dz dz dz dz ck1g rstn dout ck250 vdd 0 ser8",
+                level_source("d0", [0, 1], [0.0, T_WORD1]), "Vdz dz 0 0",
                 "Cl dout 0 37f  $ estimate: txdrv's din (35 fF) and 10 um of wire",
                 "Cl250 ck250 0 10f  $ estimate: the RTL's clock input",
                 ".control", "set filetype=binary", "save v(ck250) v(dout)",
@@ -149,19 +158,27 @@ class Lane:
         # captured on the next falling edge. The bench, standing in for the RTL, changes them 0.5 ns
         # after each rising edge; word 0 is captured at the first falling edge after reset.
         self.word_change = rises[1] + 500e-12
-        cross = crossings(t, raw["v(dout)"], self.vdd / 2, 0)
-        cross = cross[cross > rises[1]]
-        if len(cross) < 8:
-            raise spice.SimError("ser8's dout does not toggle for the clock pattern 10101010")
-        self.t_cq = float(np.median((cross - T_FIRST) % UI))
+        if not rises[1] < T_WORD1 < rises[1] + 1.5e-9:
+            raise spice.SimError(f"ser8's run changes its word at {T_WORD1 * 1e9:.2f} ns, outside the window from "
+                                 f"ck250's rising edge at {rises[1] * 1e9:.3f} ns to 1.5 ns after it")
         rising = crossings(t, raw["v(dout)"], self.vdd / 2, +1)
-        rising = rising[rising > rises[1]]
+        falling = crossings(t, raw["v(dout)"], self.vdd / 2, -1)
+        rising, falling = rising[rising > T_RSTN_TX], falling[falling > T_RSTN_TX]   # before: the supply ramps
+        if len(rising) < 3 or len(falling) < 3 or np.any(np.abs(np.diff(rising) - WORD) > 20e-12) or \
+                np.any(np.abs(falling[:len(rising)] - rising[:len(falling)] - WORD / 2) > 20e-12):
+            raise spice.SimError(f"ser8's dout is not 0 then 11110000 repeated: rising at {rising * 1e9} ns, "
+                                 f"falling at {falling * 1e9} ns")
+        cross = np.concatenate([rising, falling])
+        self.t_cq = float(np.median((cross - T_FIRST) % UI))
+        # the slot of the lane's serial bit 8 w + j, for its words w >= 1, is first_slot + 8 w + j
+        self.first_slot = int(np.round((rising[0] - T_FIRST - self.t_cq) / UI)) - 8
         # the clock lane's 1 (d0) leaves on ck1g edges of one polarity: rising edges, or falling
         self.clock_one_on_rising = bool(np.median((rising - T_FIRST) % PERIOD) < UI)
         self.log(f"ser8: ck250 rises at {rises[0] * 1e9:.3f} ns, {rises[1] * 1e9:.3f} ns, ... after rstn at "
                  f"{T_RSTN_TX * 1e9:.2f} ns; words change 0.5 ns after each rising edge, from "
-                 f"{self.word_change * 1e9:.3f} ns; ck1g edge to dout {self.t_cq * 1e12:.0f} ps; the clock pattern's "
-                 f"ones leave on ck1g's {'rising' if self.clock_one_on_rising else 'falling'} edges")
+                 f"{self.word_change * 1e9:.3f} ns; ck1g edge to dout {self.t_cq * 1e12:.0f} ps; d0 (the clock "
+                 f"pattern's ones) leaves on ck1g's {'rising' if self.clock_one_on_rising else 'falling'} edges; "
+                 f"bit j of word w >= 1 leaves at slot {self.first_slot} + 8 w + j")
 
     # ---- 1b. the deskew's code-to-delay table and input capacitance ----
     def deskew_table(self):
@@ -581,7 +598,7 @@ def standalone_spiceinit():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["lane"], help="the [[bench]] this run serves")
+    parser.add_argument("bench", choices=["model", "lane"], help="the [[bench]] this run serves")
     parser.add_argument("--behavioural", action="store_true",
                         help="the behavioural stand-ins of model/behavioural.sp, typical corner, outside signoff")
     parser.add_argument("--out", default="build/lane_behavioural", help="run folder for --behavioural")
@@ -589,20 +606,36 @@ def main():
     try:
         lane = Lane(args)
         lane.ser8_timing()
-        lane.deskew_table()
-        lane.front_run()
-        lane.choose_codes()
-        waves, t_end = lane.full_run()
-        fig = lane.figures(waves, t_end)
+        res = link.run(lane, train.harness)
+        fig = dict(res.fig)
+        eye, _ = link.replay_eye(lane, res.pm, *link.model_span(lane))
+        fig["det_eye_height_mv"], fig["det_eye_width_ui"] = eye.height * 1e3, eye.width / UI
+        fig["model_cpu_s"] = lane.cpu + res.training.cpu
+        link.plot(lane, res, fig)
+        if args.bench == "lane":
+            # the transistor lane at the codes and trims the RTL's training chose for bit 0 (DR-11)
+            lane.deskew_cin = res.m.deskew.cin
+            (code_e, code_o), (trim_e, trim_o) = res.training.codes[0], res.training.trims[0]
+            waves, t_end = lane.full_run(code_e, code_o, trim_e, trim_o)
+            lane_fig = lane.figures(waves, t_end)
+            eye, sent = link.replay_eye(lane, res.pm, lane.slots, len(waves.t), lane.first_slot)
+            differ = sum(a[1] != b[1] for a, b in zip(lane.slots, sent))
+            if differ:
+                raise spice.SimError(f"the model's replay sends {differ} of {len(sent)} bits otherwise than the lane")
+            lane_fig["model_eye_height_mv"] = eye.height * 1e3
+            lane_fig["model_eye_width_ui"] = eye.width / UI
+            lane_fig["model_eye_err_pct"] = 100 * abs(eye.height - lane.eye.height) / lane.eye.height
+            fig = {**lane_fig, **fig}
     except spice.SimError as error:
-        print(f"lane: the run failed: {error}", file=sys.stderr)
+        print(f"{args.bench}: the run failed: {error}", file=sys.stderr)
         return 1
     finally:
         if "lane" in locals():
             (lane.folder / "lane_script.log").write_text("\n".join(lane.log_lines) + "\n")
     for name, value in fig.items():
         print(f"{name} = {value:.6g}")
-    lane.plot(fig)
+    if args.bench == "lane":
+        lane.plot(fig)
     return 0
 
 
