@@ -1,0 +1,255 @@
+"""The link model at one corner: block measurements, pulses, eyes, the RTL's training, figures.
+
+Called by the lane script (model/lane.py) for both of its benches:
+  model   measure the blocks (model/blocks.py), build the pulse responses (model/pulse.py), the
+          deterministic replay of the lane's stimulus and the statistical eye of the 16 bits
+          (model/stateye.py), write the RTL's tables and run its training on them (model/train.py),
+          and print the model's figures;
+  lane    all of that, then the transistor lane at the codes and trims training chose for bit 0,
+          and the model's eye height against the lane's (model_eye_err_pct).
+
+Figures (printed `name = number`; signoff prefixes the bench's name):
+  train_word_clocks, train_error    the RTL's training on the model's 16 bits (its harness's lines)
+  timing_margin_ui   twice the smaller distance, in UI, from the trained sampling instant to the
+                     edges of the 1e-12 bathtub at the slicer's trained threshold; the least over
+                     the 32 slicers (16 bits x slicer_e, slicer_o); 0 where a bathtub is closed
+  eye_height_1e12_mv the statistical eye's largest vertical opening at BER 1e-12 (noise, 3 ps rms
+                     jitter, crosstalk at every alignment, the driver's imbalance and the residual
+                     duty distortion; thresholds are read against the signal, so offsets do not
+                     enter it)
+  eye_width_1e12_ui  its horizontal opening at BER 1e-12 at the trimmed threshold g(0)
+  eye_width_1e12_worst_ui  the same at each slicer's trained threshold, the least of the 32
+  det_eye_height_mv, det_eye_width_ui  the deterministic replay of the lane bench's stimulus,
+                     measured by the lane's own eye function (DR-4): the model's eye of the lane
+  noise_mv           rms noise at the slicer input (.noise, 1 MHz to 10 GHz)
+  dcd_ps             the front's duty distortion the pulses do not carry (transistors less model)
+  trim_lsb_mv, path_offset_mv   the slicer's trim LSB, the nominal path's threshold (thr(0) - g(0))
+  trim_residual_max_mv          the largest |theta - g(0)| after the RTL's calibration, 32 slicers
+  model_cpu_s        CPU seconds of the model's own ngspice runs and of the training harness
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from model import blocks, prbs, pulse, spice, stateye, train
+
+UI = 500e-12
+WORD = 8 * UI
+
+
+@dataclasses.dataclass
+class Measured:
+    ac: object
+    tx: object
+    deskew: object
+    clock: object
+    trim: object
+
+
+def measure(lane):
+    """The block runs, in order (each needs the one before: the deskew's input capacitance loads
+    the clock run, rx_front's output common mode feeds the slicers' inputs)."""
+    ac = blocks.front_ac(lane)
+    tx = blocks.tx_step(lane)
+    deskew = blocks.deskew_table(lane)
+    clock = blocks.clock_phase(lane, deskew.cin)
+    trim = blocks.slicer_trim(lane, ac.vcm)
+    return Measured(ac=ac, tx=tx, deskew=deskew, clock=clock, trim=trim)
+
+
+def crossing_50(t, v, t0):
+    """The first time after t0 that v crosses halfway between its value at t0 and its last value."""
+    k0 = int(np.searchsorted(t, t0))
+    a, b = v[k0], v[-1]
+    s = (v[k0:] - a) / (b - a)
+    k = int(np.flatnonzero(s >= 0.5)[0])
+    return float(t[k0 + k - 1] + (0.5 - s[k - 1]) / (s[k] - s[k - 1]) * (t[k0 + k] - t[k0 + k - 1]))
+
+
+def duty_distortion(pm, tx):
+    """The receiver's rising-to-falling asymmetry that the pulses miss (s): in the tx_step run, the
+    transistor slicer input's 50 % crossing after the falling step less that after the rising step,
+    minus the same for the model's replay of that run's two steps."""
+    r, f = tx.launch(tx.rises[0]), tx.launch(tx.falls[0])
+    t = tx.t
+    lead = 40 * UI                      # the replay starts 20 ns early, so the 0 level has settled
+    launches = np.arange(r - lead, t[-1], UI)
+    sym = np.where((launches >= r - UI / 4) & (launches < f - UI / 4), 1.0, -1.0)
+    n_lead = int(round((t[0] - (r - lead)) / pm.dt))
+    v_m = stateye.replay(pm, launches - (r - lead), sym, 0.0, n_lead + len(t))[n_lead:]
+    half = 0.5 * (f - r)
+    tr_t = crossing_50(t[t < f], tx.v_s[t < f], r)
+    tf_t = crossing_50(t, tx.v_s, f)
+    tr_m = crossing_50(t[t < f], v_m[t < f], r)
+    tf_m = crossing_50(t, v_m, f)
+    return ((tf_t - f) - (tr_t - r)) - ((tf_m - f) - (tr_m - r)), half
+
+
+def lane_stimulus(first_slot, n_words, seed_bits=None):
+    """(slots, bits): the lane bench's serial stream from the slot of word 0's first copy on.
+    The lane sends prbs7(8 n_words) as words w (bits 8w..8w+7, d0 first); ser8 sends word 0 twice
+    (it is present through reset and until the first change) and word w >= 1 from slot
+    first_slot + 8 w (lane.ser8_timing)."""
+    bits = prbs.prbs7(8 * n_words) if seed_bits is None else seed_bits
+    stream = np.concatenate([bits[:8], bits])
+    slots = first_slot - 8 + np.arange(len(stream))
+    return slots, stream
+
+
+@dataclasses.dataclass
+class Result:
+    m: Measured
+    pm: object
+    centre: float            # s after launch: the worst-case eye's centre at g(0)
+    eye: object              # stateye.StatEye
+    eye0: object             # the same without noise, jitter and duty distortion
+    bits: object
+    tables: object
+    training: object
+    dcd: float
+    fig: dict
+
+
+def statistical(lane, m):
+    """Pulses, the worst-case eye's centre, the duty distortion and the statistical eye."""
+    pm = pulse.from_blocks(m.ac, m.tx, UI)
+    g0 = float(pm.g(0.0))
+    taus = np.arange(0.0, 2.5e-9, 1e-12)
+    lo1, hi0 = stateye.worst_case(pm, taus)
+    is_open = (lo1 > g0) & (hi0 < g0)
+    if not is_open.any():
+        raise spice.SimError("the model's worst-case eye is closed at every sampling instant")
+    best = int(np.argmax(np.where(is_open, lo1 - hi0, -np.inf)))
+    a = b = best
+    while a > 0 and is_open[a - 1]:
+        a -= 1
+    while b < len(taus) - 1 and is_open[b + 1]:
+        b += 1
+    centre = 0.5 * (taus[a] + taus[b])
+    dcd, _ = duty_distortion(pm, m.tx)
+    dcd = max(dcd, 0.0)
+    span = np.arange(centre - 0.8 * UI, centre + 0.8 * UI, 1e-12)
+    eye = stateye.stat_eye(pm, span, m.ac.noise_v, train.SIGMA_J, dcd)
+    eye0 = stateye.stat_eye(pm, span, 0.0, 0.0)
+    lane.log(f"model: worst-case eye open from {taus[a] * 1e12:.0f} to {taus[b] * 1e12:.0f} ps after launch, "
+             f"centre {centre * 1e12:.1f} ps; duty distortion not in the pulses {dcd * 1e12:.1f} ps")
+    return pm, centre, eye, eye0, dcd
+
+
+def run(lane, harness):
+    """Everything of the `model` bench. harness(lane, folder) runs the RTL's training on the tables
+    in folder and returns a train.Training."""
+    m = measure(lane)
+    pm, centre, eye, eye0, dcd = statistical(lane, m)
+    g0 = float(pm.g(0.0))
+    bits = train.draw_bits(lane.corner)
+    tab = train.tables(bits, m.clock, m.deskew, m.trim, eye, g0, m.ac.noise_v, centre)
+    folder = train.write_tables(tab, lane.folder / "lane_dir")
+    train.read_tables(folder)
+    lane.log(f"model: tables written to {folder} (K0 = {tab.k0}; skews {list(bits.whole)} UI whole, "
+             f"fractions {', '.join(f'{x:.2f}' for x in bits.fraction)} UI)")
+    tr = harness(lane, folder)
+    fig = figures(lane, m, pm, centre, eye, eye0, bits, tab, tr, dcd)
+    return Result(m=m, pm=pm, centre=centre, eye=eye, eye0=eye0, bits=bits, tables=tab, training=tr, dcd=dcd, fig=fig)
+
+
+def trained(tab, bits, m, tr, b, li):
+    """(tau, theta): slicer li of bit b's sampling instant after the decided bit's launch (s) and its
+    threshold against the signal (V), at the codes and trims the training chose."""
+    code, t = int(tr.codes[b, li]), int(tr.trims[b, li])
+    return float(tab.tau[b, li, code]), float(m.trim.at(t) + bits.offset[b, li])
+
+
+def figures(lane, m, pm, centre, eye, eye0, bits, tab, tr, dcd):
+    g0 = float(pm.g(0.0))
+    fig = {}
+    fig["train_word_clocks"] = tr.word_clocks
+    fig["train_error"] = tr.error
+    margins, widths, residuals = [], [], []
+    for b in range(train.N_BITS):
+        for li in range(2):
+            tau, theta = trained(tab, bits, m, tr, b, li)
+            residuals.append(abs(theta - g0))
+            lo, hi = eye.edges(theta, train.BER_TARGET, tau)
+            if np.isnan(lo):
+                margins.append(0.0)
+                widths.append(0.0)
+                continue
+            margins.append(2 * min(tau - lo, hi - tau) / UI)
+            widths.append((hi - lo) / UI)
+    worst = int(np.argmin(margins))
+    fig["timing_margin_ui"] = float(min(margins))
+    h, _ = eye.height(train.BER_TARGET)
+    fig["eye_height_1e12_mv"] = h * 1e3
+    lo, hi = eye.edges(g0, train.BER_TARGET, centre)
+    fig["eye_width_1e12_ui"] = 0.0 if np.isnan(lo) else (hi - lo) / UI
+    fig["eye_width_1e12_worst_ui"] = float(min(widths))
+    h0, _ = eye0.height(1e-300)
+    fig["eye_height_noiseless_mv"] = h0 * 1e3
+    fig["noise_mv"] = m.ac.noise_v * 1e3
+    fig["dcd_ps"] = dcd * 1e12
+    fig["trim_lsb_mv"] = m.trim.lsb * 1e3
+    fig["path_offset_mv"] = (float(m.trim.at(0)) - g0) * 1e3
+    fig["trim_residual_max_mv"] = max(residuals) * 1e3
+    fig["bit0_code_e"], fig["bit0_code_o"] = int(tr.codes[0, 0]), int(tr.codes[0, 1])
+    fig["bit0_trim_e"], fig["bit0_trim_o"] = int(tr.trims[0, 0]), int(tr.trims[0, 1])
+    lane.log(f"model: least timing margin {min(margins):.3f} UI at bit {worst // 2} slicer {'eo'[worst % 2]}; "
+             f"residual thresholds up to {max(residuals) * 1e3:.2f} mV")
+    for b in range(train.N_BITS):
+        lane.log(f"model: bit {b}: codes {tr.codes[b, 0]}/{tr.codes[b, 1]}, trims {tr.trims[b, 0]}/{tr.trims[b, 1]}, "
+                 f"margins {margins[2 * b]:.3f}/{margins[2 * b + 1]:.3f} UI, offsets "
+                 f"{bits.offset[b, 0] * 1e3:+.2f}/{bits.offset[b, 1] * 1e3:+.2f} mV")
+    return fig
+
+
+MODEL_SPAN = (30e-9, 264)  # the model bench's own replay: the bits launched from 30 ns on, 264 of them
+
+
+def model_span(lane):
+    """(slots, n_t, first_slot) of the model bench's own replay of the lane's stream: MODEL_SPAN's
+    launches (bits left open: replay_eye sends the lane's), the 1 ps grid's length, and the slot of
+    the lane's serial bit 0 (lane.ser8_timing). Any 264 settled bits of PRBS7 hold both of its
+    periods, so the eye is the lane bench's whatever its own span."""
+    from model.lane import T_FIRST
+    start, count = MODEL_SPAN
+    k0 = int(np.ceil((start - T_FIRST) / UI))
+    launch = T_FIRST + (k0 + np.arange(count)) * UI
+    t_end = launch[-1] + 3e-9
+    return [(float(t), 0) for t in launch], int(np.ceil(t_end / 1e-12)), lane.first_slot
+
+
+def replay_eye(lane, pm, slots_span, n_t, first_slot):
+    """The deterministic eye of the lane bench's stimulus (the lane's own Waves.eye on the model's
+    slicer input): slots_span the (launch, bit) pairs the eye reads, n_t the 1 ps grid's length.
+    The bits are the model's own (lane_stimulus); returns (eye, [(launch, bit)] it sent there)."""
+    from model.lane import T_FIRST, Waves
+    last = int(round((max(t for t, _ in slots_span) - T_FIRST) / UI))
+    n_words = (last - first_slot) // 8 + 3
+    slots, stream = lane_stimulus(first_slot, n_words)
+    launches = T_FIRST + slots * UI
+    v = stateye.replay(pm, launches, 2.0 * stream - 1.0, 0.0, n_t)
+    t = np.arange(n_t) * pm.dt
+    mine = {int(s): int(b) for s, b in zip(slots, stream)}
+    sent = [(t0, mine.get(int(round((t0 - T_FIRST) / UI)), -1)) for t0, _ in slots_span]
+    if any(b < 0 for _, b in sent):
+        raise spice.SimError("the eye reads a bit launched before the lane's stream begins")
+    return Waves.eye(stateye.ReplayWaves(t, v), sent), sent
+
+
+def plot(lane, res, fig):
+    """stat_eye_<corner>.png and training_<corner>.png in the run folder."""
+    from model import plots
+    g0 = float(res.pm.g(0.0))
+    best = None
+    for b in range(train.N_BITS):
+        for li in range(2):
+            tau, theta = trained(res.tables, res.bits, res.m, res.training, b, li)
+            lo, hi = res.eye.edges(theta, train.BER_TARGET, tau)
+            margin = 0.0 if np.isnan(lo) else 2 * min(tau - lo, hi - tau)
+            if best is None or margin < best[0]:
+                best = (margin, f"bit {b} slicer_{'eo'[li]}", tau, theta)
+    plots.stat_eye(lane.folder / f"stat_eye_{lane.corner}.png", lane.corner, res.eye, res.centre, g0, best[1:], fig)
+    plots.training(lane.folder / f"training_{lane.corner}.png", lane.corner, plots.read_trace(res.training.trace),
+                   res.tables, res.training.codes, fig)
