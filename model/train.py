@@ -219,6 +219,45 @@ def parse_harness(text):
     return int(wc[0]), int(err[0]), codes, trims
 
 
+HARNESS_SEED = 1           # the stand-in's clock and divider phases and the TX start offset
+HARNESS_MINUTES = 10
+
+
+def _children_cpu():
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def harness(lane, folder):
-    """The RTL's training of the 16 bits on the tables in `folder` (a train.Training)."""
-    raise spice.SimError("the RTL's training harness is not in this tree yet (branch wt-rtl)")
+    """The RTL's training of the 16 bits on the tables in `folder`: the RTL's own harness (the
+    logic's Makefile, target train-harness) built into the run folder (no cache), then run with
+    +lane_dir=folder and a fixed seed. A training that ends on its error flag is a failed run:
+    its word count is the count up to the flag, not a training time."""
+    root = spice.ROOT
+    out = Path(lane.folder) / "harness"
+    trace, cal = out / "deskew_trace.csv", out / "cal_trace.csv"
+    before = _children_cpu()
+    try:
+        built = subprocess.run(["make", "-s", "train-harness", f"OUT={out}", "VERILATOR_JOBS=1"], cwd=root,
+                               capture_output=True, text=True, timeout=HARNESS_MINUTES * 60)
+        if built.returncode != 0:
+            raise spice.SimError(f"the training harness did not build: {(built.stdout + built.stderr)[-600:]}")
+        cmd = [str(out / "obj" / "Vlink_tb"), f"+lane_dir={folder}", f"+seed={HARNESS_SEED}", f"+trace={trace}",
+               f"+cal_trace={cal}", "+verilator+quiet"]
+        done = subprocess.run(cmd, cwd=root, capture_output=True, text=True, timeout=HARNESS_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise spice.SimError(f"the training harness took over {HARNESS_MINUTES} minutes") from None
+    cpu = _children_cpu() - before
+    (out / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise spice.SimError(f"the training harness failed (exit {done.returncode}): {(done.stdout + done.stderr)[-600:]}")
+    wc, err, codes, trims = parse_harness(done.stdout)
+    lane.log(f"training: {' '.join(shlex.quote(c) for c in cmd)}: {wc} word clocks, error flag {err}; "
+             f"build and run {cpu:.1f} CPU s")
+    if err:
+        raise spice.SimError(f"the RTL's training ended on its error flag after {wc} word clocks (log {out / 'run.log'})")
+    for path in (trace, cal):
+        if not path.exists():
+            raise spice.SimError(f"the training harness wrote no {path.name}")
+    return Training(word_clocks=wc, error=err, codes=codes, trims=trims, trace=str(trace), cal_trace=str(cal), cpu=cpu)
