@@ -325,7 +325,8 @@ def tx_step(lane):
 # deskew_table: the two lines' code-to-delay tables
 # ---------------------------------------------------------------------------------------------
 
-DESKEW_CODES = (0, 32, 64, 96, 127)
+DESKEW_CODES = (0, 64, 127)  # the straight lines between them miss codes 32 and 96 by 2 ps at most
+                             # (against a run at 0, 32, 64, 96, 127: typ, slow, fast, 2026-12-20)
 DESKEW_HOLD = 6e-9         # s a code is held: the measured edge enters 1.3 ns after the change and
                            # leaves up to 3.7 ns later (code 127 at slow, the deskew cell's header)
 DESKEW_LEAD = 4            # code 0 is read at the 5th rising input edge (the first fixes whole periods)
@@ -408,10 +409,14 @@ def deskew_table(lane):
 CLOCK_SETTLE = 24e-9       # s: ck0's phase within 0.2 ps and ck0-to-ck180 within 0.5 ps of their
                            # final values from 18 ns on (typ, a 40 ns run of this deck, 2026-12-20)
 CLOCK_READ = 4e-9          # s of edges read after it
+CLOCK_IDLE = 2e-9          # s the clock lane's driver idles from the start
 
 CLOCK_DECK = """* the clock lane from its driver on, as lane/clock_lane.sp and lane/lane_top.sp: dout is built
-* from ser8's own edges (the lane script's ser8 run), 10101010 with d0 = 1 as the clock lane sends it
-Xtc doutc 0 pctxi vdd 0 txdrv
+* from ser8's own edges (the lane script's ser8 run), 10101010 with d0 = 1 as the clock lane sends it;
+* the driver idles over the operating point and the first {idle_ns} ns (clkbuf's RC mean then starts
+* at the clock's mean rather than at one of its rails)
+Vcidle cidle 0 PWL(0 {{vdd}} {idle:.4e} {{vdd}} {idle_end:.4e} 0)
+Xtc doutc cidle pctxi vdd 0 txdrv
 Cw_ct pctxi 0 10f       $ as tx_bit
 Rw_ct pctxi pctx 1      $ as tx_bit
 Xpc1 pctx 0 pad_esd
@@ -474,7 +479,8 @@ def clock_phase(lane, cin):
     tg, vg = clock_dout(lane, n_slots)
     t_end = CLOCK_SETTLE + CLOCK_READ
     body = [lane.lane_includes(), f"Vdd vdd 0 {SUPPLY}", edge_pwl("doutc", tg, vg, 0.0, t_end),
-            CLOCK_DECK.format(spine=SPINE, cdsk16=16 * cin), ".control", "set filetype=binary",
+            CLOCK_DECK.format(spine=SPINE, cdsk16=16 * cin, idle_ns=f"{CLOCK_IDLE * 1e9:g}", idle=CLOCK_IDLE - EDGE / 2,
+                              idle_end=CLOCK_IDLE + EDGE / 2), ".control", "set filetype=binary",
             "save v(doutc) v(ck0) v(ck180) v(outc)", f"tran 5p {t_end:.4e} 0 10p", "write clock_phase.raw", ".endc"]
     _sim(lane, "\n".join(body), "clock_phase")
     raw = spice.read_raw(lane.folder / "clock_phase.raw")

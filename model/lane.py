@@ -297,7 +297,14 @@ class Lane:
                      f"centre and ck{'0' if line == 'e' else '180'} and the deskew table)")
 
     # ---- 3. the whole lane ----
-    def full_run(self):
+    def full_run(self, code_e, code_o, trim_e=0, trim_o=0):
+        """The corner's whole transistor deck (lane/lane_top.sp) at deskew codes code_e, code_o
+        (7-bit) and slicer trims trim_e, trim_o (6-bit {t5, t4..t0}: t5 the sign, 0 raising the
+        threshold). Returns the run's Waves and its end time."""
+        for name, value, top in (("code_e", code_e, 128), ("code_o", code_o, 128), ("trim_e", trim_e, 64), ("trim_o", trim_o, 64)):
+            if not 0 <= int(value) < top:
+                raise spice.SimError(f"{name} = {value} is not a {top.bit_length() - 1}-bit code")
+        self.code_e, self.code_o, self.trim_e, self.trim_o = int(code_e), int(code_o), int(trim_e), int(trim_o)
         n_words = CHECK_WORDS + int(math.ceil((SETTLE_NS * 1e-9 - self.word_change) / WORD)) + 5
         bits = prbs.prbs7(8 * n_words)
         t_end = self.word_change + (n_words - 1) * WORD
@@ -311,7 +318,8 @@ class Lane:
         body += [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
         for line, code in (("e", self.code_e), ("o", self.code_o)):
             body += [f"V{line}{bit} {line}{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(7)]
-            body += [f"Vt{line}{bit} t{line}{bit} 0 0" for bit in range(6)]   # slicer trim: code 0
+        for line, trim in (("e", self.trim_e), ("o", self.trim_o)):
+            body += [f"Vt{line}{bit} t{line}{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(6)]
         supplies = DATA_SUPPLIES + CLOCK_SUPPLIES + ["agg"]
         body += [f"Vdd_{s} vdd_{s} 0 {LOGIC_SUPPLY if s in LOGIC_SUPPLIES else SUPPLY}" for s in supplies]
         ports = (" ".join(f"d{i}" for i in range(8)) + " ck1g rstn_tx rstn_rx idle " +
@@ -365,6 +373,7 @@ class Lane:
             fig[f"e_{s}_pj"] = energy[s] / n * 1e12
         fig["cpu_s_per_bit"] = self.lane_cpu / self.sim_bits
         fig["code_e"], fig["code_o"] = self.code_e, self.code_o
+        fig["trim_e"], fig["trim_o"] = self.trim_e, self.trim_o
         self.eye, self.w, self.slots = eye, w, slots
         return fig
 
