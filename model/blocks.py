@@ -347,9 +347,11 @@ def deskew_table(lane):
     Each code is held DESKEW_HOLD; the e code changes 0.3 ns before a rising edge of cki_e and the o
     code 0.3 ns before one of cki_o (each while its own clock is low, as the cell asks), and each
     line's delay is read from the rising input edge one period after that change. The first output
-    edge of each line (from the operating point, nothing in flight) fixes the whole periods; later
-    readings follow on by continuity. Between the measured codes the table is the straight line
-    (the line is built of equal unit steps; the deskew bench checks every code)."""
+    edge of each line (from the operating point, nothing in flight) fixes the whole periods; code 0
+    is read by continuity with it, and each later code as the first edge out after the last code's
+    delay: the line is monotonic (row deskew_monotonic) and 64 codes add less than a period (0.6 to
+    0.73 ns over the corners, the deskew bench). Between the measured codes the table is the
+    straight line (the line is built of equal unit steps; the deskew bench checks every code)."""
     from model.lane import SUPPLY, crossings, level_source
     codes = DESKEW_CODES
     n_first = DESKEW_LEAD + 2
@@ -384,7 +386,13 @@ def deskew_table(lane):
             if not len(cand):
                 raise spice.SimError(f"deskew line {line}: the edge entering at {t_in * 1e9:.2f} ns (code {code}) "
                                      f"does not leave before the next change")
-            out = cand[np.argmin(np.abs(cand - t_in - prev))]
+            if k == 0:
+                out = cand[np.argmin(np.abs(cand - t_in - prev))]
+            else:               # the next edge out after the last code's delay (monotonic; 64 codes
+                later = cand[cand - t_in > prev]    # add 0.6 to 0.73 ns, under a period)
+                if not len(later):
+                    raise spice.SimError(f"deskew line {line}: no edge leaves later than code {codes[k - 1]}'s delay")
+                out = later[0]
             prev = out - t_in
             found.append(prev)
         if np.any(np.diff(found) <= 0):
