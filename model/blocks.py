@@ -515,9 +515,12 @@ def clock_phase(lane, cin):
 # slicer_trim: the slicer's threshold against its trim code
 # ---------------------------------------------------------------------------------------------
 
-TRIM_MAGS = (0, 8, 16, 24, 31)    # trim magnitudes measured, each with t5 = 0 and (but 0) t5 = 1;
-                                  # at codes 1 and 4 the straight line between them is within 0.06 mV
-                                  # of a measurement (typ, all magnitudes 0, 1, 4, 8, 16, 24, 31, 2026-12-20)
+TRIM_CODES = (-31, 0, 8, 16, 24, 31)   # signed trims measured (-m: t5 = 1); at codes 1 and 4 the
+                                        # straight line between them is within 0.06 mV of a measurement
+                                        # (typ, all magnitudes 0, 1, 4, 8, 16, 24, 31, both signs, 2026-12-20)
+TRIM_MIRRORED = (8, 16, 24)             # thr(-m) = -thr(+m): t5 swaps the two rails of each pair of a
+                                        # symmetric circuit; measured alike within the search's 0.39 mV at
+                                        # typ, slow and fast (both signs, 2026-12-20)
 TRIM_HALVINGS = 9                 # bisection of +-TRIM_SPAN: 0.39 mV resolution, a fifth of an LSB
 TRIM_SPAN = 0.1                   # V
 
@@ -536,13 +539,14 @@ class SlicerTrim:
 
 
 def slicer_trim(lane, vcm):
-    """Slicers at the trim codes of TRIM_MAGS, side by side, inputs from ideal sources at the front
+    """Slicers at the trim codes of TRIM_CODES, side by side, inputs from ideal sources at the front
     end's output common mode vcm (V) with 6 fF of wire each, q and qb loaded with 12 fF (the slicer
     bench's load): each instance's threshold by bisection of its own DC input, all in step. Each
     trial starts from the operating point (clock low: precharge), the clock rises at 0.3 ns and
     q is read 1.2 ns later (+-2 mV resolves in 0.46 ns at slow, the slicer's header; an input
-    closer to the threshold than that may stay unresolved, which errs by less than the input)."""
-    signed = sorted({s * m for m in TRIM_MAGS for s in (1, -1)})
+    closer to the threshold than that may stay unresolved, which errs by less than the input).
+    The codes of TRIM_MIRRORED with t5 = 1 are taken as the mirror of their t5 = 0 twins."""
+    signed = list(TRIM_CODES)
     n = len(signed)
     body = ["Vdd vdd 0 {vdd}", "Vck ck 0 PULSE(0 {vdd} 0.3n 30p 30p 2.2n 10n)"]
     for k, s in enumerate(signed):
@@ -575,6 +579,11 @@ def slicer_trim(lane, vcm):
     if sorted(thr) != list(range(len(signed))):
         raise spice.SimError(f"slicer_trim printed thresholds for {sorted(thr)} of {len(signed)} codes")
     th = np.array([thr[k] for k in range(len(signed))])
+    for m in TRIM_MIRRORED:
+        signed.append(-m)
+        th = np.append(th, -th[signed.index(m)])
+    order = np.argsort(signed)
+    signed, th = list(np.array(signed)[order]), th[order]
     if np.any(np.diff(th) <= 0) or np.any(np.abs(th) > TRIM_SPAN * 0.99):
         raise spice.SimError(f"slicer_trim: thresholds not monotonic in the trim or at the search's edge: {np.round(th * 1e3, 2)} mV")
     out = SlicerTrim(signed=np.array(signed), threshold=th, lsb=float((th[-1] - th[0]) / 62))
