@@ -311,3 +311,42 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
 - **The SAR lands up to one LSB (and a little more with noise) from the offset.** Open: a known
   miss of the bench (offset_cal_within_1lsb); the shared interface's SAR truncates; rounding needs a
   seventh comparison.
+
+## Link model (model/blocks.py, pulse.py, stateye.py, train.py, link.py)
+
+- **The serial bit mapping was off by one word.** A first ser8 run held the word 00001111 from reset
+  and took dout's first rising edge as serial bit 0. Cause: ser8 sends the word present during reset
+  twice (captured at the first ck1g falling edge after rstn and again 4 ns later), so the lane's word
+  1 leaves 8 UI after that. Fix: the run sends 00000000 until 8.7 ns (inside the RTL's window after
+  ck250's second rising edge, checked in the run) and 00001111 after, so the first rising edge is
+  d0 of the lane's word 1; the lane bench checks every replayed bit against its own dout.
+- **A clock-lane run cost 155 CPU s for 40 ns.** The driver's input was a PWL of ser8's edges with a
+  point every 2 ps; each PWL point is a time step. Fix: points every 10 ps within 50 ps of each
+  crossing (36 s, the phase 0.4 ps off), and 24 ns of run instead of 40 (ck0 within 0.2 ps and the
+  ck0-to-ck180 spacing within 0.5 ps of their final values from 18 ns on at typ; at slow they ring
+  by 1 to 3 ps until about 24 ns, from the duty servo).
+- **An .ac sweep to 100 GHz on the pulse grid cost 70 CPU s.** 3277 points, with the noise path's
+  ladder in the same matrix. Fix: the noise path in a deck of its own, and the grid carried to
+  30 GHz only (rx_front's |Z_T| is 0.07 % of its DC value at 20 GHz): 983 points, 13 s.
+- **The slicer's threshold search cost 233 CPU s.** Thirteen slicers bisected side by side with
+  `alterparam` and `reset`: each reset re-reads the kit's model libraries (about 7 s a trial).
+  Fix: plain DC sources changed with `alter` (no reset), 1.2 ns of evaluation a trial, 9 halvings
+  (0.39 mV), six codes measured and three taken as mirrors: 56 s.
+- **The replayed eye sat one UI late.** The replay added the pulse's lead twice (in the impulse
+  train and in the slice). Found by its eye centre at 1243 ps against the worst-case eye's 744 ps;
+  fixed, and the noise-off test compares the replay with the statistical path.
+- **A BER floor near 1e-15 inside the statistical eye.** The noise convolution by FFT has a
+  round-off of about 1e-16 of the largest bin. Fix: the Gaussian kernel summed directly (8 sigma).
+- **The model's eye is 0.04 UI wider than the transistor front end's.** A PRBS run of the front
+  (transistors, scratch, typ) gave 393 mV x 0.954 UI, the model's replay of the same bits 397 mV x
+  0.99 UI. Cause: rx_front's large-signal response is faster on rising current than on falling: in
+  the tx_step run the slicer input crosses 50 % 18 ps later after a falling step than after a
+  rising one, the driver's Norton current 5.5 ps; the model's receiver (Z_T, a linear filter, then
+  the DC curve) is symmetric by construction, and the pulse uses the mean of the two steps. Fix:
+  the asymmetry the model misses (transistors less model, 14 to 17 ps over the corners) enters the
+  statistical eye as dual-Dirac deterministic jitter; the eye height, which model_agreement
+  compares, moves by under 1 % (393 against 397 mV).
+- **The deskew table's first three-code run read falling delays.** With codes 0, 64 and 127, the
+  delay was followed from code to code by continuity (nearest edge), and a 64-code step (0.6 ns)
+  passes half a period: 1644, 1257, 885 ps. Fix: each later code is the first edge out after the
+  last code's delay (the line is monotonic, and 64 codes add less than a period).
