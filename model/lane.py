@@ -1,20 +1,25 @@
-"""The ashwire lane at one corner: one data bit and the forwarded clock on transistors.
+"""The ashwire lane at one corner: one data bit and the forwarded clock on transistors, and the link model.
 
+    python3 model/lane.py model           under signoff: the [[bench]] model, one corner a run
     python3 model/lane.py lane            under signoff: the [[bench]] lane, one corner a run
 
-The script is the bench `lane` of signoff/ashwire.toml. signoff gives it the corner's model header
-($SIGNOFF_HEADER), the seven cells ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR). It
-1. measures what the lane needs of the blocks at this corner, on their transistors:
-   the serialiser's word clock after reset (when the bench may change d0..d7), the deskew's
-   code-to-delay table and input capacitance, and, in a short lane run at code 0, the eye centre at
-   the slicer input and the sampling clocks' phase;
-2. sets the two deskew codes from those measurements (no transistor sweep, DR-11), keeping the two
-   slicers in different UIs (their delays differ by less than half a UI);
-3. runs the corner's whole transistor deck (lane/lane_top.sp): PRBS7 on the data bit, the clock
+The script serves the benches `model` and `lane` of signoff/ashwire.toml. signoff gives it the
+corner's model header ($SIGNOFF_HEADER), the seven cells ($SIGNOFF_NETLIST) and a run folder
+($SIGNOFF_DIR). Both benches
+1. measure the serialiser's word clock after reset (when the bench may change d0..d7) and which
+   ck1g edge launches which bit (ser8_timing);
+2. run the link model (model/link.py): the blocks on their transistors, the pulse responses, the
+   deterministic replay of this lane's stimulus and the statistical eye of the 16 bits, the RTL's
+   training on the model's bits, and the model's figures (see model/link.py);
+The bench `lane` then
+3. runs the corner's whole transistor deck (lane/lane_top.sp) at the deskew codes and slicer trims
+   that the training chose for bit 0, the lane's own bit (DR-11): PRBS7 on the data bit, the clock
    lane through its own ser8, txdrv, shielded channel and rx_front into clkbuf with the spine and the
    other 15 bits' deskew inputs as load, and two aggressors carrying the victim's pattern inverted
    (DR-14);
-4. prints the figures as `name = number` and draws the eye (eye_<corner>.png in the run folder).
+4. prints the figures as `name = number`, with model_eye_err_pct = 100 |model - lane| / lane of
+   the eye height at the slicer input, both measured by Waves.eye on the same bits (DR-4), and
+   draws the eye (eye_<corner>.png in the run folder).
 
 Definitions of the printed figures:
 - errors, bits: bits read out of des2to8's words (q0 earliest), against PRBS7 at its best phase,

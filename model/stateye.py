@@ -15,8 +15,11 @@ The distribution of S is the convolution of the two-point distributions of its c
 cursor rounded to the u grid's bin); g maps it onto a v grid; the noise is a Gaussian convolution
 in v. A decision at threshold theta is wrong with
     BER(tau, theta) = 1/2 P(v < theta | a_0 = +1) + 1/2 P(v > theta | a_0 = -1),
-and the sampling clock's random jitter (sigma_j, Gaussian) averages BER over tau:
-    BER_j(tau, theta) = sum_d w(d) BER(tau + d, theta),  w(d) ~ exp(-d^2 / (2 sigma_j^2)).
+and the sampling clock's random jitter (sigma_j, Gaussian) averages BER over tau, with the duty
+distortion dcd that the pulses miss (the receiver's rising and falling responses differ; measured,
+model/link.py) as dual-Dirac deterministic jitter:
+    BER_j(tau, theta) = sum_d w(d) BER(tau + d, theta),
+    w(d) ~ exp(-(d - dcd/2)^2 / (2 sigma_j^2)) + exp(-(d + dcd/2)^2 / (2 sigma_j^2)).
 With sigma_n = sigma_j = 0 the set where BER > 0 is bounded by the worst-case patterns: the same eye
 as the deterministic replay of a pattern holding every combination of the cursors' bits.
 
