@@ -145,6 +145,10 @@ def run(lane, harness):
     pm, centre, eye, eye0, dcd = statistical(lane, m)
     g0 = float(pm.g(0.0))
     bits = train.draw_bits(lane.corner)
+    sig = train.OFFSET_SIGMA[lane.corner]
+    lane.log(f"model: offsets drawn with sigma {sig['front'] * 1e3:.1f} mV (front end, a bit's two slicers alike) and "
+             f"{sig['slicer'] * 1e3:.1f} mV (each slicer; {train.OFFSET_SOURCE}), seed {train.SEED}; the largest "
+             f"{np.max(np.abs(bits.offset)) * 1e3:.1f} mV")
     tab = train.tables(bits, m.clock, m.deskew, m.trim, eye, g0, m.ac.noise_v, centre)
     folder = train.write_tables(tab, lane.folder / "lane_dir")
     train.read_tables(folder)

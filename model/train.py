@@ -50,14 +50,18 @@ SIGMA_J = 3e-12            # s rms, the specification's assumed clock jitter
 BER_TARGET = 1e-12
 P_SCALE = 65536
 
-# Random offsets referred to the slicer input, one sigma (V), per corner: front end (out - ref at zero
-# input, common to both slicers of a bit) and each slicer's own. See OFFSET_SOURCE.
+# Random offsets referred to the slicer input, one sigma (V), per corner:
+#   front   rx_front's out - ref at zero input, common to a bit's two slicers: the sample standard
+#           deviation of offset_mv over 30 mismatch samples, `signoff sim signoff/ashwire.toml
+#           rx_front_ac --corner X --samples 30` (2026-12-20): 14.1 / 11.3 / 16.4 mV typ / slow / fast
+#           (largest 42.7 / 33.5 / 49.9 mV);
+#   slicer  each slicer's own offset at trim code 0: see OFFSET_SOURCE.
 OFFSET_SIGMA = {
-    "typ": {"front": 9.0e-3, "slicer": 5.0e-3},
-    "slow": {"front": 9.0e-3, "slicer": 5.0e-3},
-    "fast": {"front": 9.0e-3, "slicer": 5.0e-3},
+    "typ": {"front": 14.1e-3, "slicer": 5.0e-3},
+    "slow": {"front": 11.3e-3, "slicer": 5.0e-3},
+    "fast": {"front": 16.4e-3, "slicer": 5.0e-3},
 }
-OFFSET_SOURCE = "placeholder sigmas, not yet from a mismatch run"
+OFFSET_SOURCE = "slicer sigma 5 mV: an estimate, not yet from the slicer_offset bench's 30 samples"
 
 
 @dataclasses.dataclass
