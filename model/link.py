@@ -14,11 +14,13 @@ Figures (printed `name = number`; signoff prefixes the bench's name):
                      edges of the 1e-12 bathtub at the slicer's trained threshold; the least over
                      the 32 slicers (16 bits x slicer_e, slicer_o); 0 where a bathtub is closed
   eye_height_1e12_mv the statistical eye's largest vertical opening at BER 1e-12 (noise, 3 ps rms
-                     jitter, crosstalk at every alignment, the driver's imbalance and the residual
-                     duty distortion; thresholds are read against the signal, so offsets do not
-                     enter it)
+                     jitter, both aggressors' bits random at each of 8 launch phases, the worst
+                     phase taken; the driver's imbalance and the residual duty distortion;
+                     thresholds are read against the signal, so offsets do not enter it)
   eye_width_1e12_ui  its horizontal opening at BER 1e-12 at the trimmed threshold g(0)
   eye_width_1e12_worst_ui  the same at each slicer's trained threshold, the least of the 32
+  eye_height_worst_mv   the worst-case eye (every pattern of the victim's and aggressors' bits, every
+                     aggressor alignment, no noise or jitter): the statistical eye where BER > 0
   det_eye_height_mv, det_eye_width_ui  the deterministic replay of the lane bench's stimulus,
                      measured by the lane's own eye function (DR-4): the model's eye of the lane
   noise_mv           rms noise at the slicer input (.noise, 1 MHz to 10 GHz)
@@ -104,7 +106,7 @@ class Result:
     pm: object
     centre: float            # s after launch: the worst-case eye's centre at g(0)
     eye: object              # stateye.StatEye
-    eye0: object             # the same without noise, jitter and duty distortion
+    worst: float             # V, the worst-case eye's height (every pattern and alignment, no noise)
     bits: object
     tables: object
     training: object
@@ -132,17 +134,18 @@ def statistical(lane, m):
     dcd = max(dcd, 0.0)
     span = np.arange(centre - 0.8 * UI, centre + 0.8 * UI, 1e-12)
     eye = stateye.stat_eye(pm, span, m.ac.noise_v, train.SIGMA_J, dcd)
-    eye0 = stateye.stat_eye(pm, span, 0.0, 0.0)
-    lane.log(f"model: worst-case eye open from {taus[a] * 1e12:.0f} to {taus[b] * 1e12:.0f} ps after launch, "
-             f"centre {centre * 1e12:.1f} ps; duty distortion not in the pulses {dcd * 1e12:.1f} ps")
-    return pm, centre, eye, eye0, dcd
+    worst = float(np.max(lo1 - hi0))
+    lane.log(f"model: worst-case eye (every pattern and aggressor alignment, no noise) {worst * 1e3:.1f} mV, open "
+             f"from {taus[a] * 1e12:.0f} to {taus[b] * 1e12:.0f} ps after launch, centre {centre * 1e12:.1f} ps; duty "
+             f"distortion not in the pulses {dcd * 1e12:.1f} ps")
+    return pm, centre, eye, worst, dcd
 
 
 def run(lane, harness):
     """Everything of the `model` bench. harness(lane, folder) runs the RTL's training on the tables
     in folder and returns a train.Training."""
     m = measure(lane)
-    pm, centre, eye, eye0, dcd = statistical(lane, m)
+    pm, centre, eye, worst, dcd = statistical(lane, m)
     g0 = float(pm.g(0.0))
     bits = train.draw_bits(lane.corner)
     sig = train.OFFSET_SIGMA[lane.corner]
@@ -155,8 +158,8 @@ def run(lane, harness):
     lane.log(f"model: tables written to {folder} (K0 = {tab.k0}; skews {list(bits.whole)} UI whole, "
              f"fractions {', '.join(f'{x:.2f}' for x in bits.fraction)} UI)")
     tr = harness(lane, folder)
-    fig = figures(lane, m, pm, centre, eye, eye0, bits, tab, tr, dcd)
-    return Result(m=m, pm=pm, centre=centre, eye=eye, eye0=eye0, bits=bits, tables=tab, training=tr, dcd=dcd, fig=fig)
+    fig = figures(lane, m, pm, centre, eye, worst, bits, tab, tr, dcd)
+    return Result(m=m, pm=pm, centre=centre, eye=eye, worst=worst, bits=bits, tables=tab, training=tr, dcd=dcd, fig=fig)
 
 
 def trained(tab, bits, m, tr, b, li):
@@ -166,7 +169,7 @@ def trained(tab, bits, m, tr, b, li):
     return float(tab.tau[b, li, code]), float(m.trim.at(t) + bits.offset[b, li])
 
 
-def figures(lane, m, pm, centre, eye, eye0, bits, tab, tr, dcd):
+def figures(lane, m, pm, centre, eye, worst, bits, tab, tr, dcd):
     g0 = float(pm.g(0.0))
     fig = {}
     fig["train_word_clocks"] = tr.word_clocks
@@ -183,15 +186,14 @@ def figures(lane, m, pm, centre, eye, eye0, bits, tab, tr, dcd):
                 continue
             margins.append(2 * min(tau - lo, hi - tau) / UI)
             widths.append((hi - lo) / UI)
-    worst = int(np.argmin(margins))
+    least = int(np.argmin(margins))
     fig["timing_margin_ui"] = float(min(margins))
     h, _ = eye.height(train.BER_TARGET)
     fig["eye_height_1e12_mv"] = h * 1e3
     lo, hi = eye.edges(g0, train.BER_TARGET, centre)
     fig["eye_width_1e12_ui"] = 0.0 if np.isnan(lo) else (hi - lo) / UI
     fig["eye_width_1e12_worst_ui"] = float(min(widths))
-    h0, _ = eye0.height(1e-300)
-    fig["eye_height_noiseless_mv"] = h0 * 1e3
+    fig["eye_height_worst_mv"] = worst * 1e3
     fig["noise_mv"] = m.ac.noise_v * 1e3
     fig["dcd_ps"] = dcd * 1e12
     fig["trim_lsb_mv"] = m.trim.lsb * 1e3
@@ -199,7 +201,7 @@ def figures(lane, m, pm, centre, eye, eye0, bits, tab, tr, dcd):
     fig["trim_residual_max_mv"] = max(residuals) * 1e3
     fig["bit0_code_e"], fig["bit0_code_o"] = int(tr.codes[0, 0]), int(tr.codes[0, 1])
     fig["bit0_trim_e"], fig["bit0_trim_o"] = int(tr.trims[0, 0]), int(tr.trims[0, 1])
-    lane.log(f"model: least timing margin {min(margins):.3f} UI at bit {worst // 2} slicer {'eo'[worst % 2]}; "
+    lane.log(f"model: least timing margin {min(margins):.3f} UI at bit {least // 2} slicer {'eo'[least % 2]}; "
              f"residual thresholds up to {max(residuals) * 1e3:.2f} mV")
     for b in range(train.N_BITS):
         lane.log(f"model: bit {b}: codes {tr.codes[b, 0]}/{tr.codes[b, 1]}, trims {tr.trims[b, 0]}/{tr.trims[b, 1]}, "

@@ -42,13 +42,14 @@ UI = 500e-12
 # Deterministic replay
 # ---------------------------------------------------------------------------------------------
 
-def replay(pm, launches, symbols, t0, n, aggressors=None, pulse_span=10e-9):
+def replay(pm, launches, symbols, t0, n, aggressors=None, agg_delay=0.0, pulse_span=10e-9):
     """v(t) (V) on t = t0 + k dt, k = 0..n-1 (dt = pm.dt), for the victim's symbols (+-1) launched at
     `launches` (s, on the dt grid). With aggressors=None, the lane bench's aggressors carry the
     victim's inverse:
         u = i_mid + sum_k a_k (u_v + u_r)(t - t_k),
-    and with aggressors = (b, c), two symbol streams of their own on the same launches:
-        u = i_mid + sum_k (a_k u_v + b_k u_a1 + c_k u_a2)(t - t_k);
+    and with aggressors = (b, c), two symbol streams of their own launched agg_delay (s) after the
+    victim's bits:
+        u = i_mid + sum_k (a_k u_v(t - t_k) + b_k u_a1(t - t_k - agg_delay) + c_k u_a2(t - t_k - agg_delay));
     v = g(u). Bits before the first launch count as absent (u starts at i_mid)."""
     dt = pm.dt
     keep = int(round(pulse_span / dt)) + pm.lead
@@ -63,9 +64,12 @@ def replay(pm, launches, symbols, t0, n, aggressors=None, pulse_span=10e-9):
     else:
         streams = [(symbols, pm.u_v), (aggressors[0], pm.u_a1), (aggressors[1], pm.u_a2)]
     acc = np.zeros(size // 2 + 1, complex)
-    for sym, pulse in streams:
+    shift = int(round(agg_delay / dt))
+    for j, (sym, pulse) in enumerate(streams):
+        at = idx + (shift if j else 0)
+        ok = (at >= 0) & (at < n + keep)
         train = np.zeros(n + keep)
-        np.add.at(train, idx[ok], np.asarray(sym, float)[ok])
+        np.add.at(train, at[ok], np.asarray(sym, float)[ok])
         acc += np.fft.rfft(train, size) * np.fft.rfft(pulse[:keep], size)
     u = pm.i_mid + np.fft.irfft(acc, size)[pm.lead:pm.lead + n]
     return pm.g(u)
@@ -82,37 +86,49 @@ class ReplayWaves:
 # Statistical eye
 # ---------------------------------------------------------------------------------------------
 
-def cursor_table(pm, taus, ui=UI, floor=1e-4):
+ALIGNMENTS = 8             # the aggressors' launch phases tried: 0, UI/8, ... 7 UI/8 after the victim's
+
+
+def cursor_table(pm, taus, ui=UI, floor=1e-4, phase=0.0):
     """For sampling instants taus (s after the decided bit's launch): the main cursor c0 (A, shape
-    (n_tau,)) and every other cursor (A, shape (n_tau, n_c)): the victim's u_v(tau - k ui), k != 0,
-    and each aggressor's u_a1, u_a2 (tau - k ui), all k inside the pulses' span. Cursors whose
-    largest size over taus is under floor x the largest main cursor are left out."""
+    (n_tau,)), the victim's other cursors u_v(tau - k ui), k != 0 (A, (n_tau, n_v)), and both
+    aggressors' u_a1, u_a2 (tau - phase - k ui), all k (A, (n_tau, n_a)), for aggressors launched
+    `phase` (s) after the victim; every k inside the pulses' span. Cursors whose largest size over
+    taus is under floor x the largest main cursor are left out."""
     dt, n = pm.dt, len(pm.u_v)
     taus = np.asarray(taus, float)
     m_ui = int(round(ui / dt))
     base = np.round(taus / dt).astype(int) + pm.lead
     ks = np.arange(-(n // m_ui) - 1, n // m_ui + 2)
     c0 = pm.u_v[base]
-    cols = []
-    for pulse, skip0 in ((pm.u_v, True), (pm.u_a1, False), (pm.u_a2, False)):
-        for k in ks:
-            if skip0 and k == 0:
-                continue
-            idx = base - k * m_ui
-            if np.any(idx < 0) or np.any(idx >= n):
-                continue
-            cols.append(pulse[idx])
-    c = np.stack(cols, axis=1)
-    keep = np.max(np.abs(c), axis=0) >= floor * np.max(np.abs(c0))
-    return c0, c[:, keep]
+    out = []
+    for pulses, shift, skip0 in (((pm.u_v,), 0, True), ((pm.u_a1, pm.u_a2), int(round(phase / dt)), False)):
+        cols = []
+        for pulse in pulses:
+            for k in ks:
+                if skip0 and k == 0:
+                    continue
+                idx = base - shift - k * m_ui
+                if np.any(idx < 0) or np.any(idx >= n):
+                    continue
+                cols.append(pulse[idx])
+        c = np.stack(cols, axis=1)
+        out.append(c[:, np.max(np.abs(c), axis=0) >= floor * np.max(np.abs(c0))])
+    return c0, out[0], out[1]
 
 
 def worst_case(pm, taus, ui=UI):
     """The worst-case eye (no noise, no jitter): (lowest 1, highest 0) at the slicer input (V) at
-    each tau, over every pattern of the victim's and aggressors' bits."""
-    c0, c = cursor_table(pm, taus, ui, floor=0.0)
-    s = np.sum(np.abs(c), axis=1)
-    return pm.g(pm.i_mid + c0 - s), pm.g(pm.i_mid - c0 + s)
+    each tau, over every pattern of the victim's and aggressors' bits and every one of ALIGNMENTS
+    launch phases of the aggressors."""
+    lo1, hi0 = None, None
+    for j in range(ALIGNMENTS):
+        c0, cv, ca = cursor_table(pm, taus, ui, floor=0.0, phase=j * ui / ALIGNMENTS)
+        s = np.sum(np.abs(cv), axis=1) + np.sum(np.abs(ca), axis=1)
+        a, b = pm.g(pm.i_mid + c0 - s), pm.g(pm.i_mid - c0 + s)
+        lo1 = a if lo1 is None else np.minimum(lo1, a)
+        hi0 = b if hi0 is None else np.maximum(hi0, b)
+    return lo1, hi0
 
 
 @dataclasses.dataclass
@@ -193,71 +209,101 @@ def _spread_rows(p, s):
     return out
 
 
-def stat_eye(pm, taus, sigma_n, sigma_j, dcd=0.0, du=0.1e-6, dv=0.1e-3, ui=UI):
+def stat_eye(pm, taus, sigma_n, sigma_j, dcd=0.0, du=0.1e-6, dv=0.1e-3, ui=UI, phases=None):
     """The statistical eye on taus (s, 1 ps apart; the timing average needs 5 sigma_j + dcd/2 of
     extra span on either side, which the returned eye drops). du (A) and dv (V) are the u and v
     grids' bins. dcd (s): a duty-cycle distortion the pulses do not carry, taken as dual-Dirac
-    deterministic jitter: the timing kernel is w(d) = (N(d - dcd/2) + N(d + dcd/2)) / 2."""
+    deterministic jitter: the timing kernel is w(d) = (N(d - dcd/2) + N(d + dcd/2)) / 2.
+    The aggressors' bits are random at each of their launch phases (s after the victim's; by
+    default ALIGNMENTS of them, 0 .. UI in equal steps), and each of P(v < theta | 1) and
+    P(v > theta | 0) is the largest over the phases: the eye holds at every alignment."""
     taus = np.asarray(taus, float)
-    c0, c = cursor_table(pm, taus, ui)
-    spread = np.sum(np.abs(c), axis=1)
-    # S's distribution on a u grid centred on 0
-    half = int(np.ceil(np.max(spread) / du)) + 2
+    if phases is None:
+        phases = [j * ui / ALIGNMENTS for j in range(ALIGNMENTS)]
+    tables = [cursor_table(pm, taus, ui, phase=ph) for ph in phases]
+    c0, cv = tables[0][0], tables[0][1]
+    spread = max(float(np.max(np.sum(np.abs(cv), axis=1) + np.sum(np.abs(t[2]), axis=1))) for t in tables)
+    half = int(np.ceil(spread / du)) + 2
     n_u = 2 * half + 1
-    p = np.zeros((len(taus), n_u))
-    p[:, half] = 1.0
-    shifts = np.round(c / du).astype(int)
-    for j in range(c.shape[1]):
-        if np.any(shifts[:, j]):
-            p = _spread_rows(p, shifts[:, j])
     s_grid = (np.arange(n_u) - half) * du
-    # onto the v grid through g, for a_0 = +1 and -1
+    # the victim's own ISI on a u grid centred on 0, once
+    p_v = np.zeros((len(taus), n_u))
+    p_v[:, half] = 1.0
+    for col in np.round(cv / du).astype(int).T:
+        if np.any(col):
+            p_v = _spread_rows(p_v, col)
     u_lo = pm.i_mid - np.max(np.abs(c0)) - half * du
     u_hi = pm.i_mid + np.max(np.abs(c0)) + half * du
     v_lo = float(pm.g(u_lo)) - 8 * sigma_n - 4 * dv
     v_hi = float(pm.g(u_hi)) + 8 * sigma_n + 4 * dv
     n_v = int(np.ceil((v_hi - v_lo) / dv)) + 1
     edges = v_lo + np.arange(n_v + 1) * dv
-    pv = {}
-    for a0 in (1, -1):
-        out = np.zeros((len(taus), n_v))
-        for r in range(len(taus)):
-            vv = pm.g(pm.i_mid + a0 * c0[r] + s_grid)
-            k = np.clip(np.floor((vv - v_lo) / dv).astype(int), 0, n_v - 1)
-            out[r] = np.bincount(k, weights=p[r], minlength=n_v)
-        pv[a0] = out
-    # noise: a Gaussian convolution along v, summed directly (an FFT's round-off, about 1e-16 of
-    # the largest bin, would put a floor under the BER near 1e-15); the kernel ends at 8 sigma
-    if sigma_n > 0:
-        from scipy.ndimage import convolve1d
-        m = int(np.ceil(8 * sigma_n / dv))
-        x = np.arange(-m, m + 1) * dv
-        w = np.exp(-0.5 * (x / sigma_n) ** 2)
-        w /= w.sum()
-        for a0 in pv:
-            pv[a0] = convolve1d(pv[a0], w, axis=1, mode="constant", cval=0.0)
-    # P(v < edge | 1) and P(v > edge | 0) at the bin edges
-    below1 = np.concatenate([np.zeros((len(taus), 1)), np.cumsum(pv[1], axis=1)], axis=1)
-    above0 = np.concatenate([np.cumsum(pv[-1][:, ::-1], axis=1)[:, ::-1], np.zeros((len(taus), 1))], axis=1)
-    # jitter: a Gaussian average along tau
+    # the mapping of u bins onto v bins through g, for a_0 = +1 and -1 (the same at every phase)
+    vbin = {a0: np.clip(np.floor((pm.g(pm.i_mid + a0 * c0[:, None] + s_grid[None, :]) - v_lo) / dv).astype(int),
+                        0, n_v - 1) for a0 in (1, -1)}
+    below1 = above0 = None
+    for _, _, ca in tables:
+        p = p_v
+        for col in np.round(ca / du).astype(int).T:
+            if np.any(col):
+                p = _spread_rows(p, col)
+        b1, a0_ = _cdfs(p, vbin, n_v)
+        below1 = b1 if below1 is None else np.maximum(below1, b1)
+        above0 = a0_ if above0 is None else np.maximum(above0, a0_)
+    below1, above0 = _noise(below1, sigma_n, dv), _noise(above0, sigma_n, dv)
+    below1, above0 = _timing(below1, taus, sigma_j, dcd), _timing(above0, taus, sigma_j, dcd)
     keep = slice(None)
-    if sigma_j > 0 or dcd > 0:
-        dt = taus[1] - taus[0]
-        m = int(np.ceil((5 * sigma_j + dcd / 2) / dt)) + 1
-        d = np.arange(-m, m + 1) * dt
-        if sigma_j > 0:
-            w = sum(np.exp(-0.5 * ((d - x) / sigma_j) ** 2) for x in (-dcd / 2, dcd / 2))
-        else:
-            w = sum(np.maximum(0.0, 1 - np.abs(d - x) / dt) for x in (-dcd / 2, dcd / 2))
-        w /= w.sum()
-        rows = len(taus) - 2 * m
-        if rows < 3:
-            raise ValueError("the span of tau is too short for the jitter's average")
-        below1 = sum(w[i] * below1[i:i + rows] for i in range(2 * m + 1))
-        above0 = sum(w[i] * above0[i:i + rows] for i in range(2 * m + 1))
-        keep = slice(m, m + rows)
+    if len(below1) < len(taus):
+        m = (len(taus) - len(below1)) // 2
+        keep = slice(m, m + len(below1))
     return StatEye(taus=taus[keep], v=edges, below1=below1, above0=above0, sigma_n=sigma_n, sigma_j=sigma_j,
                    dcd=dcd)
+
+
+def _cdfs(p, vbin, n_v):
+    """P(v < edge | 1) and P(v > edge | 0) without noise, at the v grid's bin edges, from S's
+    distribution p on the u grid mapped through g (vbin: each u bin's v bin, per tau and a_0)."""
+    rows = p.shape[0]
+    offs = (np.arange(rows) * n_v)[:, None]
+    pv = {a0: np.bincount((vbin[a0] + offs).ravel(), weights=p.ravel(), minlength=rows * n_v).reshape(rows, n_v)
+          for a0 in (1, -1)}
+    below1 = np.concatenate([np.zeros((rows, 1)), np.cumsum(pv[1], axis=1)], axis=1)
+    above0 = np.concatenate([np.cumsum(pv[-1][:, ::-1], axis=1)[:, ::-1], np.zeros((rows, 1))], axis=1)
+    return below1, above0
+
+
+def _noise(cdf, sigma_n, dv):
+    """A tail probability along v convolved with the Gaussian noise (the same as convolving the
+    distribution, as the kernel is linear), summed directly: an FFT's round-off, about 1e-16 of the
+    largest bin, would put a floor under the BER near 1e-15. The kernel ends at 8 sigma; beyond the
+    grid the tails hold their edge values. Applied to the largest tail over the aggressors'
+    phases, it is at least the largest of the noisy tails (the kernel is positive)."""
+    if sigma_n <= 0:
+        return cdf
+    from scipy.ndimage import convolve1d
+    m = int(np.ceil(8 * sigma_n / dv))
+    x = np.arange(-m, m + 1) * dv
+    w = np.exp(-0.5 * (x / sigma_n) ** 2)
+    return convolve1d(cdf, w / w.sum(), axis=1, mode="nearest")
+
+
+def _timing(tail, taus, sigma_j, dcd):
+    """The average along tau over the sampling clock's Gaussian jitter and the dual-Dirac duty
+    distortion; the span shrinks by the kernel's half-width at each end."""
+    if sigma_j <= 0 and dcd <= 0:
+        return tail
+    dt = taus[1] - taus[0]
+    m = int(np.ceil((5 * sigma_j + dcd / 2) / dt)) + 1
+    d = np.arange(-m, m + 1) * dt
+    if sigma_j > 0:
+        w = sum(np.exp(-0.5 * ((d - x) / sigma_j) ** 2) for x in (-dcd / 2, dcd / 2))
+    else:
+        w = sum(np.maximum(0.0, 1 - np.abs(d - x) / dt) for x in (-dcd / 2, dcd / 2))
+    w /= w.sum()
+    rows = len(taus) - 2 * m
+    if rows < 3:
+        raise ValueError("the span of tau is too short for the timing average")
+    return sum(w[i] * tail[i:i + rows] for i in range(2 * m + 1))
 
 
 def gauss_tail(x):

@@ -238,8 +238,10 @@ def harness(lane, folder):
     logic's Makefile, target train-harness) built into the run folder (no cache), then run with
     +lane_dir=folder and a fixed seed. A training that ends on its error flag is a failed run:
     its word count is the count up to the flag, not a training time."""
+    import shutil
     root = spice.ROOT
     out = Path(lane.folder) / "harness"
+    shutil.rmtree(out, ignore_errors=True)              # built afresh in every run: no cache
     trace, cal = out / "deskew_trace.csv", out / "cal_trace.csv"
     before = _children_cpu()
     try:

@@ -50,19 +50,19 @@ def every_pattern():
     return v[k % 16], a[k % 5], b[k % 7]
 
 
-def deterministic(pm):
+def deterministic(pm, agg_delay=0.0):
     v, a, b = every_pattern()
     n_bits = len(v)
     launches = 1e-9 + UI * np.arange(n_bits)
     n = int((launches[-1] + 3e-9) / DT)
-    wave = stateye.replay(pm, launches, 2.0 * v - 1, 0.0, n, aggressors=(2.0 * a - 1, 2.0 * b - 1))
+    wave = stateye.replay(pm, launches, 2.0 * v - 1, 0.0, n, aggressors=(2.0 * a - 1, 2.0 * b - 1), agg_delay=agg_delay)
     slots = [(launches[k], int(v[k])) for k in range(20, n_bits - 10)]
     return Waves.eye(stateye.ReplayWaves(np.arange(n) * DT, wave), slots)
 
 
-def statistical_support(pm, theta=0.0):
+def statistical_support(pm, theta=0.0, phases=None, du=0.02e-6):
     taus = np.arange(0.0, 0.75e-9, 1e-12)
-    eye = stateye.stat_eye(pm, taus, 0.0, 0.0, du=0.02e-6, dv=0.05e-3)
+    eye = stateye.stat_eye(pm, taus, 0.0, 0.0, du=du, dv=0.05e-3, phases=phases)
     lo, hi = eye.opening(1e-300)              # BER exactly 0: the worst patterns' bounds
     h = np.nan_to_num(hi - lo, nan=0.0)
     b = eye.ber(theta)
@@ -71,14 +71,24 @@ def statistical_support(pm, theta=0.0):
 
 
 def test_noise_off_statistical_eye_equals_the_deterministic_eye():
-    for g_curve in (False, True):
+    """At one alignment of the aggressors (launched with the victim, and 180 ps after it), the
+    statistical path's eye with noise and jitter off (where BER > 0) is the deterministic replay's
+    of a stimulus holding every pattern, measured by the lane's own eye function."""
+    for g_curve, delay in ((False, 0.0), (True, 0.0), (True, 180e-12)):
         pm = model(g_curve)
-        det = deterministic(pm)
-        h, open_taus, _ = statistical_support(pm, theta=float(pm.g(0.0)) * 0)
+        det = deterministic(pm, delay)
+        h, open_taus, _ = statistical_support(pm, theta=0.0, phases=[delay])
         # bins: each cursor rounded to 0.02 uA (11 cursors: 0.11 uA, 0.12 mV at most), v to 0.05 mV
-        assert abs(det.height - h) < 0.2e-3, (g_curve, det.height, h)
+        assert abs(det.height - h) < 0.2e-3, (g_curve, delay, det.height, h)
         width = open_taus[-1] - open_taus[0] + 1e-12
-        assert abs(det.width - width) < 2.5e-12, (g_curve, det.width, width)
+        assert abs(det.width - width) < 2.5e-12, (g_curve, delay, det.width, width)
+
+
+def test_every_alignment_is_at_least_as_closed_as_each_one():
+    pm = model(True)
+    h_all, _, _ = statistical_support(pm, du=0.05e-6)
+    for delay in (0.0, 180e-12, 375e-12):
+        assert h_all <= deterministic(pm, delay).height + 0.4e-3, (delay, h_all)
 
 
 def test_worst_case_matches_the_support():
@@ -86,8 +96,9 @@ def test_worst_case_matches_the_support():
     taus = np.arange(0.0, 0.75e-9, 1e-12)
     lo1, hi0 = stateye.worst_case(pm, taus)
     h_wc = float(np.max(lo1 - hi0))
-    h, _, _ = statistical_support(pm)
-    assert abs(h_wc - h) < 0.2e-3, (h_wc, h)
+    h, _, _ = statistical_support(pm, du=0.05e-6)
+    # 8 alignments, each cursor rounded to 0.05 uA (11 cursors: 0.3 mV at most), v to 0.05 mV
+    assert abs(h_wc - h) < 0.4e-3, (h_wc, h)
 
 
 def test_noise_alone_gives_the_gaussian_tail():
@@ -96,7 +107,7 @@ def test_noise_alone_gives_the_gaussian_tail():
     pm.u_v = smooth_pulse([200e-6])
     sigma = 30e-3
     taus = np.arange(0.2e-9, 0.5e-9, 1e-12)
-    eye = stateye.stat_eye(pm, taus, sigma, 0.0, du=0.02e-6, dv=0.5e-3)
+    eye = stateye.stat_eye(pm, taus, sigma, 0.0, du=0.02e-6, dv=0.5e-3, phases=[0.0])
     r = int(np.argmin(np.abs(eye.taus - 0.35e-9)))   # the flat top of the bit
     c0 = pm.u_v[LEAD + 350] * 1000.0
     mid = pm.i_mid * 1000.0
@@ -109,9 +120,9 @@ def test_noise_alone_gives_the_gaussian_tail():
 def test_jitter_widens_nothing_when_absent_and_narrows_the_bathtub():
     pm = model()
     taus = np.arange(0.0, 0.65e-9, 1e-12)
-    e0 = stateye.stat_eye(pm, taus, 2e-3, 0.0, du=0.2e-6)
-    e3 = stateye.stat_eye(pm, taus, 2e-3, 3e-12, du=0.2e-6)
-    ed = stateye.stat_eye(pm, taus, 2e-3, 3e-12, dcd=20e-12, du=0.2e-6)
+    e0 = stateye.stat_eye(pm, taus, 2e-3, 0.0, du=0.2e-6, phases=[0.0])
+    e3 = stateye.stat_eye(pm, taus, 2e-3, 3e-12, du=0.2e-6, phases=[0.0])
+    ed = stateye.stat_eye(pm, taus, 2e-3, 3e-12, dcd=20e-12, du=0.2e-6, phases=[0.0])
     w = [np.subtract(*e.edges(0.0, 1e-12, 0.31e-9)[::-1]) for e in (e0, e3, ed)]
     assert w[0] > w[1] > w[2], w
     # a Gaussian jitter of 3 ps takes about 2 x 7 x 3 ps at 1e-12 off the width (less: the slope is finite)
