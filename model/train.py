@@ -55,13 +55,18 @@ P_SCALE = 65536
 #           deviation of offset_mv over 30 mismatch samples, `signoff sim signoff/ashwire.toml
 #           rx_front_ac --corner X --samples 30` (2026-12-20): 14.1 / 11.3 / 16.4 mV typ / slow / fast
 #           (largest 42.7 / 33.5 / 49.9 mV);
-#   slicer  each slicer's own offset at trim code 0: see OFFSET_SOURCE.
+#   slicer  each slicer's own offset at trim code 0 (ideal inputs at the front end's common mode):
+#           7.8 mV, the sample standard deviation of slicer_raw_e_mv and slicer_raw_o_mv over the 58
+#           slicers of the slicer_offset bench's typ run, `signoff sim signoff/ashwire.toml
+#           slicer_offset --corner typ --samples 30` (branch wt-offset, commit 520f950, 2026-12-20;
+#           29 of its 30 samples ran, sample 23 stopped on a time step); taken at every corner until
+#           that bench's slow and fast runs exist.
 OFFSET_SIGMA = {
-    "typ": {"front": 14.1e-3, "slicer": 5.0e-3},
-    "slow": {"front": 11.3e-3, "slicer": 5.0e-3},
-    "fast": {"front": 16.4e-3, "slicer": 5.0e-3},
+    "typ": {"front": 14.1e-3, "slicer": 7.8e-3},
+    "slow": {"front": 11.3e-3, "slicer": 7.8e-3},
+    "fast": {"front": 16.4e-3, "slicer": 7.8e-3},
 }
-OFFSET_SOURCE = "slicer sigma 5 mV: an estimate, not yet from the slicer_offset bench's 30 samples"
+OFFSET_SOURCE = "the slicer's sigma from the slicer_offset bench's typ run at every corner"
 
 
 @dataclasses.dataclass
