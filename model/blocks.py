@@ -24,11 +24,10 @@ is T_FIRST, and a bit launched by the ck1g edge T_FIRST + m UI is "launched at s
 """
 
 import dataclasses
-import os
 
 import numpy as np
 
-from model import prbs, spice
+from model import spice
 from model.pulse import GRID
 
 UI = 500e-12

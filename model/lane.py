@@ -70,7 +70,6 @@ CLOCK_SUPPLIES = ["cser", "cdrv", "crxf", "cbuf"]
 # starts; the checked part holds at least 254 bits through both slicers.
 SETTLE_NS = 30.0         # clkbuf's RC mean settles; des2to8's reset is released here, the checker starts a word later
 CHECK_WORDS = 33         # words checked after that: 264 bits through both slicers
-PRE_BITS = 48            # bits of the front run after its settling
 TMAX = "10p"             # largest time step of every transient
 # The analog cells (drivers, front ends, deskew, clkbuf) start from their operating point, with
 # their own biases settled, as in mission mode. The logic (ser8, the slicers, des2to8) powers up:
@@ -81,9 +80,6 @@ TMAX = "10p"             # largest time step of every transient
 SUPPLY = "{vdd}"
 LOGIC_SUPPLY = "PWL(0 0 1n {vdd})"
 LOGIC_SUPPLIES = {"ser", "slc", "des", "cser"}
-DESKEW_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-SCK_LOAD = "30f"         # estimate: a slicer's and des2to8's clock inputs and 40 um of wire
-SLICER_IN_LOAD = 30e-15  # estimate: two slicer inputs and 30 um of wire on out and on ref
 
 
 def level_source(name, levels, changes):
@@ -185,123 +181,7 @@ class Lane:
                  f"pattern's ones) leaves on ck1g's {'rising' if self.clock_one_on_rising else 'falling'} edges; "
                  f"bit j of word w >= 1 leaves at slot {self.first_slot} + 8 w + j")
 
-    # ---- 1b. the deskew's code-to-delay table and input capacitance ----
-    def deskew_table(self):
-        """Delays of both lines at nine codes (0, 16, ... 112, 127), each held 8 ns, from 25 ns on
-        (the margin covers the deskew's bias start-up, about 16 ns at fast from a ramped supply, should
-        its operating point ever be taken from 0 V): each code
-        changes 0.3 ns before a rising edge of cki_e, and the delays are read three periods later,
-        from edges that enter after the change and leave before the next one (the lines hold up to
-        about four periods, and a code change moves the edges inside them). The clock is periodic, so
-        a delay is known only modulo whole periods: code 0's is read from the first output edge
-        after its input edge, and each later code follows on from the one before. Whole periods don't
-        matter to the codes, which place edges modulo a UI. Between the nine codes the table is the
-        straight line through its neighbours (the line is built of equal steps). The input
-        capacitance comes from one rising edge's charge."""
-        codes = DESKEW_CODES
-        hold = 8 * PERIOD
-        t0 = T_FIRST + 24e-9
-        t_end = t0 + len(codes) * hold
-        body = [self.clock_source("cki_e"),
-                f"Vcki_o cki_o 0 PULSE(0 {{vdd}} {T_FIRST + UI - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {UI - EDGE:.4e} {PERIOD:.1e})",
-                f"Vdd vdd 0 {SUPPLY}",
-                "Xd cki_e cki_o c6 c5 c4 c3 c2 c1 c0 c6 c5 c4 c3 c2 c1 c0 cko_e cko_o vdd 0 deskew",
-                f"Cle cko_e 0 {SCK_LOAD}  $ estimate: slicer and des2to8 clock inputs and 40 um of wire",
-                f"Clo cko_o 0 {SCK_LOAD}  $ estimate: the same"]
-        body += [level_source(f"c{bit}", [code >> bit & 1 for code in codes],
-                              [t0 + k * hold - 300e-12 for k in range(len(codes))]) for bit in range(7)]
-        body += [".control", "set filetype=binary", "save v(cki_e) v(cki_o) v(cko_e) v(cko_o) i(vcki_e)",
-                 f"tran 5p {t_end:.4e} 0 {TMAX}", "write deskew_table.raw", ".endc"]
-        raw, _ = self.sim("\n".join(body), "deskew_table")
-        t = raw["time"]
-        tables = {}
-        for line in "eo":
-            ins = crossings(t, raw[f"v(cki_{line})"], self.vdd / 2, +1)
-            outs = crossings(t, raw[f"v(cko_{line})"], self.vdd / 2, +1)
-            delays = []
-            for k in range(len(codes)):
-                t_in = t0 + k * hold + 3 * PERIOD + (UI if line == "o" else 0)
-                t_in = ins[np.argmin(np.abs(ins - t_in))]
-                later = outs[(outs > t_in) & (outs < t_in + hold - 3 * PERIOD - UI - 300e-12)]
-                if not len(later):
-                    raise spice.SimError(f"deskew line {line}: no output edge at code {codes[k]}")
-                if delays:   # the edge that follows on from the last code's delay
-                    delays.append(later[np.argmin(np.abs(later - t_in - delays[-1]))] - t_in)
-                else:
-                    delays.append(later[0] - t_in)
-            tables[line] = np.interp(np.arange(128), codes, delays)
-            if np.any(np.diff(delays) <= 0):
-                raise spice.SimError(f"deskew line {line} is not monotonic at codes {codes}: {np.round(np.array(delays) * 1e12)} ps")
-        ins = crossings(t, raw["v(cki_e)"], self.vdd / 2, +1)
-        ins = ins[ins > t0]
-        window = (t > ins[0] - 100e-12) & (t < ins[0] + 300e-12)
-        self.deskew_cin = max(float(np.trapezoid(-raw["i(vcki_e)"][window], t[window])) / self.vdd, 0.0)
-        self.tables = tables
-        for line in "eo":
-            d = tables[line] * 1e12
-            self.log(f"deskew line {line} (delays modulo whole clock periods): {d[0]:.0f} ps at code 0, {d[-1]:.0f} ps at 127 "
-                     f"(codes {', '.join(map(str, codes))}: {', '.join(f'{x:.0f}' for x in d[codes])} ps)")
-        self.log(f"deskew input capacitance {self.deskew_cin * 1e15:.1f} fF (charge of one rising edge over vdd); "
-                 f"the other 15 bits load each spine phase with {15 * self.deskew_cin * 1e15:.0f} fF")
-
-    # ---- 1c. the analog front: eye centre at the slicer input and the clock's phase ----
-    def front_run(self):
-        """The lane without its serialisers and RX logic: the drivers take ideal data and clock
-        edges where ser8's dout would put them (its clock-to-output measured in 1a), so the eye
-        centre and ck0's phase come out against the same ck1g edges as in the whole lane."""
-        n_bits = int(SETTLE_NS * 2) + PRE_BITS
-        t_end = T_FIRST + n_bits * UI
-        bits = prbs.prbs7(n_bits)
-        launch = T_FIRST + UI * np.arange(n_bits)
-
-        edges = [launch[k] + self.t_cq - EDGE / 2 for k in range(n_bits)]   # where ser8's dout moves
-        clock = np.arange(n_bits) % 2 == (0 if self.clock_one_on_rising else 1)
-        body = [self.lane_includes(), level_source("din", bits, edges), level_source("dinc", clock, edges),
-                "Vidle idle 0 0", f"Vdd vdd 0 {SUPPLY}", f"Vdda vdda 0 {SUPPLY}",
-                FRONT_DECK.format(cdsk16=16 * self.deskew_cin, cslc=SLICER_IN_LOAD),
-                ".control", "set filetype=binary", "save v(din) v(padrx) v(out) v(ref) v(ck0) v(ck180)",
-                f"tran 5p {t_end:.4e} 0 {TMAX}", "write front.raw", ".endc"]
-        raw, _ = self.sim("\n".join(body), "front")
-        w = Waves(raw, self.vdd, FRONT_PROBES)
-        start = SETTLE_NS * 1e-9
-        slots = [(t, int(b)) for t, b in zip(launch, bits) if start <= t < t_end - 2e-9]
-        eye = w.eye(slots)
-        if eye.height <= 0:
-            raise spice.SimError(f"the eye at the slicer input is closed ({eye.height * 1e3:.1f} mV) in the front run")
-        self.eye_centre = eye.centre
-        self.ck_phase = {"e": w.edges("ck0", start), "o": w.edges("ck180", start)}
-        self.log(f"front run: eye centre {eye.centre * 1e12:.0f} ps after the launch edge, height "
-                 f"{eye.height * 1e3:.0f} mV, width {eye.width / UI:.2f} UI; ck0 rises "
-                 f"{((self.ck_phase['e'][0] - T_FIRST) % PERIOD) * 1e12:.0f} ps after a ck1g rising edge")
-
-    # ---- 2. the codes ----
-    def choose_codes(self):
-        """The smallest delays that put each slicer's clock on an eye centre, with the two clocks in
-        different UIs: their added delays differ by less than half a UI (each slicer alone could land
-        on the same UI as the other, losing every other bit)."""
-        target = T_FIRST + self.eye_centre          # eye centres repeat every UI after a ck1g edge
-        options = {}
-        for line in "eo":
-            table = self.tables[line]
-            sck0 = self.ck_phase[line][0] + table[0]
-            phase = (target - sck0) % UI
-            added = table - table[0]
-            options[line] = [(d, int(np.argmin(np.abs(added - d)))) for d in phase + UI * np.arange(4)
-                             if d <= added[-1] + 10e-12]
-            if not options[line]:
-                raise spice.SimError(f"deskew line {line} can't add {phase * 1e12:.0f} ps: its range is {added[-1] * 1e12:.0f} ps")
-        pairs = [(de + do, abs(de - do), ce, co) for de, ce in options["e"] for do, co in options["o"]
-                 if abs(de - do) < UI / 2]
-        if not pairs:
-            raise spice.SimError("no pair of deskew codes puts the two slicers in different UIs within range")
-        _, _, self.code_e, self.code_o = min(pairs)
-        for line, code in (("e", self.code_e), ("o", self.code_o)):
-            table = self.tables[line]
-            self.log(f"code {line} = {code}: adds {(table[code] - table[0]) * 1e12:.0f} ps to the line's delay at code 0, "
-                     f"which puts sck_{line} on an eye centre (the smallest such delay, from the front run's eye "
-                     f"centre and ck{'0' if line == 'e' else '180'} and the deskew table)")
-
-    # ---- 3. the whole lane ----
+    # ---- 2. the whole lane ----
     def full_run(self, code_e, code_o, trim_e=0, trim_o=0):
         """The corner's whole transistor deck (lane/lane_top.sp) at deskew codes code_e, code_o
         (7-bit) and slicer trims trim_e, trim_o (6-bit {t5, t4..t0}: t5 the sign, 0 raising the
@@ -339,7 +219,7 @@ class Lane:
         self.lane_cpu, self.sim_bits = cpu, int((t_end - T_FIRST) / UI)
         return Waves(raw, self.vdd, LANE_PROBES), t_end
 
-    # ---- 4. the figures ----
+    # ---- 3. the figures ----
     def figures(self, w, t_end):
         fig = {}
         start = SETTLE_NS * 1e-9 + WORD                 # the checker starts a word after des2to8's reset
@@ -408,52 +288,10 @@ class Eye:
         self.height, self.width, self.centre = height, width, centre
 
 
-# Nets of the whole lane and of the front run, by the names the measures use.
+# Nets of the whole lane, by the names the measures use.
 LANE_PROBES = {"dout": "v(xlane.dout)", "padrx": "v(xlane.padrx)", "ref": "v(xlane.xrx.ref)", "out": "v(xlane.xrx.out)",
                "sck_e": "v(xlane.xrx.sck_e)", "sck_o": "v(xlane.xrx.sck_o)", "qe": "v(xlane.xrx.qe)",
                "qo": "v(xlane.xrx.qo)", "ck0": "v(xlane.ck0)", "ck180": "v(xlane.ck180)", "ck250": "v(ck250b)"}
-FRONT_PROBES = {"padrx": "v(padrx)", "ref": "v(ref)", "out": "v(out)", "ck0": "v(ck0)", "ck180": "v(ck180)"}
-
-# The front run's circuit: the lane of lane/lane_top.sp less ser8s, slicers, deskew and des2to8,
-# whose loads stand as capacitors. Its drivers take ideal edges where ser8's dout would put them.
-FRONT_DECK = """* data bit and aggressors
-Xtx din idle padtxi vdd 0 txdrv
-Rw_tx padtxi padtx 1    $ wire estimate, as in tx_bit
-Cw_tx padtxi 0 10f      $ wire-load estimate, as in tx_bit
-Xinv adin din vdda 0 sg13g2_inv_2
-Xta1 adin idle pta1 vdda 0 txdrv
-Xta2 adin idle pta2 vdda 0 txdrv
-Xp1 pta1 0 pad_esd
-Xp2 padtx 0 pad_esd
-Xp3 pta2 0 pad_esd
-Xch pta1 padtx pta2 pra1 padrx pra2 0 chan3mm_data
-Xp4 pra1 0 pad_esd
-Xp5 padrx 0 pad_esd
-Xp6 pra2 0 pad_esd
-Xra1 pra1 oa1 ra1 vdda 0 rx_front
-Xra2 pra2 oa2 ra2 vdda 0 rx_front
-Rw_rx padrx padi 1      $ wire estimate, as in rx_bit
-Cw_rx padi 0 10f        $ wire-load estimate, as in rx_bit
-Xfe padi out ref vdd 0 rx_front
-Cl_out out 0 {cslc:.4e}   $ two slicer inputs and 30 um of wire (estimate)
-Cl_ref ref 0 {cslc:.4e}   $ the same
-* clock lane from its driver on
-Xtc dinc 0 pctxi vdd 0 txdrv
-Rw_ct pctxi pctx 1      $ wire estimate, as in tx_bit
-Cw_ct pctxi 0 10f       $ wire-load estimate, as in tx_bit
-Xpc1 pctx 0 pad_esd
-Xchc pctx pcrx 0 chan3mm_clock
-Xpc2 pcrx 0 pad_esd
-Rw_crx pcrx pcrxi 1     $ wire estimate, as in clock_lane
-Cw_crx pcrxi 0 10f      $ wire-load estimate, as in clock_lane
-Xfc pcrxi outc refc vdd 0 rx_front
-Cw_oc outc 0 10f        $ wire-load estimate, as in clock_lane
-Xbuf outc ck0 ck180 ck250 vdd 0 clkbuf
-Csp0 ck0 0 170f         $ spine estimate, as in lane_top
-Csp180 ck180 0 170f     $ the same
-Cdk0 ck0 0 {cdsk16:.4e}   $ 16 deskew inputs, measured
-Cdk180 ck180 0 {cdsk16:.4e}   $ the same
-Cw_250 ck250 0 50f      $ wire-load estimate: the RX word clock's net"""
 
 
 class Waves:

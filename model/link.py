@@ -31,7 +31,6 @@ Figures (printed `name = number`; signoff prefixes the bench's name):
 """
 
 import dataclasses
-import math
 
 import numpy as np
 

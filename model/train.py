@@ -30,7 +30,6 @@ seed; bit 0 (the lane's) has none. In idle the slicer input is g(0) + n, so
 """
 
 import dataclasses
-import os
 import re
 import shlex
 import subprocess
