@@ -462,6 +462,7 @@ def main():
         fig = dict(res.fig)
         eye, _ = link.replay_eye(lane, res.pm, *link.model_span(lane))
         fig["det_eye_height_mv"], fig["det_eye_width_ui"] = eye.height * 1e3, eye.width / UI
+        fig.update(link.sample_offsets(res, eye.centre))
         fig["model_cpu_s"] = lane.cpu + res.training.cpu
         link.plot(lane, res, fig)
         if args.bench == "lane":
@@ -476,6 +477,7 @@ def main():
                 raise spice.SimError(f"the model's replay sends {differ} of {len(sent)} bits otherwise than the lane")
             lane_fig["model_eye_height_mv"] = eye.height * 1e3
             lane_fig["model_eye_width_ui"] = eye.width / UI
+            lane_fig.update({f"model_{k}": v for k, v in link.sample_offsets(res, eye.centre).items()})
             lane_fig["model_eye_err_pct"] = 100 * abs(eye.height - lane.eye.height) / lane.eye.height
             fig = {**lane_fig, **fig}
     except spice.SimError as error:

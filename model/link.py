@@ -23,6 +23,8 @@ Figures (printed `name = number`; signoff prefixes the bench's name):
                      aggressor alignment, no noise or jitter): the statistical eye where BER > 0
   det_eye_height_mv, det_eye_width_ui  the deterministic replay of the lane bench's stimulus,
                      measured by the lane's own eye function (DR-4): the model's eye of the lane
+  sample_offset_e_ps, sample_offset_o_ps  where bit 0's slicers sample at the trained codes, from
+                     that eye's centre (the lane prints its own as sample_offset_e_ps, _o_ps)
   noise_mv           rms noise at the slicer input (.noise, 1 MHz to 10 GHz)
   dcd_ps             the front's duty distortion the pulses do not carry (transistors less model)
   trim_lsb_mv, path_offset_mv   the slicer's trim LSB, the nominal path's threshold (thr(0) - g(0))
@@ -241,6 +243,17 @@ def replay_eye(lane, pm, slots_span, n_t, first_slot):
     if any(b < 0 for _, b in sent):
         raise spice.SimError("the eye reads a bit launched before the lane's stream begins")
     return Waves.eye(stateye.ReplayWaves(t, v), sent), sent
+
+
+def sample_offsets(res, centre):
+    """Where bit 0's two slicers sample at the codes training chose, from the centre (s after launch)
+    of the deterministic eye, in ps: the model's own figure beside the lane's sample_offset_e_ps and
+    sample_offset_o_ps (a check of its clock phase and deskew tables)."""
+    out = {}
+    for li, line in enumerate("eo"):
+        tau = res.tables.tau[0, li, int(res.training.codes[0, li])]
+        out[f"sample_offset_{line}_ps"] = (((tau - centre + UI / 2) % UI) - UI / 2) * 1e12
+    return out
 
 
 def plot(lane, res, fig):
