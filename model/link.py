@@ -30,6 +30,17 @@ Figures (printed `name = number`; signoff prefixes the bench's name):
   trim_lsb_mv, path_offset_mv   the slicer's trim LSB, the nominal path's threshold (thr(0) - g(0))
   trim_residual_max_mv          the largest |theta - g(0)| after the RTL's calibration, 32 slicers
   model_cpu_s        CPU seconds of the model's own ngspice runs and of the training harness
+
+What the model leaves out (each named where it is measured or argued):
+  - the slicers' kickback onto out and ref (Z_T is taken with both slicers precharging; the
+    slicer_offset bench finds 1.5 to 3 mV of threshold shift from the other slicer's decision);
+  - the slicer's own noise (the noise is rx_front's path from .noise);
+  - the trim DAC's own mismatch (the trim curve is the nominal slicer's; the slicer_offset bench
+    finds about 2.2 mV a unit);
+  - the receiver's large-signal rise/fall asymmetry in the pulses themselves (taken as dual-Dirac
+    duty distortion in the statistical eye only; the deterministic replay is symmetric);
+  - supply noise on the clock path (FL-4) beyond the specification's assumed 3 ps rms of jitter;
+  - the clock lane's crosstalk (its trace is shielded; the lane prints sck_e_spread_ps).
 """
 
 import dataclasses
