@@ -479,6 +479,8 @@ def main():
             lane_fig["model_eye_width_ui"] = eye.width / UI
             lane_fig.update({f"model_{k}": v for k, v in link.sample_offsets(res, eye.centre).items()})
             lane_fig["model_eye_err_pct"] = 100 * abs(eye.height - lane.eye.height) / lane.eye.height
+            if set(lane_fig) & set(fig):
+                raise spice.SimError(f"the lane and the model print the same figures: {sorted(set(lane_fig) & set(fig))}")
             fig = {**lane_fig, **fig}
     except spice.SimError as error:
         print(f"{args.bench}: the run failed: {error}", file=sys.stderr)

@@ -23,8 +23,8 @@ Figures (printed `name = number`; signoff prefixes the bench's name):
                      aggressor alignment, no noise or jitter): the statistical eye where BER > 0
   det_eye_height_mv, det_eye_width_ui  the deterministic replay of the lane bench's stimulus,
                      measured by the lane's own eye function (DR-4): the model's eye of the lane
-  sample_offset_e_ps, sample_offset_o_ps  where bit 0's slicers sample at the trained codes, from
-                     that eye's centre (the lane prints its own as sample_offset_e_ps, _o_ps)
+  bit0_sample_offset_e_ps, bit0_sample_offset_o_ps  where bit 0's slicers sample at the trained
+                     codes, from that eye's centre (the lane prints its own as sample_offset_e_ps, _o_ps)
   noise_mv           rms noise at the slicer input (.noise, 1 MHz to 10 GHz)
   dcd_ps             the front's duty distortion the pulses do not carry (transistors less model)
   trim_lsb_mv, path_offset_mv   the slicer's trim LSB, the nominal path's threshold (thr(0) - g(0))
@@ -263,7 +263,7 @@ def sample_offsets(res, centre):
     out = {}
     for li, line in enumerate("eo"):
         tau = res.tables.tau[0, li, int(res.training.codes[0, li])]
-        out[f"sample_offset_{line}_ps"] = (((tau - centre + UI / 2) % UI) - UI / 2) * 1e12
+        out[f"bit0_sample_offset_{line}_ps"] = (((tau - centre + UI / 2) % UI) - UI / 2) * 1e12
     return out
 
 
