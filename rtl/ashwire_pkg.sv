@@ -12,6 +12,7 @@ package ashwire_pkg;
   localparam logic [15:0] EndWord    = 16'h00ff;  // ends training; the next word is mission data
   localparam logic [15:0] ClockWord  = 16'h5555;  // the clock lane: 10101010, d0 = 1 first
   localparam int unsigned FrameWords = 8;         // a marker and 7 PRBS7 words
+  localparam int unsigned MaxWordDelay = 5;       // word alignment: the longest delay of a bit, words
 
   // ---- sideband commands, RX to TX: a high pulse of (code + 1) * SbUnit RX word clocks ----
   localparam int unsigned SbUnit   = 4;
@@ -19,6 +20,16 @@ package ashwire_pkg;
   localparam logic [1:0]  CmdPrbs   = 2'd1;  // PRBS7 on all 16 bits, same word cycle, no markers
   localparam logic [1:0]  CmdFrames = 2'd2;  // frames: MarkerWord, then 7 PRBS7 words
   localparam logic [1:0]  CmdEnd    = 2'd3;  // EndWord in the next marker slot, then mission data
+  // TX to RX: the answer to a command is a high pulse of the same length (it names its command)
+
+  // a pulse of len clocks (measured in the receiving clock, the same frequency as the sender's,
+  // so off by at most one clock): its code, decided halfway between the nominal lengths
+  function automatic logic [1:0] sb_decode(input logic [4:0] len);
+    if (32'(len) < SbUnit + SbUnit / 2)     return CmdIdle;    // nominal 1 unit
+    if (32'(len) < 2 * SbUnit + SbUnit / 2) return CmdPrbs;    // nominal 2 units
+    if (32'(len) < 3 * SbUnit + SbUnit / 2) return CmdFrames;  // nominal 3 units
+    return CmdEnd;                                             // nominal 4 units
+  endfunction
 
   // ---- training phases (status, time-out registers) ----
   localparam logic [2:0] PhOff     = 3'd0;
@@ -43,15 +54,11 @@ package ashwire_pkg;
   typedef struct packed {
     logic [1:0]        start_cnt;     // counts start requests (a change is a request)
     logic [1:0]        recentre_cnt;  // counts re-centre requests
-    logic              code_ovr;      // deskew codes from ovr_code_* (outside a sweep)
-    logic              trim_ovr;      // slicer trims from ovr_trim_* (outside calibration)
+    logic              code_ovr;      // deskew codes from the per-bit override registers (outside a sweep)
+    logic              trim_ovr;      // slicer trims from the per-bit override registers (outside calibration)
     logic [6:0]        min_width;     // narrowest window counted, codes
     logic [5:0]        span;          // re-centre: codes swept on each side of the trained code
     logic [5:0][11:0]  timeout;       // per phase CAL..END, words
-    logic [15:0][6:0]  ovr_code_e;
-    logic [15:0][6:0]  ovr_code_o;
-    logic [15:0][5:0]  ovr_trim_e;
-    logic [15:0][5:0]  ovr_trim_o;
   } cfg_t;
 
   // ---- status, RX word clock to APB clock (snapshot_cdc) ----
@@ -66,11 +73,36 @@ package ashwire_pkg;
     logic [1:0]        retries;
     logic [15:0]       train_words;
     logic [15:0]       fail_bits;
-    logic [15:0][6:0]  code_e;        // in use
-    logic [15:0][6:0]  code_o;
-    logic [15:0][5:0]  trim_e;        // in use
-    logic [15:0][5:0]  trim_o;
-    logic [15:0][15:0] errcnt;
   } st_t;
+
+  // ---- deskew: the state of one line's window tracking (window_track), relative codes ----
+  typedef struct packed {
+    logic       in_run;      // a passing run is open
+    logic       qual;        // it has reached the narrowest width
+    logic [6:0] run_a;       // its first code
+    logic       have_last;   // a qualifying run has ended
+    logic [6:0] last_end;    // its last code
+    logic       pend;        // a complete window waits for the end of its following region
+    logic [6:0] pb;          // its last code
+    logic [7:0] pc2;         // its doubled centre
+    logic [7:0] pmlo2;       // the doubled middle of the failing region before it
+    logic       fv;          // the latest finished window: valid
+    logic [7:0] fc2;         //   doubled centre
+    logic [7:0] fmlo2;       //   doubled middles of the failing regions before and after it
+    logic [7:0] fmhi2;
+    logic       hv;          // re-centre: the complete window holding the trained code, valid
+    logic [6:0] hc;          //   its centre
+  } line_st_t;
+
+  // ---- a per-bit register access, APB clock to RX word clock (reqack_cdc); 16-bit answer ----
+  localparam logic [1:0] BrCodes  = 2'd0;   // CODES: [6:0] e, [14:8] o
+  localparam logic [1:0] BrTrims  = 2'd1;   // TRIMS: [5:0] e, [13:8] o
+  localparam logic [1:0] BrErrcnt = 2'd2;   // ERRCNT (read only)
+  typedef struct packed {
+    logic              wr;            // write (CODES, TRIMS: the override registers)
+    logic [1:0]        sel;
+    logic [3:0]        bidx;          // the bit
+    logic [13:0]       wdata;         // {o, e} fields, as in the register
+  } breq_t;
 
 endpackage

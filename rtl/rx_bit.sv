@@ -2,17 +2,24 @@
 //
 // Function: moves the bit's des2to8 words into the RX word clock (elastic_buf), packs them into
 //   16-bit words at the bit's slip (des8to16), delays them by whole words (word_delay), and
-//   holds the bit's offset calibration (offset_cal, both slicers), deskew training (deskew_ctl)
-//   and frame check (frame_check), with the register overrides of its codes and trims and a
-//   saturating count of the frame checker's errors.
+//   holds the bit's offset calibration (offset_cal, both slicers), its part of the deskew
+//   training (deskew_ctl: error flags and code targets; the choice is deskew_engine's)
+//   and frame check (frame_check), the register overrides of its codes and trims, a saturating
+//   count of the frame checker's errors, and the retiming of its codes and trims into its own
+//   word clock (bit_ctl_cdc: they change only on an edge of that clock, DR-10).
 // Ports: clk_i, rst_ni (RX word clock, its synchronised reset); bclk_i (the bit's des2to8 ck250),
 //   brst_ni (the chip's reset, synchronised here into bclk_i); q_i (q0..q7 of des2to8); the
-//   common controls of train_seq and word_align (see rx_top); the analog controls code_e_o,
-//   code_o_o (deskew e6..e0, o6..o0) and trim_e_o, trim_o_o (slicer {t5, t4..t0}); the aligned
-//   word word_o with word_valid_o; status for train_seq and the registers.
-// Clock domains: bclk_i (elastic buffer write side only), clk_i (the rest); the crossing is the
-//   elastic buffer's.
-// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, frame_check.
+//   common controls of train_seq and word_align (see rx_top); the swept span's first codes and
+//   the trained codes from deskew_engine, and the error flags to it; the override enables and the
+//   override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
+//   register); the analog controls on bclk_i: code_e_o, code_o_o (deskew e6..e0, o6..o0) and
+//   trim_e_o, trim_o_o (slicer {t5, t4..t0}); the values in use for the registers (codes_o,
+//   trims_o: sent last, RX side) and errcnt_o; the aligned word word_o with word_valid_o; status
+//   for train_seq.
+// Clock domains: bclk_i (elastic buffer write side, bit_ctl_cdc's copy), clk_i (the rest); the
+//   crossings are the elastic buffer's and bit_ctl_cdc's.
+// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, bit_ctl_cdc,
+//   frame_check, override registers, error counter.
 
 `timescale 1ns / 1ps
 
@@ -27,15 +34,15 @@ module rx_bit (
   input  logic        eb_restart_i,
   input  logic        cal_start_i,
   input  logic        sw_start_i,
-  input  logic        recentre_i,
-  input  logic [5:0]  span_i,
-  input  logic [6:0]  min_width_i,
   input  logic        sw_active_i,
   input  logic [6:0]  sw_step_i,
-  input  logic [6:0]  sw_rep_step_i,
   input  logic        sw_count_i,
   input  logic        sw_step_end_i,
-  input  logic        sw_finish_i,
+  // from deskew_engine
+  input  logic [6:0]  lo_e_i,
+  input  logic [6:0]  lo_o_i,
+  input  logic [6:0]  trained_e_i,
+  input  logic [6:0]  trained_o_i,
   input  logic [3:0]  slip_i,
   input  logic [2:0]  delay_i,
   input  logic        chk_clear_i,
@@ -44,24 +51,26 @@ module rx_bit (
   input  logic        cnt_clear_i,
   // register overrides
   input  logic        code_ovr_i,
-  input  logic [6:0]  ovr_code_e_i,
-  input  logic [6:0]  ovr_code_o_i,
   input  logic        trim_ovr_i,
-  input  logic [5:0]  ovr_trim_e_i,
-  input  logic [5:0]  ovr_trim_o_i,
-  // to the analog bit
+  input  logic        ovr_wr_codes_i,
+  input  logic        ovr_wr_trims_i,
+  input  logic [13:0] ovr_wdata_i,
+  // to the analog bit, on bclk_i
   output logic [6:0]  code_e_o,
   output logic [6:0]  code_o_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
+  // in use (RX side), for the registers
+  output logic [13:0] codes_o,
+  output logic [11:0] trims_o,
   // status
   output logic        eb_valid_o,
   output logic        cal_busy_o,
   output logic        cal_done_o,
   output logic        cal_range_err_o,
   output logic        at_target_o,
-  output logic        desk_done_o,
-  output logic        desk_fail_o,
+  output logic        bad_e_o,
+  output logic        bad_o_o,
   output logic        mk_found_o,
   output logic [3:0]  mk_slip_o,
   output logic        raw_valid_o,
@@ -85,6 +94,12 @@ module rx_bit (
   logic [4:0]  fc_err;
   logic        chk_err_q, chk_err_d;
   logic [15:0] errcnt_q, errcnt_d;
+  logic [6:0]  ovr_code_e_q, ovr_code_o_q;
+  logic [5:0]  ovr_trim_e_q, ovr_trim_o_q;
+  logic [6:0]  tgt_e, tgt_o;
+  logic [5:0]  trim_e, trim_o;
+  logic [6:0]  use_code_e, use_code_o;
+  logic [5:0]  use_trim_e, use_trim_o;
 
   rst_sync u_brst_sync (
     .clk_i  (bclk_i),
@@ -116,7 +131,9 @@ module rx_bit (
     .mk_slip_o    (mk_slip_o)
   );
 
-  word_delay u_delay (
+  word_delay #(
+    .MaxDelay (ashwire_pkg::MaxWordDelay)
+  ) u_delay (
     .clk_i   (clk_i),
     .rst_ni  (rst_ni),
     .valid_i (raw_valid),
@@ -126,9 +143,12 @@ module rx_bit (
     .word_o  (word_o)
   );
 
+  // PipeWords 7: a trim reaches the slicer through bit_ctl_cdc (up to 20 ns), the slicer, des2to8,
+  // the elastic buffer and des8to16's window before a word is made wholly at it (logic
+  // description, "Clocks and crossings")
   offset_cal #(
     .WordsPerStep (16),
-    .PipeWords    (4)
+    .PipeWords    (7)
   ) u_cal (
     .clk_i        (clk_i),
     .rst_ni       (rst_ni),
@@ -142,33 +162,27 @@ module rx_bit (
     .range_err_o  (cal_range_err_o)
   );
 
-  deskew_ctl #(
-    .MaxWin      (4),
-    .MaxCodeStep (8)
-  ) u_deskew (
+  deskew_ctl u_deskew (
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
     .byte_valid_i  (byte_valid),
     .byte_i        (byte_d),
-    .wstb_i        (wstb_i),
     .sw_start_i    (sw_start_i),
-    .recentre_i    (recentre_i),
-    .span_i        (span_i),
-    .min_width_i   (min_width_i),
     .sw_active_i   (sw_active_i),
     .sw_step_i     (sw_step_i),
-    .sw_rep_step_i (sw_rep_step_i),
     .sw_count_i    (sw_count_i),
     .sw_step_end_i (sw_step_end_i),
-    .sw_finish_i   (sw_finish_i),
+    .bad_e_o       (bad_e_o),
+    .bad_o_o       (bad_o_o),
+    .lo_e_i        (lo_e_i),
+    .lo_o_i        (lo_o_i),
+    .trained_e_i   (trained_e_i),
+    .trained_o_i   (trained_o_i),
     .ovr_en_i      (code_ovr_i),
-    .ovr_e_i       (ovr_code_e_i),
-    .ovr_o_i       (ovr_code_o_i),
-    .code_e_o      (code_e_o),
-    .code_o_o      (code_o_o),
-    .at_target_o   (at_target_o),
-    .done_o        (desk_done_o),
-    .fail_o        (desk_fail_o)
+    .ovr_e_i       (ovr_code_e_q),
+    .ovr_o_i       (ovr_code_o_q),
+    .tgt_e_o       (tgt_e),
+    .tgt_o_o       (tgt_o)
   );
 
   frame_check u_frame (
@@ -200,17 +214,55 @@ module rx_bit (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      chk_err_q <= 1'b0;
-      errcnt_q  <= '0;
+      chk_err_q    <= 1'b0;
+      errcnt_q     <= '0;
+      ovr_code_e_q <= '0;
+      ovr_code_o_q <= '0;
+      ovr_trim_e_q <= '0;
+      ovr_trim_o_q <= '0;
     end else begin
       chk_err_q <= chk_err_d;
       errcnt_q  <= errcnt_d;
+      if (ovr_wr_codes_i) begin
+        ovr_code_e_q <= ovr_wdata_i[6:0];
+        ovr_code_o_q <= ovr_wdata_i[13:7];
+      end
+      if (ovr_wr_trims_i) begin
+        ovr_trim_e_q <= ovr_wdata_i[5:0];
+        ovr_trim_o_q <= ovr_wdata_i[12:7];
+      end
     end
   end
 
   // trims: offset_cal while it runs, else the override when enabled
-  assign trim_e_o = (trim_ovr_i && !cal_busy) ? ovr_trim_e_i : cal_trim_e;
-  assign trim_o_o = (trim_ovr_i && !cal_busy) ? ovr_trim_o_i : cal_trim_o;
+  assign trim_e = (trim_ovr_i && !cal_busy) ? ovr_trim_e_q : cal_trim_e;
+  assign trim_o = (trim_ovr_i && !cal_busy) ? ovr_trim_o_q : cal_trim_o;
+
+  // codes and trims into the bit's own word clock, codes in steps of at most 8
+  bit_ctl_cdc #(
+    .MaxCodeStep (8)
+  ) u_ctl_cdc (
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .tgt_e_i   (tgt_e),
+    .tgt_o_i   (tgt_o),
+    .trim_e_i  (trim_e),
+    .trim_o_i  (trim_o),
+    .code_e_o  (use_code_e),
+    .code_o_o  (use_code_o),
+    .trim_e_o  (use_trim_e),
+    .trim_o_o  (use_trim_o),
+    .arrived_o (at_target_o),
+    .bclk_i    (bclk_i),
+    .brst_ni   (brst_n),
+    .bcode_e_o (code_e_o),
+    .bcode_o_o (code_o_o),
+    .btrim_e_o (trim_e_o),
+    .btrim_o_o (trim_o_o)
+  );
+
+  assign codes_o = {use_code_o, use_code_e};
+  assign trims_o = {use_trim_o, use_trim_e};
 
   assign eb_valid_o  = byte_valid;
   assign cal_busy_o  = cal_busy;

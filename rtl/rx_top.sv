@@ -17,9 +17,15 @@
 //   - sb_ack_i (TX clock) -> clk_i: sync2 on a toggle (rx_sideband);
 //   - pclk_i -> clk_i (settings) and clk_i -> pclk_i (status): snapshot_cdc, a held bus with a
 //     toggle request and acknowledge each through sync2; the status arrivals feed the watchdog;
+//   - pclk_i <-> clk_i, the per-bit registers: reqack_cdc, one request and its answer, each a
+//     held bus with a toggle through sync2;
+//   - clk_i -> each bclk_i: the bit's codes and trims (bit_ctl_cdc inside rx_bit), a held bus
+//     with a toggle request and acknowledge through sync2;
 //   - resets: rst_sync in clk_i and in each bclk_i (inside rx_bit); presetn_i is the APB's own,
 //     synchronised by the APB master's system.
-// Topology: 16 rx_bit, train_seq, word_align, rx_sideband, apb_regs, two snapshot_cdc.
+// Topology: 16 rx_bit, deskew_engine, train_seq, word_align, rx_sideband, apb_regs, two
+//   snapshot_cdc,
+//   reqack_cdc with the per-bit register multiplexer and write strobes.
 
 `timescale 1ns / 1ps
 
@@ -91,21 +97,47 @@ module rx_top
     .dst_update_o (st_update)
   );
 
+  // ---- the per-bit registers: one request and its answer at a time ----
+  logic        breq_launch, breq_busy, breq_valid;
+  breq_t       breq_apb, breq;
+  logic [15:0] bans_apb, bans;
+
   apb_regs u_regs (
-    .pclk_i      (pclk_i),
-    .presetn_i   (presetn_i),
-    .psel_i      (psel_i),
-    .penable_i   (penable_i),
-    .pwrite_i    (pwrite_i),
-    .paddr_i     (paddr_i),
-    .pwdata_i    (pwdata_i),
-    .prdata_o    (prdata_o),
-    .pready_o    (pready_o),
-    .pslverr_o   (pslverr_o),
-    .cfg_o       (cfg_apb),
-    .st_i        (st_apb),
-    .st_update_i (st_update),
-    .link_err_o  (link_err_o)
+    .pclk_i        (pclk_i),
+    .presetn_i     (presetn_i),
+    .psel_i        (psel_i),
+    .penable_i     (penable_i),
+    .pwrite_i      (pwrite_i),
+    .paddr_i       (paddr_i),
+    .pwdata_i      (pwdata_i),
+    .prdata_o      (prdata_o),
+    .pready_o      (pready_o),
+    .pslverr_o     (pslverr_o),
+    .cfg_o         (cfg_apb),
+    .st_i          (st_apb),
+    .st_update_i   (st_update),
+    .breq_launch_o (breq_launch),
+    .breq_o        (breq_apb),
+    .breq_busy_i   (breq_busy),
+    .bans_i        (bans_apb),
+    .link_err_o    (link_err_o)
+  );
+
+  reqack_cdc #(
+    .ReqW ($bits(breq_t)),
+    .AnsW (16)
+  ) u_breq_cdc (
+    .src_clk_i   (pclk_i),
+    .src_rst_ni  (presetn_i),
+    .launch_i    (breq_launch),
+    .req_i       (breq_apb),
+    .busy_o      (breq_busy),
+    .ans_o       (bans_apb),
+    .dst_clk_i   (clk_i),
+    .dst_rst_ni  (rst_n),
+    .dst_valid_o (breq_valid),
+    .dst_req_o   (breq),
+    .dst_ans_i   (bans)
   );
 
   // requests: a change of the request counts (the settings copy starts at reset values after rst_n)
@@ -126,7 +158,7 @@ module rx_top
 
   // ---- sequencer, sideband, alignment ----
   logic        sb_send, sb_busy, sb_ack;
-  logic [1:0]  sb_cmd;
+  logic [1:0]  sb_cmd, sb_ack_cmd;
   logic        wstb, eb_restart, cal_start;
   logic        sw_start, sw_recentre, sw_active, sw_count, sw_step_end, sw_finish;
   logic [6:0]  sw_step, sw_rep_step;
@@ -138,11 +170,17 @@ module rx_top
   logic [1:0]  retries;
   logic [15:0] train_words, fail_bits;
 
-  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_done, desk_fail;
+  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail;
+  logic [15:0]       bad_e, bad_o;
+  logic [15:0][6:0]  lo_e, lo_o, trained_e, trained_o;
+  logic              desk_busy, desk_done;
   logic [15:0]       mk_found, raw_valid, mk_err, chk_err, is_marker, is_end;
   logic [15:0][3:0]  mk_slip, slip;
   logic [15:0][2:0]  delay;
   logic [15:0][15:0] errcnt;
+  logic [15:0][13:0] codes;
+  logic [15:0][11:0] trims;
+  logic [15:0]       wr_codes, wr_trims;
   logic [15:0]       word_valid;
   logic [15:0][15:0] word;
   logic              words_equal;
@@ -155,7 +193,8 @@ module rx_top
     .busy_o   (sb_busy),
     .sb_req_o (sb_req_o),
     .sb_ack_i (sb_ack_i),
-    .ack_o    (sb_ack)
+    .ack_o     (sb_ack),
+    .ack_cmd_o (sb_ack_cmd)
   );
 
   train_seq u_seq (
@@ -169,6 +208,7 @@ module rx_top
     .sb_cmd_o       (sb_cmd),
     .sb_busy_i      (sb_busy),
     .sb_ack_i       (sb_ack),
+    .sb_ack_cmd_i   (sb_ack_cmd),
     .wstb_o         (wstb),
     .eb_restart_o   (eb_restart),
     .eb_valid_i     (eb_valid),
@@ -185,7 +225,8 @@ module rx_top
     .sw_step_end_o  (sw_step_end),
     .sw_finish_o    (sw_finish),
     .at_target_i    (at_target),
-    .desk_done_i    (desk_done),
+    .desk_busy_i    (desk_busy),
+    .desk_done_i    ({16{desk_done}}),
     .desk_fail_i    (desk_fail),
     .al_clear_o     (al_clear),
     .al_capture_o   (al_capture),
@@ -215,7 +256,7 @@ module rx_top
   );
 
   word_align #(
-    .MaxDelay (7)
+    .MaxDelay (MaxWordDelay)
   ) u_align (
     .clk_i        (clk_i),
     .rst_ni       (rst_n),
@@ -231,6 +272,28 @@ module rx_top
     .spread_err_o (al_spread)
   );
 
+  // ---- the deskew choice of the 16 bits: one engine visiting them in turn ----
+  deskew_engine u_desk (
+    .clk_i         (clk_i),
+    .rst_ni        (rst_n),
+    .sw_start_i    (sw_start),
+    .recentre_i    (sw_recentre),
+    .span_i        (cfg.span),
+    .min_width_i   (cfg.min_width),
+    .sw_rep_step_i (sw_rep_step),
+    .sw_step_end_i (sw_step_end),
+    .sw_finish_i   (sw_finish),
+    .bad_e_i       (bad_e),
+    .bad_o_i       (bad_o),
+    .lo_e_o        (lo_e),
+    .lo_o_o        (lo_o),
+    .trained_e_o   (trained_e),
+    .trained_o_o   (trained_o),
+    .busy_o        (desk_busy),
+    .done_o        (desk_done),
+    .fail_o        (desk_fail)
+  );
+
   // ---- the 16 bits ----
   for (genvar b = 0; b < 16; b++) begin : g_bit
     rx_bit u_bit (
@@ -243,15 +306,14 @@ module rx_top
       .eb_restart_i    (eb_restart),
       .cal_start_i     (cal_start),
       .sw_start_i      (sw_start),
-      .recentre_i      (sw_recentre),
-      .span_i          (cfg.span),
-      .min_width_i     (cfg.min_width),
       .sw_active_i     (sw_active),
       .sw_step_i       (sw_step),
-      .sw_rep_step_i   (sw_rep_step),
       .sw_count_i      (sw_count),
       .sw_step_end_i   (sw_step_end),
-      .sw_finish_i     (sw_finish),
+      .lo_e_i          (lo_e[b]),
+      .lo_o_i          (lo_o[b]),
+      .trained_e_i     (trained_e[b]),
+      .trained_o_i     (trained_o[b]),
       .slip_i          (slip[b]),
       .delay_i         (delay[b]),
       .chk_clear_i     (chk_clear),
@@ -259,22 +321,23 @@ module rx_top
       .fpos_i          (fpos),
       .cnt_clear_i     (cnt_clear),
       .code_ovr_i      (cfg.code_ovr),
-      .ovr_code_e_i    (cfg.ovr_code_e[b]),
-      .ovr_code_o_i    (cfg.ovr_code_o[b]),
       .trim_ovr_i      (cfg.trim_ovr),
-      .ovr_trim_e_i    (cfg.ovr_trim_e[b]),
-      .ovr_trim_o_i    (cfg.ovr_trim_o[b]),
+      .ovr_wr_codes_i  (wr_codes[b]),
+      .ovr_wr_trims_i  (wr_trims[b]),
+      .ovr_wdata_i     (breq.wdata),
       .code_e_o        (code_e_o[b]),
       .code_o_o        (code_o_o[b]),
       .trim_e_o        (trim_e_o[b]),
       .trim_o_o        (trim_o_o[b]),
+      .codes_o         (codes[b]),
+      .trims_o         (trims[b]),
       .eb_valid_o      (eb_valid[b]),
       .cal_busy_o      (cal_busy[b]),
       .cal_done_o      (cal_done[b]),
       .cal_range_err_o (cal_range[b]),
       .at_target_o     (at_target[b]),
-      .desk_done_o     (desk_done[b]),
-      .desk_fail_o     (desk_fail[b]),
+      .bad_e_o         (bad_e[b]),
+      .bad_o_o         (bad_o[b]),
       .mk_found_o      (mk_found[b]),
       .mk_slip_o       (mk_slip[b]),
       .raw_valid_o     (raw_valid[b]),
@@ -296,6 +359,19 @@ module rx_top
   end
 
   // ---- status to the registers ----
+  // ---- per-bit register access (RX side of reqack_cdc) ----
+  always_comb begin
+    for (int b = 0; b < 16; b++) begin
+      wr_codes[b] = breq_valid && breq.wr && breq.bidx == 4'(b) && breq.sel == BrCodes;
+      wr_trims[b] = breq_valid && breq.wr && breq.bidx == 4'(b) && breq.sel == BrTrims;
+    end
+    unique case (breq.sel)
+      BrCodes: bans = {1'b0, codes[breq.bidx][13:7], 1'b0, codes[breq.bidx][6:0]};
+      BrTrims: bans = {2'b00, trims[breq.bidx][11:6], 2'b00, trims[breq.bidx][5:0]};
+      default: bans = errcnt[breq.bidx];
+    endcase
+  end
+
   always_comb begin
     st.busy        = busy;
     st.rx_ready    = rx_ready;
@@ -307,11 +383,6 @@ module rx_top
     st.retries     = retries;
     st.train_words = train_words;
     st.fail_bits   = fail_bits;
-    st.code_e      = code_e_o;
-    st.code_o      = code_o_o;
-    st.trim_e      = trim_e_o;
-    st.trim_o      = trim_o_o;
-    st.errcnt      = errcnt;
   end
 
   // ---- mission words ----

@@ -5,7 +5,7 @@
 //   - the logic bench (default): runs the tests listed in run_tests, each printed as
 //     "test NAME PASS|FAIL|KNOWN-MISS: reason", then "tests = N", "failures = N",
 //     "known_misses = N". A test in known_miss that fails is counted as a known miss, not a
-//     failure (none is listed now). +only=NAME runs one test.
+//     failure (the list is below, with its reasons). +only=NAME runs one test.
 //   - the training harness (+lane_dir=DIR, read by lane_standin): one training of all 16 bits on
 //     the lane in DIR with random clock phases from +seed=N; prints train_word_clocks = N (the
 //     RTL's count of 16-bit words from the start of training to data-valid, or to the error flag),
@@ -45,7 +45,9 @@ module link_tb;
   always #4850 pclk = ~pclk;   // APB clock, 103 MHz, asynchronous to the lane's clocks
 
   assign sb_req_w = sb_req;
-  assign sb_ack_w = cut_ack ? 1'b0 : sb_ack;
+  bit                late_mode = 1'b0;   // the answer wire replayed by the bench (late answers)
+  logic              tb_ack = 1'b0;
+  assign sb_ack_w = cut_ack ? 1'b0 : (late_mode ? tb_ack : sb_ack);
 
   tx_top u_tx (
     .clk_i        (tx_clk),
@@ -118,29 +120,39 @@ module link_tb;
   // ---------------------------------------------------------------------------------------------
   // APB master
   // ---------------------------------------------------------------------------------------------
-  task automatic apb_write(input logic [11:0] a, input logic [31:0] d, output bit err);
+  // the access phase lasts until PREADY is high at a rising edge (per-bit registers: a round
+  // trip to the RX word clock); at most 200 APB clocks, else the run stops
+  task automatic apb_access(input logic [11:0] a, input bit w, input logic [31:0] wd,
+                            output logic [31:0] d, output bit err);
+    int n;
     @(negedge pclk);
-    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
+    psel = 1'b1; penable = 1'b0; pwrite = w; paddr = a; pwdata = wd;
     @(negedge pclk);
     penable = 1'b1;
-    #100;
-    err = pslverr;
-    @(posedge pclk);
+    n = 0;
+    forever begin
+      bit rdy;
+      #100;                       // the slave's outputs for this clock, settled
+      rdy = pready;
+      err = pslverr;
+      d   = prdata;
+      @(posedge pclk);
+      if (rdy) break;
+      n++;
+      if (n > 200) $fatal(1, "link_tb: PREADY low for 200 APB clocks at %h", a);
+      @(negedge pclk);
+    end
     #100;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
+  task automatic apb_write(input logic [11:0] a, input logic [31:0] d, output bit err);
+    logic [31:0] x;
+    apb_access(a, 1'b1, d, x, err);
+  endtask
+
   task automatic apb_read(input logic [11:0] a, output logic [31:0] d, output bit err);
-    @(negedge pclk);
-    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
-    @(negedge pclk);
-    penable = 1'b1;
-    #100;
-    err = pslverr;
-    d   = prdata;
-    @(posedge pclk);
-    #100;
-    psel = 1'b0; penable = 1'b0;
+    apb_access(a, 1'b0, 32'd0, d, err);
   endtask
 
   task automatic wr(input logic [11:0] a, input logic [31:0] d);
@@ -224,7 +236,8 @@ module link_tb;
   int  fd_trace = 0, fd_cal = 0;
   int  sweep_steps = 0;              // step ends seen in this run
   int  sweep_order_errors = 0;       // reported codes not in order 0, 1, 2, ...
-  int  sweep_code_errors = 0;        // a counted word made at a code other than the reported one
+  int  sweep_code_errors = 0;        // a counted decision made at a code other than its step's
+  int  cal_trim_errors = 0;          // a word counted by offset_cal made at another trim
   int  false_errors = 0;             // errors at a code whose decisions can't be wrong (perr 0)
   int  last_rep = -1;
   bit  mon_full_sweep = 1'b0;        // the sweep is a full one (order check)
@@ -241,27 +254,64 @@ module link_tb;
     end
   end
 
+  // Per bit: the codes and trims that each word was made at (the stand-in's w_code_*, w_trim_*)
+  // follow the word through a copy of the elastic buffer's entries and des8to16's window, so that
+  // every decision the RTL counts can be traced to the codes and trims it was made at (DR-10's
+  // retiming and the pipeline words). Also the error counts of each swept code (trace).
+  typedef logic [25:0] tag_t;        // {code_e, code_o, trim_e, trim_o}
+
   for (genvar gb = 0; gb < 16; gb++) begin : g_mon
+    tag_t tag_mem [4];
+    tag_t rtag;                      // the tag of the elastic buffer's output byte
+    tag_t wtag [4];                  // des8to16's window, wtag[0] the oldest byte
+    tag_t wd_tag [2];                // the bytes of des8to16's word
+    int   ee = 0, eo = 0;            // errors of the step so far
+
+    always @(posedge bclk[gb]) begin
+      if (u_rx.g_bit[gb].u_bit.u_eb.wr_run_q) begin
+        tag_mem[u_rx.g_bit[gb].u_bit.u_eb.wptr_q] <= {u_lane.w_code_e[gb], u_lane.w_code_o[gb],
+                                                      u_lane.w_trim_e[gb], u_lane.w_trim_o[gb]};
+      end
+    end
+
     always @(posedge rx_clk) begin
-      if (u_rx.u_seq.sw_count_o) begin
-        // the codes the lane sees while words are counted are the step's codes
-        if (code_e[gb] != u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q + u_rx.u_seq.step_q ||
-            code_o[gb] != u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q + u_rx.u_seq.step_q) begin
-          sweep_code_errors++;
+      logic [6:0] se, so;
+      logic [5:0] te, to;
+      int ce, co;
+      if (u_rx.g_bit[gb].u_bit.u_eb.rd_run) rtag <= tag_mem[u_rx.g_bit[gb].u_bit.u_eb.rptr_q];
+      if (u_rx.g_bit[gb].u_bit.u_eb.rvalid_q) wtag <= '{wtag[1], wtag[2], wtag[3], rtag};
+      if (u_rx.wstb) begin
+        int s0;
+        s0 = int'(u_rx.g_bit[gb].u_bit.slip_i);
+        wd_tag <= '{wtag[s0 / 8], wtag[(s0 + 15) / 8]};
+      end
+      // a counted byte of a sweep step: made at the step's codes
+      if (u_rx.u_seq.sw_count_o && u_rx.g_bit[gb].u_bit.u_eb.rvalid_q) begin
+        se = u_rx.u_desk.lo_e_q[gb] + u_rx.u_seq.step_q;
+        so = u_rx.u_desk.lo_o_q[gb] + u_rx.u_seq.step_q;
+        if (rtag[25:19] != se || rtag[18:12] != so) sweep_code_errors++;
+        ee += int'(u_rx.g_bit[gb].u_bit.u_deskew.err_e);
+        eo += int'(u_rx.g_bit[gb].u_bit.u_deskew.err_o);
+      end
+      // a word counted by offset_cal: made at the trims of its step
+      if (u_rx.g_bit[gb].u_bit.u_cal.counting) begin
+        te = u_rx.g_bit[gb].u_bit.u_cal.trim_e_q;
+        to = u_rx.g_bit[gb].u_bit.u_cal.trim_o_q;
+        for (int i = 0; i < 2; i++) begin
+          if (wd_tag[i][11:6] != te || wd_tag[i][5:0] != to) cal_trim_errors++;
         end
       end
       if (u_rx.u_seq.sw_step_end_o) begin
-        int ce, co, ee, eo;
-        ce = int'(u_rx.g_bit[gb].u_bit.u_deskew.lo_e_q) + int'(u_rx.u_seq.rep_q);
-        co = int'(u_rx.g_bit[gb].u_bit.u_deskew.lo_o_q) + int'(u_rx.u_seq.rep_q);
-        ee = int'(u_rx.g_bit[gb].u_bit.u_deskew.cnt_e_q);
-        eo = int'(u_rx.g_bit[gb].u_bit.u_deskew.cnt_o_q);
+        ce = int'(u_rx.u_desk.lo_e_q[gb]) + int'(u_rx.u_seq.rep_q);
+        co = int'(u_rx.u_desk.lo_o_q[gb]) + int'(u_rx.u_seq.rep_q);
         if (u_lane.code_perr[(gb * 2) * 128 + ce] == 0 && ee != 0) false_errors++;
         if (u_lane.code_perr[(gb * 2 + 1) * 128 + co] == 0 && eo != 0) false_errors++;
         if (fd_trace != 0) begin
           $fwrite(fd_trace, "%0d,0,%0d,%0d,%0d\n", gb, ce, ee, 8 * 8);
           $fwrite(fd_trace, "%0d,1,%0d,%0d,%0d\n", gb, co, eo, 8 * 8);
         end
+        ee = 0;
+        eo = 0;
       end
       if (u_rx.g_bit[gb].u_bit.u_cal.last_word && fd_cal != 0) begin
         $fwrite(fd_cal, "%0d,0,%0d,%0d,%0d,%0d\n", gb, int'(u_rx.g_bit[gb].u_bit.u_cal.step_q) + 1,
@@ -270,6 +320,78 @@ module link_tb;
         $fwrite(fd_cal, "%0d,1,%0d,%0d,%0d,%0d\n", gb, int'(u_rx.g_bit[gb].u_bit.u_cal.step_q) + 1,
                 int'(u_rx.g_bit[gb].u_bit.u_cal.trim_o_q), int'(u_rx.g_bit[gb].u_bit.u_cal.tot_o),
                 16 * 8);
+      end
+    end
+  end
+
+  // DR-10: the lane's codes and trims change only on a rising edge of the bit's own word clock,
+  // codes by at most 8 a change; the time of the last change of any lane code and of the last
+  // elastic-buffer restart (the buffers are restarted after the deskew's codes have arrived)
+  int     retime_errors = 0;         // a change of a bit's codes or trims off its word clock's edge
+  int     step_errors = 0;           // a code change of more than 8 codes
+  longint t_code_change = 0;         // ps
+  longint t_eb_restart = 0;          // ps
+
+  always @(posedge rx_clk) if (u_rx.eb_restart) t_eb_restart = $time;
+
+  // the largest word delay of word alignment met in the bench (reported by dr3_random_phases)
+  int max_delay_seen = 0;
+  always @(posedge rx_clk) begin
+    if (u_rx.u_seq.al_apply_o) begin
+      for (int b = 0; b < 16; b++) begin
+        if (int'(u_rx.u_align.dly_q[b]) > max_delay_seen) max_delay_seen = int'(u_rx.u_align.dly_q[b]);
+      end
+    end
+  end
+
+  for (genvar gb = 0; gb < 16; gb++) begin : g_retime
+    longint t_rise = -1;
+    logic [6:0] pe = '0, po = '0;
+    always @(posedge bclk[gb]) t_rise = $time;
+    always @(code_e[gb] or code_o[gb] or trim_e[gb] or trim_o[gb]) begin
+      int de, dd;
+      if (u_rx.g_bit[gb].u_bit.brst_n) begin   // (a reset clears them at once: not counted)
+        if ($time != t_rise) retime_errors++;
+        de = int'(code_e[gb]) - int'(pe);
+        dd = int'(code_o[gb]) - int'(po);
+        if (de > 8 || de < -8 || dd > 8 || dd < -8) step_errors++;
+        if (code_e[gb] != pe || code_o[gb] != po) t_code_change = $time;
+      end
+      pe = code_e[gb];
+      po = code_o[gb];
+    end
+  end
+
+  // Late sideband answers: the bench stands between TX's answer wire and the RX (late_mode). It
+  // decodes TX's answers in TX clocks and sends them on in order, as pulses of their own length;
+  // with late_hold it keeps the first answer to CmdPrbs back until late_release, and the answers
+  // behind it wait too.
+  bit     late_hold = 1'b0, late_release = 1'b0, late_held_done = 1'b0;
+  int     late_q [$];
+  int     ack_len = 0, emit_hi = 0, emit_lo = 0, emit_cmd = 0;
+  longint t_idle_sent = 0;           // ps: end of an Idle answer sent on after the release
+  always @(posedge tx_clk) begin
+    if (sb_ack) begin
+      ack_len++;
+    end else if (ack_len != 0) begin
+      if (ack_len >= 2) late_q.push_back(int'(sb_decode(5'(ack_len))));
+      ack_len = 0;
+    end
+    if (emit_hi > 0) begin
+      emit_hi--;
+      if (emit_hi == 0) begin
+        tb_ack  <= 1'b0;
+        emit_lo = 4;
+        if (emit_cmd == int'(CmdIdle) && late_release) t_idle_sent = $time;
+      end
+    end else if (emit_lo > 0) begin
+      emit_lo--;
+    end else if (late_q.size() > 0) begin
+      if (!(late_hold && !late_held_done && late_q[0] == int'(CmdPrbs) && !late_release)) begin
+        if (late_q[0] == int'(CmdPrbs)) late_held_done = 1'b1;
+        emit_cmd = late_q.pop_front();
+        emit_hi  = (emit_cmd + 1) * 4;
+        tb_ack  <= 1'b1;
       end
     end
   end
@@ -321,6 +443,7 @@ module link_tb;
       u_lane.code_k[idx]    = unsigned'(k);
       u_lane.code_perr[idx] = unsigned'(int'($floor(p * 65536.0 + 0.5)));
     end
+    u_lane.have_delay = 1'b0;   // the stand-in derives the line delays from k (set_latency)
     line_x0[b][l]  = x0;
     line_cpu[b][l] = cpu;
   endfunction
@@ -382,6 +505,7 @@ module link_tb;
     kmax = 0;
     for (int i = 0; i < 16 * 2 * 128; i++) if (int'(u_lane.code_k[i]) > kmax) kmax = int'(u_lane.code_k[i]);
     u_lane.lat_ui = (kmax + 8 > 16) ? kmax + 8 : 16;
+    if (!u_lane.have_delay) u_lane.derive_delays();
   endfunction
 
   // ---------------------------------------------------------------------------------------------
@@ -394,6 +518,16 @@ module link_tb;
     tx_rst_n = 1'b0;
     presetn  = 1'b0;
     cut_ack  = 1'b0;
+    late_mode = 1'b0;
+    late_hold = 1'b0;
+    late_release = 1'b0;
+    late_held_done = 1'b0;
+    late_q.delete();
+    emit_hi = 0;
+    emit_lo = 0;
+    tb_ack = 1'b0;
+    retime_errors = 0;
+    step_errors = 0;
     u_lane.fwd_run = 1'b1;
     for (int b = 0; b < 16; b++) begin
       u_lane.dead[b]   = 1'b0;
@@ -417,6 +551,7 @@ module link_tb;
     sweep_order_errors = 0;
     sweep_code_errors  = 0;
     false_errors       = 0;
+    cal_trim_errors    = 0;
     for (int b = 0; b < 16; b++) tx_word[b] = 16'(trand());
     #20000;
   endtask
@@ -481,8 +616,10 @@ module link_tb;
   //     the residue lies below one LSB only without noise; with 0.4 LSB of slicer noise the last
   //     comparison goes the wrong way when the offset lies within a few hundredths of an LSB
   //     above a code, and a residue a few hundredths above one LSB occurs (on one slicer of 32 in
-  //     the bench's run). Rounding to the nearer code needs a seventh comparison, a change of the
-  //     shared interface. The nearly noise-free case is offset_cal_quiet_within_1lsb.
+  //     the first bench's draws, 1.01 LSB; the draws have changed with the bench since, and the
+  //     case can pass, but its cause stays). Rounding to the nearer code needs a seventh
+  //     comparison, a change of the shared interface. The nearly noise-free case is
+  //     offset_cal_quiet_within_1lsb.
   string known_miss [$] = {"offset_cal_within_1lsb"};
   string only = "";
 
@@ -592,14 +729,15 @@ module link_tb;
       bring_up(urange(0, 15), ok);
       if (ok) run_mission(32);
       fe += false_errors;
-      if (!ok || mis_errors != 0 || false_errors != 0 || sweep_code_errors != 0) begin
+      if (!ok || mis_errors != 0 || false_errors != 0 || sweep_code_errors != 0 || cal_trim_errors != 0) begin
         bad++;
         why = $sformatf("run %0d: link %0b, %0d false errors, %0d counted at a wrong code, %0d word errors",
                         r, ok, false_errors, sweep_code_errors, mis_errors);
       end
     end
     report("dr3_random_phases", bad == 0, (bad == 0) ?
-           "4 runs of random phases and skew 0..15 UI: no error at any code with perr 0 (both lines, 16 bits), words equal" : why);
+           $sformatf("4 runs of random phases and skew 0..15 UI: no error at any code with perr 0 (both lines, 16 bits), words equal; largest word delay so far %0d of %0d",
+                     max_delay_seen, MaxWordDelay) : why);
   endtask
 
   // DR-5: the eye centre planted at code 0 / at the last code; chosen codes within one step
@@ -1062,6 +1200,129 @@ module link_tb;
            "eyes moved 6 codes: an 81-code sweep around each code re-centred every line within one code; words equal")))));
   endtask
 
+  // DR-10: a training on the default lane with random phases; every change of a bit's codes and
+  // trims reaches the lane on a rising edge of that bit's own word clock, no code moves by more
+  // than 8 at once, every decision counted in the sweep was made at its step's codes, every word
+  // offset_cal counted at its step's trims
+  task automatic t_dr10();
+    bit ok;
+    lane_default(7, 1'b0);
+    bring_up(urange(0, 15), ok);
+    if (ok) run_mission(16);
+    report("dr10_codes_on_bit_clock",
+           ok && mis_errors == 0 && retime_errors == 0 && step_errors == 0 && sweep_code_errors == 0 &&
+           cal_trim_errors == 0,
+           $sformatf("link %0b, word errors %0d; changes off the bit's clock edge %0d, steps over 8 codes %0d, swept decisions at another code %0d, calibration words at another trim %0d",
+                     ok, mis_errors, retime_errors, step_errors, sweep_code_errors, cal_trim_errors));
+  endtask
+
+  // The elastic buffers under real phase movement: each bit's word clock moves with its e line's
+  // delay (1446 ps over the 127 codes, the deskew's range at slow, its header). After training
+  // (the buffers restarted once the deskew's codes arrived, checked here), the lane is made one
+  // whose decisions can't be wrong at any code (each line's k at its trained code everywhere,
+  // perr 0), and the codes of all 16 bits are walked by override over the whole range, 0 to 127
+  // and back, in steps of 8, while mission words flow: a slip or a corrupted word of an elastic
+  // buffer shows as a word error or a lost word.
+  task automatic t_eb_walk();
+    bit ok, pass, restart_ok;
+    int nwords;
+    string why;
+    int targets [4] = '{0, 127, 0, -1};
+    lane_default(3, 1'b1);
+    for (int i = 0; i < 32; i++) begin
+      for (int c = 0; c < 128; c++) u_lane.code_delay[i * 128 + c] = unsigned'((1446 * c + 63) / 127);
+    end
+    u_lane.have_delay = 1'b1;
+    bring_up(urange(0, 15), ok);
+    restart_ok = ok && t_eb_restart > t_code_change;
+    pass = ok && restart_ok;
+    why  = !ok ? "no link" : (!restart_ok ? "the codes moved after the last elastic-buffer restart" : "");
+    if (pass) begin
+      logic [31:0] v;
+      logic [15:0][6:0] te, to;
+      for (int b = 0; b < 16; b++) begin
+        te[b] = code_e[b];
+        to[b] = code_o[b];
+        for (int c = 0; c < 128; c++) begin
+          u_lane.code_k[(b * 2) * 128 + c]        = u_lane.code_k[(b * 2) * 128 + int'(te[b])];
+          u_lane.code_k[(b * 2 + 1) * 128 + c]    = u_lane.code_k[(b * 2 + 1) * 128 + int'(to[b])];
+          u_lane.code_perr[(b * 2) * 128 + c]     = 0;
+          u_lane.code_perr[(b * 2 + 1) * 128 + c] = 0;
+        end
+      end
+      run_mission(16);
+      nwords = mis_words;
+      foreach (targets[i]) begin
+        for (int b = 0; b < 16; b++) begin
+          if (targets[i] < 0) v = {17'd0, to[b], 1'b0, te[b]};
+          else v = {17'd0, 7'(targets[i]), 1'b0, 7'(targets[i])};
+          wr(a_codes(b), v);
+        end
+        wr(ACtrl, 32'h4);
+        wait_words(80);     // 127 codes at 8 a transfer of about 3 words
+        for (int b = 0; b < 16; b++) begin
+          logic [6:0] want;
+          want = (targets[i] < 0) ? te[b] : 7'(targets[i]);
+          if (code_e[b] != want || code_o[b] != ((targets[i] < 0) ? to[b] : want)) begin
+            pass = 1'b0;
+            why  = $sformatf("bit %0d: codes %0d/%0d not at the walk's target", b, code_e[b], code_o[b]);
+          end
+        end
+      end
+      wr(ACtrl, 32'h0);
+      run_mission(16);
+      nwords = mis_words - nwords;
+      if (pass && (mis_errors != 0 || nwords < 4 * 80 + 16 - 8)) begin
+        pass = 1'b0;
+        why  = $sformatf("%0d word errors, %0d words received during the walks", mis_errors, nwords);
+      end
+    end
+    report("eb_code_walk", pass, pass ?
+           $sformatf("buffers restarted after the deskew's codes arrived; codes of all 16 bits walked 0, 127, 0 and back (word clocks moved up to 1446 ps): %0d words on each bit, all equal, none lost",
+                     nwords) : why);
+  endtask
+
+  // A late sideband answer: the TX's answer to the first CmdPrbs is held back until PATTERN has
+  // timed out and the retry's CmdIdle has gone out, then arrives, just before the answer to
+  // that CmdIdle. The RX must wait for the answer that names CmdIdle.
+  task automatic t_late_answer();
+    bit ok, found;
+    longint t_leave;
+    int words;
+    lane_default(3, 1'b0);
+    set_latency();
+    reset_all(1'b1);
+    release_all(urange(0, 15));
+    late_mode = 1'b1;
+    late_hold = 1'b1;
+    t_leave   = 0;
+    fork
+      train(ok);
+      begin
+        // the retry waits for its CmdIdle answer
+        words = 0;
+        while (!(int'(u_rx.u_seq.st_q) == 2 && u_rx.u_seq.retries_q == 2'd1) && words < run_limit_words) begin
+          wait_words(1);
+          words++;
+        end
+        wait_words(8);       // the CmdIdle answer has come from TX and waits behind the held one
+        late_release = 1'b1;
+        // when the RX stops waiting
+        words = 0;
+        while (int'(u_rx.u_seq.st_q) == 2 && words < 200) begin
+          @(posedge rx_clk);
+          words++;
+        end
+        t_leave = $time;
+      end
+    join
+    read_status();
+    report("sideband_late_answer",
+           ok && st_retries() == 1 && t_idle_sent != 0 && t_leave > t_idle_sent,
+           $sformatf("answer to CmdPrbs held past PATTERN's time-out, sent just before the retry's CmdIdle answer: link %0b, retries %0d, RX took the CmdIdle answer %0s",
+                     ok, st_retries(), (t_idle_sent != 0 && t_leave > t_idle_sent) ? "(not the late one)" : "NOT: it took the late answer"));
+  endtask
+
   task automatic run_tests();
     if (want("dr1_tx_offsets"))                t_dr1();
     if (want("dr3_random_phases"))             t_dr3();
@@ -1087,6 +1348,9 @@ module link_tb;
     if (want("apb_override_codes_trims"))      t_apb_override();
     if (want("check_errors_retry"))            t_check_retry();
     if (want("recentre"))                      t_recentre();
+    if (want("dr10_codes_on_bit_clock"))       t_dr10();
+    if (want("eb_code_walk"))                  t_eb_walk();
+    if (want("sideband_late_answer"))          t_late_answer();
   endtask
 
   // ---------------------------------------------------------------------------------------------
