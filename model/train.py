@@ -1,6 +1,6 @@
 """The model's 16 bits as the RTL's behavioural lane sees them, and the RTL's training run on them.
 
-The interface (binding, shared with the RTL): four $readmemh files in one folder, passed to the
+The interface (binding, shared with the RTL): five $readmemh files in one folder, passed to the
 training harness as +lane_dir=FOLDER:
   skew.hex       16 entries: bit b's whole-UI delay against the clock lane, W_b (0..15);
   code_k.hex     16*2*128 entries, index (b*2 + L)*128 + c: the serial position k (0..63) that slicer L
@@ -8,7 +8,11 @@ training harness as +lane_dir=FOLDER:
                  at deskew code c: position 2n + k, i.e. stream bit 2n + k - W_b;
   code_perr.hex  same index: the probability that this decision is wrong, x 65536, saturated at 65535;
   trim_pone.hex  16*2*64 entries, index (b*2 + L)*64 + t: the probability that slicer L reads 1 while
-                 the driver is idle, at trim code t = {t5, t4..t0}, x 65536, saturated at 65535.
+                 the driver is idle, at trim code t = {t5, t4..t0}, x 65536, saturated at 65535;
+  code_delay.hex same index as code_k.hex: D_L(c) in ps, rounded, the deskew line's delay from its
+                 input to its output at code c (the stand-in moves bit b's word clock by the change of
+                 line e's delay; only differences between codes matter to it). The model measures one
+                 deskew at the corner, so every bit carries the same two lines.
 
 Timing (the equations behind code_k and code_perr). Slicer L of bit b samples at
     t_n = T_FIRST + Phi_L(c) + n PERIOD,     Phi_e(c) = phi_ck0 + D_e(c),  Phi_o(c) = phi_ck180 + D_o(c)
@@ -115,10 +119,11 @@ class Tables:
     trim_pone: np.ndarray    # (16, 2, 64) probabilities
     k0: int
     tau: np.ndarray          # (16, 2, 128) s, the sampling instant after the decided bit's launch
+    code_delay: np.ndarray   # (16, 2, 128) int ps, D_L(c)
 
 
 def tables(bits, clock, deskew, trim, eye, g0, sigma_n, tau_c):
-    """The four tables of the interface from the model (see the module's docstring)."""
+    """The five tables of the interface from the model (see the module's docstring)."""
     codes = np.arange(128)
     raw = np.zeros((N_BITS, 2, 128), int)
     phis = {}
@@ -143,7 +148,12 @@ def tables(bits, clock, deskew, trim, eye, g0, sigma_n, tau_c):
             pone[b, li] = 0.5 * _erfc(z / np.sqrt(2.0))
     if tau.min() < eye.taus[0] or tau.max() > eye.taus[-1]:
         raise ValueError("a sampling instant lies outside the statistical eye's span")
-    return Tables(skew=bits.whole.copy(), code_k=code_k, code_perr=perr, trim_pone=pone, k0=k0, tau=tau)
+    delay_ps = np.stack([np.round(np.asarray(deskew.delay[line]) * 1e12) for line in "eo"]).astype(int)
+    if delay_ps.min() < 0:
+        raise ValueError("a deskew delay below zero: code_delay.hex is unsigned")
+    code_delay = np.broadcast_to(delay_ps, (N_BITS, 2, 128)).copy()
+    return Tables(skew=bits.whole.copy(), code_k=code_k, code_perr=perr, trim_pone=pone, k0=k0, tau=tau,
+                  code_delay=code_delay)
 
 
 def _erfc(x):
@@ -157,21 +167,23 @@ def to_fixed(p):
 
 
 def write_tables(t, folder):
-    """skew.hex, code_k.hex, code_perr.hex, trim_pone.hex into folder: one hex number a line."""
+    """skew.hex, code_k.hex, code_perr.hex, trim_pone.hex, code_delay.hex into folder: one hex number
+    a line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = {"skew.hex": t.skew.reshape(-1), "code_k.hex": t.code_k.reshape(-1),
-             "code_perr.hex": to_fixed(t.code_perr).reshape(-1), "trim_pone.hex": to_fixed(t.trim_pone).reshape(-1)}
+             "code_perr.hex": to_fixed(t.code_perr).reshape(-1), "trim_pone.hex": to_fixed(t.trim_pone).reshape(-1),
+             "code_delay.hex": t.code_delay.reshape(-1)}
     for name, values in files.items():
         (folder / name).write_text("".join(f"{int(v):x}\n" for v in values))
     return folder
 
 
 def read_tables(folder):
-    """The four files back, as integer arrays of the interface's shapes (a check of the format)."""
+    """The five files back, as integer arrays of the interface's shapes (a check of the format)."""
     folder = Path(folder)
     shapes = {"skew.hex": (16,), "code_k.hex": (16, 2, 128), "code_perr.hex": (16, 2, 128),
-              "trim_pone.hex": (16, 2, 64)}
+              "trim_pone.hex": (16, 2, 64), "code_delay.hex": (16, 2, 128)}
     out = {}
     for name, shape in shapes.items():
         lines = (folder / name).read_text().split("\n")

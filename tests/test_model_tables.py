@@ -103,6 +103,27 @@ def test_tables_round_trip_in_the_interface_format():
     assert flat[(5 * 2 + 1) * 128 + 77] == train.to_fixed(t.code_perr)[5, 1, 77]
 
 
+def test_code_delay_is_the_deskew_line_in_ps_and_agrees_with_code_k():
+    bits, clock, deskew, trim = setup(fraction=0.4)
+    deskew.delay["o"] = deskew.delay["o"] + 3e-12       # the two lines apart, to see the index
+    t = train.tables(bits, clock, deskew, trim, Bathtub(), 0.0, 1e-3, Bathtub.centre)
+    with tempfile.TemporaryDirectory() as d:
+        train.write_tables(t, d)
+        back = train.read_tables(d)["code_delay.hex"]
+        flat = [int(x, 16) for x in (Path(d) / "code_delay.hex").read_text().split()]
+    assert len(flat) == 16 * 2 * 128
+    assert flat[(7 * 2 + 0) * 128 + 100] == round(1650 + 9.8 * 100)      # ps, line e of bit 7 at code 100
+    assert flat[(7 * 2 + 1) * 128 + 100] == round(1653 + 9.8 * 100)      # line o, 3 ps later
+    assert np.array_equal(back, t.code_delay)
+    # the stand-in's fallback without this file: 500 dk/dc ps a code, between the first and last
+    # codes where k changes; the written delays must move the clock by the same slope
+    k = t.code_k[3, 0]
+    steps = np.flatnonzero(np.diff(k)) + 1
+    slope_k = 500.0 * (k[steps[-1]] - k[steps[0]]) / (steps[-1] - steps[0])
+    slope_d = (back[3, 0, 127] - back[3, 0, 0]) / 127
+    assert abs(slope_k - slope_d) < 0.3, (slope_k, slope_d)
+
+
 def test_probabilities_saturate_at_65535():
     assert list(train.to_fixed([0.0, 0.5, 0.99999, 1.0])) == [0, 32768, 65535, 65535]
 
