@@ -167,7 +167,7 @@ def run(lane, harness):
     tab = train.tables(bits, m.clock, m.deskew, m.trim, eye, g0, m.ac.noise_v, centre)
     folder = train.write_tables(tab, lane.folder / "lane_dir")
     train.read_tables(folder)
-    lane.log(f"model: tables written to {folder} (K0 = {tab.k0}; skews {list(bits.whole)} UI whole, "
+    lane.log(f"model: tables written to {folder} (K0 = {tab.k0}; skews {[int(x) for x in bits.whole]} UI whole, "
              f"fractions {', '.join(f'{x:.2f}' for x in bits.fraction)} UI)")
     tr = harness(lane, folder)
     fig = figures(lane, m, pm, centre, eye, worst, bits, tab, tr, dcd)
