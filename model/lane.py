@@ -37,11 +37,17 @@ Definitions of the printed figures:
 - pad_latency_ps: mean delay from the receive pad's crossing to the slicer input's zero crossing.
 - cpu_s_per_bit: CPU seconds of the whole-lane run over the bits it simulated.
 - sck_e_spread_ps: peak-to-peak of slicer_e's clock edges against a straight 1 ns grid (DR-13).
+- sck_e_settle_ps: how far the first two checked words' sck_e edges lie from edges of the same place
+  in the word over the run's second half (the run's settling; the RX word clock's divider loads the
+  clock in a 4 ns pattern, which is not settling).
+- trim_e, trim_o, code_e, code_o: the slicers' trims and the deskew codes the run used.
 """
 
 import argparse
 import math
 import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -66,20 +72,40 @@ LANE_FILES = ["lane/chan3mm.sp", "lane/tx_bit.sp", "lane/rx_bit.sp", "lane/clock
 DATA_SUPPLIES = ["ser", "drv", "rxf", "slc", "dsk", "des"]
 CLOCK_SUPPLIES = ["cser", "cdrv", "crxf", "cbuf"]
 
-# The run's length, in bits: the lane settles (clkbuf's RC mean, the dividers) before the checker
-# starts; the checked part holds at least 254 bits through both slicers.
-SETTLE_NS = 30.0         # clkbuf's RC mean settles; des2to8's reset is released here, the checker starts a word later
-CHECK_WORDS = 33         # words checked after that: 264 bits through both slicers
 TMAX = "10p"             # largest time step of every transient
 # The analog cells (drivers, front ends, deskew, clkbuf) start from their operating point, with
-# their own biases settled, as in mission mode. The logic (ser8, the slicers, des2to8) powers up:
-# its supplies ramp from 0 V over the first nanosecond, so its latches need no operating point (a
-# whole lane's latches gave ngspice none at the fast corner) and its resets set it. A ramp on every
-# supply was tried: txdrv's reference then takes 50 to 100 ns to start (doc/failures.md), longer
-# than the lane settles.
+# their own biases settled, as in mission mode. The logic (ser8, des2to8) powers up: its supplies
+# ramp from 0 V over the first nanosecond, so its latches need no operating point (a whole lane's
+# latches gave ngspice none at the fast corner) and its resets set it. A ramp on every supply was
+# tried: txdrv's reference then takes 50 to 100 ns to start (doc/failures.md), longer than the
+# lane settles.
 SUPPLY = "{vdd}"
 LOGIC_SUPPLY = "PWL(0 0 1n {vdd})"
-LOGIC_SUPPLIES = {"ser", "slc", "des", "cser"}
+
+# The whole-lane run (full_run). The slicers start from their operating point with the analog
+# cells, so a trimmed slicer's trim reference (an OTA loop that needs about 300 ns from a ramped
+# supply) holds its rails from t = 0 (FL-6). The clock lane's driver is idle over the operating
+# point and the first 2 ns, so clkbuf's RC mean starts at the clock's mean, not at one rail of it.
+# clkbuf's duty servo still rings when the clock starts (about 8 ns a period, 3.5 ps left at 20 ns
+# at slow, below 1 ps from 28 ns), which sets when the checker may start.
+LANE_LOGIC_SUPPLIES = {"ser", "des", "cser"}
+T_CIDLE = 2.0e-9         # the clock lane's driver leaves idle: ser8 toggles from about 1.2 ns on
+LANE_RX_RESET_NS = 24.0  # des2to8's reset is released here; the checker starts a word later
+CHECK_WORDS = 33         # words checked: 264 bits through both slicers and des2to8
+TAIL_WORDS = 1           # after the last checked word: a read falls half a word after q changes
+# Solver options of the whole-lane run, kept because the figures did not move against the
+# reference run (doc/failures.md, lane script). The operating point is found by Sparse with source
+# stepping alone (gmin stepping always failed on the lane, after some 40 s; noopiter skips the
+# direct attempt, which fails too; should source stepping fail, ngspice's whole sequence follows),
+# in a run of its own. Its node voltages hold the transient's own operating point (.ic), which KLU
+# then solves in a few iterations: KLU found no operating point for the lane (singular matrices in
+# gmin and source stepping) and breaks .noise, so it serves the transient only (the lane has no
+# HBT). abstol 1 nA, vntol 0.1 mV and reltol 2e-3 loosen Newton's convergence (15 % fewer
+# iterations); the step stays at tmax 10 ps, which sets the sampling clocks' accuracy (about 2 ps
+# against 5 ps steps; 20 ps steps: 8 ps).
+LANE_OP_OPTIONS = [".option gminsteps=0 noopiter abstol=1e-9 vntol=1e-4",
+                   ".option abstol=1e-9 vntol=1e-4"]     # if that fails: ngspice's whole sequence
+LANE_TRAN_OPTIONS = ".option klu abstol=1e-9 vntol=1e-4 reltol=2e-3"
 
 
 def level_source(name, levels, changes):
@@ -185,20 +211,25 @@ class Lane:
     def full_run(self, code_e, code_o, trim_e=0, trim_o=0):
         """The corner's whole transistor deck (lane/lane_top.sp) at deskew codes code_e, code_o
         (7-bit) and slicer trims trim_e, trim_o (6-bit {t5, t4..t0}: t5 the sign, 0 raising the
-        threshold). Returns the run's Waves and its end time."""
+        threshold). The TX sends PRBS7 from its reset; des2to8's reset is released at
+        LANE_RX_RESET_NS and the checker reads CHECK_WORDS words from a word later (self.check_start
+        to self.check_stop). Returns the run's Waves and its end time."""
         for name, value, top in (("code_e", code_e, 128), ("code_o", code_o, 128), ("trim_e", trim_e, 64), ("trim_o", trim_o, 64)):
             if not 0 <= int(value) < top:
                 raise spice.SimError(f"{name} = {value} is not a {top.bit_length() - 1}-bit code")
         self.code_e, self.code_o, self.trim_e, self.trim_o = int(code_e), int(code_o), int(trim_e), int(trim_o)
-        n_words = CHECK_WORDS + int(math.ceil((SETTLE_NS * 1e-9 - self.word_change) / WORD)) + 5
+        t_rx = LANE_RX_RESET_NS * 1e-9
+        self.check_start = t_rx + WORD                   # the checker starts a word after des2to8's reset
+        self.check_stop = self.check_start + (CHECK_WORDS + 0.75) * WORD
+        t_end = self.check_stop + TAIL_WORDS * WORD
+        n_words = int(math.ceil((t_end - self.word_change) / WORD)) + 2
         bits = prbs.prbs7(8 * n_words)
-        t_end = self.word_change + (n_words - 1) * WORD
-        t_rx = SETTLE_NS * 1e-9
         body = [self.lane_includes(), self.clock_source(),
                 f"Vrstn_tx rstn_tx 0 PWL(0 0 {T_RSTN_TX - EDGE / 2:.4e} 0 {T_RSTN_TX + EDGE / 2:.4e} {{vdd}})",
                 f"Vrstn_rx rstn_rx 0 PWL(0 0 {t_rx - EDGE / 2:.4e} 0 {t_rx + EDGE / 2:.4e} {{vdd}})",
-                "Vidle idle 0 0"]
-        # the RTL's word register, changing 0.5 ns after ck250 rises
+                "Vidle idle 0 0",
+                f"Vcidle cidle 0 PWL(0 {{vdd}} {T_CIDLE - EDGE / 2:.4e} {{vdd}} {T_CIDLE + EDGE / 2:.4e} 0)"]
+        # the RTL's word register, changing 0.5 ns after ck250 rises; word 0 is there from t = 0
         changes = [self.word_change + (w - 1) * WORD for w in range(n_words)]
         body += [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
         for line, code in (("e", self.code_e), ("o", self.code_o)):
@@ -206,24 +237,40 @@ class Lane:
         for line, trim in (("e", self.trim_e), ("o", self.trim_o)):
             body += [f"Vt{line}{bit} t{line}{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(6)]
         supplies = DATA_SUPPLIES + CLOCK_SUPPLIES + ["agg"]
-        body += [f"Vdd_{s} vdd_{s} 0 {LOGIC_SUPPLY if s in LOGIC_SUPPLIES else SUPPLY}" for s in supplies]
-        ports = (" ".join(f"d{i}" for i in range(8)) + " ck1g rstn_tx rstn_rx idle " +
+        body += [f"Vdd_{s} vdd_{s} 0 {LOGIC_SUPPLY if s in LANE_LOGIC_SUPPLIES else SUPPLY}" for s in supplies]
+        ports = (" ".join(f"d{i}" for i in range(8)) + " ck1g rstn_tx rstn_rx idle cidle " +
                  " ".join(f"e{b}" for b in range(6, -1, -1)) + " " + " ".join(f"o{b}" for b in range(6, -1, -1)) + " " +
                  " ".join(f"te{b}" for b in range(5, -1, -1)) + " " + " ".join(f"to{b}" for b in range(5, -1, -1)) + " " +
                  " ".join(f"q{i}" for i in range(8)) + " ck250b ck250rx " + " ".join(f"vdd_{s}" for s in supplies) + " 0")
         body.append(f"Xlane {ports} lane_top cdsk15={15 * self.deskew_cin:.4e}")
+        # the operating point (Sparse), then the transient from it (KLU)
+        op, before = None, children_cpu()
+        for k, options in enumerate(LANE_OP_OPTIONS):
+            try:
+                op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", "op",
+                                                   "rusage totiter", f"write lane_op{k}.raw", ".endc"]), f"lane_op{k}")
+                break
+            except spice.SimError as error:
+                self.log(f"lane: no operating point with {options} ({error})")
+        op_cpu = children_cpu() - before                 # failed attempts included
+        if op is None:
+            raise spice.SimError("the lane has no operating point")
+        flat = netlist_nodes([self.netlist] + [ROOT / name for name in LANE_FILES], body, "xlane.")
+        held = [f".ic v({node})={op[f'v({node})'][0]:.10g}" for node in sorted(flat) if f"v({node})" in op]
         probes = sorted(set(LANE_PROBES.values()) | {f"v(q{i})" for i in range(8)} | {f"i(vdd_{s})" for s in supplies})
-        body += [".control", "set filetype=binary", "save " + " ".join(probes),
-                 f"tran 5p {t_end:.4e} 0 {TMAX}", "write lane.raw", ".endc"]
+        body += [LANE_TRAN_OPTIONS, *held, ".control", "set filetype=binary", "save " + " ".join(probes),
+                 f"tran 5p {t_end:.4e} 0 {TMAX}", "rusage all", "write lane.raw", ".endc"]
         raw, cpu = self.sim("\n".join(body), "lane", minutes=100)
-        self.lane_cpu, self.sim_bits = cpu, int((t_end - T_FIRST) / UI)
+        self.lane_cpu, self.sim_bits = op_cpu + cpu, int((t_end - T_FIRST) / UI)
+        self.log(f"lane: codes {self.code_e}/{self.code_o}, trims {self.trim_e}/{self.trim_o} (e/o); {self.sim_bits} bits "
+                 f"simulated, {CHECK_WORDS} words checked from {self.check_start * 1e9:.1f} ns; operating point (Sparse) "
+                 f"{op_cpu:.0f} CPU s; transient (KLU): {rusage(self.folder / 'lane.log')}")
         return Waves(raw, self.vdd, LANE_PROBES), t_end
 
     # ---- 3. the figures ----
     def figures(self, w, t_end):
         fig = {}
-        start = SETTLE_NS * 1e-9 + WORD                 # the checker starts a word after des2to8's reset
-        stop = t_end - 3 * WORD                         # the last words are still in the pipeline
+        start, stop = self.check_start, self.check_stop  # the checked words (full_run)
         stream = w.words(start, stop)                   # des2to8's words, q0 first
         if stream.size < 254:
             raise spice.SimError(f"only {stream.size} bits came out of des2to8 after settling")
@@ -243,6 +290,10 @@ class Lane:
         edges = w.edges("sck_e", start)
         residual = edges - edges[0] - PERIOD * np.round((edges - edges[0]) / PERIOD)
         fig["sck_e_spread_ps"] = float(np.ptp(residual)) * 1e12
+        # settling: the first two words' sampling edges against edges of the same place in the word
+        # (the RX word clock's divider loads the clock in a 4 ns pattern) over the run's second half
+        late = {k: np.mean(residual[len(residual) // 2:][(np.arange(len(residual)) % 4)[len(residual) // 2:] == k]) for k in range(4)}
+        fig["sck_e_settle_ps"] = float(max(abs(residual[k] - late[k % 4]) for k in range(8))) * 1e12
         lat = w.latencies(slots, decisions, eye.centre)
         fig["latency_ns"] = float(np.max(lat)) * 1e9
         fig["latency_mean_ns"] = float(np.mean(lat)) * 1e9
@@ -432,6 +483,73 @@ def crossings(t, y, level, direction=+1):
         change = change[above[change]]
     y0, y1, t0, t1 = y[change], y[change + 1], t[change], t[change + 1]
     return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def children_cpu():
+    """CPU seconds of this process's finished child processes (the ngspice runs)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+KIT_RESISTORS = {"rppd", "rsil", "rhigh"}
+
+
+def netlist_nodes(files, top, prefix):
+    """The nodes under `prefix` of the deck made of `files` (subcircuits) and the lines `top`,
+    flattened as ngspice names them, less those that only the kit's resistors (and elements that
+    stamp no node-to-node term: V, I, E, L) touch. KLU's matrix has no diagonal element for such a
+    node, so the transient can't hold it with .ic (ngspice: "KLU mode cannot create a new element";
+    the ten nodes were found by bisecting the .ic list: the two slicers' trim ladders)."""
+    lines = []
+    for text in [Path(f).read_text() for f in files] + ["\n".join(top)]:
+        for line in text.split("\n"):
+            line = re.split(r"\s;|\s\$\s", line)[0].strip().lower()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    subckts, body, inside = {}, [], None
+    for words in (line.split() for line in lines):
+        if words[0] == ".subckt":
+            inside = subckts[words[1]] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            inside = None
+        elif not words[0].startswith("."):
+            (inside[1] if inside else body).append(words)
+    kinds = {}
+
+    def expand(elements, path, ports):
+        for words in elements:
+            name = lambda node: "0" if node in ("0", "gnd") else ports.get(node, path + node)
+            if words[0][0] == "x":
+                pins = [w for w in words[1:] if "=" not in w]
+                if pins[-1] in subckts:
+                    formal, inner = subckts[pins[-1]]
+                    expand(inner, f"{path}{words[0]}.", dict(zip(formal, map(name, pins[:-1]))))
+                    continue
+                kind, nodes = ("res" if pins[-1] in KIT_RESISTORS else "dev"), pins[:-1]
+            elif words[0][0] in "rc":
+                kind, nodes = "dev", words[1:3]
+            elif words[0][0] in "viel":
+                kind, nodes = "branch", words[1:3]
+            else:
+                continue
+            for node in map(name, nodes):
+                kinds.setdefault(node, set()).add(kind)
+    expand(body, "", {})
+    return {node for node, found in kinds.items() if node.startswith(prefix) and "dev" in found}
+
+
+def rusage(log):
+    """ngspice's own count of a transient's work (its `rusage all` lines in the log), in one line."""
+    found = dict(re.findall(r"^(Transient timepoints|Transient iterations|Rejected timepoints|Transient analysis time|"
+                            r"Transient load time)(?: \(seconds\))? = ([0-9.eE+-]+)", Path(log).read_text(), re.M))
+    if len(found) < 5:
+        raise spice.SimError(f"{log} has no rusage account of the transient")
+    points, iters = int(found["Transient timepoints"]), int(found["Transient iterations"])
+    load = float(found["Transient load time"]) / float(found["Transient analysis time"])
+    return (f"{points} time points ({found['Rejected timepoints']} rejected), {iters} iterations "
+            f"({iters / points:.2f} a point), device evaluation {100 * load:.0f} % of its time")
 
 
 def standalone_header():
