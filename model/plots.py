@@ -5,7 +5,11 @@
                           threshold and at the worst slicer's trained threshold
   training_<corner>.png   the RTL's deskew sweep on the model: errors per decision against code for
                           both lines of a few bits, the model's error probability beside them, and
-                          the codes the training chose
+                          the codes the training chose. The two do not coincide at the window
+                          edges: the RTL's PRBS7 checker is self-synchronising (rtl/prbs7_check.sv),
+                          so one wrong decision fails up to three checks, and with each decision
+                          wrong with probability p the checker fails a check with probability
+                          (1 - (1 - 2p)^3) / 2 (0.41 at p = 0.22, 0.44 at p = 0.25), above p
 """
 
 import csv
