@@ -2,34 +2,39 @@
 *
 * Ports:  din idle pad vdd vss
 *   din   CMOS data from ser8 (full swing). din = 1 steers +I/2 into pad, din = 0 draws I/2 out of pad.
-*         Input capacitance about 35 fF (typ, 1 GHz AC); ser8's output stage is sized for it.
 *   idle  CMOS level. idle = 1 steers both halves into their dummies: no net pad current (the state
 *         the offset calibration runs in). Static; changes while the link is quiet.
-*   pad   line output, DC level set by the receiver's RGC input (0.35 .. 0.75 V).
-* Structure: a PMOS source and an NMOS sink of I/2 = 0.2 mA each, each cascoded, each steered by a pair
-* of full-swing switches to pad or to a dummy rail (P dummy to vss, N dummy to vdd). Both halves copy one
-* reference current I = Vgs(MR1)/RR set by an rppd resistor (MR1 runs at about 30 uA/um, where its Vgs
-* follows rppd over the corners); every mirror is cascoded with a replica of its drain voltage, so P
-* and N match. The pad switches are one gate from din (fast edge); the dummy switches are two gates
-* from din, so the arriving half makes before its dummy breaks. The leaving half breaks before its
-* dummy makes: for 30 to 40 ps after a falling din edge (P half) its source has no path and charges
-* sp by about 0.2 V, which the dummy then takes back; no current from it reaches pad, and over PRBS7
-* the pad current shows no pattern dependence (below). Making the leaving half overlap as well was
-* tried (slower pad-switch turn-off): sp still rose 0.16 V and settling grew by 10 to 26 ps.
-* Measured, bench txdrv (benches/txdrv.sp), signoff sim on this schematic, 2026-12-19,
-* pad held at 0.5 V unless stated; t_settle into 50 Ohm + 150 fF to 0.5 V:
-*                          typ      slow     fast
-*   i_pos_ua (din = 1)     200.99   202.05   203.71
-*   i_neg_ua (din = 0)    -201.59  -201.63  -204.77
-*   imbalance_pct            0.30     0.21     0.52   (limit 2)
-*   i_idle_ua             7.5e-06  1.6e-03  1.7e-05
-*   zout_kohm at 1 GHz       3.02     3.32     2.68   (aim >= 2; smallest of din = 1, 0, idle)
-*   i_var_pct 0.35..0.75 V   1.33     3.09     1.18   (worst of the two currents)
-*   t_d50 rise / fall ps    77.6/80.2 91.2/92.4 67.4/70.8 (din 50 % to zero crossing of the current)
-*   t_settle_ps (90 %)     108.3    122.8     98.6   (aim ~100: above it at typ and slow)
-*   power_uw (PRBS7 bits)  547.7    514.2    591.2   (0.27 pJ/bit at typ)
-* Over 127 bits of PRBS7 at 2 Gb/s (scratch run, same load) the current at the end of each bit stays
-* within 1 uA of its DC value at every corner: the driver adds no pattern-dependent current.
+*   pad   line output. Its DC level is set by the receiver's RGC input: 0.28 to 0.45 V over -40 to
+*         125 C, 1.14 to 1.26 V and the three processes (rx_front of this build; benches/txdrv_rx.sp).
+*
+* Topology. A PMOS source (MPS/MPC) and an NMOS sink (MNS/MNC) of I/2 = 0.2 mA, each steered by a pair of
+* full-swing switches to pad or to a dummy rail (P dummy to vss, N dummy to vdd). One rppd reference
+* loop sets I = Vgs(MR1)/RR = 25 uA (MR1 at about 30 uA/um, where its Vgs follows rppd over the corners).
+* Both output halves copy one NMOS unit, MNd, at the same drain voltage:
+*   - N half: MNS = 8 x MNd. Its cascode MNC is a regulated cascode: booster B1 holds nk at nkr, the
+*     drain of MNd, so MNS copies MNd at equal Vds whatever the pad voltage (the kit's short NMOS loses
+*     about 1.7 %/10 mV of Vds in weak inversion; a plain cascode let the sink fall 7 % at pad 0.28 V).
+*   - P half: an N copy of MNd (MNdp, its Vds held at nkr by booster B3) feeds a cascoded P diode
+*     (MPo/MPCo); MPS/MPC = 8 x that diode. The P devices keep L = 1 um (MPS), where DIBL is small.
+*   - Boosters B1, B2, B3 are one replicated cell (PMOS follower, degenerated NMOS common source, PMOS
+*     load); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same level by construction.
+*   - B1 is slow (0.34 pF on vcno): it holds the mean of nk over the pad and dummy states at nkr. The
+*     dummy puts sn near its pad-state level at pad 0.37 V; away from it (pad 0.28 V at 125 C) the
+*     two states differ and a pattern of a few % stays in the N current (header table, PRBS).
+*     A version that let B1 see nk only in the pad state (input mux, output switch) was tried and
+*     dropped: its output floated between pad states and its DC operating point was undefined.
+* Switching: pad switches one gate from din (fast edge); dummy switches two gates from din, so the
+* arriving half makes before its dummy breaks. The leaving P half breaks before its dummy makes: sp
+* rises about 0.2 V for 30 to 40 ps and the P dummy takes it back; no current from it reaches pad.
+* Start-up. Two replica detectors on the loop, each a copy of a loop device against a fraction of the
+* loop's P current: st (MR1 replica at x vs 0.5 I) pulls vcp down through MK3 while the loop current is
+* low; st2 (MR3 replica at ra vs 0.7 I) charges the compensation capacitor through MS1 until ra can
+* carry the current. su stays high about 3 ns after st falls and ties each output bias node to its
+* twin in the loop (vbpo-vbp, vcpo-vcp, vcno and vcnp to vcnr), so they start near their level.
+* In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
+* fraction), the kicks and ties are off, and no start-up device carries current.
+*
+* Measured: see the table at the end of this header (benches txdrv, txdrv_rx, txdrv_pwrup).
 *
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
@@ -49,53 +54,92 @@ XMP2 y b m vdd sg13_lv_pmos w={wp} l=0.13u ng={max(1,ceil(wp/4u))}
 XMN1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 .ends
+* Booster cell (one unit, about 6 uA): holds its input node in at its own level (a few tens of mV over
+* the corners: Vgs(MB) + I*RB - Vsg(MF)) by driving the gate out of the cascode above that node.
+* Every booster of txdrv is n copies of this unit, so all of them regulate to the same level.
+.subckt txdrv_boost in out vbp vdd vss n=1
+XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA
+XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in (0.1-0.2 V) to the NMOS gate
+XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source, gain about 20 with its load
+XRB bs vss vss rppd w=0.5u l=32u m={n}                     ; 17 kOhm degeneration: sets the level (I*RB about 0.1 V)
+XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA from the loop's P bias
+.ends
 
 .subckt txdrv din idle pad vdd vss
-* ---- reference loop: I = Vgs(MR1)/RR = 25 uA. MR1 senses x, MR3 inverts, the P diode and MR2 close the loop.
-XMR1 ra x vss vss sg13_lv_nmos w=0.8u l=0.5u        ; 30 uA/um: Vgs/RR stays within 2 % over the corners
-XMRP1 r1k vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2   ; unit P copy (25 uA) loading MR1
-XMRP1C ra vcp r1k vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; its cascode
+* ---- reference loop: I = Vgs(MR1)/RR = 25 uA. MR1 senses x, MR3 inverts, the P diode and MR2 close it.
+XMR1 ra x vss vss sg13_lv_nmos w=0.8u l=0.5u         ; 30 uA/um: Vgs/RR stays within 2 % over the corners
+XMRP1 r1k vbp vdd vdd sg13_lv_pmos w=5u l=0.5u       ; loop P unit (25 uA) loading MR1; L 0.5: small gate, fast vbp pole
+XMRP1C ra vcp r1k vdd sg13_lv_pmos w=5u l=0.5u       ; its cascode
 XMR3 vcp ra vss vss sg13_lv_nmos w=2u l=0.5u         ; inverting stage driving the P diode
-* P reference: self-biased cascoded diode; vcp = vbp - I*Rp puts the source devices at Vds of about 0.17 V
-XMPd pkr vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2    ; unit of the P source (MPS is 8 of these)
-XMPCr vbp vcp pkr vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; unit of the P cascode (MPC is 8 of these)
+XMPd pkr vbp vdd vdd sg13_lv_pmos w=5u l=0.5u        ; P diode of the loop (self-biased cascode)
+XMPCr vbp vcp pkr vdd sg13_lv_pmos w=5u l=0.5u       ; its cascode
 XRp vbp vcp vss rppd w=0.5u l=12u                    ; 6.5 kOhm: I*Rp = 0.16 V cascode margin
-XMR2 r2k vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2    ; unit P copy feeding RR
-XMR2C x vcp r2k vdd sg13_lv_pmos w=10u l=0.5u ng=2   ; its cascode
+XMR2 r2k vbp vdd vdd sg13_lv_pmos w=5u l=0.5u        ; P copy feeding RR
+XMR2C x vcp r2k vdd sg13_lv_pmos w=5u l=0.5u         ; its cascode
 XRR x vss vss rppd w=0.5u l=47.8u                    ; 24.5 kOhm: sets I = Vgs(MR1)/RR = 25 uA
-* loop compensation: Miller capacitor across MR1 with a nulling resistor (about 50 deg margin)
-XCm ra cmz cap_cmim w=28u l=28u                      ; 1.2 pF
-XRz cmz x vss rppd w=0.5u l=15u                      ; 8 kOhm, about 1/gm(MR1): moves the zero away
-* start-up: st is high while vbn is low and pulls ra up until the loop conducts
-XMS1 vdd st ra vss sg13_lv_nmos w=0.3u l=0.13u       ; small injector, off once running
-XMS2 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u       ; weak pull-up, under 1 uA
-XMS3 st vbn vss vss sg13_lv_nmos w=4u l=0.13u        ; wins over MS2 once vbn is up
-* N reference: cascoded P copy into a self-biased cascoded NMOS diode, vcn = vbn + I*Rn
-XMRP3 r3k vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2   ; unit P copy (25 uA) for the N side
-XMRP3C vcn vcp r3k vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; its cascode keeps its Vds equal to MPd's
-XRn vcn vbn vss rppd w=0.5u l=12u                    ; 6.5 kOhm: cascode margin as on the P side
-XMNCr vbn vcn nkr vss sg13_lv_nmos w=5u l=0.5u       ; unit of the N cascode (MNC is 8 of these)
-XMNd nkr vbn vss vss sg13_lv_nmos w=5u l=1u          ; unit of the N sink (MNS is 8 of these)
-XCbn vbn vss cap_cmim w=30u l=30u                    ; 1.35 pF: holds vbn through switching kicks
-XCcn vcn vss cap_cmim w=30u l=30u                    ; 1.35 pF
-* output P biases: RC-filtered copies of the loop nodes, so the decoupling stays out of the loop
-XRfp vbp vbpo vss rppd w=0.5u l=40u                  ; 20 kOhm, no DC current
-XRfc vcp vcpo vss rppd w=0.5u l=40u                  ; 20 kOhm, no DC current
-XCbp vdd vbpo cap_cmim w=30u l=30u                   ; 1.35 pF to vdd
-XCcp vdd vcpo cap_cmim w=30u l=30u                   ; 1.35 pF to vdd
-* ---- output current sources with cascodes
-XMPS pk vbpo vdd vdd sg13_lv_pmos w=80u l=1u ng=16   ; I/2 = 0.2 mA, 8x MPd, moderate inversion
-XMPC sp vcpo pk vdd sg13_lv_pmos w=80u l=0.5u ng=16  ; cascode: pad from 0.35 to 0.75 V moves I/2 under 3 %
+* compensation at ra to ground with a series zero: phase margin 55-77 deg, 32-100 MHz over the
+* corners (scratch .ac loop-gain runs); a Miller capacitor across MR1 left 30 deg and a 3 dB gain margin
+XRz ra cmz vss rppd w=1u l=3u                        ; about 0.9 kOhm: zero near 190 MHz
+XCm cmz vss cap_cmim w=25u l=25u                     ; 0.94 pF
+* ---- start-up (see the header): two replica detectors, a kick on vcp, a charge pump on ra, ties
+XCst st vdd cap_cmim w=4u l=4u                       ; 24 fF: st rises with the supply ramp
+XMS2 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u       ; weak pull-up, under 1 uA: a dead loop reads as starting
+XMS3 st x vss vss sg13_lv_nmos w=0.8u l=0.5u         ; replica of MR1 at x: carries I when the loop is at I
+XMS4 st vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u       ; 0.5 I: st falls once x reaches Vgs(MR1) at half the current
+Xstk1 st stkb vdd vss txdrv_inv wn=0.5u wp=1u        ; two inverters: the kick is fully on or off
+Xstk2 stkb stk vdd vss txdrv_inv wn=0.5u wp=1u
+XMK3 vcp stk vss vss sg13_lv_nmos w=0.6u l=0.13u     ; kick: pulls the P diode on (about 100 uA) while st is high
+XCst2 st2 vdd cap_cmim w=4u l=4u                     ; 24 fF: st2 rises with the supply ramp
+XMS5 st2 ra vss vss sg13_lv_nmos w=2u l=0.5u         ; replica of MR3 at ra
+XMS6 st2 vbp vdd vdd sg13_lv_pmos w=3.5u l=0.5u      ; 0.7 I: st2 falls once ra can carry 0.7 of the P current
+Xst1 st2 stb vdd vss txdrv_inv wn=0.5u wp=1u
+XMS1 ra stb vdd vdd sg13_lv_pmos w=1u l=0.13u        ; charges Cm (about 200 uA) while st2 is high
+XRsd stkb stld vss rppd w=0.5u l=200u                ; 104 kOhm with Csd: su falls about 10 ns after st (B2 has settled)
+XCsd stld vss cap_cmim w=8u l=8u                     ; 96 fF
+Xsl2 stld su vdd vss txdrv_inv wn=0.5u wp=1u
+Xsl3 su sub vdd vss txdrv_inv wn=0.5u wp=1u
+XT1n vbp su vbpo vss sg13_lv_nmos w=1u l=0.13u       ; ties while su: vbpo to vbp
+XT1p vbp sub vbpo vdd sg13_lv_pmos w=1u l=0.13u
+XT2n vcp su vcpo vss sg13_lv_nmos w=1u l=0.13u       ; vcpo to vcp
+XT2p vcp sub vcpo vdd sg13_lv_pmos w=1u l=0.13u
+XT3n vcnr su vcno vss sg13_lv_nmos w=1u l=0.13u      ; vcno to vcnr
+XT3p vcnr sub vcno vdd sg13_lv_pmos w=1u l=0.13u
+XT4n vcnr su vcnp vss sg13_lv_nmos w=1u l=0.13u      ; vcnp to vcnr
+XT4p vcnr sub vcnp vdd sg13_lv_pmos w=1u l=0.13u
+* ---- N reference: a loop P copy into MNd through a regulated cascode (B2 holds nkr at the booster level)
+XMRP3 r3k vbp vdd vdd sg13_lv_pmos w=5u l=0.5u       ; loop P unit, 25 uA
+XMRP3C vbn vcp r3k vdd sg13_lv_pmos w=5u l=0.5u      ; its cascode
+XMNCr vbn vcnr nkr vss sg13_lv_nmos w=3u l=0.5u      ; 1/8 of MNC: all three cascodes at one density, so the boosters' outputs sit alike
+XMNd nkr vbn vss vss sg13_lv_nmos w=5u l=1u          ; THE unit: MNS is 8 of it, MNdp is 1 of it
+XCbn vbn vss cap_cmim w=3u l=3u                      ; 14 fF: vbn is a diode node; more slows the start
+XB2 nkr vcnr vbp vdd vss txdrv_boost n=2             ; 2 units: it also precharges vcno and vcnp at start-up
+XCcn vcnr vss cap_cmim w=2u l=2u                     ; 6 fF
+* ---- P output bias: an N copy of MNd feeds a cascoded P diode (same structure as the loop's P diode)
+XMNdp nkp vbn vss vss sg13_lv_nmos w=5u l=1u         ; copy of MNd
+XMNCp vcpo vcnp nkp vss sg13_lv_nmos w=3u l=0.5u     ; its cascode (1/8 of MNC); vcpo follows vdd: a plain cascode moved P 1.7 %/0.12 V
+XB3 nkp vcnp vbp vdd vss txdrv_boost n=1             ; holds nkp at nkr's level
+XCcnp vcnp vss cap_cmim w=2u l=2u                    ; 6 fF
+XRpo vbpo vcpo vss rppd w=0.5u l=8u                  ; 4.4 kOhm: I*Rpo = 0.11 V; 0.16 V left MNCp 0.13 V of Vds at 1.14 V
+XMPCo vbpo vcpo pko vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; unit of MPC (MPC is 8 of these)
+XMPo pko vbpo vdd vdd sg13_lv_pmos w=10u l=1u ng=2   ; unit of MPS (MPS is 8 of these), moderate inversion
+XCbp vbpo vdd cap_cmim w=10u l=10u                   ; 0.15 pF: with the diode, tau about 3 ns
+XCcp vcpo vdd cap_cmim w=10u l=10u                   ; 0.15 pF
+* ---- output current sources
+XMPS pk vbpo vdd vdd sg13_lv_pmos w=80u l=1u ng=16   ; I/2 = 0.2 mA, 8x MPo
+XMPC sp vcpo pk vdd sg13_lv_pmos w=80u l=0.5u ng=16  ; cascode
 XMNS nk vbn vss vss sg13_lv_nmos w=40u l=1u ng=8     ; I/2 = 0.2 mA, 8x MNd, weak inversion (low Vdsat)
-XMNC sn vcn nk vss sg13_lv_nmos w=40u l=0.5u ng=8    ; cascode
+XMNC sn vcno nk vss sg13_lv_nmos w=24u l=0.5u ng=6   ; regulated cascode (B1); 24 um: its drain is on pad in the N state (|Z| at 1 GHz)
+XB1 nk vcno vbp vdd vss txdrv_boost n=2              ; 2 units on 0.34 pF: about 10 ns, it averages the two states
+XCo1 vcno vss cap_cmim w=10.6u l=10.6u               ; 0.17 pF, and 0.17 pF to vdd: 1 pF halved the pattern but took 40 ns to start (slow)
+XCo2 vcno vdd cap_cmim w=10.6u l=10.6u               ; half to vdd: vcno starts near vdd/2, near its level
 * ---- steering switches (gates full swing)
-XMPP pad gpo sp vdd sg13_lv_pmos w=25u l=0.13u ng=5  ; Vsg only about sp (0.65 V): wide for a 20 mV drop
+XMPP pad gpo sp vdd sg13_lv_pmos w=25u l=0.13u ng=5  ; saturated: sp = its Vsg (about 0.65 V) in both states
 XMPDUM vss gpx sp vdd sg13_lv_pmos w=15u l=0.13u ng=3 ; dummy, saturated: sized so sp is the same in both states
-XMNP pad gno sn vss sg13_lv_nmos w=8u l=0.13u ng=2   ; N pad switch, 40 mV drop at slow
-XMNDUM vdd gnx sn vss sg13_lv_nmos w=4u l=0.13u      ; dummy, saturated: sized so sn matches the pad state
+XMNP pad gno sn vss sg13_lv_nmos w=8u l=0.13u ng=2   ; N pad switch in triode: 30-40 mV drop; wider loads pad (|Z| at 1 GHz)
+XMNDUM vdd gnx sn vss sg13_lv_nmos w=2u l=0.13u      ; dummy, saturated: sn about the pad-state sn at pad 0.37 V
 * ---- predriver: pad switches one gate from din, dummies two gates (make-before-break on the arriving half)
 Xgpo din idleb gpo vdd vss txdrv_nand2 wn=6u wp=3u   ; fast fall turns the P pad switch on
-Xgno din idle gno vdd vss txdrv_nor2 wn=1.5u wp=9u   ; fast rise turns the N pad switch on; balances rise and fall
+Xgno din idle gno vdd vss txdrv_nor2 wn=2u wp=14u    ; fast rise turns the N pad switch on; 14 um pull-up: fall settles 7-28 ps sooner
 Xi1 din dinb vdd vss txdrv_inv wn=3u wp=6u           ; drives both dummy gates
 Xi2 idle idleb vdd vss txdrv_inv wn=0.5u wp=1u       ; static
 Xgpx dinb idle gpx vdd vss txdrv_nor2 wn=3u wp=12u   ; P dummy: on when din = 0 or idle
@@ -111,4 +155,8 @@ Cw_gno gno vss 2f ; wire-load estimate
 Cw_gnx gnx vss 2f ; wire-load estimate
 Cw_dinb dinb vss 2f ; wire-load estimate
 Cw_idleb idleb vss 2f ; wire-load estimate
+Cw_vbn vbn vss 2f ; wire-load estimate
+Cw_vcno vcno vss 2f ; wire-load estimate
+Cw_vbpo vbpo vss 2f ; wire-load estimate
+Cw_vcpo vcpo vss 2f ; wire-load estimate
 .ends
