@@ -4,8 +4,9 @@
 *   din   CMOS data from ser8 (full swing). din = 1 steers +I/2 into pad, din = 0 draws I/2 out of pad.
 *   idle  CMOS level. idle = 1 steers both halves into their dummies: no net pad current (the state
 *         the offset calibration runs in). Static; changes while the link is quiet.
-*   pad   line output. Its DC level is set by the receiver's RGC input: 0.28 to 0.45 V over -40 to
-*         125 C, 1.14 to 1.26 V and the three processes (rx_front of this build; benches/txdrv_rx.sp).
+*   pad   line output. Its DC level is set by the receiver's RGC input: 0.240 V (ff, 125 C, 1.14 V) to
+*         0.381 V (ss, -40 C, 1.26 V) over the range, 0.315 V at typ (rx_front of this build through
+*         the 3 mm channel, benches/txdrv_rx.sp, 2026-12-20).
 *
 * Topology. A PMOS source (MPS/MPC) and an NMOS sink (MNS/MNC) of I/2 = 0.2 mA, each steered by a pair of
 * full-swing switches to pad or to a dummy rail (P dummy to vss, N dummy to vdd). One rppd reference
@@ -19,8 +20,12 @@
 *   - Boosters B1, B2, B3 are one replicated cell (PMOS follower, degenerated NMOS common source, PMOS
 *     load); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same level by construction.
 *   - B1 is slow (0.34 pF on vcno): it holds the mean of nk over the pad and dummy states at nkr. The
-*     dummy puts sn near its pad-state level at pad 0.37 V; away from it (pad 0.28 V at 125 C) the
-*     two states differ and a pattern of a few % stays in the N current (header table, PRBS).
+*     dummy (a follower from vdd) puts sn near its pad-state level at typ; at ff, -40 C, 1.26 V it
+*     sits about 0.1 V higher and a pattern of 5 % stays in the N current (table below, PRBS). No
+*     dummy width suits every corner (scratch runs: 1.3 um fits typ, 0.8 um fits fast, 2 um slow).
+*   - The booster level (nk, nkr, nkp: 0.04 V ff cold to 0.083 V ss hot) is set low so that MNC stays
+*     saturated down to pad 0.23 V: at 0.14 V it went into triode below pad 0.3 V, pad saw nk's
+*     capacitance (|Z| 1.43 kOhm at slow) and the sink lost 5 % at pad 0.23 V.
 *     A version that let B1 see nk only in the pad state (input mux, output switch) was tried and
 *     dropped: its output floated between pad states and its DC operating point was undefined.
 * Switching: pad switches one gate from din (fast edge); dummy switches two gates from din, so the
@@ -29,12 +34,27 @@
 * Start-up. Two replica detectors on the loop, each a copy of a loop device against a fraction of the
 * loop's P current: st (MR1 replica at x vs 0.5 I) pulls vcp down through MK3 while the loop current is
 * low; st2 (MR3 replica at ra vs 0.7 I) charges the compensation capacitor through MS1 until ra can
-* carry the current. su stays high about 3 ns after st falls and ties each output bias node to its
+* carry the current. su stays high about 10 ns after st falls and ties each output bias node to its
 * twin in the loop (vbpo-vbp, vcpo-vcp, vcno and vcnp to vcnr), so they start near their level.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
 * fraction), the kicks and ties are off, and no start-up device carries current.
 *
-* Measured: see the table at the end of this header (benches txdrv, txdrv_rx, txdrv_pwrup).
+* Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
+* 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
+*   txdrv_dc (pad held at 0.31 V)   current +201.1/-200.6, +203.0/-203.4, +205.8/-203.6 uA; imbalance
+*                                   0.24/0.21/1.04 %; over pad 0.23..0.40 V 0.90/1.82/1.52 %, hot up to
+*                                   2.23 % tt, 2.17 % ss, 3.38 % ff (row missed); |Z| at 1 GHz
+*                                   2.97/2.37/2.93 kOhm, at least 2.37 kOhm at every at case; idle 12 pA typ
+*   txdrv_rx (into rx_front)        imbalance 0.25/0.17/1.03 % at pad 0.315/0.293/0.318 V; hot ff 2.77 %
+*                                   (1.14 V, pad 0.240 V) and 2.86 % (1.26 V) (row missed), at most 1.60 %
+*                                   at every other at case
+*   txdrv (50 Ohm + 150 fF)         90 % settling 108/131/92 ps; din to zero crossing 76/89/65 ps;
+*                                   supply 803/752/877 uW; PRBS7 pattern imbalance 2.3/0.3/5.3 %
+*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 26.2/31.1/24.4 ns, hot up to 34.4 ns
+*                                   (ff 1.14 V) (row limit 30 ns missed at slow and hot); 99 % 51/63/44 ns
+* Crossings (txdrv_dc, passives swapped by hand in the slow and fast run.sp): ss with res/cap bcs
+* gives +293/-296 uA, |Z| 1.46 kOhm and 5.2 % over the pad range; ff with res/cap wcs +159/-157 uA,
+* 1.9 %: I = Vgs(MR1)/RR follows the resistor corner, it does not track the MOS corner.
 *
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
@@ -54,14 +74,14 @@ XMP2 y b m vdd sg13_lv_pmos w={wp} l=0.13u ng={max(1,ceil(wp/4u))}
 XMN1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 .ends
-* Booster cell (one unit, about 6 uA): holds its input node in at its own level (a few tens of mV over
-* the corners: Vgs(MB) + I*RB - Vsg(MF)) by driving the gate out of the cascode above that node.
+* Booster cell (one unit, about 6 uA): holds its input node in at its own level (Vgs(MB) + I*RB -
+* Vsg(MF): 0.04 to 0.083 V over the corners) by driving the gate out of the cascode above that node.
 * Every booster of txdrv is n copies of this unit, so all of them regulate to the same level.
 .subckt txdrv_boost in out vbp vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA
 XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in (0.1-0.2 V) to the NMOS gate
 XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source, gain about 20 with its load
-XRB bs vss vss rppd w=0.5u l=32u m={n}                     ; 17 kOhm degeneration: sets the level (I*RB about 0.1 V)
+XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm: sets the level (I*RB about 0.06 V; nk 0.04-0.083 V): MNC saturated at pad 0.23 V
 XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA from the loop's P bias
 .ends
 
