@@ -93,6 +93,50 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   (P gates between about 0 and 0.45 V, from a generated rail) would meet it. The pad current itself
   shows no pattern dependence over PRBS7 (within 1 uA at every corner).
 
+- txdrv v11 into the real receiver (FL-2): the block bench held the pad at 0.5 V, while rx_front holds
+  it at 0.24 to 0.45 V. There the plain N cascode lost its drain-source headroom and the kit's short
+  NMOS its output resistance: the sink fell 7 % at pad 0.28 V (ss, 125 C), imbalance up to 6.2 % into
+  rx_front. Wider and longer MNS/MNC helped only to about 1.3 % and took the reference cascode out of
+  saturation. Fix (design W): a regulated N cascode whose booster holds nk at the drain of the N unit
+  MNd, the unit's own cascode boosted alike, and the P bias made from an N copy of MNd through a
+  cascoded P diode (benches/txdrv_dc.sp, benches/txdrv_rx.sp).
+- txdrv W, boosters as differential amplifiers: 10 to 25 mV of systematic offset (unequal Vds of the
+  kit's short input pair), i.e. several % of sink current. Fix: one single-ended booster cell (PMOS
+  follower, degenerated NMOS common source) replicated on every cascode, so all regulate to the same
+  level; nk - nkr under 1 mV (scratch runs).
+- txdrv W, a fast output booster: it followed nk in each state and the difference between the pad and
+  dummy states of sn showed as a pattern of 4 % (PRBS7, ss, 125 C, scratch). A booster that saw nk
+  only in the pad state (input mux, output switch) left its output floating between pad states, with no
+  defined operating point. Kept: a slow booster (0.34 pF, about 10 ns) that holds the mean of the two
+  states; the rest is the dummy's job (below, open).
+- txdrv W, the N copy that feeds the P output diode had a plain cascode: its drain follows vdd and the P
+  current moved 1.7 % per 0.12 V of supply. Fix: a third booster on that cascode (B3).
+- txdrv start-up (signoff/pending txdrv-startup): a resistor injection into the P diode was too weak
+  for the P gates and the 1.35 pF filter capacitors, and bypassing the 20 kOhm filters while starting
+  made the loop drive 2.7 pF. Fix: the loop recompensated at ra to ground (0.94 pF + 0.9 kOhm, smaller
+  5u/0.5u units), the output biases made by their own diodes (no filters in the loop), replica
+  detectors (a copy of a loop device against a fraction of the loop current) that kick vcp and charge
+  ra, and ties of each output bias to its loop twin while starting. 90 % of both currents after
+  26/31/24 ns typ/slow/fast from a 1 ns supply ramp (benches/txdrv_pwrup.sp, 2026-12-20), against 50 to
+  100 ns before. Open: the row's 30 ns is missed at slow (31.1 ns) and at 125 C (up to 34.4 ns, ff,
+  1.14 V); the tail is the slow booster B1 bringing vcno to its level after the ties release.
+- txdrv W with the re-centred rx_front (pad 0.240 V at ff, 125 C, 1.14 V; 0.31 V at typ): booster level
+  at 0.14 V put MNC into triode below pad 0.3 V, so pad saw nk's capacitance (|Z| 1.43 kOhm at slow,
+  pad 0.31 V) and the sink lost 5 % over pad 0.23 to 0.40 V (ss, 125 C). Fix: the booster's
+  degeneration shortened (RB 18 um, level 0.04 to 0.083 V): |Z| at least 2.37 kOhm at every corner and
+  at case, imbalance over the pad range 0.90/1.82/1.52 % typ/slow/fast (benches/txdrv_dc.sp). Open: at
+  125 C the sink still falls below pad 0.26 V (booster loop gain about 15 to 20; longer boosters, wider
+  or longer MNC and wider N switches were tried in scratch DC sweeps and did not cure it): 2.2 to 3.4 %
+  over the pad range, 2.77/2.86 % into rx_front at ff, 125 C.
+- txdrv N dummy: a follower from vdd, so its sn is vdd - Vgs while the pad-state sn follows the pad.
+  With the pad now at 0.31 V the PRBS7 pattern imbalance is 2.3/0.3/5.3 % typ/slow/fast
+  (benches/txdrv.sp). Widths of 0.8, 1.0 and 1.3 um fit fast (0.5 %, 1.9 %) or typ (0.4 % at 1.3 um)
+  but put sn too low at slow (4.8 %, MNC in triode in the dummy state; scratch runs of the bench's
+  run.sp); 2 um kept. Open: a dummy whose sn follows the pad (or a booster with much more gain).
+- txdrv crossings (issue 5): I = Vgs(MR1)/RR follows the resistor corner, not the MOS corner: ss with
+  res/cap bcs gives +293/-296 uA (+45 %), |Z| 1.46 kOhm and 5.2 % over the pad range; ff with wcs
+  +159/-157 uA (txdrv_dc run.sp with the passives swapped, 2026-12-20). Reported, not mended.
+
 ## rx_front
 
 - **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1
