@@ -119,7 +119,9 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   ra, and ties of each output bias to its loop twin while starting. 90 % of both currents after
   26/31/24 ns typ/slow/fast from a 1 ns supply ramp (benches/txdrv_pwrup.sp, 2026-12-20), against 50 to
   100 ns before. Open: the row's 30 ns is missed at slow (31.1 ns) and at 125 C (up to 34.4 ns, ff,
-  1.14 V); the tail is the slow booster B1 bringing vcno to its level after the ties release.
+  1.14 V); the tail is the slow booster B1 bringing vcno to its level after the ties release. The
+  ties' release delay (Rsd 200 um, about 10 ns) is the best of those tried at slow: 100, 300 and
+  400 um gave 37.1, 40.1 and 47.3 ns (scratch runs of the power-up run.sp).
 - txdrv W with the re-centred rx_front (pad 0.240 V at ff, 125 C, 1.14 V; 0.31 V at typ): booster level
   at 0.14 V put MNC into triode below pad 0.3 V, so pad saw nk's capacitance (|Z| 1.43 kOhm at slow,
   pad 0.31 V) and the sink lost 5 % over pad 0.23 to 0.40 V (ss, 125 C). Fix: the booster's
