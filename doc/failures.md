@@ -249,6 +249,12 @@ the kit's models unless a bench is named; dates 2026-12-20.
 - **Two signoff runs of one bench in one folder.** A second `signoff sim ... clkbuf` refused to
   start while the first ran ("another run is using build/signoff/ashwire.sim.clkbuf"). Fix: give
   each concurrent run its own `--out`.
+- **Inverter chain carries most of clkbuf's supply sensitivity (not mended).** benches/clkpath.sp
+  (2026-12-20): clkbuf moves -0.45 / -0.74 / -0.28 ps per mV (typ / slow / fast). A scratch split at slow
+  gave about -0.4 ps per 10 mV to the CML stages, -0.7 to the converters and -5.4 to the inverter
+  chains (x1 and x2 about 130 ps each). A re-taper (x1 3u/6u, x2 9u/18u, cross-coupled pair 6u/12u)
+  gave -5.7 instead of -6.5 ps per 10 mV at slow and 40 ps less delay (scratch, clkbuf alone, 330 fF
+  loads); not adopted, as it needs the clkbuf and DR-12 benches at three corners again.
 
 ## deskew
 
@@ -298,6 +304,33 @@ the kit's models unless a bench is named; dates 2026-12-20.
   than 16 binary units at ss.
 - **Startup of the bias and the bias decoupling.** Bias nodes settle over ~6 clock cycles after power-up
   (delay +8 ps); the bench holds code 0 for one extra 5 ns window before measuring.
+- **Supply sensitivity far over the FL-4 budget (not mended).** benches/clkpath.sp (signoff sim, 2026-12-20)
+  puts the deskew at -2.5 / -3.0 / -3.6 ps per mV at codes 0 / 64 / 127 (typ), -4.1 / -5.1 / -6.0 (slow),
+  -1.5 / -2.0 / -2.4 (fast): with clkbuf, 10 mV moves sampling by 39.8 / 67.7 / 26.4 ps against 15 ps.
+  Cause: the delay is a starved current into gate capacitors, and both the switches' drive and the
+  gate capacitance follow vdd. Tried in scratch decks (tt, code 64, per 10 mV): longer starving gates,
+  wider switches, more capacitance on the starving nodes: none below about -25 ps; ideal current
+  sources still -17 ps (the switches); 4 x wider switches -1.6 ps with ideal sources, but charge
+  sharing on the shared starving node brought back -7 to -13 ps with real devices. A regulated
+  low-voltage domain under this line is out: it stops working at 0.9-0.95 V (ss).
+- **Current-mode (CML) replacement swallows pulses at high codes when fed by clkbuf (slow).** Scratch
+  cell build/scratch/dH.spice (16 NMOS pairs with rppd loads, 56 uA, 6.2 kOhm; NMOS gate units spread
+  over the stages; isolating stage; mirror converter): in benches/deskew.sp it met every row at the
+  three corners (2026-12-20; step 9.8 / 9.7 / 9.4 ps, range 1066 / 1024 / 1017 ps typ / slow / fast; typ
+  a scratch run of the bench on dH, slow and fast signoff sim on its annotated copy) and
+  moved -0.6 ps per mV at code 64 and +0.8 at code 127 (slow, scratch step deck), but in
+  benches/clkpath.sp at slow the line at code 127 gave no output edge at all. Cause: the input pair
+  compares the clock with its own inverted copy, so clkbuf's slower edges (about 65 ps against the
+  bench's 50 ps) turn into a duty error; at code 127 each stage's time constant is a large part of
+  the half period, so the shorter half-pulse reaches less swing at every stage and shrinks to
+  nothing by stage 12 (differential peak +0.35 V at stage 0, +0.08 V at stage 8). Not mended in time:
+  the cell keeps the starved line. Mending needs a duty-neutral input (a reference at the clock's
+  midpoint, or both clock phases) and more stage bandwidth at code 127 (fewer units a stage, lower
+  R), then the deskew bench at three corners and the clock-path benches. The line also costs
+  3.3 mW (typ) against 1.0 mW, and its clock input is 5.2 fF against 2.5 fF.
+- **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
+  stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
+  took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
 
 ## Lane script (model/lane.py) and its behavioural stand-ins
 
