@@ -5,7 +5,8 @@ ashwire DR-7: the sampling phase at a fixed code over temperature and supply
 * estimates), one deskew at code 64 on both lines, 30 fF on each sck. The clock lane's rx_front is
 * the data bit's cell on the same supply, so against the data the sampling phase moves as this path's
 * delay does (their own drifts cancel; not simulated here).
-* Five operating points at the corner's process, each a transient from its own operating point,
+* Five operating points at the corner's process, each a transient from zero with the supply ramped
+* over 2 ns (the operating point of this deck does not converge at ss and -40 C, doc/failures.md),
 * read over six rising edges of each sck from 24 ns (clkbuf's duty servo settles within 18 ns at
 * slow, benches/clkbuf.sp):
 *   the corner itself; supply 1.14 V and 1.26 V at the corner's temperature; -40 C and 125 C at the
@@ -17,9 +18,12 @@ ashwire DR-7: the sampling phase at a fixed code over temperature and supply
 *   dr7_temp_e_ps, dr7_temp_o_ps    phase at 125 C minus phase at -40 C (corner's supply)
 *   dr7_vdd_ps, dr7_temp_ps         the larger of the two lines, by size, with its sign
 *   dr7_ps_per_mv, dr7_ps_per_k     dr7_vdd_ps / 120 mV and dr7_temp_ps / 165 K
+* Known limit: a move of more than 500 ps wraps by 1 ns (phases are read modulo the clock period).
+* At slow the supply move does (2026-12-20: printed +262 / +386 ps for e / o, that is -738 / -614 ps;
+* doc/failures.md). A reading through a middle supply point would remove it.
 
 .param cm=0.8 amp=0.15 tsta=2n
-Vdd vdd 0 {vdd}
+Vdd vdd 0 PWL(0 0 2n {vdd})   ; power-up ramp: the run starts from zero (uic), no operating point
 Vss vss 0 0
 Vin in 0 SIN({cm} {amp} 1G {tsta} 0 -90)
 Xcb in ck0 ck180 ck250 vdd vss clkbuf
@@ -56,11 +60,11 @@ while ip < 5
     reset
     option temp = 125
   end
-  tran 2p 32n 0 5p
+  tran 2p 32n 0 5p uic
   if ip = 0
-    let vc = v(vdd)[0]
+    let vc = vecmax(v(vdd))
   end
-  let vh = v(vdd)[0]/2
+  let vh = vecmax(v(vdd))/2
   let il = 0
   while il < 2
     let k = 0

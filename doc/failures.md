@@ -331,6 +331,17 @@ the kit's models unless a bench is named; dates 2026-12-20.
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
+- **Clock-path decks: no operating point at ss and -40 C.** benches/clkpath_drift.sp at slow (its -40 C
+  point) and benches/clkpath.sp at slow with `--at temp=-40` (the issue-5 crossing) stopped at the
+  operating point: gmin and source stepping failed (2026-12-20). An op of clkbuf and the deskew alone,
+  and of the two together in a scratch deck, converged at ss and -40 C, so the cause is not found.
+  Fix for the drift bench: each run powers up from zero (supply ramped over 2 ns, `uic`), which is also
+  what the product sees. Not done for clkpath (its slow run at 125 C converges); the crossing at
+  slow and -40 C stays open.
+- **DR-7 drift wraps at slow (open).** benches/clkpath_drift.sp reads phases modulo 1 ns and wraps each
+  move to +-500 ps; at slow the supply move (1.14 to 1.26 V) is larger, so the deck printed dr7_vdd_ps
+  +386 ps (e +262, o +386) for a move of about -738 / -614 ps (e / o; 2026-12-20). Fix not made: read the move
+  through a middle supply point (1.20 V) so each half stays under 500 ps.
 
 ## Lane script (model/lane.py) and its behavioural stand-ins
 
