@@ -12,15 +12,16 @@ ashwire DR-7: the sampling phase at a fixed code over temperature and supply
 *   the corner itself; supply 1.14 V and 1.26 V at the corner's temperature; -40 C and 125 C at the
 *   corner's supply.
 * Prints (phases are sck rising edges against the sine's rising crossings of its mean, taken modulo
-* 1 ns; moves are the differences, wrapped to +-500 ps):
+* 1 ns; each move is the sum of its two halves through the corner's point, each half wrapped to
+* +-500 ps, so moves up to about 1 ns read right):
 *   phase_e_ps, phase_o_ps          at the corner
 *   dr7_vdd_e_ps, dr7_vdd_o_ps      phase at 1.26 V minus phase at 1.14 V (corner's temperature)
 *   dr7_temp_e_ps, dr7_temp_o_ps    phase at 125 C minus phase at -40 C (corner's supply)
 *   dr7_vdd_ps, dr7_temp_ps         the larger of the two lines, by size, with its sign
 *   dr7_ps_per_mv, dr7_ps_per_k     dr7_vdd_ps / 120 mV and dr7_temp_ps / 165 K
-* Known limit: a move of more than 500 ps wraps by 1 ns (phases are read modulo the clock period).
-* At slow the supply move does (2026-12-20: printed +262 / +386 ps for e / o, that is -738 / -614 ps;
-* doc/failures.md). A reading through a middle supply point would remove it.
+* Limit: each half of a move (the corner to 1.14 V, to 1.26 V, to -40 C, to 125 C) must stay within
+* +-500 ps. A first version wrapped the whole move, and at slow printed +262 / +386 ps for e / o,
+* that is -738 / -614 ps (doc/failures.md); the halves there are about 370 ps.
 
 .param cm=0.8 amp=0.15 tsta=2n
 Vdd vdd 0 PWL(0 0 2n {vdd})   ; power-up ramp: the run starts from zero (uic), no operating point
@@ -85,11 +86,18 @@ while ip < 5
   end
   let ip = ip + 1
 end
-* moves, wrapped to +-500 ps
-let dv = ph[4,5] - ph[2,3]
-let dv = dv - 1000*floor(dv/1000 + 0.5)
-let dt = ph[8,9] - ph[6,7]
-let dt = dt - 1000*floor(dt/1000 + 0.5)
+* moves through the corner's own point: each half (corner to an end of the range) is read modulo
+* 1 ns and wrapped to +-500 ps, then the halves add, so a whole move of up to about 1 ns reads right
+let dv1 = ph[4,5] - ph[0,1]
+let dv1 = dv1 - 1000*floor(dv1/1000 + 0.5)
+let dv2 = ph[0,1] - ph[2,3]
+let dv2 = dv2 - 1000*floor(dv2/1000 + 0.5)
+let dv = dv1 + dv2
+let dt1 = ph[8,9] - ph[0,1]
+let dt1 = dt1 - 1000*floor(dt1/1000 + 0.5)
+let dt2 = ph[0,1] - ph[6,7]
+let dt2 = dt2 - 1000*floor(dt2/1000 + 0.5)
+let dt = dt1 + dt2
 let pe = ph[0]
 let po = ph[1]
 let dve = dv[0]
