@@ -384,10 +384,11 @@ the kit's models unless a bench is named; dates 2026-12-20.
   Fix for the drift bench: each run powers up from zero (supply ramped over 2 ns, `uic`), which is also
   what the product sees. Not done for clkpath (its slow run at 125 C converges); the crossing at
   slow and -40 C stays open.
-- **DR-7 drift wraps at slow (open).** benches/clkpath_drift.sp reads phases modulo 1 ns and wraps each
+- **DR-7 drift wrapped at slow.** benches/clkpath_drift.sp read phases modulo 1 ns and wrapped each
   move to +-500 ps; at slow the supply move (1.14 to 1.26 V) is larger, so the deck printed dr7_vdd_ps
-  +386 ps (e +262, o +386) for a move of about -738 / -614 ps (e / o; 2026-12-20). Fix not made: read the move
-  through a middle supply point (1.20 V) so each half stays under 500 ps.
+  +386 ps (e +262, o +386) for a move of about -738 / -614 ps (e / o; 2026-12-20). Fix: each move is read
+  as two halves through the corner's own point (1.20 V, or the corner's temperature), each wrapped to
+  +-500 ps, then added.
 
 ## Lane script (model/lane.py) and its behavioural stand-ins
 
