@@ -433,6 +433,24 @@ the kit's models unless a bench is named; dates 2026-12-20.
   resets set the logic. txdrv's start-up time stays a datasheet item: a faster start-up (a larger
   injector, a bypass of the filters while st is high) is not built yet.
 
+
+- **The lane's cost (FL-7): 5.8 to 7.0 CPU s a bit, against 3 (not reached).** Profile of a 12 ns
+  window of the whole lane at typ (scratch deck from full_run, ngspice's own counts, 2026-12-20):
+  83 % of the time is device evaluation (1,656 PSP devices, about 13 us each an iteration),
+  factor and solve 14 %; 57 time points a bit, 72 % of them at the 10 ps step limit; the operating
+  point took 70 s because gmin stepping always failed. Transistors: des2to8 384, deskew 379, ser8
+  2 x 172, slicer 2 x 110, txdrv 4 x 43, clkbuf 79, rx_front 4 x 19. Tried, against a reference at
+  a 5 ps step limit (sck_e's edges): step limit 20 ps and 40 ps (8 and 18 ps of error on sck_e: not
+  kept); reltol 2e-3, abstol 1 nA, vntol 0.1 mV (no change of that error within 0.15 ps, 15 % fewer
+  iterations: kept); chgtol 1e-13, vntol 1 mV with abstol 1 uA, trtol 1 at 20 and 40 ps, gear at
+  10 ps (2.5 to 8.9 ps of error: not kept); KLU (factor and solve 3 times faster, but no operating
+  point once the slicers start from it: kept for the transient only, held at Sparse's operating
+  point by .ic); the operating point by source stepping alone (gminsteps=0, 15 s instead of 70 s:
+  kept); settling cut by starting the slicers and the clock lane from their operating point (332
+  bits simulated for 264 checked, was 359: kept). Result: 4.6 CPU s a bit at typ on a loaded
+  machine (lane bench, scratch run of commit fe3132c, 2026-12-20); the rest is device evaluation,
+  which only fewer transistors or time points would cut (a lumped des2to8 or deskew would no
+  longer be the lane on transistors). Open, in signoff/pending.
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
 - **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
