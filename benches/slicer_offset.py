@@ -67,10 +67,13 @@ per 10 mV); a change of t5 swaps the trim rails (1 % after 5.5 ns typ, 7 ns slow
 trim change the wrapper keeps the words invalid for QUIET word clocks (offset_cal's word counter
 does not move) and stops both slicers' clocks for all but the last two of them (their decisions
 would not be counted; a stopped clock saves simulation time): each counted decision falls
-QUIET + PIPE_WORDS - 0.5 = 13.5 ns after its code reached the slicer, when the ladder centre is
-about 9 mV below its settled level (typ); the product's counted decisions, 32 to 160 ns after,
-find it up to about 10 mV above: the two err by about as much, on opposite sides. 30 word clocks
-(near settled) cost some 20 more CPU s a sample. The SAR, its order and its rule are the RTL's,
+QUIET + PIPE_WORDS - 0.5 = 31.5 ns after its code reached the slicer, where the product's first
+counted decision falls (its 4 pipeline words of 8 ns). With 12 quiet words (13.5 ns) slicer_e's
+ladder centre was still about 7 mV below its settled level after a change of t0 (at 31.5 ns about
+1 mV above; typ sample 4, scratch run) and the bench's SAR chose a code the product would not: typ sample 4 with the present rx_front read slicer_e at code -11 as over-trimmed though
+its settled threshold there is +1.4 mV, and ended at -10 (+7.9 mV); with 30 and with 60 quiet
+words it kept -11 (scratch runs of the sample's calibration deck, 2026-12-20). The 18 more quiet
+words cost about 23 CPU s a sample (same runs). The SAR, its order and its rule are the RTL's,
 unchanged.
 
 A run whose time step collapses ("Timestep too small") is repeated once with gear integration in
@@ -94,7 +97,7 @@ from model import spice  # noqa: E402
 
 PIPE_WORDS = 2           # words ignored after a trim change (1 ns each); see the docstring
 WORDS_PER_STEP = 1       # words counted a SAR step
-QUIET = 12               # word clocks without a valid word after a trim change (benches/slicer_offset_top.sv)
+QUIET = 30               # word clocks without a valid word after a trim change: the product's 32 ns (above)
 
 # Search windows and bits (volts at the slicer input; path windows are turned into pad current
 # with the front end's transimpedance from the DC sweep). 2 x window / 2**bits is the resolution.
@@ -107,7 +110,7 @@ WIDE_WINDOW, WIDE_BITS = 0.064, 9         # retry when a search ends at its wind
 # two thirds of the CPU time of 20 ps.
 TSTEP = "40p"
 CAL_TSTEP = "40p"        # the calibration run's
-CAL_LIMIT_NS = 300       # the calibration must end within this (6 steps of about 20 ns)
+CAL_LIMIT_NS = 300       # the calibration must end within this (6 steps of about 33 ns: 170 ns)
 DC_SWEEP = (-150e-6, 150e-6, 2e-6)        # Ipad sweep for ref - out (A)
 TRIMS = [f"t{s}{k}" for s in "eo" for k in range(5, -1, -1)]
 

@@ -33,14 +33,15 @@
 //   code only PipeWords - 0.5 ns, so after any trim change the wrapper holds word_valid_i low for
 //   Quiet word clocks (offset_cal's word counter does not move), and stops both slicers' clocks
 //   (low: precharge) for all but the last two of them, which only saves simulation time: the
-//   decisions of those words are never counted. The bench sets Quiet (benches/slicer_offset.py).
+//   decisions of those words are never counted. The bench sets Quiet (benches/slicer_offset.py:
+//   30, so a counted decision falls 31.5 ns after its code change, as the product's first does).
 
 `timescale 1ns / 1ps
 
 module slicer_offset_top #(
   parameter int unsigned WordsPerStep = 1,
   parameter int unsigned PipeWords    = 2,
-  parameter int unsigned Quiet        = 12
+  parameter int unsigned Quiet        = 30
 ) (
   input  logic wclk,
   input  logic rst_n,
