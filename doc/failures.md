@@ -528,6 +528,26 @@ mismatch sample 1 and 2 (2026-12-20), unless a run is named.
   32 to 160 ns after, up to 10 mV high).
 - **Every trimmed search was repeated.** Its window was centred on ref - out = 0 instead of zero
   line current (ref - out = d0), 14 uA off. Fix: centred on d0.
+- **The bench's SAR misread slicer_e on the new rx_front (typ sample 4).** A 4-sample typ run of
+  the merged branch (the present rx_front, out CM 0.82 V) ended slicer_e at code -10, +7.9 mV,
+  though its settled threshold at -11 is +1.4 mV. Cause: with 12 quiet words each counted decision
+  fell 13.5 ns after its code change, while the trim reference's ladder centre was still about
+  7 mV low; the product counts from 32 ns on. Fix: 30 quiet words (31.5 ns, the product's first
+  counted decision); scratch runs of the sample's calibration deck with 30 and 60 quiet words both
+  keep -11. About 23 CPU s more a sample.
+- **The calibration made slicer_o of typ sample 4 worse (10.1 -> 11.5 mV): the trim DAC is not
+  monotonic.** Not a bench fault. Slicer_o alone, with ideal inputs at the path's common mode and
+  the trim reference settled, gave -9.12, -8.38, -6.37, -5.88, -18.12, -17.62 mV at codes 0 to -5
+  (without mismatch: 0, -2.1, -4.4, -6.4, -8.9 mV, 2.17 mV a code): the 3 -> 4 carry is a 12 mV
+  step, and codes -1 to -3 move the threshold the wrong way. Through the path, code -4 gives
+  -0.25 mV (over-trimmed by 0.25 mV, so the SAR rightly clears t2) and -2, -3 give +10.5, +11.5 mV;
+  the SAR's decisions agree with these settled thresholds, and 12, 30 or 60 quiet words all end at
+  -3. Cause: each trim bit switches its own auxiliary units (0.5 x 0.13 um), whose mismatch (about
+  2.6 mV rms a unit pair referred to the input, from the ten bits of sample 4's two slicers) is
+  larger than the 2.2 mV LSB they are meant to add; on the 1x rails a unit's gates see only
+  +-10.9 mV. Open in the slicer cell (not changed here): a DAC monotonic by construction, e.g. one
+  auxiliary pair that is always on, its gates on two taps of one resistor string selected by the
+  code, so the pair's mismatch is one code-independent offset that the calibration removes.
 
 ## Link model (model/blocks.py, pulse.py, stateye.py, train.py, link.py)
 
