@@ -534,7 +534,9 @@ mismatch sample 1 and 2 (2026-12-20), unless a run is named.
   fell 13.5 ns after its code change, while the trim reference's ladder centre was still about
   7 mV low; the product counts from 32 ns on. Fix: 30 quiet words (31.5 ns, the product's first
   counted decision); scratch runs of the sample's calibration deck with 30 and 60 quiet words both
-  keep -11. About 23 CPU s more a sample.
+  keep -11. Cost: 23 CPU s more for that deck alone; 135 CPU s a sample on average (106 to 189)
+  in the 30-sample typ run that followed (signoff sim signoff/ashwire.toml slicer_offset --corner
+  typ --samples 30 -j 3, 2026-12-20, the machine loaded about 7 deep), above the 90 s aimed at.
 - **The calibration made slicer_o of typ sample 4 worse (10.1 -> 11.5 mV): the trim DAC is not
   monotonic.** Not a bench fault. Slicer_o alone, with ideal inputs at the path's common mode and
   the trim reference settled, gave -9.12, -8.38, -6.37, -5.88, -18.12, -17.62 mV at codes 0 to -5
@@ -548,6 +550,11 @@ mismatch sample 1 and 2 (2026-12-20), unless a run is named.
   +-10.9 mV. Open in the slicer cell (not changed here): a DAC monotonic by construction, e.g. one
   auxiliary pair that is always on, its gates on two taps of one resistor string selected by the
   code, so the pair's mismatch is one code-independent offset that the calibration removes.
+  The 30-sample typ run with 30 quiet words (2026-12-20) missed on three samples, all at this
+  carry: sample 4 (slicer_o, -3: 11.6 mV), sample 8 (slicer_e, +3: -12.1 mV; through the path
+  +4 gives -0.88 mV, so the 3 -> 4 step is 11.3 mV, and the SAR's decision at +4 fell within 1 mV
+  of its flip) and sample 16 (slicer_o, -3: 11.5 mV; -4 gives -2.9 mV, a 14.4 mV step), from
+  scratch runs of those samples' decks at the settled trim reference.
 
 ## Link model (model/blocks.py, pulse.py, stateye.py, train.py, link.py)
 
