@@ -5,23 +5,23 @@ ashwire DR-7: the sampling phase at a fixed code over temperature and supply
 * estimates), one deskew at code 64 on both lines, 30 fF on each sck. The clock lane's rx_front is
 * the data bit's cell on the same supply, so against the data the sampling phase moves as this path's
 * delay does (their own drifts cancel; not simulated here).
-* Five operating points at the corner's process, each a transient from zero with the supply ramped
+* Seven operating points at the corner's process, each a transient from zero with the supply ramped
 * over 2 ns (the operating point of this deck does not converge at ss and -40 C, doc/failures.md),
 * read over six rising edges of each sck from 24 ns (clkbuf's duty servo settles within 18 ns at
 * slow, benches/clkbuf.sp):
-*   the corner itself; supply 1.14 V and 1.26 V at the corner's temperature; -40 C and 125 C at the
-*   corner's supply.
+*   the corner itself; supply 1.14, 1.18, 1.22 and 1.26 V at the corner's temperature; -40 C and
+*   125 C at the corner's supply.
 * Prints (phases are sck rising edges against the sine's rising crossings of its mean, taken modulo
-* 1 ns; each move is the sum of its two halves through the corner's point, each half wrapped to
-* +-500 ps, so moves up to about 1 ns read right):
+* 1 ns; the supply move is the sum of three 40 mV steps, each wrapped to +-500 ps, so it reads right
+* beyond 500 ps; the temperature move is one step):
 *   phase_e_ps, phase_o_ps          at the corner
 *   dr7_vdd_e_ps, dr7_vdd_o_ps      phase at 1.26 V minus phase at 1.14 V (corner's temperature)
 *   dr7_temp_e_ps, dr7_temp_o_ps    phase at 125 C minus phase at -40 C (corner's supply)
 *   dr7_vdd_ps, dr7_temp_ps         the larger of the two lines, by size, with its sign
 *   dr7_ps_per_mv, dr7_ps_per_k     dr7_vdd_ps / 120 mV and dr7_temp_ps / 165 K
-* Limit: each half of a move (the corner to 1.14 V, to 1.26 V, to -40 C, to 125 C) must stay within
-* +-500 ps. A first version wrapped the whole move, and at slow printed +262 / +386 ps for e / o,
-* that is -738 / -614 ps (doc/failures.md); the halves there are about 370 ps.
+* Limit: each 40 mV supply step and the whole temperature move must stay within +-500 ps. A first
+* version read the supply move in one 120 mV step, and at slow printed +262 / +386 ps for e / o,
+* that is -738 / -614 ps (doc/failures.md).
 
 .param cm=0.8 amp=0.15 tsta=2n
 Vdd vdd 0 PWL(0 0 2n {vdd})   ; power-up ramp: the run starts from zero (uic), no operating point
@@ -38,25 +38,33 @@ Cse se 0 30f          ; slicer clock 15 fF + des2to8 5 fF + 10 fF wire (estimate
 Cso so 0 30f
 
 .control
-let ph = vector(10)
+let ph = vector(14)
 let x = vector(6)
 let vc = 0
 let ip = 0
-while ip < 5
+while ip < 7
   if ip = 1
     alterparam vdd = 1.14
     reset
   end
   if ip = 2
-    alterparam vdd = 1.26
+    alterparam vdd = 1.18
     reset
   end
   if ip = 3
+    alterparam vdd = 1.22
+    reset
+  end
+  if ip = 4
+    alterparam vdd = 1.26
+    reset
+  end
+  if ip = 5
     alterparam vdd = $&vc
     reset
     option temp = -40
   end
-  if ip = 4
+  if ip = 6
     alterparam vdd = $&vc
     reset
     option temp = 125
@@ -86,18 +94,18 @@ while ip < 5
   end
   let ip = ip + 1
 end
-* moves through the corner's own point: each half (corner to an end of the range) is read modulo
-* 1 ns and wrapped to +-500 ps, then the halves add, so a whole move of up to about 1 ns reads right
-let dv1 = ph[4,5] - ph[0,1]
-let dv1 = dv1 - 1000*floor(dv1/1000 + 0.5)
-let dv2 = ph[0,1] - ph[2,3]
-let dv2 = dv2 - 1000*floor(dv2/1000 + 0.5)
-let dv = dv1 + dv2
-let dt1 = ph[8,9] - ph[0,1]
-let dt1 = dt1 - 1000*floor(dt1/1000 + 0.5)
-let dt2 = ph[0,1] - ph[6,7]
-let dt2 = dt2 - 1000*floor(dt2/1000 + 0.5)
-let dt = dt1 + dt2
+* moves: the supply move in three 40 mV steps (1.14, 1.18, 1.22, 1.26 V), each read modulo 1 ns and
+* wrapped to +-500 ps, then added, so a whole move beyond 500 ps reads right (at slow it is about
+* 700 ps); the temperature move in one step (about 230 ps at most)
+let s1 = ph[4,5] - ph[2,3]
+let s1 = s1 - 1000*floor(s1/1000 + 0.5)
+let s2 = ph[6,7] - ph[4,5]
+let s2 = s2 - 1000*floor(s2/1000 + 0.5)
+let s3 = ph[8,9] - ph[6,7]
+let s3 = s3 - 1000*floor(s3/1000 + 0.5)
+let dv = s1 + s2 + s3
+let dt = ph[12,13] - ph[10,11]
+let dt = dt - 1000*floor(dt/1000 + 0.5)
 let pe = ph[0]
 let po = ph[1]
 let dve = dv[0]

@@ -386,9 +386,11 @@ the kit's models unless a bench is named; dates 2026-12-20.
   slow and -40 C stays open.
 - **DR-7 drift wrapped at slow.** benches/clkpath_drift.sp read phases modulo 1 ns and wrapped each
   move to +-500 ps; at slow the supply move (1.14 to 1.26 V) is larger, so the deck printed dr7_vdd_ps
-  +386 ps (e +262, o +386) for a move of about -738 / -614 ps (e / o; 2026-12-20). Fix: each move is read
-  as two halves through the corner's own point (1.20 V, or the corner's temperature), each wrapped to
-  +-500 ps, then added.
+  +386 ps (e +262, o +386) for a move of about -738 / -614 ps (e / o; 2026-12-20). Reading it as two
+  halves through the corner's own point did not help: the slow corner's supply is 1.14 V, so one half
+  was the whole move (same print, `signoff sim signoff/ashwire.toml clkpath_drift --corner slow`,
+  2026-12-20). Fix: the supply move is read in three 40 mV steps (1.14, 1.18, 1.22, 1.26 V), each
+  wrapped to +-500 ps, then added (two more transients a corner).
 
 ## Lane script (model/lane.py) and its behavioural stand-ins
 

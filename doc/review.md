@@ -2,28 +2,40 @@
 
 The project's record of the faults found in the plan (the plan's design review, DR-1 to DR-15) and
 of the departures from the architecture's ports and cells. Each finding has the test or run that
-shows it answered, its state, and, where it is not done, the piece of work that does it. Figures
+shows it answered, its state, and, where it is not done, what stays open. Figures
 name the run that made them; "pending" means not run yet, and such items stand in signoff/pending.
 
 ## Findings of the plan's review
 
 | DR | finding | test or run | state |
 |---|---|---|---|
-| 1 | words can't be aligned | logic bench: TX reset at 16 bit offsets with 0 to 3 UI of skew, words equal after link-up | pending: the logic (RTL) is the next piece of work |
-| 2 | replica reference offset untrimmed | rx_front mismatch deck (30 seeds x 3 corners, out - ref at zero input); lane calibration with the worst seeds, threshold error after the RTL's SAR <= 10 mV | part: txdrv has its idle state (benches/txdrv.sp prints i_idle_ua); the mismatch deck and the calibration run are pending (logic and model) |
-| 3 | clock-domain hand-offs unsafe | ser8 reset: two ser8s from different states land together after one rstn (benches/ser8.sp, ck250_skew_ps); des2to8 at the end spacings (benches/des2to8.sp); training with random divider phases | done for ser8: two ser8s started from opposite states and released by one rstn send the same bits at all three corners (dr3_dout_mismatch 0 of 64 bits; ck250 skew 0.22/0.28/0.24 ps typ/slow/fast; `signoff sim signoff/ashwire.toml ser8 --corner X`, typ/slow/fast, 2026-12-20; rows dr3_ser8_reset and ser8_errors); des2to8 part: done (des2to8 reads every word right at sck_o - sck_e of 250, 500 and 750 ps: window_ok 1, errors 0 over 23 words at each corner; `signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20); training part pending (logic) |
-| 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | pending: the model is the next piece of work |
-| 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, typ/slow/fast, 2026-12-20); the range covers 2 UI at every corner; the training part is pending (logic) |
+| 1 | words can't be aligned | logic bench: TX reset at 16 bit offsets with 0 to 3 UI of skew, words equal after link-up | done: test dr1_tx_offsets, every link up and 48 words on each of 16 bits equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
+| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | part: out - ref sigma 13.7 mV, largest 36.1 mV; trimmed threshold worst 12.13 mV, 3 of 30 samples over 10 mV (`signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 30`, 2026-12-20); the misses are the slicer's trim DAC, not monotonic under mismatch (doc/failures.md, slicer_offset); slow and fast run in CI |
+| 3 | clock-domain hand-offs unsafe | ser8 reset: two ser8s from different states land together after one rstn (benches/ser8.sp, ck250_skew_ps); des2to8 at the end spacings (benches/des2to8.sp); training with random divider phases | done: two ser8s started from opposite states and released by one rstn send the same bits at all three corners (dr3_dout_mismatch 0 of 64 bits; ck250 skew 0.22/0.28/0.24 ps typ/slow/fast; `signoff sim signoff/ashwire.toml ser8 --corner X`, 2026-12-20; rows dr3_ser8_reset and ser8_errors); des2to8 reads every word right at sck_o - sck_e of 250, 500 and 750 ps (window_ok 1, errors 0 over 23 words at each corner; `signoff sim signoff/ashwire.toml des2to8 --corner X`, 2026-12-20); training: test dr3_random_phases, 4 runs of random phases and skew, no error at any code inside the eye, words equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
+| 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct LANE_ERR typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
+| 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); with other seeds of the stand-in 4 of 24 such runs land 1.00 to 1.03 codes off (doc/failures.md, logic): the chosen code is the floor of the window's centre, and an edge code between 0 and 1/2 error probability passes or fails by chance |
 | 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.90/1.08/0.78 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
-| 7 | sampling phase drifts after training | drift figure from the deskew bench; lane at slow with the code trained at fast | pending (logic and model; datasheet) |
-| 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | part: no switch, idle state built; calibration run pending |
-| 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | pending (logic) |
+| 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/DRIFT_SLOW/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; DRIFT_NOTE); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run |
+| 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | done: no switch on inp or inn; the slicer_offset bench calibrates through the whole path with no line current (DR-2's row for its figures) |
+| 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | done: test dr9_case3_first_mission_word, data-valid on the first mission word on all 16 bits and on no word before it (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 10 | deserialiser retiming gives false fails during the sweep | des2to8 retimed on the bit's own sck_e and sck_o; its bench passes over the whole range of sck_o - sck_e that training can give | done: window_ok 1 and errors 0 at typ, slow and fast (`signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20; rows dr10_des2to8_window and dr10_des2to8_errors) |
-| 11 | the lane can't afford a transistor deskew sweep | the lane sets its codes from block measurements and names them in its log (lane_script.log) | done: codes (even, odd) 19/19, 42/42, 10/11 typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), from a deskew-alone table at nine codes and a run of the analog front; the slicers then sat 0.9/-3.7, -5.1/-8.7 and -3.6/-0.6 ps from the eye centre |
-| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: worst spacing error of 30 mismatch samples 16.8/23.2/15.5 ps typ/slow/fast, limit 25 ps (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30`, 2026-12-20; row dr12_spacing); without mismatch 0.47/0.72/0.23 ps (`signoff sim signoff/ashwire.toml clkbuf --corner X`, 2026-12-20) |
-| 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread 1.22/1.26/1.48 ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), with both data aggressors switching |
-| 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp) | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye 399/361/398 mV x 0.93/0.86/0.94 UI typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20) |
-| 15 | RGC headroom at 1.14 V | rx_front_ac prints i2r2_v, gm2r2 and m1_margin_v from .op at each corner | done: I2*R2 0.420/0.387/0.487 V, gm2*R2 5.52/4.55/6.57, M1 drain margin 0.282/0.220/0.352 V typ/slow/fast (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, typ/slow/fast, 2026-12-20; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin) |
+| 11 | the lane can't afford a transistor deskew sweep | the RTL trains the model's 16 bits (Verilator, at the corner); the lane runs its transistor deck with the codes and trims training chose for its bit | done: codes (even, odd) and trims LANE_CODES typ/slow/fast, trained in TRAIN_WC word clocks (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); the slicers then sat LANE_OFFS ps from the eye centre |
+| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | part: with the re-centred rx_front, worst spacing error of 30 mismatch samples 20.7/33.8/17.4 ps typ/slow/fast, limit 25 ps: missed at slow, 1 of 30 samples (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30`, 2026-12-20; row dr12_spacing); sigma 8.4 ps at slow, 8.6 ps with the first rx_front (whose draws gave 23.2 ps); without mismatch 0.47/0.72/0.23 ps (`signoff sim signoff/ashwire.toml clkbuf --corner X`, 2026-12-20) |
+| 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread LANE_SPREAD ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), with both data aggressors switching |
+| 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp); the model's statistical eye takes both aggressors' random bits at 8 launch phases and keeps the worst | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye LANE_EYE typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); the model's worst-case eye MODEL_WORST mV and 1e-12 eye MODEL_1E12 mV (same runs) |
+| 15 | RGC headroom at 1.14 V | rx_front_ac prints i2r2_v, gm2r2 and m1_margin_v from .op at each corner, and at -40 and 125 C, 1.14 and 1.26 V (rows *_range) | done: I2*R2 0.512/0.477/0.581 V, gm2*R2 6.37/4.86/7.96, M1 drain margin 0.577/0.467/0.666 V typ/slow/fast; worst over the range I2*R2 0.318 V (ss, 1.14 V, -40 C), gm2*R2 4.86, margin 0.467 V (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and their _range rows) |
+
+## Findings of the built lane's review (FL-1 to FL-7)
+
+| FL | finding | test or run | state |
+|---|---|---|---|
+| 1 | rx_front's stack fails DR-15 cold and hot | rx_front re-centred; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and rgc_zin at each corner and, as their _range rows, at -40 and 125 C with 1.14 and 1.26 V | done: worst over the range I2*R2 0.318 V, gm2*R2 4.86, M1 margin 0.467 V, Zin 44.0 Ohm (ss, 1.14 V, 125 C; limit 50) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); Zin 27.5/44.0/17.8 Ohm typ/slow/fast, on the schematic |
+| 2 | the driver is measured at a pad voltage the link never has | benches/txdrv_rx.sp (into rx_front through the 3 mm channel) and benches/txdrv_dc.sp (pad held at 0.23 to 0.40 V), three corners and -40/125 C x 1.14/1.26 V; rows txdrv_imbalance_rx(_range), txdrv_imbalance_pad_range(_at), txdrv_zout(_range) | part: the driver's N half is a regulated cascode now; into rx_front 0.25/0.17/1.03 % typ/slow/fast, over the pad range 0.90/1.82/1.52 %, Zout 2.97/2.37/2.93 kOhm; missed at 125 C: 2.77/2.86 % into rx_front (ff, 1.14/1.26 V, pad 0.240/0.254 V), 2.2 to 3.4 % over the pad range (`signoff sim signoff/ashwire.toml txdrv_rx` and `txdrv_dc --corner X`, 2026-12-20); the new rx_front holds the pad at 0.240 to 0.381 V over the range |
+| 3 | supply noise reaches the slicer amplified | rx_front's replica filter Cf to vdd; rx_front_ac prints out - ref per volt of vdd and of ground at 100 MHz, 500 MHz and 1 GHz; rx_front_ripple: PRBS7 through the channel into rx_front with and without 10 mV tones on the RX supply | done for the front end: psr_vdd 0.16/0.97/2.04 and psr_gnd 0.49/2.41/4.88 at 100 MHz/500 MHz/1 GHz (typ; the first cut 1.11/2.38/2.22 for vdd) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); the eye at out - ref closes from 381.5 to 345.5 mV with the ripple (`signoff sim signoff/ashwire.toml rx_front_ripple --corner typ`, 2026-12-20; doc/plots/rx_front_ripple_slow.png for slow); the whole lane with supply ripple is not run (the clock path's part is FL-4) |
+| 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | open: 39.8/67.7/26.4 ps per 10 mV typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath --corner X`, 2026-12-20): the deskew -2.5 to -6.1 ps/mV, clkbuf -0.3 to -0.7, rx_front's data path -0.04; a current-mode deskew line met every deskew row but swallowed pulses at code 127 at slow when fed by clkbuf, so it is not in the cell (doc/failures.md, deskew and clkbuf) |
+| 5 | rx_front leans on 14 to 24 um fingers | rx_front with fingers of 10 um or less (cells/rx_front.spice) and the rows of FL-1 | done: every device at 10 um fingers or less; the rows of FL-1 hold |
+| 6 | the lane ramps the slicers' supply, which a trimmed lane can't afford | the slicers and the clock lane start from their operating point (model/lane.py, full_run) | done: the trim rails sit at their level from t = 0 (h1 - l1 21.909 mV at 0, 21.911 mV at 14 ns); at trims +5/-5 the thresholds are +12.6/-10.3 mV, at 0/0 +1.5/+1.8 mV (threshold ramps at the pad, scratch runs of full_run at typ with the first rx_front, 2026-12-20); the lane runs at the trims training chose |
+| 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: LANE_CPU CPU s a bit typ/slow/fast (lane bench, 2026-12-20), from 5.8 to 7.0; what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README |
 
 ## Departures from the architecture's ports and cells
 
@@ -38,10 +50,9 @@ name the run that made them; "pending" means not run yet, and such items stand i
 
 ## The lane's codes (DR-11)
 
-Until the RTL's training runs on the model, the lane sets its deskew codes from block measurements
-at its corner (model/lane.py): the eye centre at the slicer input and ck0's phase from a run of the
-analog front (drivers fed with ideal edges where ser8's dout puts them), and the deskew's
-code-to-delay table from a deskew-alone run at nine codes. The two codes are chosen as a pair whose
-added delays differ by less than half a UI, so the two slicers sample different UIs. The lane's log
-(lane_script.log in the run folder) names the codes and why; the lane prints the sampling offsets it
-got (sample_offset_e_ps, sample_offset_o_ps).
+The lane runs at the deskew codes and slicer trims that the RTL chose when it trained the model's
+16 bits at the corner (model/lane.py; model/link.py builds the bits' tables from block runs on the
+corner's transistors, and tb/link_tb.sv runs the RTL on them under Verilator). The lane is bit 0;
+its log names the codes, the trims and the word clocks training took, and the lane prints the
+sampling offsets it got (sample_offset_e_ps, sample_offset_o_ps) beside the model's
+(model_bit0_sample_offset_e_ps, model_bit0_sample_offset_o_ps).
