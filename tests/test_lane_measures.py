@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import prbs  # noqa: E402
 from model.lane import UI, T_FIRST, Waves, crossings, netlist_nodes  # noqa: E402
+from runner import run_tests
 
 
 def test_prbs7_period_and_balance():
@@ -126,18 +127,7 @@ V1 x 0 0
 
 
 def main():
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"PASS {name}")
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    passed = sum(name.startswith("test_") for name in globals()) - failed
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

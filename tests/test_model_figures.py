@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, link, train  # noqa: E402
+from runner import run_tests
 
 UI = 500e-12
 
@@ -84,18 +85,7 @@ def test_a_threshold_outside_the_vertical_opening_closes_every_bathtub():
 
 
 def main():
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"PASS {name}")
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    passed = sum(name.startswith("test_") for name in globals()) - failed
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

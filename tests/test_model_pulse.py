@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import pulse  # noqa: E402
 from model.pulse import GRID  # noqa: E402
+from runner import run_tests
 
 UI = 500e-12
 G_TX = 1e-5          # S: a driver of 100 kOhm
@@ -99,18 +100,7 @@ def test_receiver_curve_extends_straight_and_inverts():
 
 
 def main():
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"PASS {name}")
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    passed = sum(name.startswith("test_") for name in globals()) - failed
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import pulse, stateye  # noqa: E402
 from model.lane import UI, Waves  # noqa: E402
+from runner import run_tests
 
 DT = 1e-12
 LEAD = 500
@@ -143,18 +144,7 @@ def test_replay_of_the_lane_bench_uses_the_inverted_aggressors():
 
 
 def main():
-    failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_") and callable(test):
-            try:
-                test()
-                print(f"PASS {name}")
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    passed = sum(name.startswith("test_") for name in globals()) - failed
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":
