@@ -432,8 +432,9 @@ the kit's models unless a bench is named; dates 2026-12-20.
   1.35 pF filters (27 ns). The lane settles for 30 ns. Fix: the analog cells (drivers, front ends,
   deskew, clkbuf) start from their operating point, which ngspice finds for them at every corner
   (source stepping at fast), and only the logic supplies (ser8, the slicers, des2to8) ramp; the
-  resets set the logic. txdrv's start-up time stays a datasheet item: a faster start-up (a larger
-  injector, a bypass of the filters while st is high) is not built yet.
+  resets set the logic. txdrv's start-up time stays a datasheet item. Since then: the slicers start
+  from their operating point too (FL-6), and txdrv has a new start-up (replica detectors, rows
+  txdrv_startup: 26.2/31.1/24.4 ns typ/slow/fast, benches/txdrv_pwrup.sp, 2026-12-20).
 
 
 - **The lane's cost (FL-7): 5.8 to 7.0 CPU s a bit, against 3 (not reached).** Profile of a 12 ns

@@ -2,7 +2,7 @@
 
 The RTL of the slice (rtl/, synthesisable SystemVerilog, one module a file) and its bench (tb/).
 It follows the architecture's section "Training and logic", the four training rules (Training and
-logic: rules for the part not built yet, rules 1 to 4), the design review's DR-1, DR-3, DR-5, DR-9
+logic: rules the RTL keeps, rules 1 to 4), the design review's DR-1, DR-3, DR-5, DR-9
 and DR-10, and the shared interface text "the model's 16-bit lane as seen by the RTL". Figures
 below name the run that made them.
 
