@@ -71,7 +71,7 @@ rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew
 sampling move for 10 mV on its supplies 39.8/67.7/26.4 ps (limit 15, pending: FL-4); the
 ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
 20.7/33.8/17.4 ps (the plan's 25 ps, pending at slow); the slicer's threshold after calibration,
-worst of 30 mismatch samples at typ, 12.1 mV (limit 10, pending: the slicer's trim DAC). The
+worst of 30 mismatch samples, 12.1/12.1/12.2 mV (slow and fast from the CI run of commit 3de83aa; limit 10, pending: the slicer's trim DAC). The
 logic bench passes its 27 tests (`signoff sim signoff/ashwire.toml logic`, 2026-12-20). The review
 table (doc/review.md) has the rest; signoff/pending lists what is not met or not built.
 
@@ -82,9 +82,10 @@ a corner (typ, on a machine loaded about 7 deep); clkbuf_rx_mm about 41 a sample
 deskew 720 to 780 (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
 86/79/76; txdrv_dc 16/19/20, txdrv_rx 39/38/29 and txdrv_pwrup 87/86/74 (each five conditions);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
-slicer about 400 to 480 (its slow and fast runs for the crossings); logic 174 (no corners). Summed
-over the three corners with the 90 slicer_offset and 90 clkbuf_rx_mm samples and the planted
-faults, about 38,000 CPU s: some 75 minutes on 8 cores, of which slicer_offset takes a third.
+slicer about 400 to 480 (its slow and fast runs for the crossings); logic 174 (no corners). The whole
+sign-off run in CI (`.ci/run` on a clean clone of commit 3de83aa, 8 cores, 2026-12-20) took 5,438 s
+of wall time and 33,197 CPU s, of which slicer_offset's 90 samples took about 12,000; it runs only
+the benches that a row uses (not txdrv, slicer, clkbuf and rx_front_ripple).
 
 ## Sign-off
 
@@ -104,7 +105,7 @@ On a fresh machine, from the repository's root:
 
 Each installs the Python packages it needs first (`make deps`, idempotent). `make lane` takes about
 35 minutes on one core; `make test` runs the lane at three corners side by side with the block
-benches, about 75 minutes on 8 cores (the benches' CPU times, under Results). While designing, one bench at one corner:
+benches, about 90 minutes on 8 cores (the CI run named under Results). While designing, one bench at one corner:
 `make sim-rx_front_ac CORNER=slow` (any [[bench]] of signoff/ashwire.toml).
 
 ## Where things are
