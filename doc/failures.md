@@ -453,7 +453,15 @@ the kit's models unless a bench is named; dates 2026-12-20.
   bits simulated for 264 checked, was 359: kept). Result: 4.6 CPU s a bit at typ on a loaded
   machine (lane bench, scratch run of commit fe3132c, 2026-12-20); the rest is device evaluation,
   which only fewer transistors or time points would cut (a lumped des2to8 or deskew would no
-  longer be the lane on transistors). Open, in signoff/pending.
+  longer be the lane on transistors). Open, in signoff/pending. The figures on the integrated
+  branch (new txdrv and rx_front) are 5.3/5.3/6.0 CPU s a bit typ/slow/fast (lane bench, 2026-12-20).
+- **The fast operating point failed at trims away from 0.** A scratch lane run at typ with trims
+  5/37 (the FL-6 check, commit fe3132c, 2026-12-20) found no operating point by source stepping alone
+  (gminsteps=0: "Timestep too small" at xlane.padrx); ngspice's default sequence then found it in
+  784 CPU s instead of about 15. Cause not found. Not mended: the lane runs at trims 32/0 today (bit
+  0 carries no mismatch), so its runs take the fast path; a lane at a trained non-zero trim may cost
+  13 CPU minutes more, and a lane that finds no operating point at all stops with an error.
+
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
 - **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
