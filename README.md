@@ -79,10 +79,10 @@ CPU time of each bench, one corner (user s; typ/slow/fast where three are given;
 with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 301/368/392); model
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset about 135 a sample, 30 samples
 a corner (typ, on a machine loaded about 7 deep); clkbuf_rx_mm about 41 a sample, 30 a corner;
-deskew 720 to 780 (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
+deskew 12 to 13 minutes a corner (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
 86/79/76; txdrv_dc 16/19/20, txdrv_rx 39/38/29 and txdrv_pwrup 87/86/74 (each five conditions);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
-slicer about 400 to 480 (its slow and fast runs for the crossings); logic 174 (no corners). The whole
+slicer 403 and 483 s of wall time at fast and slow on a loaded machine (its crossing runs; CPU not logged); logic 174 (no corners). The whole
 sign-off run in CI (`.ci/run` on a clean clone of commit 3de83aa, 8 cores, 2026-12-20) took 5,438 s
 of wall time and 33,197 CPU s, of which slicer_offset's 90 samples took about 12,000; it runs only
 the benches that a row uses (not txdrv, slicer, clkbuf and rx_front_ripple).
