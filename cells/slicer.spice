@@ -15,12 +15,14 @@
 * 2 % of its new value 1 ns later; after a change of t5, 5 ns later (scratch run, typ).
 *
 * Core: NMOS-input StrongARM (M0 tail switch, M1/M2 input pair, M3/M4 NMOS and M5/M6 PMOS
-* cross-coupled pairs, M7-M10 precharge). Its outputs sp/sn (both high in precharge; sp falls when
+* cross-coupled pairs, M7-M10 precharge, M11 equaliser). Its outputs sp/sn (both high in precharge; sp falls when
 * inp wins) drive a held output stage: q is pulled up by a PMOS on sp and down by an NMOS on
 * r = !sn, qb the mirror image, and a weak cross-coupled inverter pair keeps the state while sp and
 * sn are precharged. sp and sn each carry a dummy PMOS whose drain and source sit on the other
 * output, so the gate-drain capacitance they see does not depend on the last decision (without it
 * the threshold moved +-0.8 mV with the previous bit).
+* M11 ties xp to xn in precharge: at slow the precharge PMOS alone left 1.3 mV of xp - xn from the
+* last decision at the next sampling edge (scratch run, 2026-12-20; the figures below predate M11).
 *
 * Trim (why this way): a binary-weighted auxiliary input pair in parallel with M1/M2 on the same
 * tail, its gates at DC rails c +- dV around the inputs' own common mode. Its offset is
@@ -89,6 +91,7 @@ XM7  sp ck vdd vdd sg13_lv_pmos w=1u l=0.13u          ; precharge sp to vdd in <
 XM8  sn ck vdd vdd sg13_lv_pmos w=1u l=0.13u          ; precharge sn
 XM9  xp ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; precharge xp: no memory of the last decision on the integrating node
 XM10 xn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; precharge xn
+XM11 xp ck xn vdd sg13_lv_pmos w=0.5u l=0.13u         ; equalises xp and xn in precharge: at slow xp - xn kept 1.3 mV of the last decision
 
 * ---- held output: q up by sp, down by r = !sn; qb the mirror; weak keeper ----
 XIsn s sp vss vss sg13_lv_nmos w=0.3u l=0.13u         ; s = !sp, skewed high (weak NMOS): trips early as sp falls
