@@ -537,6 +537,66 @@ the kit's models unless a bench is named; dates 2026-12-20.
   probability lies between 0 and 1/2 passes or fails by chance. Open: neither the check nor the
   choice is changed; the bench's fixed seed passes.
 
+## slicer
+
+Figures from runs of 2026-12-20: the slicer bench through signoff (named), else scratch runs of
+ngspice on the cell with the kit's corner or mismatch sections.
+
+- **The offset trim was not monotonic under mismatch.** Found by the slicer_offset bench (signoff
+  sim signoff/ashwire.toml slicer_offset --corner typ --samples 30): the trimmed threshold after
+  calibration was 11.5 to 12.1 mV on three of 30 samples, against the specification's 10 mV (see
+  the slicer_offset bench section). Cause: the 6-bit trim switched binary-weighted auxiliary input
+  units (0.5 x 0.13 um, one finger of the main pair each) on and off, their gates onto rails c +-
+  10.9/43.6/87 mV. Each unit that turned on brought its own threshold mismatch, about 2.6 mV rms a
+  unit pair referred to the input, more than the 2.2 mV LSB it was to add: the 3 -> 4 carry stepped
+  11 to 14 mV on three samples, and codes -1 to -3 moved the threshold the wrong way on one; the
+  SAR then stopped beside the gap. Without mismatch the trim was linear, so the slicer bench never
+  saw it. Fix: one auxiliary pair, always on, its gates on two taps of one resistor string centred
+  on the input CM and chosen by two PMOS trees; every step is a string segment, all of one sign,
+  and the pair's mismatch is one code-independent offset that the calibration removes (the cell
+  header, "Trim").
+  Scratch scan of all 63 codes on one typ mismatch draw (the kit's mismatch sections, seed 1, the
+  cell alone, 500 MHz clock): every step positive, 0.88 to 2.92 mV; code 0 and -0 -8.24/-8.26 mV.
+  Seed 2: every step positive, 1.01 to 2.91 mV; code 0 and -0 -6.96/-6.99 mV. (The old trim's
+  carries stepped 11 to 14 mV.)
+- **A 4-finger always-on pair slowed small decisions at slow.** First cut of the fix: 4 fingers
+  (gm ratio 4/10, 5 mV string steps). A scratch run of the slicer bench's first two parts at slow
+  (ss, 1.14 V, 125 C): errors_small 5 of 10 at +-2 mV, 1 GHz. With the aux gates on ideal sources the -2 mV
+  decisions were still in transition 0.46 ns after the edge; with the pair off all ten were right.
+  Cause: the always-on pair draws 40 % of the main pair's current from xp/xn in common mode and
+  adds no signal, so xp/xn reach the latch's trip point with less differential voltage. Fix: 2
+  fingers (20 %) and gates that swing twice as far (+-160 mV at code 31; the trim stays linear):
+  t_cq_2mv 453 ps and errors_small 0 at slow (signoff sim signoff/ashwire.toml slicer --corner slow).
+- **xp - xn kept 1.3 mV of the last decision at slow.** Seen in the same runs, with the old trim as
+  well: at the sampling edge xp - xn was -1.3 mV after a 1 and +1.2 mV after a 0; with the aux
+  pair's lower front-end gain such history counts for more. Fix: M11, a 0.5 um PMOS from xp to xn,
+  on in precharge: 0.2 mV.
+- **The LSB window is 3.3 % wide.** LSB <= 2 mV with code 31 >= 60 mV leaves 1.935 to 2.0 mV for
+  the mean step at every corner. The first 2-finger cut (string s/c 1/80.75) read 1.950 mV, +-60.44
+  mV at typ in the slicer bench, and scratch scans put slow under 60 mV. The spread over corners,
+  1.8 %, is mostly the string centre's error against the CM (-2.9 mV at slow, +0.5 mV at fast: the
+  OTA's gain of about 22 against its mirror's unequal drain voltages), which lowers both the step
+  (s follows c) and the aux pair's gm. Fix for now: the bottom units 10.15 um instead of 10.28 um
+  (s/c 1/79.9 instead of 1/80.75, 1 % more gain), centring the corners: LSB 1.969/1.945/1.979
+  mV, code 31 at +-61.04/60.31/61.36 mV typ/slow/fast (signoff sim signoff/ashwire.toml slicer
+  --corner X). Open: a higher-gain OTA would take most of
+  the spread away.
+- **The bench reads the trim two edges after the operating point.** Its bisection starts each trial
+  from the operating point; the aux gates sit behind the trees and 96 fF, and reach their kicked
+  steady state only after some ns of clocking. Scratch scans that clock continuously (250 MHz, the
+  bench's rate) read 0.8 % more gain at typ (code 31: 60.92 mV against the bench's 60.44 mV, first
+  cut). The bench's readings meet the rows at every corner; the continuous reading of the final
+  cell was not run at fast (estimated from the first cut's ratio: LSB about 1.995 mV). Open: the
+  bench keeps its method.
+- **The ceil/floor split moves the aux gates' CM with t0 (open).** The all-code scan above shows a
+  step pattern that alternates with t0 and grows with the code: at m = 29..31 the steps are 2.85,
+  0.88, 2.92 mV (DNL -0.55..+0.50 LSB). Cause: for odd m the hi tap is half a step further out than
+  the lo tap (u(k+1) against l(k)), so the gates' CM sits s/2 = 5 mV above c, and the aux pair's gm
+  follows its CM: the odd codes carry about 1.7 % more trim (read from the scans' step pattern). Still monotonic (the
+  effect is bounded by 0.017 x 31 = 0.53 LSB), but it halves the smallest step. Fix, not made for
+  want of time to run the benches again: a string of half steps (c +- j s/2, j = 1..31) and two
+  32-leaf trees, hi = u(m) and lo = l(m), so the CM stays on c at every code (32 PMOS more).
+
 ## slicer_offset bench (benches/slicer_offset.py, benches/slicer_offset_top.sv)
 
 Seen in scratch runs of the bench on the typ, slow and fast headers that signoff writes for
