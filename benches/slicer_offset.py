@@ -476,9 +476,9 @@ class Sample:
         self.cpu = {}
         self.retries = 0
 
-    def run(self, name, deck, minutes=10):
+    def run(self, name, deck):
         try:
-            log, cpu = spice.run(deck, self.folder, f"slicer_offset_{name}", minutes=minutes)
+            log, cpu = spice.run(deck, self.folder, f"slicer_offset_{name}")
         except spice.SimError as error:
             # one retry with gear integration when the time step collapsed (typ sample 23 of the
             # first 30-sample run, at a trim change in the calibration run; any small change of
@@ -487,7 +487,7 @@ class Sample:
                 raise
             self.retries += 1
             log, cpu = spice.run(deck.replace(".option xtrtol=7\n", ".option xtrtol=7 method=gear\n"),
-                                 self.folder, f"slicer_offset_{name}_gear", minutes=minutes)
+                                 self.folder, f"slicer_offset_{name}_gear")
         self.cpu[name] = cpu
         got = parse(log)
         if name != "dc":
@@ -507,7 +507,7 @@ def main():
         smp = Sample()
         vdd, folder, r = smp.vdd, smp.folder, smp.r
         seed = os.environ.get("SIGNOFF_SEED", "none")
-        smp.run("dc", netlist(smp.header, smp.cells) + dc_control(), minutes=5)
+        smp.run("dc", netlist(smp.header, smp.cells) + dc_control())
         if not all(k in r for k in ("d0", "zt", "vcm")):
             raise BenchError(f"the dc run printed no d0, zt or vcm; log {folder / 'slicer_offset_dc.log'}")
         fixed = (vdd, r["d0"], r["zt"], r["vcm"])

@@ -53,12 +53,12 @@ def _wrdata(path, ncols):
     return data
 
 
-def _sim(lane, body, name, minutes=20):
+def _sim(lane, body, name):
     """One ngspice run of `body` under the corner's header and cells, in the lane's run folder;
     returns its log text (the deck's echo lines) and adds its CPU time to the lane's."""
     deck = "\n".join([f"* ashwire model: {name} at {lane.corner}", f'.include "{lane.header}"',
                       f'.include "{lane.netlist}"', body, ".end", ""])
-    text, cpu = spice.run(deck, lane.folder, name, minutes)
+    text, cpu = spice.run(deck, lane.folder, name)
     lane.cpu += cpu
     lane.log(f"{name}: ngspice {cpu:.1f} CPU s")
     return text

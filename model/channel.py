@@ -581,7 +581,7 @@ def run_ladder(ladder_path=LADDER_PATH):
         deck = _check_deck(os.path.abspath(ladder_path), workdir)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=1800)
+                              capture_output=True, text=True)
         if proc.returncode != 0:
             raise RuntimeError(f"ngspice exited {proc.returncode}:\n{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
         for word in ("Error", "error:", "singular"):

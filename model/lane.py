@@ -142,11 +142,11 @@ class Lane:
         self.log_lines.append(text)
         print(f"# {text}", flush=True)
 
-    def sim(self, body, name, minutes=60):
+    def sim(self, body, name):
         deck = "\n".join([f"* ashwire lane script: {name} at {self.corner}",
                           f'.include "{self.header}"', f'.include "{self.netlist}"', body, ".end", ""])
         start = time.time()
-        text, cpu = spice.run(deck, self.folder, name, minutes)
+        text, cpu = spice.run(deck, self.folder, name)
         self.cpu += cpu
         self.log(f"{name}: ngspice {cpu:.1f} CPU s ({time.time() - start:.0f} s)")
         return spice.read_raw(self.folder / f"{name}.raw"), cpu
@@ -260,7 +260,7 @@ class Lane:
         probes = sorted(set(LANE_PROBES.values()) | {f"v(q{i})" for i in range(8)} | {f"i(vdd_{s})" for s in supplies})
         body += [LANE_TRAN_OPTIONS, *held, ".control", "set filetype=binary", "save " + " ".join(probes),
                  f"tran 5p {t_end:.4e} 0 {TMAX}", "rusage all", "write lane.raw", ".endc"]
-        raw, cpu = self.sim("\n".join(body), "lane", minutes=100)
+        raw, cpu = self.sim("\n".join(body), "lane")
         self.lane_cpu, self.sim_bits = op_cpu + cpu, int((t_end - T_FIRST) / UI)
         self.log(f"lane: codes {self.code_e}/{self.code_o}, trims {self.trim_e}/{self.trim_o} (e/o); {self.sim_bits} bits "
                  f"simulated, {CHECK_WORDS} words checked from {self.check_start * 1e9:.1f} ns; operating point (Sparse) "

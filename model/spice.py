@@ -42,10 +42,12 @@ _FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"^Too (few|many) parameters for subcircuit", re.M)
 
 
-def run(deck_text, folder, name, minutes=60):
+def run(deck_text, folder, name):
     """Write folder/name.sp, run ngspice -b on it there, and return (log text, CPU seconds).
 
-    Raises SimError on a time-out, a non-zero exit or an error line in the log.
+    Raises SimError on a non-zero exit or an error line in the log. No wall-clock limit: a deck's
+    length is its own (a fixed analysis), and a run that hangs is stopped by signoff's time-out of
+    the bench, which fails it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -53,11 +55,7 @@ def run(deck_text, folder, name, minutes=60):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice on {deck} took over {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     log.write_text(text)

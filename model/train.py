@@ -240,7 +240,6 @@ def parse_harness(text):
 
 
 HARNESS_SEED = 1           # the stand-in's clock and divider phases and the TX start offset
-HARNESS_MINUTES = 10
 
 
 def _children_cpu():
@@ -260,16 +259,15 @@ def harness(lane, folder):
     shutil.rmtree(out, ignore_errors=True)              # built afresh in every run: no cache
     trace, cal = out / "deskew_trace.csv", out / "cal_trace.csv"
     before = _children_cpu()
-    try:
-        built = subprocess.run(["make", "-s", "train-harness", f"OUT={out}", "VERILATOR_JOBS=1"], cwd=root,
-                               capture_output=True, text=True, timeout=HARNESS_MINUTES * 60)
-        if built.returncode != 0:
-            raise spice.SimError(f"the training harness did not build: {(built.stdout + built.stderr)[-600:]}")
-        cmd = [str(out / "obj" / "Vlink_tb"), f"+lane_dir={folder}", f"+seed={HARNESS_SEED}", f"+trace={trace}",
-               f"+cal_trace={cal}", "+verilator+quiet"]
-        done = subprocess.run(cmd, cwd=root, capture_output=True, text=True, timeout=HARNESS_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise spice.SimError(f"the training harness took over {HARNESS_MINUTES} minutes") from None
+    # No wall-clock limit: the harness stops itself after a fixed count of words (link_tb's
+    # run_limit_words, a $fatal), and signoff's time-out of the bench fails a run that hangs.
+    built = subprocess.run(["make", "-s", "train-harness", f"OUT={out}", "VERILATOR_JOBS=1"], cwd=root,
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise spice.SimError(f"the training harness did not build: {(built.stdout + built.stderr)[-600:]}")
+    cmd = [str(out / "obj" / "Vlink_tb"), f"+lane_dir={folder}", f"+seed={HARNESS_SEED}", f"+trace={trace}",
+           f"+cal_trace={cal}", "+verilator+quiet"]
+    done = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
     cpu = _children_cpu() - before
     (out / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
