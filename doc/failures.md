@@ -462,6 +462,15 @@ the kit's models unless a bench is named; dates 2026-12-20.
   0 carries no mismatch), so its runs take the fast path; a lane at a trained non-zero trim may cost
   13 CPU minutes more, and a lane that finds no operating point at all stops with an error.
 
+- **Wall-clock limits failed runs on a loaded machine.** The lane's training harness (Verilator
+  build and run) had a 10-minute limit, and every ngspice run of the model, the lane and the
+  slicer_offset bench one of 5 to 100 minutes. With about 20 processes on 8 cores the three lane
+  runs of 2026-12-20 (19:17 UTC, `signoff sim signoff/ashwire.toml lane --corner X`) stopped at
+  "the training harness took over 10 minutes" while it was still compiling. Cause: a limit in
+  seconds depends on the machine's load, not on the design. Fix: no wall-clock limits in the
+  project's scripts; link_tb stops itself after a fixed count of words, each deck has a fixed
+  analysis length, and signoff's own time-out of a bench fails a run that hangs.
+
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
 - **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
