@@ -34,10 +34,17 @@
 * Start-up. Two replica detectors on the loop, each a copy of a loop device against a fraction of the
 * loop's P current: st (MR1 replica at x vs 0.5 I) pulls vcp down through MK3 while the loop current is
 * low; st2 (MR3 replica at ra vs 0.7 I) charges the compensation capacitor through MS1 until ra can
-* carry the current. su stays high about 10 ns after st falls and ties each output bias node to its
-* twin in the loop (vbpo-vbp, vcpo-vcp, vcno and vcnp to vcnr), so they start near their level.
+* carry the current. The P output biases are tied to their loop twins (vbpo-vbp, vcpo-vcp) only while
+* the kick is on (stk): held longer, the output diode and its 0.3 pF hung on the loop's fast vbp/vcp
+* nodes and their release rang the loop (x 10 % high at 20 ns). su stays high about 10 ns after st
+* falls and ties vcno and vcnp to vcnr, so they start near their level. su2 stays high about 20 ns
+* after st falls and, while high, joins a second booster B1x (4 units, biased from vbp only while
+* su2) to vcno: B1 alone (2 units on 0.34 pF) takes about 12 ns a time constant to bring vcno the
+* last 10 to 50 mV after the ties release, and the sink, in triode at Vds = nk, moves about 1.5 %
+* a mV of nk. With B1x the N loop is three times faster until su2 falls; B1 then holds it alone.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
-* fraction), the kicks and ties are off, and no start-up device carries current.
+* fraction), the kicks and ties are off, B1x and its bias switch draw no current, and no start-up
+* device carries current.
 *
 * Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
 * 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
@@ -118,14 +125,24 @@ XRsd stkb stld vss rppd w=0.5u l=200u                ; 104 kOhm with Csd: su fal
 XCsd stld vss cap_cmim w=8u l=8u                     ; 96 fF
 Xsl2 stld su vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl3 su sub vdd vss txdrv_inv wn=0.5u wp=1u
-XT1n vbp su vbpo vss sg13_lv_nmos w=1u l=0.13u       ; ties while su: vbpo to vbp
-XT1p vbp sub vbpo vdd sg13_lv_pmos w=1u l=0.13u
-XT2n vcp su vcpo vss sg13_lv_nmos w=1u l=0.13u       ; vcpo to vcp
-XT2p vcp sub vcpo vdd sg13_lv_pmos w=1u l=0.13u
+XT1n vbp stk vbpo vss sg13_lv_nmos w=1u l=0.13u      ; ties while the kick is on (stk): vbpo to vbp
+XT1p vbp stkb vbpo vdd sg13_lv_pmos w=1u l=0.13u
+XT2n vcp stk vcpo vss sg13_lv_nmos w=1u l=0.13u      ; vcpo to vcp
+XT2p vcp stkb vcpo vdd sg13_lv_pmos w=1u l=0.13u
 XT3n vcnr su vcno vss sg13_lv_nmos w=1u l=0.13u      ; vcno to vcnr
 XT3p vcnr sub vcno vdd sg13_lv_pmos w=1u l=0.13u
 XT4n vcnr su vcnp vss sg13_lv_nmos w=1u l=0.13u      ; vcnp to vcnr
 XT4p vcnr sub vcnp vdd sg13_lv_pmos w=1u l=0.13u
+XRsd2 stkb stld2 vss rppd w=0.5u l=400u              ; 208 kOhm with Csd2: su2 falls about 20 ns after st (10 ns after su)
+XCsd2 stld2 vss cap_cmim w=8u l=8u                   ; 96 fF
+Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
+Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
+XB1x nk vcnx vbpx vdd vss txdrv_boost n=4            ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
+XT5n vcnx su2 vcno vss sg13_lv_nmos w=0.5u l=0.13u   ; joins B1x to vcno while su2; small, so its opening leaves no visible step on vcno
+XT5p vcnx su2b vcno vdd sg13_lv_pmos w=0.5u l=0.13u
+XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
+XT6p vbp su2b vbpx vdd sg13_lv_pmos w=0.5u l=0.13u
+XT6u vbpx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; B1x's bias at vdd once su2 falls: B1x draws no current in mission mode
 * ---- N reference: a loop P copy into MNd through a regulated cascode (B2 holds nkr at the booster level)
 XMRP3 r3k vbp vdd vdd sg13_lv_pmos w=5u l=0.5u       ; loop P unit, 25 uA
 XMRP3C vbn vcp r3k vdd sg13_lv_pmos w=5u l=0.5u      ; its cascode
