@@ -137,7 +137,9 @@ XRsd2 stkb stld2 vss rppd w=0.5u l=400u              ; 208 kOhm with Csd2: su2 f
 XCsd2 stld2 vss cap_cmim w=8u l=8u                   ; 96 fF
 Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
-XB1x nk vcnx vbpx vdd vss txdrv_boost n=4            ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
+XT7n nk su2 nkx vss sg13_lv_nmos w=0.5u l=0.13u      ; B1x sees nk only while su2: its gates do not load nk (pad's |Z|) in mission mode
+XT7p nk su2b nkx vdd sg13_lv_pmos w=0.5u l=0.13u
+XB1x nkx vcnx vbpx vdd vss txdrv_boost n=4           ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
 XT5n vcnx su2 vcno vss sg13_lv_nmos w=0.5u l=0.13u   ; joins B1x to vcno while su2; small, so its opening leaves no visible step on vcno
 XT5p vcnx su2b vcno vdd sg13_lv_pmos w=0.5u l=0.13u
 XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
