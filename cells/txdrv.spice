@@ -35,13 +35,15 @@
 * loop's P current: st (MR1 replica at x vs 0.5 I) pulls vcp down through MK3 while the loop current is
 * low; st2 (MR3 replica at ra vs 0.7 I) charges the compensation capacitor through MS1 until ra can
 * carry the current. The P output biases are tied to their loop twins (vbpo-vbp, vcpo-vcp) only while
-* the kick is on (stk): held longer, the output diode and its 0.3 pF hung on the loop's fast vbp/vcp
-* nodes and their release rang the loop (x 10 % high at 20 ns). su stays high about 10 ns after st
-* falls and ties vcno and vcnp to vcnr, so they start near their level. su2 stays high about 20 ns
-* after st falls and, while high, joins a second booster B1x (4 units, biased from vbp only while
-* su2) to vcno: B1 alone (2 units on 0.34 pF) takes about 12 ns a time constant to bring vcno the
-* last 10 to 50 mV after the ties release, and the sink, in triode at Vds = nk, moves about 1.5 %
-* a mV of nk. With B1x the N loop is three times faster until su2 falls; B1 then holds it alone.
+* the kick is on (stk): held longer, the output diode with its capacitors and MPS's gate hung on the
+* loop's fast vbp/vcp nodes, and their release at about 15 ns rang the loop (x 10 % high at 20 ns,
+* tt, 125 C, 1.26 V, scratch run). su stays high about 10 ns after st falls and ties vcno and vcnp to
+* vcnr, so they start near their level. su2 stays high about 20 ns after st falls and, while high,
+* joins a second booster B1x (4 units, its input, output and bias each through a switch) to nk and
+* vcno: B1 alone (2 units on 0.34 pF) took about 12 ns a time constant to bring vcno the last 70 to
+* 90 mV after the ties released (scratch runs at 125 C), and the sink, at Vds = nk = 40 to 83 mV,
+* follows nk closely (about 1.4 % a mV if its current is taken as proportional to Vds). With B1x the
+* N loop is about three times faster until su2 falls; then B1 holds vcno alone.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
 * fraction), the kicks and ties are off, B1x and its bias switch draw no current, and no start-up
 * device carries current.
@@ -140,8 +142,8 @@ Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
 XT7n nk su2 nkx vss sg13_lv_nmos w=0.5u l=0.13u      ; B1x sees nk only while su2: its gates do not load nk (pad's |Z|) in mission mode
 XT7p nk su2b nkx vdd sg13_lv_pmos w=0.5u l=0.13u
 XB1x nkx vcnx vbpx vdd vss txdrv_boost n=4           ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
-XT5n vcnx su2 vcno vss sg13_lv_nmos w=0.5u l=0.13u   ; joins B1x to vcno while su2; small, so its opening leaves no visible step on vcno
-XT5p vcnx su2b vcno vdd sg13_lv_pmos w=0.5u l=0.13u
+XT5n vcnx su2 vcno vss sg13_lv_nmos w=1u l=0.13u     ; joins B1x to vcno while su2; NMOS only: off at Vgs = -vcno once vcnx is at vdd
+XT5u vcnx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; vcnx to vdd once su2 falls: a transmission gate here, vcnx near vss, took 0.02 % off the N current at ff, 125 C
 XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
 XT6p vbp su2b vbpx vdd sg13_lv_pmos w=0.5u l=0.13u
 XT6u vbpx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; B1x's bias at vdd once su2 falls: B1x draws no current in mission mode
