@@ -94,6 +94,18 @@ XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm: sets the 
 XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA from the loop's P bias
 .ends
 
+* Switched booster: the booster cell with one more device, MD, which grounds the follower's output lf
+* while off = 1, so the common source is off hard whatever its output and input do (its bias is cut
+* outside). Used only for the start-up booster B1x; while on (off = 0) it is the booster cell.
+.subckt txdrv_boost_sw in out vbp off vdd vss n=1
+XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; as txdrv_boost
+XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}
+XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}
+XRB bs vss vss rppd w=0.5u l=18u m={n}
+XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}
+XMD lf off vss vss sg13_lv_nmos w=0.3u l=0.13u m={n}        ; off: lf to vss, MB cut (lf floated up at ss, 125 C and MB drew 40 uA)
+.ends
+
 .subckt txdrv din idle pad vdd vss
 * ---- reference loop: I = Vgs(MR1)/RR = 25 uA. MR1 senses x, MR3 inverts, the P diode and MR2 close it.
 XMR1 ra x vss vss sg13_lv_nmos w=0.8u l=0.5u         ; 30 uA/um: Vgs/RR stays within 2 % over the corners
@@ -141,7 +153,7 @@ Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
 XT7n nk su2 nkx vss sg13_lv_nmos w=0.5u l=0.13u      ; B1x sees nk only while su2: its gates do not load nk (pad's |Z|) in mission mode
 XT7p nk su2b nkx vdd sg13_lv_pmos w=0.5u l=0.13u
-XB1x nkx vcnx vbpx vdd vss txdrv_boost n=4           ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
+XB1x nkx vcnx vbpx su2b vdd vss txdrv_boost_sw n=4  ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
 XT5n vcnx su2 vcno vss sg13_lv_nmos w=1u l=0.13u     ; joins B1x to vcno while su2; NMOS only: off at Vgs = -vcno once vcnx is at vdd
 XT5u vcnx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; vcnx to vdd once su2 falls: a transmission gate here, vcnx near vss, took 0.02 % off the N current at ff, 125 C
 XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
