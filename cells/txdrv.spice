@@ -38,15 +38,17 @@
 * the kick is on (stk): held longer, the output diode with its capacitors and MPS's gate hung on the
 * loop's fast vbp/vcp nodes, and their release at about 15 ns rang the loop (x 10 % high at 20 ns,
 * tt, 125 C, 1.26 V, scratch run). su stays high about 10 ns after st falls and ties vcno and vcnp to
-* vcnr, so they start near their level. su2 stays high about 20 ns after st falls and, while high,
-* joins a second booster B1x (4 units, its input, output and bias each through a switch) to nk and
-* vcno: B1 alone (2 units on 0.34 pF) took about 12 ns a time constant to bring vcno the last 70 to
+* vcnr, so they start near their level. su2 stays high for twice su's delay after st falls and,
+* while high, joins a second booster B1x to nk and vcno (4 units of a switched copy of the booster
+* cell; input and output through switches, bias from vbp only while su2, follower grounded once su2
+* falls): B1 alone (2 units on 0.34 pF) took about 12 ns a time constant to bring vcno the last 70 to
 * 90 mV after the ties released (scratch runs at 125 C), and the sink, at Vds = nk = 40 to 83 mV,
 * follows nk closely (about 1.4 % a mV if its current is taken as proportional to Vds). With B1x the
 * N loop is about three times faster until su2 falls; then B1 holds vcno alone.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
-* fraction), the kicks and ties are off, B1x and its bias switch draw no current, and no start-up
-* device carries current.
+* fraction), the kicks and ties are off, B1x is cut from nk and vcno with its bias at vdd and its
+* follower grounded, and no start-up device carries current (supply and both currents as before the
+* start-up booster to 0.03 % at tt 27 C, ss and ff at -40 and 125 C, scratch DC runs).
 *
 * Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
 * 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
@@ -59,11 +61,13 @@
 *                                   at every other at case
 *   txdrv (50 Ohm + 150 fF)         90 % settling 108/131/92 ps; din to zero crossing 76/89/65 ps;
 *                                   supply 803/752/877 uW; PRBS7 pattern imbalance 2.3/0.3/5.3 %
-*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 26.2/31.1/24.4 ns, hot up to 34.4 ns
-*                                   (ff 1.14 V) (row limit 30 ns missed at slow and hot); 99 % 51/63/44 ns
+*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 19.15/25.77/10.15 ns, at most 26.07 ns at
+*                                   every at case (ff, 125 C, 1.14 V); 99 % 32/41/28 ns
 * Crossings (txdrv_dc, passives swapped by hand in the slow and fast run.sp): ss with res/cap bcs
 * gives +293/-296 uA, |Z| 1.46 kOhm and 5.2 % over the pad range; ff with res/cap wcs +159/-157 uA,
 * 1.9 %: I = Vgs(MR1)/RR follows the resistor corner, it does not track the MOS corner.
+* Crossings of txdrv_pwrup (the slow and fast run.sp with passives swapped, ngspice -b, 2026-12-20):
+* ss with bcs 33.3 ns (at +45 % current), ff with wcs 18.7 ns.
 *
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
@@ -147,7 +151,7 @@ XT3n vcnr su vcno vss sg13_lv_nmos w=1u l=0.13u      ; vcno to vcnr
 XT3p vcnr sub vcno vdd sg13_lv_pmos w=1u l=0.13u
 XT4n vcnr su vcnp vss sg13_lv_nmos w=1u l=0.13u      ; vcnp to vcnr
 XT4p vcnr sub vcnp vdd sg13_lv_pmos w=1u l=0.13u
-XRsd2 stkb stld2 vss rppd w=0.5u l=400u              ; 208 kOhm with Csd2: su2 falls about 20 ns after st (10 ns after su)
+XRsd2 stkb stld2 vss rppd w=0.5u l=400u              ; 208 kOhm with Csd2, twice Rsd: su2 falls about twice as long after st as su
 XCsd2 stld2 vss cap_cmim w=8u l=8u                   ; 96 fF
 Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u

@@ -139,6 +139,32 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   res/cap bcs gives +293/-296 uA (+45 %), |Z| 1.46 kOhm and 5.2 % over the pad range; ff with wcs
   +159/-157 uA (txdrv_dc run.sp with the passives swapped, 2026-12-20). Reported, not mended.
 
+- txdrv start-up, attempt 3 (signoff/pending txdrv_startup, txdrv_startup_range; doc/attempts):
+  the ties of the P output biases to vbp and vcp held the output P diode, its 0.3 pF and MPS's gate on
+  the loop's fast nodes until su fell, and the release rang the loop (x 10 % high 5 ns later, tt,
+  125 C, 1.26 V); the tied vcno/vcnr/vcnp node sat about 90 mV below its level, and B1 (2 units on
+  0.34 pF, time constant about 12 ns) brought vcno up only slowly, while the sink at Vds = nk follows
+  nk closely. Scratch runs of the power-up deck, reading both instances' bias nodes. Without the P ties
+  the N half met 90 % at 6 ns but the P output diode, alone, took 43 ns. Fix: the P ties hold only
+  while the kick is on (stk); a start-up booster B1x (4 units, input, output and bias switched) joins
+  B1 until su2, about 20 ns after the kick ends, and is unbiased and disconnected in mission mode.
+  90 % after 19.15 / 25.77 / 10.15 ns typ / slow / fast, at most 26.07 ns at the at cases (ff, 125 C,
+  1.14 V) (`signoff sim signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-20); the DC, into-
+  rx_front and pattern figures are those of the cell before the change to 0.03 % (same runs of
+  txdrv_dc, txdrv_rx, txdrv against runs of the earlier cell). Open: with the passives crossed, ss
+  with bcs gives 33.25 ns (its current 45 % high, txdrv-crossing); ff with wcs 18.65 ns.
+- txdrv start-up booster B1x, first cut: its output joined vcno through a transmission gate, with
+  B1x's side near vss when off; at ff, 125 C that gate's off leakage moved vcno and took 0.02 % off
+  the N current (imbalance into rx_front 2.858 to 2.880 %, `signoff sim ... txdrv_rx --corner fast`
+  against the same run of the cell before the change, 2026-12-20). Second cut: an NMOS-only switch
+  with B1x's side pulled to vdd when off, so the switch is off at Vgs = -vcno. At slow the txdrv
+  bench then drew 801 uW instead of 752 uW: B1x's follower output lf floated up at ss, 125 C and its
+  common source drew about 40 uA from the pull-up (`signoff sim ... txdrv --corner slow`). Fix: B1x
+  is a switched copy of the booster cell whose follower output is grounded when off; supply and both
+  currents equal those of the cell before the start-up booster to 0.03 % (scratch DC runs at tt 27 C,
+  ss and ff at -40 and 125 C). Lesson: the DC rows do not read the supply current; the txdrv bench's
+  power figure did.
+
 ## rx_front
 
 - **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1
