@@ -34,10 +34,21 @@
 * Start-up. Two replica detectors on the loop, each a copy of a loop device against a fraction of the
 * loop's P current: st (MR1 replica at x vs 0.5 I) pulls vcp down through MK3 while the loop current is
 * low; st2 (MR3 replica at ra vs 0.7 I) charges the compensation capacitor through MS1 until ra can
-* carry the current. su stays high about 10 ns after st falls and ties each output bias node to its
-* twin in the loop (vbpo-vbp, vcpo-vcp, vcno and vcnp to vcnr), so they start near their level.
+* carry the current. The P output biases are tied to their loop twins (vbpo-vbp, vcpo-vcp) only while
+* the kick is on (stk): held longer, the output diode with its capacitors and MPS's gate hung on the
+* loop's fast vbp/vcp nodes, and their release at about 15 ns rang the loop (x 10 % high at 20 ns,
+* tt, 125 C, 1.26 V, scratch run). su stays high about 10 ns after st falls and ties vcno and vcnp to
+* vcnr, so they start near their level. su2 stays high for twice su's delay after st falls and,
+* while high, joins a second booster B1x to nk and vcno (4 units of a switched copy of the booster
+* cell; input and output through switches, bias from vbp only while su2, follower grounded once su2
+* falls): B1 alone (2 units on 0.34 pF) took about 12 ns a time constant to bring vcno the last 70 to
+* 90 mV after the ties released (scratch runs at 125 C), and the sink, at Vds = nk = 40 to 83 mV,
+* follows nk closely (about 1.4 % a mV if its current is taken as proportional to Vds). With B1x the
+* N loop is about three times faster until su2 falls; then B1 holds vcno alone.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
-* fraction), the kicks and ties are off, and no start-up device carries current.
+* fraction), the kicks and ties are off, B1x is cut from nk and vcno with its bias at vdd and its
+* follower grounded, and no start-up device carries current (supply and both currents as before the
+* start-up booster to 0.03 % at tt 27 C, ss and ff at -40 and 125 C, scratch DC runs).
 *
 * Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
 * 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
@@ -50,11 +61,13 @@
 *                                   at every other at case
 *   txdrv (50 Ohm + 150 fF)         90 % settling 108/131/92 ps; din to zero crossing 76/89/65 ps;
 *                                   supply 803/752/877 uW; PRBS7 pattern imbalance 2.3/0.3/5.3 %
-*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 26.2/31.1/24.4 ns, hot up to 34.4 ns
-*                                   (ff 1.14 V) (row limit 30 ns missed at slow and hot); 99 % 51/63/44 ns
+*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 19.15/25.77/10.15 ns, at most 26.07 ns at
+*                                   every at case (ff, 125 C, 1.14 V); 99 % 32/41/28 ns
 * Crossings (txdrv_dc, passives swapped by hand in the slow and fast run.sp): ss with res/cap bcs
 * gives +293/-296 uA, |Z| 1.46 kOhm and 5.2 % over the pad range; ff with res/cap wcs +159/-157 uA,
 * 1.9 %: I = Vgs(MR1)/RR follows the resistor corner, it does not track the MOS corner.
+* Crossings of txdrv_pwrup (the slow and fast run.sp with passives swapped, ngspice -b, 2026-12-20):
+* ss with bcs 33.3 ns (at +45 % current), ff with wcs 18.7 ns.
 *
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
@@ -83,6 +96,18 @@ XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lift
 XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source, gain about 20 with its load
 XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm: sets the level (I*RB about 0.06 V; nk 0.04-0.083 V): MNC saturated at pad 0.23 V
 XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA from the loop's P bias
+.ends
+
+* Switched booster: the booster cell with one more device, MD, which grounds the follower's output lf
+* while off = 1, so the common source is off hard whatever its output and input do (its bias is cut
+* outside). Used only for the start-up booster B1x; while on (off = 0) it is the booster cell.
+.subckt txdrv_boost_sw in out vbp off vdd vss n=1
+XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; as txdrv_boost
+XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}
+XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}
+XRB bs vss vss rppd w=0.5u l=18u m={n}
+XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}
+XMD lf off vss vss sg13_lv_nmos w=0.3u l=0.13u m={n}        ; off: lf to vss, MB cut (lf floated up at ss, 125 C and MB drew 40 uA)
 .ends
 
 .subckt txdrv din idle pad vdd vss
@@ -118,14 +143,26 @@ XRsd stkb stld vss rppd w=0.5u l=200u                ; 104 kOhm with Csd: su fal
 XCsd stld vss cap_cmim w=8u l=8u                     ; 96 fF
 Xsl2 stld su vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl3 su sub vdd vss txdrv_inv wn=0.5u wp=1u
-XT1n vbp su vbpo vss sg13_lv_nmos w=1u l=0.13u       ; ties while su: vbpo to vbp
-XT1p vbp sub vbpo vdd sg13_lv_pmos w=1u l=0.13u
-XT2n vcp su vcpo vss sg13_lv_nmos w=1u l=0.13u       ; vcpo to vcp
-XT2p vcp sub vcpo vdd sg13_lv_pmos w=1u l=0.13u
+XT1n vbp stk vbpo vss sg13_lv_nmos w=1u l=0.13u      ; ties while the kick is on (stk): vbpo to vbp
+XT1p vbp stkb vbpo vdd sg13_lv_pmos w=1u l=0.13u
+XT2n vcp stk vcpo vss sg13_lv_nmos w=1u l=0.13u      ; vcpo to vcp
+XT2p vcp stkb vcpo vdd sg13_lv_pmos w=1u l=0.13u
 XT3n vcnr su vcno vss sg13_lv_nmos w=1u l=0.13u      ; vcno to vcnr
 XT3p vcnr sub vcno vdd sg13_lv_pmos w=1u l=0.13u
 XT4n vcnr su vcnp vss sg13_lv_nmos w=1u l=0.13u      ; vcnp to vcnr
 XT4p vcnr sub vcnp vdd sg13_lv_pmos w=1u l=0.13u
+XRsd2 stkb stld2 vss rppd w=0.5u l=400u              ; 208 kOhm with Csd2, twice Rsd: su2 falls about twice as long after st as su
+XCsd2 stld2 vss cap_cmim w=8u l=8u                   ; 96 fF
+Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
+Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
+XT7n nk su2 nkx vss sg13_lv_nmos w=0.5u l=0.13u      ; B1x sees nk only while su2: its gates do not load nk (pad's |Z|) in mission mode
+XT7p nk su2b nkx vdd sg13_lv_pmos w=0.5u l=0.13u
+XB1x nkx vcnx vbpx su2b vdd vss txdrv_boost_sw n=4  ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
+XT5n vcnx su2 vcno vss sg13_lv_nmos w=1u l=0.13u     ; joins B1x to vcno while su2; NMOS only: off at Vgs = -vcno once vcnx is at vdd
+XT5u vcnx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; vcnx to vdd once su2 falls: a transmission gate here, vcnx near vss, took 0.02 % off the N current at ff, 125 C
+XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
+XT6p vbp su2b vbpx vdd sg13_lv_pmos w=0.5u l=0.13u
+XT6u vbpx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; B1x's bias at vdd once su2 falls: B1x draws no current in mission mode
 * ---- N reference: a loop P copy into MNd through a regulated cascode (B2 holds nkr at the booster level)
 XMRP3 r3k vbp vdd vdd sg13_lv_pmos w=5u l=0.5u       ; loop P unit, 25 uA
 XMRP3C vbn vcp r3k vdd sg13_lv_pmos w=5u l=0.5u      ; its cascode
