@@ -80,7 +80,7 @@ with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 30
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset about 135 a sample, 30 samples
 a corner (typ, on a machine loaded about 7 deep); clkbuf_rx_mm about 41 a sample, 30 a corner;
 deskew 12 to 13 minutes a corner (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
-86/79/76; txdrv_dc 16/19/20, txdrv_rx 39/38/29 and txdrv_pwrup 87/86/74 (each five conditions);
+87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
 slicer 403 and 483 s of wall time at fast and slow on a loaded machine (its crossing runs; CPU not logged); logic 174 (no corners). The whole
 sign-off run in CI (`.ci/run` on a clean clone of commit 3de83aa, 8 cores, 2026-12-20) took 5,438 s
