@@ -76,23 +76,41 @@ package ashwire_pkg;
   } st_t;
 
   // ---- deskew: the state of one line's window tracking (window_track), relative codes ----
+  // A line's errors at a swept code: the PRBS7 checker's error count over the step's counted
+  // words (64 decisions of the line; one wrong decision gives up to three errors), saturating at
+  // 31, the mean count at an error probability of about 0.35 (win_code compares such counts).
+  localparam int unsigned SweepErrW = 5;
+  localparam logic [SweepErrW-1:0] SweepErrMax = '1;
+
   typedef struct packed {
     logic       in_run;      // a passing run is open
     logic       qual;        // it has reached the narrowest width
     logic [6:0] run_a;       // its first code
+    logic [SweepErrW-1:0] ecnt;  // error count of the latest failing code (before run_a in a run)
     logic       have_last;   // a qualifying run has ended
     logic [6:0] last_end;    // its last code
     logic       pend;        // a complete window waits for the end of its following region
     logic [6:0] pb;          // its last code
     logic [7:0] pc2;         // its doubled centre
+    logic       pup;         // its code is the upper of two middle codes (win_code)
     logic [7:0] pmlo2;       // the doubled middle of the failing region before it
     logic       fv;          // the latest finished window: valid
     logic [7:0] fc2;         //   doubled centre
+    logic       fup;         //   the upper of two middle codes
     logic [7:0] fmlo2;       //   doubled middles of the failing regions before and after it
     logic [7:0] fmhi2;
     logic       hv;          // re-centre: the complete window holding the trained code, valid
-    logic [6:0] hc;          //   its centre
+    logic [6:0] hc;          //   its code (win_code)
   } line_st_t;
+
+  // The code of a window [a, b] from its doubled centre c2 = a + b: the centre itself when the
+  // window holds an odd number of codes; with an even number, of the two middle codes the one
+  // towards the window's more open edge: the upper one (up) when the failing code after b had
+  // fewer errors than the failing code before a (its error probability is lower, so the eye's
+  // edge lies further out on that side), else the lower one (also on equal counts).
+  function automatic logic [6:0] win_code(input logic [7:0] c2, input logic up);
+    return c2[7:1] + {6'd0, c2[0] & up};
+  endfunction
 
   // ---- a per-bit register access, APB clock to RX word clock (reqack_cdc); 16-bit answer ----
   localparam logic [1:0] BrCodes  = 2'd0;   // CODES: [6:0] e, [14:8] o

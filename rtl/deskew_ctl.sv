@@ -1,25 +1,29 @@
-// deskew_ctl: the per-bit part of the deskew training of one RX bit: error flags and targets.
+// deskew_ctl: the per-bit part of the deskew training of one RX bit: error counts and targets.
 //
 // Function: during a sweep (sequenced by train_seq for all 16 bits at once) each slicer's
 //   decisions (slicer_e's are q0, q2, q4, q6 of des2to8's word, slicer_o's q1, q3, q5, q7) are
-//   checked by their own self-synchronising PRBS7 checker; a line's error flag says whether the
-//   counted words of the step held an error (the code fails that line). The flags go to the
-//   shared deskew_engine at each step end, which finds the windows and makes the choice.
+//   checked by their own self-synchronising PRBS7 checker; a line's error count sums the checker's
+//   errors over the counted words of the step, saturating at SweepErrMax (a code with any error
+//   fails that line). The counts go to the shared deskew_engine at each step end, which finds the
+//   windows and makes the choice (the counts of a window's edge codes choose between its two
+//   middle codes).
 //   Targets: the sweep's code (the span's first code lo plus the targeted step), else the
 //   override when enabled, else the trained code; the codes walk there in steps of at most 8
 //   codes, retimed into the bit's own clock (bit_ctl_cdc).
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); byte_valid_i, byte_i (the
 //   bit's elastic-buffer output); sw_start_i, sw_active_i, sw_step_i (the step whose code is the
-//   target), sw_count_i, sw_step_end_i (from train_seq); bad_e_o, bad_o_o (valid with
+//   target), sw_count_i, sw_step_end_i (from train_seq); err_e_o, err_o_o (valid with
 //   sw_step_end_i); lo_e_i, lo_o_i, trained_e_i, trained_o_i (from deskew_engine); ovr_en_i,
 //   ovr_e_i, ovr_o_i (register override of the codes); tgt_e_o, tgt_o_o (target codes, to
 //   bit_ctl_cdc).
-// Topology: two PRBS7 checkers (4 bits a byte each), two error flags, two target adders and
-//   multiplexers.
+// Topology: two PRBS7 checkers (4 bits a byte each), two saturating error counters, two target
+//   adders and multiplexers.
 
 `timescale 1ns / 1ps
 
-module deskew_ctl (
+module deskew_ctl
+  import ashwire_pkg::*;
+(
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       byte_valid_i,
@@ -29,8 +33,8 @@ module deskew_ctl (
   input  logic [6:0] sw_step_i,
   input  logic       sw_count_i,
   input  logic       sw_step_end_i,
-  output logic       bad_e_o,
-  output logic       bad_o_o,
+  output logic [SweepErrW-1:0] err_e_o,
+  output logic [SweepErrW-1:0] err_o_o,
   input  logic [6:0] lo_e_i,
   input  logic [6:0] lo_o_i,
   input  logic [6:0] trained_e_i,
@@ -42,8 +46,16 @@ module deskew_ctl (
   output logic [6:0] tgt_o_o
 );
 
-  logic [2:0] err_e, err_o;
-  logic       bad_e_q, bad_e_d, bad_o_q, bad_o_d;
+  logic [2:0]           err_e, err_o;   // the checkers' errors in this byte (0..4)
+  logic [SweepErrW-1:0] cnt_e_q, cnt_e_d, cnt_o_q, cnt_o_d;
+
+  // a + e, saturating at SweepErrMax
+  function automatic logic [SweepErrW-1:0] sat_add(input logic [SweepErrW-1:0] a,
+                                                   input logic [2:0] e);
+    logic [SweepErrW:0] s;
+    s = {1'b0, a} + {{(SweepErrW - 2){1'b0}}, e};
+    return s[SweepErrW] ? SweepErrMax : s[SweepErrW-1:0];
+  endfunction
 
   prbs7_check #(
     .Width (4)
@@ -68,29 +80,29 @@ module deskew_ctl (
   );
 
   always_comb begin
-    bad_e_d = bad_e_q;
-    bad_o_d = bad_o_q;
+    cnt_e_d = cnt_e_q;
+    cnt_o_d = cnt_o_q;
     if (sw_start_i || sw_step_end_i) begin
-      bad_e_d = 1'b0;
-      bad_o_d = 1'b0;
+      cnt_e_d = '0;
+      cnt_o_d = '0;
     end else if (sw_count_i && byte_valid_i) begin
-      bad_e_d = bad_e_q || (err_e != '0);
-      bad_o_d = bad_o_q || (err_o != '0);
+      cnt_e_d = sat_add(cnt_e_q, err_e);
+      cnt_o_d = sat_add(cnt_o_q, err_o);
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      bad_e_q <= 1'b0;
-      bad_o_q <= 1'b0;
+      cnt_e_q <= '0;
+      cnt_o_q <= '0;
     end else begin
-      bad_e_q <= bad_e_d;
-      bad_o_q <= bad_o_d;
+      cnt_e_q <= cnt_e_d;
+      cnt_o_q <= cnt_o_d;
     end
   end
 
-  assign bad_e_o = bad_e_q;
-  assign bad_o_o = bad_o_q;
+  assign err_e_o = cnt_e_q;
+  assign err_o_o = cnt_o_q;
   assign tgt_e_o = sw_active_i ? (lo_e_i + sw_step_i) : (ovr_en_i ? ovr_e_i : trained_e_i);
   assign tgt_o_o = sw_active_i ? (lo_o_i + sw_step_i) : (ovr_en_i ? ovr_o_i : trained_o_i);
 

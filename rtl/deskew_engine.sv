@@ -1,12 +1,13 @@
 // deskew_engine: the deskew choice of all 16 RX bits, one shared engine visiting the bits in turn.
 //
-// Function: each bit's deskew_ctl says, at each step end of a sweep (sequenced by train_seq for
-//   all 16 bits at once), whether each of its two lines passed the step's code. The engine keeps
-//   every bit's window search (two line_st_t and its best pair so far) in a ring of 16 slots and,
-//   once a step (steps are 24 clocks apart), turns the ring once: on each of 16 clocks the slot in
-//   front is one bit's, it goes through the engine (two window_track and the pair judgement) and
-//   comes back at the ring's tail. The same turn serves the start of a sweep (each bit's swept
-//   span and a cleared state) and its end (the last windows, the choice, the trained codes).
+// Function: each bit's deskew_ctl gives, at each step end of a sweep (sequenced by train_seq for
+//   all 16 bits at once), the error count of each of its two lines at the step's code (a code
+//   passes a line with no error). The engine keeps every bit's window search (two line_st_t and
+//   its best pair so far) in a ring of 16 slots and, once a step (steps are 24 clocks apart),
+//   turns the ring once: on each of 16 clocks the slot in front is one bit's, it goes through the
+//   engine (two window_track and the pair judgement) and comes back at the ring's tail. The same
+//   turn serves the start of a sweep (each bit's swept span and a cleared state) and its end (the
+//   last windows, the choice, the trained codes).
 //   - swept span: full training: every one of the 128 codes (no coarse pass, the training
 //     rules, rule 2); re-centre: 2 * span + 1 codes around each line's trained code, moved to
 //     stay inside 0..127. Codes inside the engine are relative to the span's first code (lo).
@@ -18,18 +19,20 @@
 //     when its later window finishes, against the other line's latest finished window: when both
 //     lines finish one on the same step, the new e window is judged against the o line's previous
 //     and new windows. Of the pairs that pass, the earliest (the smallest sum of the two centres,
-//     the first found on a tie) is kept. Each line's code is its window's centre.
-//   - re-centre: each line's complete window that holds its trained code; its centre.
+//     the first found on a tie) is kept. Each line's code is its window's code: its centre, or,
+//     for a window of an even number of codes, the middle code towards the edge whose outer
+//     failing code had fewer errors (window_track, win_code).
+//   - re-centre: each line's complete window that holds its trained code; its code.
 //   No such pair or window: the bit's fail bit, and its trained codes stay as they were (never a
 //   guess).
 // Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); sw_start_i, recentre_i, span_i,
-//   min_width_i, sw_rep_step_i, sw_step_end_i, sw_finish_i (from train_seq); bad_e_i, bad_o_i (per
-//   bit: the line saw an error in the counted words of the step, valid with sw_step_end_i); lo_e_o,
-//   lo_o_o (per bit, the swept span's first code), trained_e_o, trained_o_o (per bit); busy_o (a
-//   turn is under way or due); done_o (pulse: the choice is made), fail_o (per bit, valid with
-//   done_o, until the next sweep).
-// Topology: the ring (16 slots of 172 flops), a turn counter with the pending turns, the step's
-//   pass bits, two window_track, two pair checks, the span and result arithmetic; per bit the lo
+//   min_width_i, sw_rep_step_i, sw_step_end_i, sw_finish_i (from train_seq); err_e_i, err_o_i (per
+//   bit: the line's error count in the counted words of the step, valid with sw_step_end_i);
+//   lo_e_o, lo_o_o (per bit, the swept span's first code), trained_e_o, trained_o_o (per bit);
+//   busy_o (a turn is under way or due); done_o (pulse: the choice is made), fail_o (per bit, valid
+//   with done_o, until the next sweep).
+// Topology: the ring (16 slots of 186 flops), a turn counter with the pending turns, the step's
+//   error counts, two window_track, two pair checks, the span and result arithmetic; per bit the lo
 //   and trained registers and the fail bit.
 
 `timescale 1ns / 1ps
@@ -46,8 +49,8 @@ module deskew_engine
   input  logic [6:0]       sw_rep_step_i,
   input  logic             sw_step_end_i,
   input  logic             sw_finish_i,
-  input  logic [15:0]      bad_e_i,
-  input  logic [15:0]      bad_o_i,
+  input  logic [15:0][SweepErrW-1:0] err_e_i,
+  input  logic [15:0][SweepErrW-1:0] err_o_i,
   output logic [15:0][6:0] lo_e_o,
   output logic [15:0][6:0] lo_o_o,
   output logic [15:0][6:0] trained_e_o,
@@ -62,7 +65,7 @@ module deskew_engine
     line_st_t   o;
     logic       bv;          // best pair so far: valid
     logic [8:0] bsum;        //   sum of the doubled centres
-    logic [6:0] be;          //   centres
+    logic [6:0] be;          //   codes (win_code)
     logic [6:0] bo;
   } slot_t;
 
@@ -79,7 +82,7 @@ module deskew_engine
   logic              fin_pend_q;        // the end of the sweep came during a step's turn
   logic              recentre_q;
   logic [6:0]        rep_q;             // the step's code, relative
-  logic [15:0]       pass_e_q, pass_o_q;
+  logic [15:0][SweepErrW-1:0] err_e_q, err_o_q;   // the step's error counts
   logic [15:0][6:0]  lo_e_q, lo_o_q, tr_e_q, tr_o_q;
   logic [15:0]       fail_q;
   logic              done_q;
@@ -115,7 +118,7 @@ module deskew_engine
     .clear_i     (turning_q && kind_q == TurnStart),
     .step_i      (step),
     .code_i      (rep_q),
-    .pass_i      (pass_e_q[k_q]),
+    .err_i       (err_e_q[k_q]),
     .finish_i    (finish),
     .min_width_i (min_width_i),
     .hi_i        (hi),
@@ -129,7 +132,7 @@ module deskew_engine
     .clear_i     (turning_q && kind_q == TurnStart),
     .step_i      (step),
     .code_i      (rep_q),
-    .pass_i      (pass_o_q[k_q]),
+    .err_i       (err_o_q[k_q]),
     .finish_i    (finish),
     .min_width_i (min_width_i),
     .hi_i        (hi),
@@ -165,14 +168,14 @@ module deskew_engine
       if (ok1 && (!nxt.bv || sum1 < nxt.bsum)) begin
         nxt.bv   = 1'b1;
         nxt.bsum = sum1;
-        nxt.be   = st_e.fc2[7:1];
-        nxt.bo   = cur.o.fc2[7:1];
+        nxt.be   = win_code(st_e.fc2, st_e.fup);
+        nxt.bo   = win_code(cur.o.fc2, cur.o.fup);
       end
       if (ok2 && (!nxt.bv || sum2 < nxt.bsum)) begin
         nxt.bv   = 1'b1;
         nxt.bsum = sum2;
-        nxt.be   = st_e.fc2[7:1];
-        nxt.bo   = st_o.fc2[7:1];
+        nxt.be   = win_code(st_e.fc2, st_e.fup);
+        nxt.bo   = win_code(st_o.fc2, st_o.fup);
       end
     end
   end
@@ -187,8 +190,8 @@ module deskew_engine
       fin_pend_q <= 1'b0;
       recentre_q <= 1'b0;
       rep_q      <= '0;
-      pass_e_q   <= '0;
-      pass_o_q   <= '0;
+      err_e_q    <= '0;
+      err_o_q    <= '0;
       lo_e_q     <= '0;
       lo_o_q     <= '0;
       tr_e_q     <= '0;
@@ -245,8 +248,8 @@ module deskew_engine
         kind_q    <= TurnStep;
         k_q       <= '0;
         rep_q     <= sw_rep_step_i;
-        pass_e_q  <= ~bad_e_i;
-        pass_o_q  <= ~bad_o_i;
+        err_e_q   <= err_e_i;
+        err_o_q   <= err_o_i;
       end else if (sw_finish_i) begin
         if (turning_q && !(k_q == 4'd15)) begin
           fin_pend_q <= 1'b1;

@@ -3,15 +3,15 @@
 // Function: moves the bit's des2to8 words into the RX word clock (elastic_buf), packs them into
 //   16-bit words at the bit's slip (des8to16), delays them by whole words (word_delay), and
 //   holds the bit's offset calibration (offset_cal, both slicers), its part of the deskew
-//   training (deskew_ctl: error flags and code targets; the choice is deskew_engine's)
+//   training (deskew_ctl: error counts and code targets; the choice is deskew_engine's)
 //   and frame check (frame_check), the register overrides of its codes and trims, a saturating
 //   count of the frame checker's errors, and the retiming of its codes and trims into its own
 //   word clock (bit_ctl_cdc: they change only on an edge of that clock, DR-10).
 // Ports: clk_i, rst_ni (RX word clock, its synchronised reset); bclk_i (the bit's des2to8 ck250),
 //   brst_ni (the chip's reset, synchronised here into bclk_i); q_i (q0..q7 of des2to8); the
 //   common controls of train_seq and word_align (see rx_top); the swept span's first codes and
-//   the trained codes from deskew_engine, and the error flags to it; the override enables and the
-//   override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
+//   the trained codes from deskew_engine, and the error counts to it; the override enables and
+//   the override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
 //   register); the analog controls on bclk_i: code_e_o, code_o_o (deskew e6..e0, o6..o0) and
 //   trim_e_o, trim_o_o (slicer {t5, t4..t0}); the values in use for the registers (codes_o,
 //   trims_o: sent last, RX side) and errcnt_o; the aligned word word_o with word_valid_o; status
@@ -23,7 +23,9 @@
 
 `timescale 1ns / 1ps
 
-module rx_bit (
+module rx_bit
+  import ashwire_pkg::*;
+(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        bclk_i,
@@ -69,8 +71,8 @@ module rx_bit (
   output logic        cal_done_o,
   output logic        cal_range_err_o,
   output logic        at_target_o,
-  output logic        bad_e_o,
-  output logic        bad_o_o,
+  output logic [SweepErrW-1:0] err_e_o,
+  output logic [SweepErrW-1:0] err_o_o,
   output logic        mk_found_o,
   output logic [3:0]  mk_slip_o,
   output logic        raw_valid_o,
@@ -172,8 +174,8 @@ module rx_bit (
     .sw_step_i     (sw_step_i),
     .sw_count_i    (sw_count_i),
     .sw_step_end_i (sw_step_end_i),
-    .bad_e_o       (bad_e_o),
-    .bad_o_o       (bad_o_o),
+    .err_e_o       (err_e_o),
+    .err_o_o       (err_o_o),
     .lo_e_i        (lo_e_i),
     .lo_o_i        (lo_o_i),
     .trained_e_i   (trained_e_i),

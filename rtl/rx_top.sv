@@ -171,7 +171,7 @@ module rx_top
   logic [15:0] train_words, fail_bits;
 
   logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail;
-  logic [15:0]       bad_e, bad_o;
+  logic [15:0][SweepErrW-1:0] err_e, err_o;
   logic [15:0][6:0]  lo_e, lo_o, trained_e, trained_o;
   logic              desk_busy, desk_done;
   logic [15:0]       mk_found, raw_valid, mk_err, chk_err, is_marker, is_end;
@@ -283,8 +283,8 @@ module rx_top
     .sw_rep_step_i (sw_rep_step),
     .sw_step_end_i (sw_step_end),
     .sw_finish_i   (sw_finish),
-    .bad_e_i       (bad_e),
-    .bad_o_i       (bad_o),
+    .err_e_i       (err_e),
+    .err_o_i       (err_o),
     .lo_e_o        (lo_e),
     .lo_o_o        (lo_o),
     .trained_e_o   (trained_e),
@@ -336,8 +336,8 @@ module rx_top
       .cal_done_o      (cal_done[b]),
       .cal_range_err_o (cal_range[b]),
       .at_target_o     (at_target[b]),
-      .bad_e_o         (bad_e[b]),
-      .bad_o_o         (bad_o[b]),
+      .err_e_o         (err_e[b]),
+      .err_o_o         (err_o[b]),
       .mk_found_o      (mk_found[b]),
       .mk_slip_o       (mk_slip[b]),
       .raw_valid_o     (raw_valid[b]),
