@@ -539,14 +539,39 @@ the kit's models unless a bench is named; dates 2026-12-20.
   subtractions. A first fix, windows judged as they finish but still a search in every bit, came
   to 60,021 cells. Fix: one deskew engine for the 16 bits, their window searches kept in a ring of
   16 slots and turned once a sweep step; per-bit registers reached through one request and its
-  answer (APB wait states); 5-word delays; a delay counter a bit. rx_top now 37,737 cells and
-  10,060 flops with its hierarchy kept (36,232 and 9,773 flat), `make rtl-synth`, 2026-12-20.
-- **DR-5's one-code check is marginal.** dr5_centre_at_code0 failed at 1.01 codes against its
-  tolerance of 1 at two commits of this work (before the stand-in's clocks moved), and with other
-  seeds 4 of 24 DR-5 runs land 1.00 to 1.03 codes off (2 of 24 in the first build). Cause: the
-  chosen code is the floor of the measured window's centre, and an edge code whose error
-  probability lies between 0 and 1/2 passes or fails by chance. Open: neither the check nor the
-  choice is changed; the bench's fixed seed passes.
+  answer (APB wait states); 5-word delays; a delay counter a bit. rx_top then 37,737 cells and
+  10,060 flops with its hierarchy kept (36,232 and 9,773 flat), `make rtl-synth`, 2026-12-20
+  (39,269 and 10,540 with the deskew's error counts, 38,603 and 10,253 flat, below).
+- **DR-5's one-code check was marginal.** dr5_centre_at_code0 failed at 1.01 codes against its
+  tolerance of 1 at two commits of this work (before the stand-in's clocks moved), and with +seed=2
+  to 13 4 of 24 DR-5 runs landed 1.00 to 1.03 codes off (2 of 24 in the first build). Cause: each
+  edge of a measured window is one code uncertain, where the edge code's error probability lies
+  between 0 and 1/2 and it passes or fails by chance, so the window's centre (a + b)/2 can lie more
+  than half a code from the eye's; the chosen code was the floor of that centre, which for a window
+  of an even number of codes took the lower of its two middle codes whatever the edges said: half a
+  code more, always downwards (mean -0.25 code). Fix: deskew_ctl counts each line's checker errors
+  at a code (5 bits, saturating at 31) instead of flagging them, and a window of an even number of
+  codes takes the middle code towards the edge whose failing code just outside it counted fewer
+  errors (the eye reaches further out on that side); equal counts take the lower; the check and the
+  stand-in are unchanged. Runs: a scratch copy of the bench that also prints each chosen code's
+  signed distance from its eye centre, `Vlink_tb +only=dr5_centre_at_code0` and
+  `+only=dr5_centre_at_last_code` with `+seed=N`, 2026-12-20: seeds 2 to 13 (24 runs), over one code
+  4 before (1.00 to 1.03) and 0 after (largest 0.84); seeds 1 to 24 (48 runs), 4 before and 0 after
+  (largest 0.89); mean distance -0.25 code before, -0.06 after; seeds 25 to 100 (152 runs), 10
+  before (1.01 to 1.10) and 0 after (largest 0.89). On the model's 16 bits (`signoff sim
+  signoff/ashwire.toml model --corner X`, 2026-12-20, this tree and a copy of the one before):
+  5/18/9 of the 32 lines typ/slow/fast train one code higher, the timing margin (the least of the
+  32) goes from 0.849/0.845/0.857 to 0.864/0.865/0.867 UI, and one line loses (bit 0's slicer_o at
+  slow, 0.873 to 0.868 UI: code 43 instead of 42, 7.5 ps from its statistical eye's centre against
+  -3.9; probably because the edge codes' counts tell where the eye is open at error probabilities of
+  about 1e-3 to 0.3, not at 1e-12). On tb/example_lane (harness, +seed=1 to 8), whose soft edges
+  leave several codes uncertain, the largest distance from the eye centres that its generator draws
+  (a scratch script) goes from 1.59 to 1.42 codes, the mean from -0.20 to +0.04, and the training
+  still takes 1863 to 1869 words. A scratch Monte Carlo of one line with the stand-in's statistics
+  (20,000 windows) gave a largest distance of 1.11 codes with the floor, 0.99 with counts saturating
+  at 15 and 0.90 at 31, hence 5 bits. Cost: rx_top 39,269 cells and 10,540 flops against 37,737 and
+  10,060 (`make rtl-synth`, 2026-12-20). Not rerun: the lane bench, whose transistor bit runs at
+  bit 0's trained codes; at slow they are now 42/43 where the README's lane run used 42/42.
 
 ## slicer_offset bench (benches/slicer_offset.py, benches/slicer_offset_top.sv)
 

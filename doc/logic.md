@@ -20,7 +20,7 @@ below name the run that made them.
 | RX | des8to16 | 32-decision window, the 16-bit word at the bit's slip, marker search at all 16 slips |
 | RX | word_delay | 0 to 5 whole words of delay (word alignment) |
 | RX | offset_cal | SAR on both slicers' 6-bit trims, as the shared interface defines it |
-| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error flags of a sweep step, the code targets |
+| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error counts of a sweep step, the code targets |
 | RX | deskew_engine, window_track | one engine for the 16 bits: a ring of the bits' window searches, turned once a sweep step; complete windows, the pair of windows, trained codes |
 | RX | bit_ctl_cdc | per bit: codes (in steps of at most 8) and trims into the bit's own word clock (DR-10) |
 | RX | frame_check, prbs7_check | markers in their slots and a PRBS7 check of the other 7 words |
@@ -32,32 +32,35 @@ below name the run that made them.
 
 Synthesis check: `make rtl-synth OUT=DIR` (Yosys 0.69 with read_slang, the hierarchy kept,
 `synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-20 on
-this tree: tx_top 1,158 cells, 317 flops; rx_top 37,737 cells, 10,060 flops, no latch. The same
-tops synthesised flat (`synth` without --keep-hierarchy, run by hand the same day): rx_top 36,232
-cells, 9,773 flops; tx_top 1,401 cells, 302 flops. The first build of this logic synthesised
-flat to rx_top 93,838 cells and 14,916 flops (design failures, Logic: "The RX logic was too
-large"). Per module, cells of all instances (flops), hierarchy kept, before and after:
+this tree: tx_top 1,158 cells, 317 flops; rx_top 39,269 cells, 10,540 flops, no latch (37,737 and
+10,060 before the deskew's error counts: design failures, Logic, "DR-5's one-code check was
+marginal"). The same tops synthesised flat (`synth` without --keep-hierarchy, run by hand the same
+day): rx_top 38,603 cells, 10,253 flops (36,232 and 9,773 before the error counts); tx_top 1,401
+cells, 302 flops. The first build of this logic synthesised flat to rx_top 93,838 cells and
+14,916 flops (design failures, Logic: "The RX logic was too large"). Per module, cells of all
+instances (flops), hierarchy kept, before and after (modules whose sources the error counts did
+not touch differ by up to 28 cells, train_seq, from the run before them):
 
 | module (instances) | first build | now | what changed |
 |---|---|---|---|
-| deskew_ctl (16) | 37,733 (1,488) | 1,964 (32) | the window search and the choice left the bits: only the checkers' error flags and the targets stay |
-| window_track | 25,984 (5,312), 32 with state | 1,256 (0), 2 combinational | one step of one line; the state is kept in deskew_engine's ring |
-| deskew_engine (1) | - | 5,768 (3,266) | new: 16 slots of 172 flops and one engine for all bits |
+| deskew_ctl (16) | 37,733 (1,488) | 2,768 (160) | the window search and the choice left the bits: only the checkers' error counts (5 bits a line) and the targets stay |
+| window_track | 25,984 (5,312), 32 with state | 1,364 (0), 2 combinational | one step of one line; the state is kept in deskew_engine's ring |
+| deskew_engine (1) | - | 6,417 (3,618) | new: 16 slots of 186 flops and one engine for all bits |
 | word_delay (16) | 5,872 (2,064) | 2,976 (1,552) | 5 words deep, not 7 (the bench met at most 1) |
-| offset_cal (16) | 4,498 (656) | 4,467 (656) | unchanged (the shared interface's module) |
+| offset_cal (16) | 4,498 (656) | 4,465 (656) | unchanged (the shared interface's module) |
 | des8to16 (16) | 4,128 (864) | 4,112 (864) | unchanged |
-| bit_ctl_cdc (16) | - | 3,788 (864) | new: DR-10's retiming; the code ramps moved here from deskew_ctl |
+| bit_ctl_cdc (16) | - | 3,790 (864) | new: DR-10's retiming; the code ramps moved here from deskew_ctl |
 | prbs7_check (48) | 3,632 (448) | 3,616 (448) | unchanged |
 | apb_regs (1) | 2,544 (516) | 556 (101) | per-bit registers live in the RX clock, reached through reqack_cdc; no per-bit copy on the APB side |
 | snapshot_cdc (2) | 2,462 (2,456) | 286 (280) | settings and status carry only the global fields (91 and 47 bits, from 507 and 719) |
-| rx_bit (16) | 2,112 (272) | 2,526 (688) | now holds its override registers (416 flops in all) |
+| rx_bit (16) | 2,112 (272) | 2,525 (688) | now holds its override registers (416 flops in all) |
 | rx_top (1) | 520 (4) | 2,121 (4) | the per-bit register multiplexer (was in apb_regs) |
 | word_align (1) | 1,943 (329) | 613 (145) | a delay counter a bit instead of a strobe count, a maximum and 16 subtractions |
 | elastic_buf (16) | 1,440 (768) | 1,440 (768) | unchanged |
-| train_seq (1) | 1,322 (137) | 1,321 (144) | the targeted step, answers that name their command |
+| train_seq (1) | 1,322 (137) | 1,293 (144) | the targeted step, answers that name their command |
 | frame_check (16) | 624 (16) | 624 (16) | unchanged |
 | others (sync2, rst_sync, rx_sideband, reqack_cdc) | 159 | 303 | the answer decoder, 34 more sync2 (bit_ctl_cdc, reqack_cdc) |
-| rx_top, all | 94,973 (15,450) | 37,737 (10,060) | |
+| rx_top, all | 94,973 (15,450) | 39,269 (10,540) | |
 
 Lint: `make rtl-lint` (Verilator 5.046 -Wall on both tops) is clean.
 
@@ -183,11 +186,12 @@ train_error (and link_err_o). Status gives the phase that failed and the reason.
    code 4 words are ignored and 8 counted, and the next code is set one word before the step ends
    (above); each slicer's decisions (slicer_e: q0, q2, q4, q6; slicer_o: q1, q3, q5, q7) go through
    their own self-synchronising PRBS7 checker, and a code passes a line when its 8 words hold no
-   error. At each step's end deskew_engine turns its ring once: each bit's two window searches
-   (window_track) take the step's pass bits. A complete window is a run of passing codes with a
-   failing code on each side inside the sweep, at least the SWEEP register's narrowest width (6
-   codes; a shorter run, such as a ragged eye edge, counts as failing codes). A single failing code
-   always ends a window, so a gap between eyes is never stepped over. The pair (rule 1): a pair of
+   error (deskew_ctl counts each checker's errors over the 8 words, saturating at 31). At each
+   step's end deskew_engine turns its ring once: each bit's two window searches (window_track) take
+   the step's error counts. A complete window is a run of passing codes with a failing code on
+   each side inside the sweep, at least the SWEEP register's narrowest width (6 codes; a shorter
+   run, such as a ragged eye edge, counts as failing codes). A single failing code always ends a
+   window, so a gap between eyes is never stepped over. The pair (rule 1): a pair of
    complete windows, one a line, whose centres differ by less than half a UI, judged on the lines'
    own maps: the o window's centre must lie between the middles of the failing regions on either
    side of the e window, and the other way round (each middle is half a UI from the window's
@@ -196,7 +200,11 @@ train_error (and link_err_o). Status gives the phase that failed and the reason.
    or the sweep has ended: then the middle after it is known), against the other line's latest
    finished window; when both lines finish one at the same code, the new e window is judged
    against the o line's previous and new windows. Of the pairs that pass, the earliest (the
-   smallest sum of the centres) is kept. Each line's code is its window's centre. No pair on some
+   smallest sum of the centres) is kept. Each line's code is its window's centre; a window of an
+   even number of codes has two middle codes, and it takes the one towards the edge whose failing
+   code just outside the window counted fewer errors (a lower error probability there: the eye's
+   edge lies further out on that side), the lower one on equal counts (the re-centre's choice
+   likewise; design failures, Logic: "DR-5's one-code check was marginal"). No pair on some
    bit: reason 3 (FAIL_BITS names the bits) and that bit keeps its codes (never a guess). The
    first build kept up to four windows a line and judged every pair of them after the sweep; on
    lanes whose eyes lie a UI apart on both lines (all the bench's and the example's) both give the
@@ -287,13 +295,15 @@ was made.
 
 Tests (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20): 27 tests, 0 failures,
 0 known misses (the listed known miss passed in this run, below); CPU time of that run: lint and
-build 135.6 s, the tests 36.9 s.
+build 135.6 s, the tests 36.9 s. Again with the deskew's error counts (`signoff sim
+signoff/ashwire.toml logic --out DIR`, 2026-12-20): 27 tests, 0 failures, 0 known misses; lint and
+build 139.0 s, the tests 35.2 s.
 
 | test | what it shows |
 |---|---|
 | dr1_tx_offsets | DR-1: TX reset at each of 16 bit offsets, skew 0..3 UI a bit: link up, 48 words on each bit equal to those sent |
 | dr3_random_phases | DR-3: 4 runs of random clock and divider phases, skew 0..15 UI: no error counted at any code whose decisions can't be wrong (perr 0), every counted decision made at its step's codes and every calibration word at its trims, words equal; it reports the largest word delay met so far (1 of 5 in the run above) |
-| dr5_centre_at_code0, dr5_centre_at_last_code | DR-5: eye centre planted at code 0 / 127: every chosen code within one code of an eye centre |
+| dr5_centre_at_code0, dr5_centre_at_last_code | DR-5: eye centre planted at code 0 / 127: every chosen code within one code of an eye centre (also at +seed=1 to 100, largest 0.89 code: design failures, Logic) |
 | dr9_case3_first_mission_word | DR-9, review case 3: data-valid on the first mission word on all 16 bits, none before |
 | dr10_codes_on_bit_clock | DR-10: over a training, every change of a bit's codes and trims reaches the lane on a rising edge of that bit's own word clock, no code moves by more than 8 at once, every decision counted in the sweep was made at its step's codes, every word offset_cal counted at its step's trims |
 | case1_pair_rule | review case 1: slicer_e's first window cut at code 0; slicer_o samples the UI after slicer_e's on every bit |
@@ -334,7 +344,8 @@ residue is about 2 mV against the 10 mV row.
 Planted faults (tests/faults, each a [[fault]] on row logic_failures): offset_cal_sign_swapped
 (the trim sign swapped: 23 of 27 tests fail) and prbs_check_stuck (every PRBS7 checker's error
 output at 0: 19 of 27 fail); each applied with `patch -p1` to a copy and run through the bench
-(`python3 tb/run_logic.py OUT`), 2026-12-20.
+(`python3 tb/run_logic.py OUT`), 2026-12-20, and again with the deskew's error counts (the same
+23 and 19).
 
 The training harness for the model: `make train-harness OUT=DIR` builds the same bench binary,
 run as `DIR/obj/Vlink_tb +lane_dir=LANE +seed=N [+trace=FILE] [+cal_trace=FILE]`: one training on
@@ -355,14 +366,6 @@ a model run).
   hardware (2.5 ns, above) rests on the analysis of the cells' headers.
 - The streaming pair search judges each finished window against the other line's latest finished
   window only (Training sequence, DESKEW); no test plants a map whose windows lie closer than a UI.
-- The DR-5 tests pass at the bench's seed, but their check, every chosen code within one code of
-  an eye centre, is marginal: with +seed=2 to 13 (`Vlink_tb +only=dr5_centre_at_code0` and
-  `dr5_centre_at_last_code`, this tree, 2026-12-20) 4 of 24 runs put a chosen code 1.00 to 1.03
-  codes from the centre, and the first build 2 of 24; the commits of this work before the
-  stand-in's moving clocks failed dr5_centre_at_code0 at 1.01 codes. The chosen code is the floor
-  of the measured window's centre, and each window edge is one code uncertain where the edge code's
-  error probability lies between 0 and 1/2, so the error reaches about one code. Neither the check
-  nor the choice is changed here.
 - The SAR's residue (known miss above).
 - The Verilator build of the bench takes about 2.3 CPU minutes (one test coroutine of about 51,000
   lines of C++); the tests 37 s.
