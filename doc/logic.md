@@ -107,7 +107,7 @@ What that costs in the sweep, and how the sequencer pays for it (figures from th
 the stand-in is kinder, below). A word that the bit's des2to8 hands over on a ck250 rising edge
 holds decisions made 6 to 2 ns before that edge, so the first word made wholly at a new code is
 the one taken on the second bit-clock edge after t_c, at most t_h + 24 ns; the elastic buffer
-reads it 4 to 12 ns after writing (13.5 ns with its clock moving), and the error flag counts it a
+reads it 4 to 12 ns after writing (13.5 ns with its clock moving), and the error count takes it a
 clock after the read. A sweep step is 12 words: 4 ignored, 8 counted (words 4 to 11). The next
 step's code is set at the first clock of word 10, so it leaves the RX side at the start of word 11
 (t_h): the words still counted for this step (the reads of word 11) were written by t_h and made
