@@ -13,7 +13,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | part: out - ref sigma 13.7 mV, largest 36.1 mV; trimmed threshold worst 12.13 mV, 3 of 30 samples over 10 mV (`signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 30`, 2026-12-20); the misses are the slicer's trim DAC, not monotonic under mismatch (doc/failures.md, slicer_offset); slow and fast run in CI |
 | 3 | clock-domain hand-offs unsafe | ser8 reset: two ser8s from different states land together after one rstn (benches/ser8.sp, ck250_skew_ps); des2to8 at the end spacings (benches/des2to8.sp); training with random divider phases | done: two ser8s started from opposite states and released by one rstn send the same bits at all three corners (dr3_dout_mismatch 0 of 64 bits; ck250 skew 0.22/0.28/0.24 ps typ/slow/fast; `signoff sim signoff/ashwire.toml ser8 --corner X`, 2026-12-20; rows dr3_ser8_reset and ser8_errors); des2to8 reads every word right at sck_o - sck_e of 250, 500 and 750 ps (window_ok 1, errors 0 over 23 words at each corner; `signoff sim signoff/ashwire.toml des2to8 --corner X`, 2026-12-20); training: test dr3_random_phases, 4 runs of random phases and skew, no error at any code inside the eye, words equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 2.76/0.08/1.33 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
-| 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); with other seeds of the stand-in 4 of 24 such runs land 1.00 to 1.03 codes off (doc/failures.md, logic): the chosen code is the floor of the window's centre, and an edge code between 0 and 1/2 error probability passes or fails by chance |
+| 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); since the deskew's choice between a window's two middle codes follows the error counts of its edge codes (doc/failures.md, logic: "DR-5's one-code check was marginal"), every chosen code lies within 0.89 code of its eye centre over +seed=1 to 100, 200 runs (14 over one code with the former floor rule; a probe copy of the logic bench outside the repository that prints each distance, 2026-12-20) |
 | 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.90/1.08/0.78 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
 | 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run |
 | 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | done: no switch on inp or inn; the slicer_offset bench calibrates through the whole path with no line current (DR-2's row for its figures) |
