@@ -250,8 +250,12 @@ class Lane:
                 op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", "op",
                                                    "rusage totiter", f"write lane_op{k}.raw", ".endc"]), f"lane_op{k}")
                 break
-            except spice.SimError as error:
-                self.log(f"lane: no operating point with {options} ({error})")
+            except spice.SimError:
+                # ngspice's own messages stay in lane_op{k}.log: the attempt is discarded, and its
+                # error lines are not this run's results
+                self.log(f"lane: attempt {k + 1} of {len(LANE_OP_OPTIONS)} ({options}) found no operating point "
+                         f"(its messages: {self.folder / f'lane_op{k}.log'}); "
+                         + ("the next attempt follows" if k + 1 < len(LANE_OP_OPTIONS) else "none is left"))
         op_cpu = children_cpu() - before                 # failed attempts included
         if op is None:
             raise spice.SimError("the lane has no operating point")

@@ -497,6 +497,18 @@ the kit's models unless a bench is named; dates 2026-12-20.
   project's scripts; link_tb stops itself after a fixed count of words, each deck has a fixed
   analysis length, and signoff's own time-out of a bench fails a run that hangs.
 
+- **The slow lane's operating point needs ngspice's whole sequence with the new slicer, and the
+  retry's message failed the bench.** With the slicer's resistor-string trim (its OTA-servoed
+  string), source stepping alone found no operating point for the whole lane at slow; the second
+  option set (ngspice's whole sequence: dynamic gmin stepping) found it after 877 CPU s, and the
+  transient then ran (`signoff sim signoff/ashwire.toml lane --corner slow`, 2026-12-20, codes 42/42,
+  trims 32/0). signoff still judged the run worthless: the script printed the first attempt's
+  ngspice error ("Timestep too small") in its log line, and a bench whose output carries an error
+  line is not measured. Fix in the script: a discarded attempt's messages stay in its own log
+  (lane_op0.log) and the printed line says which attempt failed and that the next follows, as the
+  slicer_offset bench counts its gear retries. Open: why source stepping fails at slow (typ and fast
+  pass), and the 877 CPU s it costs there.
+
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
 - **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
