@@ -103,8 +103,12 @@ TAIL_WORDS = 1           # after the last checked word: a read falls half a word
 # HBT). abstol 1 nA, vntol 0.1 mV and reltol 2e-3 loosen Newton's convergence (15 % fewer
 # iterations); the step stays at tmax 10 ps, which sets the sampling clocks' accuracy (about 2 ps
 # against 5 ps steps; 20 ps steps: 8 ps).
-LANE_OP_OPTIONS = [".option gminsteps=0 noopiter abstol=1e-9 vntol=1e-4",
-                   ".option abstol=1e-9 vntol=1e-4"]     # if that fails: ngspice's whole sequence
+# Each attempt also deselects ngspice's last resort, the transient operating point ("optran", armed
+# by default: 10 us of transient at 100 ns steps), with its own optran command (step 0): on the
+# whole lane that transient ran 67 minutes at slow before failing (CI run of commit b087c9d,
+# 2026-12-20), where the second attempt's gmin stepping found the point in 56 CPU s.
+LANE_OP_OPTIONS = [(".option gminsteps=0 noopiter abstol=1e-9 vntol=1e-4", "optran 0 0 1 0 1u 0"),
+                   (".option abstol=1e-9 vntol=1e-4", "optran 1 1 1 0 1u 0")]   # then ngspice's gmin and source stepping
 LANE_TRAN_OPTIONS = ".option klu abstol=1e-9 vntol=1e-4 reltol=2e-3"
 
 
@@ -245,9 +249,9 @@ class Lane:
         body.append(f"Xlane {ports} lane_top cdsk15={15 * self.deskew_cin:.4e}")
         # the operating point (Sparse), then the transient from it (KLU)
         op, before = None, children_cpu()
-        for k, options in enumerate(LANE_OP_OPTIONS):
+        for k, (options, optran) in enumerate(LANE_OP_OPTIONS):
             try:
-                op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", "op",
+                op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", optran, "op",
                                                    "rusage totiter", f"write lane_op{k}.raw", ".endc"]), f"lane_op{k}")
                 break
             except spice.SimError:

@@ -506,8 +506,13 @@ the kit's models unless a bench is named; dates 2026-12-20.
   ngspice error ("Timestep too small") in its log line, and a bench whose output carries an error
   line is not measured. Fix in the script: a discarded attempt's messages stay in its own log
   (lane_op0.log) and the printed line says which attempt failed and that the next follows, as the
-  slicer_offset bench counts its gear retries. Open: why source stepping fails at slow (typ and fast
-  pass), and the 877 CPU s it costs there.
+  slicer_offset bench counts its gear retries. Then, with the driver's new start-up as well, the
+  first attempt no longer failed quickly: after source stepping ngspice tried its transient operating
+  point (optran, armed by default, 10 us of transient) and ran 67 minutes before failing, in CI's run
+  of commit b087c9d (2026-12-20); the second attempt then found the point in 56 CPU s. Fix: each
+  attempt deselects optran (`optran ... 0 ...` before `op`); on the slow deck of that run (scratch,
+  2026-12-20) the first attempt now fails in 56 CPU s and the second finds the point in 58 CPU s.
+  Open: why source stepping fails at slow (typ and fast pass).
 
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
