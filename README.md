@@ -58,6 +58,15 @@ specification's; the others are printed for the datasheet.
 | lane: pad-to-slicer latency, ps | | 199 | 236 | 173 |
 | CPU of the lane bench, s (of it the model, s; the transistor lane, s/bit) | | 2096 (301; 5.3) | 2141 (368; 5.3) | 2410 (392; 6.0) |
 
+The columns above are the runs of 2026-12-20 before the slicer's resistor-string trim, the driver's
+new start-up and the deskew's edge-count choice. With them, the same bench in CI (`.ci/run` on a clean clone of commit b087c9d, 2026-12-20)
+gave at typ and fast: 0 errors in 264 bits; eye 381 x 0.94 and 378 x 0.94 mV x UI; model replay
+376 and 384 mV, model_eye_err_pct 1.47 and 1.59 %; 1e-12 eye 347 and 355 mV; timing margin 0.86 and
+0.87 UI; training 1862 and 1860 word clocks; codes 71/71 and 65/65, trims 32/0; latency 0.92 and 0.79
+ns; energy 3.33 and 3.95 pJ/bit; the transistor lane 5.6 and 6.1 CPU s a bit (the model part 554 and
+571 CPU s). Its slow lane ended without a result (the process stopped during the transient; the
+cause is not found), after an operating point that the lane script now finds in about two minutes.
+
 Trim 32 is the sign bit alone, no trim: the lane's bit carries no mismatch, and the model's bit 0
 has none drawn. Of the 3.35 pJ/bit at typ, by supply, in pJ/bit: ser8 0.19, txdrv 0.40, rx_front
 1.70, slicers 0.13, deskew 0.53, des2to8 0.14, and a sixteenth of the clock path (ser8, txdrv,
@@ -70,8 +79,8 @@ rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew
 11.9/15.4/16.1 ps (limit 20) and range 1244/1446/1175 ps (limit 200, plan 900); the clock path's
 sampling move for 10 mV on its supplies 39.8/67.7/26.4 ps (limit 15, pending: FL-4); the
 ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
-20.7/33.8/17.4 ps (the plan's 25 ps, pending at slow); the slicer's threshold after calibration,
-worst of 30 mismatch samples, 12.1/12.1/12.2 mV (slow and fast from the CI run of commit 3de83aa; limit 10, pending: the slicer's trim DAC). The
+20.7/33.8/17.4 ps (the plan's 25 ps, pending at slow); the slicer's threshold after calibration, worst of 30 mismatch samples, 3.88/2.50/4.13 mV (limit 10;
+bench slicer_offset in `.ci/run` on a clean clone of commit b087c9d, 2026-12-20; the slicer's resistor-string trim). The
 logic bench passes its 27 tests (`signoff sim signoff/ashwire.toml logic`, 2026-12-20). The review
 table (doc/review.md) has the rest; signoff/pending lists what is not met or not built.
 

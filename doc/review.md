@@ -10,7 +10,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | DR | finding | test or run | state |
 |---|---|---|---|
 | 1 | words can't be aligned | logic bench: TX reset at 16 bit offsets with 0 to 3 UI of skew, words equal after link-up | done: test dr1_tx_offsets, every link up and 48 words on each of 16 bits equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
-| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | part: out - ref sigma 13.7 mV, largest 36.1 mV; trimmed threshold worst 12.13 mV, 3 of 30 samples over 10 mV (`signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 30`, 2026-12-20); the misses are the slicer's trim DAC, not monotonic under mismatch (doc/failures.md, slicer_offset); slow and fast run in CI |
+| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | done: trimmed threshold, worst of 30 samples, 3.88/2.50/4.13 mV typ/slow/fast (limit 10); raw path threshold up to 46.2/40.7/51.6 mV; out - ref sigma 13.7/11.1/16.0 mV; the slicer's own sigma 10.4/9.6/10.2 mV (bench slicer_offset in `.ci/run` on a clean clone of commit b087c9d, 2026-12-20), with the slicer's resistor-string trim, monotonic by construction (cells/slicer.spice); the switched trim it replaced reached 12.13 mV (doc/failures.md, slicer) |
 | 3 | clock-domain hand-offs unsafe | ser8 reset: two ser8s from different states land together after one rstn (benches/ser8.sp, ck250_skew_ps); des2to8 at the end spacings (benches/des2to8.sp); training with random divider phases | done: two ser8s started from opposite states and released by one rstn send the same bits at all three corners (dr3_dout_mismatch 0 of 64 bits; ck250 skew 0.22/0.28/0.24 ps typ/slow/fast; `signoff sim signoff/ashwire.toml ser8 --corner X`, 2026-12-20; rows dr3_ser8_reset and ser8_errors); des2to8 reads every word right at sck_o - sck_e of 250, 500 and 750 ps (window_ok 1, errors 0 over 23 words at each corner; `signoff sim signoff/ashwire.toml des2to8 --corner X`, 2026-12-20); training: test dr3_random_phases, 4 runs of random phases and skew, no error at any code inside the eye, words equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 2.76/0.08/1.33 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
 | 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); since the deskew's choice between a window's two middle codes follows the error counts of its edge codes (doc/failures.md, logic: "DR-5's one-code check was marginal"), every chosen code lies within 0.89 code of its eye centre over +seed=1 to 100, 200 runs (14 over one code with the former floor rule; a probe copy of the logic bench outside the repository that prints each distance, 2026-12-20) |
