@@ -64,8 +64,9 @@ gave at typ and fast: 0 errors in 264 bits; eye 381 x 0.94 and 378 x 0.94 mV x U
 376 and 384 mV, model_eye_err_pct 1.47 and 1.59 %; 1e-12 eye 347 and 355 mV; timing margin 0.86 and
 0.87 UI; training 1862 and 1860 word clocks; codes 71/71 and 65/65, trims 32/0; latency 0.92 and 0.79
 ns; energy 3.33 and 3.95 pJ/bit; the transistor lane 5.6 and 6.1 CPU s a bit (the model part 554 and
-571 CPU s). Its slow lane ended without a result (the process stopped during the transient; the
-cause is not found), after an operating point that the lane script now finds in about two minutes.
+571 CPU s). Its slow lane gave no result: signoff's 110-minute time-out of the bench stopped it
+during the transient, after a first operating-point attempt of 67 minutes that the lane script now
+cuts short (the second attempt found the point in 56 CPU s).
 
 Trim 32 is the sign bit alone, no trim: the lane's bit carries no mismatch, and the model's bit 0
 has none drawn. Of the 3.35 pJ/bit at typ, by supply, in pJ/bit: ser8 0.19, txdrv 0.40, rx_front
@@ -93,7 +94,9 @@ deskew 12 to 13 minutes a corner (2026-12-19); clkpath about 630/600/512; clkpat
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
 slicer 403 and 483 s of wall time at fast and slow on a loaded machine (its crossing runs; CPU not logged); logic 174 (no corners). The whole
 sign-off run in CI (`.ci/run` on a clean clone of commit 3de83aa, 8 cores, 2026-12-20) took 5,438 s
-of wall time and 33,197 CPU s, of which slicer_offset's 90 samples took about 12,000; it runs only
+of wall time and 33,197 CPU s, of which slicer_offset's 90 samples took about 12,000 (at commit b087c9d
+they took about 17,500, and the run 7,772 s of wall time and 43,213 CPU s on a machine shared with other
+runs, 67 minutes of it in the slow lane's first operating-point attempt); it runs only
 the benches that a row uses (not txdrv, slicer, clkbuf and rx_front_ripple).
 
 ## Sign-off

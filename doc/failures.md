@@ -512,7 +512,9 @@ the kit's models unless a bench is named; dates 2026-12-20.
   of commit b087c9d (2026-12-20); the second attempt then found the point in 56 CPU s. Fix: each
   attempt deselects optran (`optran ... 0 ...` before `op`); on the slow deck of that run (scratch,
   2026-12-20) the first attempt now fails in 56 CPU s and the second finds the point in 58 CPU s.
-  Open: why source stepping fails at slow (typ and fast pass).
+  The 67 minutes cost that run its slow lane: signoff's 110-minute time-out of the bench stopped it
+  during the transient (rows prbs7, eye_height, eye_width, latency and model_agreement at slow gave no
+  value). Open: why source stepping fails at slow (typ and fast pass).
 
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
