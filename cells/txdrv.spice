@@ -102,11 +102,11 @@ XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA fr
 * while off = 1, so the common source is off hard whatever its output and input do (its bias is cut
 * outside). Used only for the start-up booster B1x; while on (off = 0) it is the booster cell.
 .subckt txdrv_boost_sw in out vbp off vdd vss n=1
-XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; as txdrv_boost
-XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}
-XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}
-XRB bs vss vss rppd w=0.5u l=18u m={n}
-XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}
+XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA a unit (sizes as txdrv_boost)
+XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in to the NMOS gate, as in B1
+XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source; the same level as B1, so joining vcno moves no DC point
+XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm a unit, as B1's RB
+XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load from the loop's P bias (vbpx: at vdd, off, in mission mode)
 XMD lf off vss vss sg13_lv_nmos w=0.3u l=0.13u m={n}        ; off: lf to vss, MB cut (lf floated up at ss, 125 C and MB drew 40 uA)
 .ends
 
