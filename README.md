@@ -92,7 +92,7 @@ a corner (typ, on a machine loaded about 7 deep); clkbuf_rx_mm about 41 a sample
 deskew 12 to 13 minutes a corner (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
 87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
-slicer 403 and 483 s of wall time at fast and slow on a loaded machine (its crossing runs; CPU not logged); logic 174 (no corners). The whole
+slicer 628/823/759 (the cell with the resistor-string trim; `signoff sim signoff/ashwire.toml slicer --corner X`, 2026-12-20); logic 174 (no corners). The whole
 sign-off run in CI (`.ci/run` on a clean clone of commit 3de83aa, 8 cores, 2026-12-20) took 5,438 s
 of wall time and 33,197 CPU s, of which slicer_offset's 90 samples took about 12,000 (at commit b087c9d
 they took about 17,500, and the run 7,772 s of wall time and 43,213 CPU s on a machine shared with other
