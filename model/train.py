@@ -58,18 +58,17 @@ P_SCALE = 65536
 #           deviation of offset_mv over 30 mismatch samples, `signoff sim signoff/ashwire.toml
 #           rx_front_ac --corner X --samples 30` (2026-12-20): 14.1 / 11.3 / 16.4 mV typ / slow / fast
 #           (largest 42.7 / 33.5 / 49.9 mV);
-#   slicer  each slicer's own offset at trim code 0 (ideal inputs at the front end's common mode):
-#           7.8 mV, the sample standard deviation of slicer_raw_e_mv and slicer_raw_o_mv over the 58
-#           slicers of the slicer_offset bench's typ run, `signoff sim signoff/ashwire.toml
-#           slicer_offset --corner typ --samples 30` (branch wt-offset, commit 520f950, 2026-12-20;
-#           29 of its 30 samples ran, sample 23 stopped on a time step); taken at every corner until
-#           that bench's slow and fast runs exist.
+#   slicer  each slicer's own offset at trim code 0 (ideal inputs at the front end's common mode): the
+#           sample standard deviation of slicer_raw_e_mv and slicer_raw_o_mv over the 60 slicers of the
+#           slicer_offset bench (30 samples a corner, the slicer with its resistor-string trim), bench
+#           slicer_offset in `.ci/run` on a clean clone of commit b087c9d (2026-12-20): 10.4 / 9.6 /
+#           10.2 mV typ / slow / fast.
 OFFSET_SIGMA = {
-    "typ": {"front": 14.1e-3, "slicer": 7.8e-3},
-    "slow": {"front": 11.3e-3, "slicer": 7.8e-3},
-    "fast": {"front": 16.4e-3, "slicer": 7.8e-3},
+    "typ": {"front": 14.1e-3, "slicer": 10.4e-3},
+    "slow": {"front": 11.3e-3, "slicer": 9.6e-3},
+    "fast": {"front": 16.4e-3, "slicer": 10.2e-3},
 }
-OFFSET_SOURCE = "the slicer's sigma from the slicer_offset bench's typ run at every corner"
+OFFSET_SOURCE = "the slicer's sigma from the slicer_offset bench at the corner"
 
 
 @dataclasses.dataclass
