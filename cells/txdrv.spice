@@ -88,25 +88,35 @@ XMN1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 .ends
 * Booster cell (one unit, about 6 uA): holds its input node in at its own level (Vgs(MB) + I*RB -
-* Vsg(MF): 0.04 to 0.083 V over the corners) by driving the gate out of the cascode above that node.
+* Vsg(MF): 0.03 to 0.08 V over the corners) by driving the gate out of the cascode above that node.
 * Every booster of txdrv is n copies of this unit, so all of them regulate to the same level.
-.subckt txdrv_boost in out vbp vdd vss n=1
+* Gain. Two boosters at different output voltages differ in level by that difference over the gain:
+* B1's output vcno rises 25 to 50 mV above vcnr when the pad is low and MNC nears triode. Without
+* MBC the gain was about 15 (MB's gm*ro is about 17 at L = 0.5 um, ff, 125 C; the load's ro is 8x
+* MB's): nk fell 1.9 mV below nkr at pad 0.23 V, ff, 125 C, the sink 2.5 % with it. MBC, a cascode
+* whose gate vnc puts MB's drain at about 0.25 V in every booster, raises it to about 45 there (140
+* at typ), so every booster's level is set at the same MB drain voltage (scratch DC runs, 2026-12-21).
+.subckt txdrv_boost in out vbp vnc vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA
 XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in (0.1-0.2 V) to the NMOS gate
-XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source, gain about 20 with its load
-XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm: sets the level (I*RB about 0.06 V; nk 0.04-0.083 V): MNC saturated at pad 0.23 V
-XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA from the loop's P bias
+XMB md lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}            ; common source; its drain held at about 0.25 V by MBC
+XMBC out vnc md vss sg13_lv_nmos w=4u l=0.5u m={n}         ; cascode; 4 um: Vdsat about 0.12 V, saturated down to out = 0.37 V (vcno is at least 0.40 V)
+XRB bs vss vss rppd w=0.5u l=15u m={n}                     ; 8 kOhm: sets the level (I*RB about 0.05 V; nk 0.03-0.08 V): MNC near saturation at pad 0.23 V
+XMBL ml vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}         ; load, about 6 uA from the loop's P bias
+XMBLC out vss ml vdd sg13_lv_pmos w=1.25u l=0.5u m={n}     ; load cascode, gate at vss: ml sits a Vsg (0.45-0.6 V) up, so it shields MBL while out is low (vcno at pad 0.23 V, ff, 125 C); gate at vcp instead put MBL in triode and the level fell to 0.01 V
 .ends
 
 * Switched booster: the booster cell with one more device, MD, which grounds the follower's output lf
 * while off = 1, so the common source is off hard whatever its output and input do (its bias is cut
 * outside). Used only for the start-up booster B1x; while on (off = 0) it is the booster cell.
-.subckt txdrv_boost_sw in out vbp off vdd vss n=1
+.subckt txdrv_boost_sw in out vbp vnc off vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA a unit (sizes as txdrv_boost)
 XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in to the NMOS gate, as in B1
-XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source; the same level as B1, so joining vcno moves no DC point
-XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm a unit, as B1's RB
-XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load from the loop's P bias (vbpx: at vdd, off, in mission mode)
+XMB md lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}            ; common source; the same level as B1, so joining vcno moves no DC point
+XMBC out vnc md vss sg13_lv_nmos w=4u l=0.5u m={n}         ; cascode, as in txdrv_boost
+XRB bs vss vss rppd w=0.5u l=15u m={n}                     ; 8 kOhm a unit, as B1's RB
+XMBL ml vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}         ; load from the loop's P bias (vbpx: at vdd, off, in mission mode)
+XMBLC out vss ml vdd sg13_lv_pmos w=1.25u l=0.5u m={n}     ; load cascode, as in txdrv_boost
 XMD lf off vss vss sg13_lv_nmos w=0.3u l=0.13u m={n}        ; off: lf to vss, MB cut (lf floated up at ss, 125 C and MB drew 40 uA)
 .ends
 
@@ -157,7 +167,10 @@ Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
 XT7n nk su2 nkx vss sg13_lv_nmos w=0.5u l=0.13u      ; B1x sees nk only while su2: its gates do not load nk (pad's |Z|) in mission mode
 XT7p nk su2b nkx vdd sg13_lv_pmos w=0.5u l=0.13u
-XB1x nkx vcnx vbpx su2b vdd vss txdrv_boost_sw n=4  ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
+XB1x nkx vcnx vbpx vncx su2b vdd vss txdrv_boost_sw n=4 ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
+XT8n vnc su2 vncx vss sg13_lv_nmos w=0.5u l=0.13u     ; B1x's cascode gate from vnc only while su2: when B1x turned off, its four MBC sources rose and kicked vnc 50 mV (6 ns to recover, start-up 30.6 ns at ff, 125 C, 1.14 V)
+XT8p vnc su2b vncx vdd sg13_lv_pmos w=0.5u l=0.13u
+XT8d vncx su2b vss vss sg13_lv_nmos w=0.3u l=0.13u    ; vncx at vss once su2 falls: B1x's cascodes off
 XT5n vcnx su2 vcno vss sg13_lv_nmos w=1u l=0.13u     ; joins B1x to vcno while su2; NMOS only: off at Vgs = -vcno once vcnx is at vdd
 XT5u vcnx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; vcnx to vdd once su2 falls: a transmission gate here, vcnx near vss, took 0.02 % off the N current at ff, 125 C
 XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
@@ -169,12 +182,17 @@ XMRP3C vbn vcp r3k vdd sg13_lv_pmos w=5u l=0.5u      ; its cascode
 XMNCr vbn vcnr nkr vss sg13_lv_nmos w=3u l=0.5u      ; 1/8 of MNC: all three cascodes at one density, so the boosters' outputs sit alike
 XMNd nkr vbn vss vss sg13_lv_nmos w=5u l=1u          ; THE unit: MNS is 8 of it, MNdp is 1 of it
 XCbn vbn vss cap_cmim w=3u l=3u                      ; 14 fF: vbn is a diode node; more slows the start
-XB2 nkr vcnr vbp vdd vss txdrv_boost n=2             ; 2 units: it also precharges vcno and vcnp at start-up
+XB2 nkr vcnr vbp vnc vdd vss txdrv_boost n=2            ; 2 units: it also precharges vcno and vcnp at start-up
 XCcn vcnr vss cap_cmim w=2u l=2u                     ; 6 fF
+* ---- the boosters' cascode gate vnc: Vgs of a copy of MBC plus I*RG, so MB's drain sits at about I*RG
+XMGP vnc vbp vdd vdd sg13_lv_pmos w=2.5u l=1u         ; a booster load's copy, about 6-9 uA (the boosters' unit current)
+XMGD vnc vnc gx vss sg13_lv_nmos w=4u l=0.5u          ; copy of MBC at its current: MBC's source sits at gx
+XRG gx vss vss rppd w=0.5u l=55u                      ; 29 kOhm: gx (MB's drain) about 0.25 V; MB is saturated at Vds 0.17-0.2 V over bs
+XCgv vnc vdd cap_cmim w=8.2u l=8.2u                 ; 0.1 pF to vdd: vnc rises with the supply ramp to near its level (0.5-0.65 V) instead of charging 0.17 pF of cascode gates from about 8 uA: without it nkr stood 0.1 V high for 5 ns and start-up took 35 ns (ff, 125 C, 1.14 V)
 * ---- P output bias: an N copy of MNd feeds a cascoded P diode (same structure as the loop's P diode)
 XMNdp nkp vbn vss vss sg13_lv_nmos w=5u l=1u         ; copy of MNd
 XMNCp vcpo vcnp nkp vss sg13_lv_nmos w=3u l=0.5u     ; its cascode (1/8 of MNC); vcpo follows vdd: a plain cascode moved P 1.7 %/0.12 V
-XB3 nkp vcnp vbp vdd vss txdrv_boost n=1             ; holds nkp at nkr's level
+XB3 nkp vcnp vbp vnc vdd vss txdrv_boost n=1            ; holds nkp at nkr's level
 XCcnp vcnp vss cap_cmim w=2u l=2u                    ; 6 fF
 XRpo vbpo vcpo vss rppd w=0.5u l=8u                  ; 4.4 kOhm: I*Rpo = 0.11 V; 0.16 V left MNCp 0.13 V of Vds at 1.14 V
 XMPCo vbpo vcpo pko vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; unit of MPC (MPC is 8 of these)
@@ -186,7 +204,7 @@ XMPS pk vbpo vdd vdd sg13_lv_pmos w=80u l=1u ng=16   ; I/2 = 0.2 mA, 8x MPo
 XMPC sp vcpo pk vdd sg13_lv_pmos w=80u l=0.5u ng=16  ; cascode
 XMNS nk vbn vss vss sg13_lv_nmos w=40u l=1u ng=8     ; I/2 = 0.2 mA, 8x MNd, weak inversion (low Vdsat)
 XMNC sn vcno nk vss sg13_lv_nmos w=24u l=0.5u ng=6   ; regulated cascode (B1); 24 um: its drain is on pad in the N state (|Z| at 1 GHz)
-XB1 nk vcno vbp vdd vss txdrv_boost n=2              ; 2 units on 0.34 pF: about 10 ns, it averages the two states
+XB1 nk vcno vbp vnc vdd vss txdrv_boost n=2             ; 2 units on 0.34 pF: about 10 ns, it averages the two states
 XCo1 vcno vss cap_cmim w=10.6u l=10.6u               ; 0.17 pF, and 0.17 pF to vdd: 1 pF halved the pattern but took 40 ns to start (slow)
 XCo2 vcno vdd cap_cmim w=10.6u l=10.6u               ; half to vdd: vcno starts near vdd/2, near its level
 * ---- steering switches (gates full swing)
