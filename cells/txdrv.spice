@@ -17,14 +17,18 @@
 *     about 1.7 %/10 mV of Vds in weak inversion; a plain cascode let the sink fall 7 % at pad 0.28 V).
 *   - P half: an N copy of MNd (MNdp, its Vds held at nkr by booster B3) feeds a cascoded P diode
 *     (MPo/MPCo); MPS/MPC = 8 x that diode. The P devices keep L = 1 um (MPS), where DIBL is small.
-*   - Boosters B1, B2, B3 are one replicated cell (PMOS follower, degenerated NMOS common source, PMOS
-*     load); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same level by construction.
+*   - Boosters B1, B2, B3 are one replicated cell (PMOS follower, degenerated NMOS common source with a
+*     cascode, PMOS load with a cascode); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same
+*     level by construction. The NMOS cascodes share one gate, vnc, from one generator (a copy of the
+*     cascode over a resistor), which puts every booster's MB drain near 0.25 V; their gain is 33 to 186
+*     over the corners at pad 0.23 V (about 15 without the cascodes), so nk stays within 1.5 mV of nkr
+*     when MNC nears triode at 125 C and pad 0.23 V (scratch DC runs, 2026-12-21).
 *   - B1 is slow (0.34 pF on vcno): it holds the mean of nk over the pad and dummy states at nkr. The
 *     dummy (a follower from vdd) puts sn near its pad-state level at typ; at ff, -40 C, 1.26 V it
 *     sits about 0.1 V higher and a pattern of 5 % stays in the N current (table below, PRBS). No
 *     dummy width suits every corner (scratch runs: 1.3 um fits typ, 0.8 um fits fast, 2 um slow).
-*   - The booster level (nk, nkr, nkp: 0.04 V ff cold to 0.083 V ss hot) is set low so that MNC stays
-*     saturated down to pad 0.23 V: at 0.14 V it went into triode below pad 0.3 V, pad saw nk's
+*   - The booster level (nk, nkr, nkp: 0.035 V ff cold to 0.081 V ss hot) is set low so that MNC stays
+*     near saturation down to pad 0.23 V: at 0.14 V it went into triode below pad 0.3 V, pad saw nk's
 *     capacitance (|Z| 1.43 kOhm at slow) and the sink lost 5 % at pad 0.23 V.
 *     A version that let B1 see nk only in the pad state (input mux, output switch) was tried and
 *     dropped: its output floated between pad states and its DC operating point was undefined.
@@ -44,30 +48,37 @@
 * falls): B1 alone (2 units on 0.34 pF) took about 12 ns a time constant to bring vcno the last 70 to
 * 90 mV after the ties released (scratch runs at 125 C), and the sink, at Vds = nk = 40 to 83 mV,
 * follows nk closely (about 1.4 % a mV if its current is taken as proportional to Vds). With B1x the
-* N loop is about three times faster until su2 falls; then B1 holds vcno alone.
+* N loop is about three times faster until su2 falls; then B1 holds vcno alone. B1x's cascode gate
+* (vncx) is joined to vnc only while su2 and held at vss after: on vnc, B1x's cascode sources rising at
+* its turn-off kicked vnc 50 to 70 mV and every booster's level with it. vnc itself has 0.1 pF to vdd
+* and rises with the supply ramp to near its level: its generator (about 8 uA) alone took about 8 ns to
+* charge the cascode gates, and until then no booster could pull its output down.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
-* fraction), the kicks and ties are off, B1x is cut from nk and vcno with its bias at vdd and its
-* follower grounded, and no start-up device carries current (supply and both currents as before the
+* fraction), the kicks and ties are off, B1x is cut from nk and vcno with its bias at vdd, its
+* follower grounded and its cascodes off, and no start-up device carries current (supply and both currents as before the
 * start-up booster to 0.03 % at tt 27 C, ss and ff at -40 and 125 C, scratch DC runs).
 *
-* Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
+* Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast -j 1, 2026-12-21; slow is ss
 * 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
-*   txdrv_dc (pad held at 0.31 V)   current +201.1/-200.6, +203.0/-203.4, +205.8/-203.6 uA; imbalance
-*                                   0.24/0.21/1.04 %; over pad 0.23..0.40 V 0.90/1.82/1.52 %, hot up to
-*                                   2.23 % tt, 2.17 % ss, 3.38 % ff (row missed); |Z| at 1 GHz
-*                                   2.97/2.37/2.93 kOhm, at least 2.37 kOhm at every at case; idle 12 pA typ
-*   txdrv_rx (into rx_front)        imbalance 0.25/0.17/1.03 % at pad 0.315/0.293/0.318 V; hot ff 2.77 %
-*                                   (1.14 V, pad 0.240 V) and 2.86 % (1.26 V) (row missed), at most 1.60 %
-*                                   at every other at case
-*   txdrv (50 Ohm + 150 fF)         90 % settling 108/131/92 ps; din to zero crossing 76/89/65 ps;
-*                                   supply 803/752/877 uW; PRBS7 pattern imbalance 2.3/0.3/5.3 %
-*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 19.15/25.77/10.15 ns, at most 26.07 ns at
-*                                   every at case (ff, 125 C, 1.14 V); 99 % 32/41/28 ns
-* Crossings (txdrv_dc, passives swapped by hand in the slow and fast run.sp): ss with res/cap bcs
-* gives +293/-296 uA, |Z| 1.46 kOhm and 5.2 % over the pad range; ff with res/cap wcs +159/-157 uA,
-* 1.9 %: I = Vgs(MR1)/RR follows the resistor corner, it does not track the MOS corner.
-* Crossings of txdrv_pwrup (the slow and fast run.sp with passives swapped, ngspice -b, 2026-12-20):
-* ss with bcs 33.3 ns (at +45 % current), ff with wcs 18.7 ns.
+*   txdrv_dc (pad held at 0.31 V)   current +201.3/-201.5, +203.5/-204.5, +204.9/-204.2 uA; imbalance
+*                                   0.13/0.45/0.32 %; over pad 0.23..0.40 V 0.23/0.78/0.40 %, at most
+*                                   1.03 % tt, 0.93 % ss (-40 C, 1.14 V), 1.64 % ff (125 C, 1.26 V) at the
+*                                   at cases; |Z| at 1 GHz 2.99/2.40/2.94 kOhm, at least 2.38 kOhm at every
+*                                   at case; idle 12 pA typ
+*   txdrv_rx (into rx_front)        imbalance 0.13/0.26/0.31 % at pad 0.315/0.293/0.318 V; at most 1.43 %
+*                                   at every at case (ff, 125 C, 1.26 V, pad 0.254 V; 1.32 % at 1.14 V,
+*                                   pad 0.240 V)
+*   txdrv (50 Ohm + 150 fF)         90 % settling 108/130/91 ps; din to zero crossing 76/88/66 ps;
+*                                   supply 813/763/887 uW; PRBS7 pattern imbalance 1.97/0.02/4.8 %
+*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 21.81/26.11/17.19 ns, at most 26.29 ns at
+*                                   every at case (ff, 125 C, 1.14 V); 99 % 51/54/43 ns
+* Before the cascoded boosters (same benches, 2026-12-20): over the pad range hot up to 3.38 % and into
+* rx_front 2.86 % (ff, 125 C), start-up 19.15/25.77/10.15 ns, supply 803/752/877 uW.
+* Crossings (the slow and fast run.sp of txdrv_dc, txdrv_rx and txdrv_pwrup with passives swapped,
+* ngspice -b, 2026-12-21): ss with res/cap bcs gives +289/-292 uA, |Z| 1.66 kOhm, 5.4 % over the pad
+* range, 0.07 % into rx_front and start-up 35.8 ns; ff with res/cap wcs +158/-157 uA, 0.57 % over the
+* pad range, |Z| 3.02 kOhm, 0.49 % into rx_front, start-up 16.2 ns: I = Vgs(MR1)/RR follows the
+* resistor corner, it does not track the MOS corner.
 *
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
