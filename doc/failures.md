@@ -165,6 +165,38 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   ss and ff at -40 and 125 C). Lesson: the DC rows do not read the supply current; the txdrv bench's
   power figure did.
 
+- txdrv booster gain at 125 C and low pad (rows txdrv_imbalance_rx_range, txdrv_imbalance_pad_range_at;
+  doc/attempts): every booster is the same cell, so B1 (nk) and B2 (nkr) differ in level only by the
+  difference of their outputs over the cell's gain. At pad 0.23 V, ff, 125 C, 1.26 V, MNC was in triode
+  (Vds 0.142 V against its Vdsat 0.245 V), vcno stood 27 mV above vcnr, and the gain was about 15: MB's
+  gm*ro is about 17 at L = 0.5 um (gm 151 uS, ro 114 kOhm; the load's ro is 1.3 MOhm), and degeneration
+  does not raise gm*ro. nk fell 1.9 mV below nkr and the sink 2.5 % with it (the sink, at Vds = nk,
+  moves about 1.4 % a mV); a further 0.8 % came from the P side (B3's own level offset 0.3 %, the P
+  mirror's Vds 0.5 %). Scratch op and DC runs with device gm/gds, 2026-12-21. Tried in scratch: a load
+  cascode with its gate at vcp (MBL fell into triode, its current and the level dropped to 0.01 V); MB
+  at L = 2 um (gain about 21); wide MB at L = 2 um (the level no longer tracked over the corners: 0.035 V
+  ff hot, collapsed to 0 V at typ); MB cascoded with MB's drain at 0.21 V (MB in triode, gain 12).
+  Fix: MB cascoded by MBC (4 um / 0.5 um) on a gate vnc from one shared generator that puts MB's drain
+  near 0.25 V, the load cascoded by a PMOS with its gate at vss, RB 18 -> 15 um to keep the level: gain
+  about 41 at ff, 125 C, 1.26 V, 33 at ss, 125 C and 113 at typ (pad 0.23 V, scratch op runs); imbalance over the pad range at most 1.64 % (ff, 125 C, 1.26 V)
+  and into rx_front at most 1.43 % at every corner and at case (`signoff sim signoff/ashwire.toml
+  txdrv_dc|txdrv_rx --corner X -j 1`, 2026-12-21). A shorter MBC (2 um / 0.25 um, a quarter of the gate
+  for a faster vnc) gave 2.09 % (scratch) and was not kept.
+- txdrv cascoded boosters, start-up (first cut, benched): 34.9 ns at ff, 125 C, 1.14 V (row limit 30;
+  `signoff sim signoff/ashwire.toml txdrv_pwrup --corner fast -j 1`, 2026-12-21). Cause, from both
+  instances' nodes in scratch runs of that deck: vnc carries about 0.17 pF of cascode gates and was
+  charged by the generator's 8 uA, so until about 8 ns no booster could pull its output down and nkr
+  stood 0.1 V high, which slowed vbn; then, when su2 fell, B1x's four MBC sources rose and kicked vnc
+  up by 50 to 70 mV, which recovered in about 6 ns and moved every booster's level with it. A generator
+  three times stronger gave 30.9 ns; holding vnc at vdd while the kick is on gave 26.8 ns there but
+  31.6 ns at ss, -40 C (the boosters then start at the uncascoded level and move later). Fix: 0.1 pF
+  from vnc to vdd, so vnc rises with the supply ramp to near its level, and B1x's cascode gate on its
+  own node vncx, joined to vnc while su2 and held at vss after. 90 % after 21.81 / 26.11 / 17.19 ns
+  typ / slow / fast, at most 26.29 ns at the at cases (ff, 125 C, 1.14 V) (`signoff sim
+  signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-21); before the boosters changed it was
+  19.15 / 25.77 / 10.15 ns, at most 26.07 ns: typical and fast start later (their level is lower, and the
+  sink at Vds 0.035 V moves about 3 % a mV of nk while B1 settles).
+
 ## rx_front
 
 - **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1
