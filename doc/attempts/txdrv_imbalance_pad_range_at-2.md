@@ -15,6 +15,7 @@ Booster gain at pad 0.23 V (scratch op runs, 2026-12-21): 41 at ff, 125 C, 1.26 
 Crossing (issue 5, passives swapped in the slow and fast run.sp, ngspice -b, 2026-12-21): ss with bcs
 5.4 % (its current 43 % high, the open txdrv-crossing), ff with wcs 0.57 %.
 
-Margin. 0.36 % at ff, 125 C, 1.26 V. What is left there: the N sink 0.6 % low at pad 0.23 V (nk
-0.8 mV below nkr), and the P side 0.8 % high (B3's level offset and the P mirror's Vds difference);
-both would be the next steps if margin is wanted.
+Margin. 0.36 % at ff, 125 C, 1.26 V. What is left there (scratch pad sweep of the same cell,
+2026-12-21): the N current is 0.9 % lower at pad 0.23 V than at 0.40 V (206.3 against 208.1 uA; nk
+0.8 mV below nkr), and the P current (209.7 uA) is 0.7 % above the N current at 0.40 V (B3's level
+offset and the P mirror's Vds difference); both would be the next steps if margin is wanted.

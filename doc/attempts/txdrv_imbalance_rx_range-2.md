@@ -21,5 +21,5 @@ within 2 ps of those before; supply 813/763/887 uW against 803/752/877 uW (+1.1 
 Crossing (issue 5, passives swapped in the slow and fast run.sp, ngspice -b, 2026-12-21): 0.07 % at
 ss with bcs, 0.49 % at ff with wcs.
 
-Margin. 0.57 % at ff, 125 C, 1.26 V; of the 1.43 % about 0.8 % is the P side (B3's level and the P
-mirror), not the N sink.
+Margin. 0.57 % at ff, 125 C, 1.26 V; of the 1.43 % about 0.7 % is the P side (B3's level and the P
+mirror), not the N sink (scratch pad sweep of the same cell at ff, 125 C, 1.26 V).
