@@ -21,7 +21,7 @@
 *     cascode, PMOS load with a cascode); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same
 *     level by construction. The NMOS cascodes share one gate, vnc, from one generator (a copy of the
 *     cascode over a resistor), which puts every booster's MB drain near 0.25 V; their gain is 33 to 186
-*     over the corners at pad 0.23 V (about 15 without the cascodes), so nk stays within 1.5 mV of nkr
+*     over the corners at pad 0.23 V (about 15 at ff, 125 C without them), so nk stays within 1.5 mV of nkr
 *     when MNC nears triode at 125 C and pad 0.23 V (scratch DC runs, 2026-12-21).
 *   - B1 is slow (0.34 pF on vcno): it holds the mean of nk over the pad and dummy states at nkr. The
 *     dummy (a follower from vdd) puts sn near its pad-state level at typ; at ff, -40 C, 1.26 V it
@@ -110,8 +110,8 @@ XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 .subckt txdrv_boost in out vbp vnc vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA
 XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in (0.1-0.2 V) to the NMOS gate
-XMB md lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}            ; common source; its drain held at about 0.25 V by MBC
-XMBC out vnc md vss sg13_lv_nmos w=4u l=0.5u m={n}         ; cascode; 4 um: Vdsat about 0.12 V, saturated down to out = 0.37 V (vcno is at least 0.40 V)
+XMB md lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}            ; common source; drain held near 0.25 V by MBC: Vds 0.17-0.20 V, at or a little under its Vdsat (0.16-0.25 V)
+XMBC out vnc md vss sg13_lv_nmos w=4u l=0.5u m={n}         ; cascode; 4 um for a low Vdsat (0.11-0.18 V): Vds 0.19-0.31 V in B1, B2, B3 (least in B2 at ff, 125 C)
 XRB bs vss vss rppd w=0.5u l=15u m={n}                     ; 8 kOhm: sets the level (I*RB about 0.05 V; nk 0.03-0.08 V): MNC near saturation at pad 0.23 V
 XMBL ml vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}         ; load, about 6 uA from the loop's P bias
 XMBLC out vss ml vdd sg13_lv_pmos w=1.25u l=0.5u m={n}     ; load cascode, gate at vss: ml sits a Vsg (0.45-0.6 V) up, so it shields MBL while out is low (vcno at pad 0.23 V, ff, 125 C); gate at vcp instead put MBL in triode and the level fell to 0.01 V
@@ -198,7 +198,7 @@ XCcn vcnr vss cap_cmim w=2u l=2u                     ; 6 fF
 * ---- the boosters' cascode gate vnc: Vgs of a copy of MBC plus I*RG, so MB's drain sits at about I*RG
 XMGP vnc vbp vdd vdd sg13_lv_pmos w=2.5u l=1u         ; a booster load's copy, about 6-9 uA (the boosters' unit current)
 XMGD vnc vnc gx vss sg13_lv_nmos w=4u l=0.5u          ; copy of MBC at its current: MBC's source sits at gx
-XRG gx vss vss rppd w=0.5u l=55u                      ; 29 kOhm: gx (MB's drain) about 0.25 V; MB is saturated at Vds 0.17-0.2 V over bs
+XRG gx vss vss rppd w=0.5u l=55u                      ; 29 kOhm: gx, and so MB's drain, 0.24-0.28 V over the corners
 XCgv vnc vdd cap_cmim w=8.2u l=8.2u                 ; 0.1 pF to vdd: vnc rises with the supply ramp to near its level (0.5-0.65 V) instead of charging 0.17 pF of cascode gates from about 8 uA: without it nkr stood 0.1 V high for 5 ns and start-up took 35 ns (ff, 125 C, 1.14 V)
 * ---- P output bias: an N copy of MNd feeds a cascoded P diode (same structure as the loop's P diode)
 XMNdp nkp vbn vss vss sg13_lv_nmos w=5u l=1u         ; copy of MNd
