@@ -105,7 +105,7 @@ XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 * B1's output vcno rises 25 to 50 mV above vcnr when the pad is low and MNC nears triode. Without
 * MBC the gain was about 15 (MB's gm*ro is about 17 at L = 0.5 um, ff, 125 C; the load's ro is 8x
 * MB's): nk fell 1.9 mV below nkr at pad 0.23 V, ff, 125 C, the sink 2.5 % with it. MBC, a cascode
-* whose gate vnc puts MB's drain at about 0.25 V in every booster, raises it to about 45 there (140
+* whose gate vnc puts MB's drain at about 0.25 V in every booster, raises it to about 41 there (113
 * at typ), so every booster's level is set at the same MB drain voltage (scratch DC runs, 2026-12-21).
 .subckt txdrv_boost in out vbp vnc vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA
