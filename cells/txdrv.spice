@@ -102,8 +102,8 @@ XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 * Vsg(MF): 0.03 to 0.08 V over the corners) by driving the gate out of the cascode above that node.
 * Every booster of txdrv is n copies of this unit, so all of them regulate to the same level.
 * Gain. Two boosters at different output voltages differ in level by that difference over the gain:
-* B1's output vcno rises 25 to 50 mV above vcnr when the pad is low and MNC nears triode. Without
-* MBC the gain was about 15 (MB's gm*ro is about 17 at L = 0.5 um, ff, 125 C; the load's ro is 8x
+* B1's output vcno rises 15 to 50 mV above vcnr when the pad is low and MNC nears triode. Without
+* MBC the gain was about 15 (MB's gm*ro is about 17 at L = 0.5 um, ff, 125 C; the load's ro is 11x
 * MB's): nk fell 1.9 mV below nkr at pad 0.23 V, ff, 125 C, the sink 2.5 % with it. MBC, a cascode
 * whose gate vnc puts MB's drain at about 0.25 V in every booster, raises it to about 41 there (113
 * at typ), so every booster's level is set at the same MB drain voltage (scratch DC runs, 2026-12-21).
