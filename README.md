@@ -76,7 +76,8 @@ rx_front, clkbuf and spine) 0.26 (same run).
 Blocks, each bench at typ/slow/fast (`signoff sim signoff/ashwire.toml BENCH --corner X`,
 2026-12-20): rx_front input impedance at 1 GHz 27.5/44.0/17.8 Ohm, 44.0 at worst over -40 to 125 C
 and 1.14 to 1.26 V (limit 50, rows rgc_zin and rgc_zin_range); the driver's P/N imbalance into
-rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew's largest step
+rx_front 0.13/0.26/0.31 % (limit 2; at most 1.43 % over -40 to 125 C and 1.14 to 1.26 V, at ff, 125 C, 1.26 V;
+`signoff sim signoff/ashwire.toml txdrv_rx --corner X -j 1`, 2026-12-21); the deskew's largest step
 11.9/15.4/16.1 ps (limit 20) and range 1244/1446/1175 ps (limit 200, plan 900); the clock path's
 sampling move for 10 mV on its supplies 39.8/67.7/26.4 ps (limit 15, pending: FL-4); the
 ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
@@ -90,7 +91,7 @@ with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 30
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset about 135 a sample, 30 samples
 a corner (typ, on a machine loaded about 7 deep); clkbuf_rx_mm about 41 a sample, 30 a corner;
 deskew 12 to 13 minutes a corner (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
-87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
+128/124/126; txdrv_dc 58/52/59, txdrv_rx 106/97/115 and txdrv_pwrup 169/165/163 (each five conditions, -j 1, 2026-12-21, with the cascoded boosters, which cost 15 to 126 % more CPU than the cell before in paired runs);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
 slicer 628/823/759 (the cell with the resistor-string trim; `signoff sim signoff/ashwire.toml slicer --corner X`, 2026-12-20); logic 174 (no corners). The whole
 sign-off run in CI (`.ci/run` on a clean clone of commit 3de83aa, 8 cores, 2026-12-20) took 5,438 s
