@@ -17,6 +17,11 @@ transient's operating point must give the DC run's ref - out to 1 uV):
            rtl/offset_cal.sv, in Icarus through ngspice's d_cosim (benches/slicer_offset_top.sv
            wraps it: decisions in, trims out), until done; the codes it chose;
   trimmed  from the operating point at those codes: the whole path, slicer_e then slicer_o.
+The operating point searches of code0 and trimmed start from the dc run's node voltages at zero
+pad current (.nodeset, written by this script into nodeset.inc): code0's then converges in a few
+Newton iterations instead of ngspice's gmin stepping (about 850, 4 to 5 CPU s), trimmed's too when
+its codes are small. The cal run keeps ngspice's own search: its SAR result moves with any change
+of that run's numerics (see "CPU time" below).
 The trimmed threshold is taken with the slicers' trim reference at its operating point, i.e.
 settled: right after the calibration the reference is still recovering from the code changes (its
 ladder centre dips about 17 mV at a change and needs some 100 ns, typ), which moved a threshold by
@@ -75,6 +80,24 @@ its settled threshold there is +1.4 mV, and ended at -10 (+7.9 mV); with 30 and 
 words it kept -11 (scratch runs of the sample's calibration deck, 2026-12-20). The 18 more quiet
 words cost about 23 CPU s a sample (same runs). The SAR, its order and its rule are the RTL's,
 unchanged.
+
+CPU time. Profile of typ sample 1 (ngspice's rusage; signoff sim signoff/ashwire.toml slicer_offset
+--corner typ --samples 2 -j 1 and scratch copies of its decks, 2026-12-21, the machine loaded about
+8 deep): 208.6 CPU s, of which dc 7.2, code0 51.7, cal 112.5, trimmed 37.0; Icarus under 1 s.
+About 85 % of each ngspice run is device evaluation, at 3.7 to 4.8 Newton iterations a time point;
+parsing 2.6 s and the operating point 4 to 5 s a run. The cal run's 173 ns are nearly all quiet
+time, at the 40 ps largest step (5,661 time points, 25 a ns from that limit alone); the rest follow
+the events that reach the wrapper through the bridges and the 2 ns polling stops. Tried and not
+kept: tmax 200 ps (code0's thresholds moved by up to 0.75 mV, both codes by one, and 15 % more
+Newton iterations); a calibration run without those events and stops (the wrapper on the gated
+clocks with codes and gates on the word clock's edges, the presets' controls at 0, one stop on
+done): 21,566 -> 14,361 Newton iterations and 76 to 80 instead of 111 to 117 CPU s, but slicer_o's
+code of typ samples 3 and 4 moved (5 -> 6, -15 -> -17). On sample 4 the numerical changes alone
+(presets and stops), and the wrapper's timing alone, each moved the codes too (e -11 -> -10,
+o -15 -> -16): the traces part at slicer_o's trial of -16, 31 ns after the trim's largest change,
+where its threshold at that instant lay within the numerics of zero (the design failures,
+slicer_offset bench). So the cal run is kept as it was, and only the operating points of code0
+and trimmed are cut.
 
 A run whose time step collapses ("Timestep too small") is repeated once with gear integration in
 place of the trapezoidal rule, and counted in retries; a second failure fails the sample.
@@ -135,13 +158,15 @@ def compile_rtl(folder):
     return vvp
 
 
-def netlist(header, cells, vvp=None, codes=(0, 0)):
+def netlist(header, cells, vvp=None, codes=(0, 0), nodeset=None):
     """The circuit: pad, front end, two slicers, their input switches and presets, and either the
-    digital side (offset_cal in Icarus, vvp) or trim inputs held at codes (slicer_e, slicer_o)."""
+    digital side (offset_cal in Icarus, vvp) or trim inputs held at codes (slicer_e, slicer_o);
+    nodeset: a file of .nodeset lines for the operating point, or None."""
+    start = f'.include "{nodeset}"\n' if nodeset else ""
     return f"""* ashwire slicer_offset: one mismatch sample at one corner (written by benches/slicer_offset.py)
 .include "{header}"
 .include "{cells}"
-Vdd vdd 0 {{vdd}}
+{start}Vdd vdd 0 {{vdd}}
 * ---- the bit's receive path, as lane/rx_bit.sp ----
 Ipad 0 pad dc 0           ; bench stimulus: current into the pad; 0 = the driver idle (no line current)
 Cpad pad 0 150f           ; pad plus ESD (the project's own capacitor)
@@ -367,8 +392,29 @@ def dc_control():
                       f"let zt = (ro[i0 + 1] - ro[i0 - 1]) / {2 * step}",
                       "let vcm = (v(ref)[i0] + v(out)[i0]) / 2",
                       "wrdata dc_ro.txt ro",
+                      "write dc_nodes.raw",
                       "echo RESULT d0 $&d0", "echo RESULT zt $&zt", "echo RESULT vcm $&vcm",
                       ".endc", ".end"]) + "\n"
+
+
+def write_nodesets(folder):
+    """nodeset.inc from the dc run's node voltages at zero pad current (dc_nodes.raw, removed
+    after); device-internal nodes (names with '#') are left to ngspice. Returns its path."""
+    raw = folder / "dc_nodes.raw"
+    vectors = spice.read_raw(raw)
+    lo, _, step = DC_SWEEP
+    i0 = round(-lo / step)
+    lines = ["* generated by benches/slicer_offset.py from this sample's dc run: node voltages at zero pad current"]
+    for name, values in vectors.items():
+        m = re.fullmatch(r"v\((.+)\)", name)
+        if m and "#" not in m.group(1):
+            lines.append(f".nodeset v({m.group(1)})={values[i0]:.9g}")
+    if len(lines) < 100:
+        raise BenchError(f"the dc run's raw file gave only {len(lines) - 1} node voltages; {raw}")
+    out = folder / "nodeset.inc"
+    out.write_text("\n".join(lines) + "\n")
+    raw.unlink()
+    return out
 
 
 def begin(vdd, d0, zt, vcm, saves, tstep=None):
@@ -511,7 +557,8 @@ def main():
         if not all(k in r for k in ("d0", "zt", "vcm")):
             raise BenchError(f"the dc run printed no d0, zt or vcm; log {folder / 'slicer_offset_dc.log'}")
         fixed = (vdd, r["d0"], r["zt"], r["vcm"])
-        smp.run("code0", netlist(smp.header, smp.cells) + code0_control(*fixed))
+        ns = write_nodesets(folder)
+        smp.run("code0", netlist(smp.header, smp.cells, nodeset=ns) + code0_control(*fixed))
         vvp = compile_rtl(folder)
         smp.run("cal", netlist(smp.header, smp.cells, vvp=vvp) + cal_control(*fixed))
         need = ["cal_ns", "rerr", "pre_bits"] + TRIMS
@@ -525,7 +572,7 @@ def main():
             bits = [int(r[f"t{s}{k}"]) for k in range(5, -1, -1)]
             mag = int("".join(map(str, bits[1:])), 2)
             codes.append(-mag if bits[0] else mag)
-        smp.run("trimmed", netlist(smp.header, smp.cells, codes=tuple(codes)) + trimmed_control(*fixed))
+        smp.run("trimmed", netlist(smp.header, smp.cells, codes=tuple(codes), nodeset=ns) + trimmed_control(*fixed))
         need = [f"{k}_{s}_{b}" for k in ("ideal", "raw", "trim") for s in "eo" for b in "ul"]
         missing = [k for k in need if k not in r]
         if missing:
