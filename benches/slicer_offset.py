@@ -17,11 +17,11 @@ transient's operating point must give the DC run's ref - out to 1 uV):
            rtl/offset_cal.sv, in Icarus through ngspice's d_cosim (benches/slicer_offset_top.sv
            wraps it: decisions in, trims out), until done; the codes it chose;
   trimmed  from the operating point at those codes: the whole path, slicer_e then slicer_o.
-The operating point searches of code0 and trimmed start from the dc run's node voltages at zero
-pad current (.nodeset, written by this script into nodeset.inc): code0's then converges in a few
-Newton iterations instead of ngspice's gmin stepping (about 850, 4 to 5 CPU s), trimmed's too when
-its codes are small. The cal run keeps ngspice's own search: its SAR result moves with any change
-of that run's numerics (see "CPU time" below).
+code0's operating point search starts from the dc run's node voltages at zero pad current
+(.nodeset, written by this script into nodeset.inc), the same circuit's operating point: it then
+converges in a few Newton iterations instead of ngspice's gmin stepping (about 850, 4 to 5 CPU s).
+The cal and trimmed runs keep ngspice's own search: their figures move with a change of their
+numerics (see "CPU time" below).
 The trimmed threshold is taken with the slicers' trim reference at its operating point, i.e.
 settled: right after the calibration the reference is still recovering from the code changes (its
 ladder centre dips about 17 mV at a change and needs some 100 ns, typ), which moved a threshold by
@@ -96,8 +96,11 @@ code of typ samples 3 and 4 moved (5 -> 6, -15 -> -17). On sample 4 the numerica
 (presets and stops), and the wrapper's timing alone, each moved the codes too (e -11 -> -10,
 o -15 -> -16): the traces part at slicer_o's trial of -16, 31 ns after the trim's largest change,
 where its threshold at that instant lay within the numerics of zero (the design failures,
-slicer_offset bench). So the cal run is kept as it was, and only the operating points of code0
-and trimmed are cut.
+slicer_offset bench). So the cal run is kept as it was. The .nodeset start was tried in the trimmed
+run too (at its codes, not the dc run's): every figure the same on typ samples 1 to 4 and fast
+sample 1, but at slow sample 1 slicer_o's trimmed threshold read 0.875 instead of 2.250 mV (its
+band 0 instead of 3.75 mV: at slow the slicer leaves inputs of a few mV unresolved, so that search
+follows the run's start), so it is used in code0 alone.
 
 A run whose time step collapses ("Timestep too small") is repeated once with gear integration in
 place of the trapezoidal rule, and counted in retries; a second failure fails the sample.
@@ -572,7 +575,7 @@ def main():
             bits = [int(r[f"t{s}{k}"]) for k in range(5, -1, -1)]
             mag = int("".join(map(str, bits[1:])), 2)
             codes.append(-mag if bits[0] else mag)
-        smp.run("trimmed", netlist(smp.header, smp.cells, codes=tuple(codes), nodeset=ns) + trimmed_control(*fixed))
+        smp.run("trimmed", netlist(smp.header, smp.cells, codes=tuple(codes)) + trimmed_control(*fixed))
         need = [f"{k}_{s}_{b}" for k in ("ideal", "raw", "trim") for s in "eo" for b in "ul"]
         missing = [k for k in need if k not in r]
         if missing:
