@@ -768,6 +768,50 @@ mismatch sample 1 and 2 (2026-12-20), unless a run is named.
   +4 gives -0.88 mV, so the 3 -> 4 step is 11.3 mV, and the SAR's decision at +4 fell within 1 mV
   of its flip) and sample 16 (slicer_o, -3: 11.5 mV; -4 gives -2.9 mV, a 14.4 mV step), from
   scratch runs of those samples' decks at the settled trim reference.
+- **193 CPU s a sample with the resistor-string trim (FL-7).** Profile of typ sample 1 (signoff
+  sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, whose second sample was
+  stopped, ngspice's rusage, and scratch copies of its decks, 2026-12-21, the machine loaded
+  about 8 deep): 208.6 CPU s, of which dc 7.2, code0 51.7, cal 112.5, trimmed 37.0. About 85 % of every run is device evaluation (two
+  slicers of 145 transistors and 49 resistors each, and rx_front), at 3.7 to 4.8 Newton iterations
+  a time point; parsing takes 2.6 s and the operating point (gmin stepping, about 850 iterations)
+  4 to 5 s a run. The cal run's 173 ns are nearly all quiet time at the 40 ps largest step: 5,661
+  time points, 25 a ns from that limit alone, the rest after the wrapper's clock events and the
+  2 ns polling stops. Tried: tmax 200 ps: code0's thresholds moved by up to 0.75 mV, both codes of
+  sample 1 by one LSB, and each run took about 15 % more Newton iterations (fewer, longer steps
+  that converge worse). A calibration run without the events and stops (the wrapper clocked by the
+  gated clocks, codes and gates on the word clock's edges, the presets' controls at 0, one stop on
+  done): 21,566 -> 14,361 Newton iterations and 76 to 80 instead of 111 to 117 CPU s (typ samples 1
+  to 4, the old script run alongside), the same codes on samples 1 and 2 (on sample 1 the same SAR
+  trace word by word), but slicer_o's code moved on samples 3 and 4 (5 -> 6, -15 -> -17;
+  trimmed_o -0.125 -> +0.375 and 3.125 -> -0.125 mV, and sample 4's trimmed_e 2.125 -> 0.125 mV
+  through slicer_o's kick). Not kept. Kept: code0's
+  operating point starts from the dc run's node voltages at zero pad current (.nodeset; the same
+  circuit's operating point): 4 Newton iterations instead of about 850 of gmin stepping, code0's
+  figures the same on typ samples 1 to 4, slow sample 1 and fast sample 1 (signoff sim
+  signoff/ashwire.toml slicer_offset --corner X, 2026-12-21, against the old script on the same
+  headers). Tried in the trimmed run as well (its codes differ from the dc run's): the same figures
+  at typ and fast, but at slow sample 1 slicer_o's trimmed threshold read 0.875 instead of
+  2.250 mV (band 0 instead of 3.75 mV: at slow the slicer leaves inputs of a few mV unresolved at
+  1 GHz and the search follows the run's start), so not kept there. The cut: code0 8,800 to 8,957
+  instead of 9,312 to 9,572 Newton iterations on typ samples 1 to 4, under 2 % of a sample's
+  37,000 to 38,000 (signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 4 -j 2,
+  2026-12-21: every figure as before, 166 to 203 CPU s a sample against 206 to 210 for the old
+  script, a spread set by the machine's load: the same cal run took 84 to 112 CPU s). Not the cut
+  FL-7 needs (see the next entry).
+- **The bench's calibration result follows its numerics (open).** On typ sample 4 each change of
+  the cal run alone moved the codes: the presets' controls at 0 and one stop on done (numerics only,
+  same timing): e -11 -> -10, o -15 -> -16; the wrapper's codes on the word clock's edges (0.25 ns
+  later) alone: the same; both: e -11, o -17 (scratch runs of the sample's cal deck and the typ
+  run above, 2026-12-21). The SAR traces part at slicer_o's first magnitude trial, code -16, 31 ns
+  after the trim's largest change (0 -> -16): the present bench read it over-trimmed, the variants
+  not, though settled thresholds put -16 between +3.125 mV (-15) and -0.125 mV (-17); so at that
+  instant the threshold at -16 lay within the numerics of zero. Slicer_e's decisions follow
+  slicer_o's code as well (its kick: sample 4's trimmed_e at -11 is 2.125 mV with slicer_o at -15
+  and 0.125 mV with it at -17). The trimmed figure of such a sample moves by one or two LSB (sample
+  4: 3.125 mV in the present bench, -0.125 mV with the faster cal run); the rows' verdicts did not
+  change on these four samples. Open: a calibration run whose result does not hang on one
+  decision per step at sub-LSB margins (for instance more words a step with the input dithered by a
+  few tenths of a mV, as noise does in the product) would let the cal run be cut as above.
 
 ## Link model (model/blocks.py, pulse.py, stateye.py, train.py, link.py)
 
