@@ -35,7 +35,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | open: 39.8/67.7/26.4 ps per 10 mV typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath --corner X`, 2026-12-20): the deskew -2.5 to -6.1 ps/mV, clkbuf -0.3 to -0.7, rx_front's data path -0.04; a current-mode deskew line met every deskew row but swallowed pulses at code 127 at slow when fed by clkbuf, so it is not in the cell (doc/failures.md, deskew and clkbuf) |
 | 5 | rx_front leans on 14 to 24 um fingers | rx_front with fingers of 10 um or less (cells/rx_front.spice) and the rows of FL-1 | done: every device at 10 um fingers or less; the rows of FL-1 hold |
 | 6 | the lane ramps the slicers' supply, which a trimmed lane can't afford | the slicers and the clock lane start from their operating point (model/lane.py, full_run) | done: the trim rails sit at their level from t = 0 (h1 - l1 21.909 mV at 0, 21.911 mV at 14 ns); at trims +5/-5 the thresholds are +12.6/-10.3 mV, at 0/0 +1.5/+1.8 mV (threshold ramps at the pad, scratch runs of full_run at typ with the first rx_front, 2026-12-20); the lane runs at the trims training chose |
-| 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.3/5.3/6.0 CPU s a bit typ/slow/fast (lane bench, 2026-12-20), from 5.8 to 7.0; what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README |
+| 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.3/5.3/6.0 CPU s a bit typ/slow/fast (lane bench, 2026-12-20), from 5.8 to 7.0; what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README; slicer_offset profiled (typ sample 1: dc 7.2, code0 51.7, cal 112.5, trimmed 37.0 CPU s; signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, 2026-12-21); kept: code0's operating point from the dc run's node voltages (under 2 % of a sample's iterations, figures unchanged); a 33 % cut of the calibration run moved codes on typ samples 3 and 4 and is not kept (doc/failures.md, slicer_offset bench) |
 
 ## Departures from the architecture's ports and cells
 
