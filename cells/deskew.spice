@@ -1,88 +1,117 @@
-* deskew: two switched-capacitor clock delay lines, one per slicer clock of a bit
+* deskew: two current-mode (CML) clock delay lines, one per slicer clock of a bit
 *
 * Ports: cki_e cki_o e6 e5 e4 e3 e2 e1 e0 o6 o5 o4 o3 o2 o1 o0 cko_e cko_o vdd vss
 *   cki_e -> cko_e (sck_e), delayed by the 7-bit binary code e6..e0 (e0 the LSB)
 *   cki_o -> cko_o (sck_o), delayed by the 7-bit binary code o6..o0
-*   Inputs: full-swing 1 GHz CMOS clocks (ck0, ck180 from the spine), 40-80 ps edges.
+*   Inputs: full-swing 1 GHz CMOS clocks, cki_o the complement of cki_e (ck0 and ck180 from the
+*   spine), 40-80 ps edges. Each line takes both: line e compares cki_e with cki_o, line o cki_o
+*   with cki_e. About 3.9 fF a clock input (two pair gates and two small nor gates).
 *   Outputs: CMOS, non-inverting (a rising input edge gives a rising output edge), sized for
 *   30 fF (slicer clock 15 fF + des2to8 clock 5 fF + 10 fF wire, estimates).
+*   With both clock inputs low (power-up, a stopped clock) both outputs rest low, so the first
+*   rising edge of a line's clock gives a rising output edge.
 *   Codes are static levels; change them only while the bit's clocks are low (DR-10). The control
-*   lines move in 100-250 ps and settle within 1 ns (ss); the edge launched right after a change can
-*   come out a few ps off, the following ones are steady. Clock edges already inside the line (the
-*   line holds 1.3-3.7 clock periods) take a delay between the old and the new one, so a pulse in
-*   flight narrows or widens by up to the delay change of the code step (~200 ps for 16 units at
-*   ss): change codes by small steps. The lines are static CMOS: nothing can hang.
+*   lines move in 100-250 ps; an edge in flight when a code changes takes a delay between the old
+*   and the new one: change codes by small steps.
 *   The delay grows by one step for each code (monotonic by construction, see below).
 *
-* Topology (each line):
-*   in -> inverter (small input capacitance) -> 8 segments -> 3-stage buffer -> out
-*   segment = three current-starved inverters: a and b carry the code capacitors, c isolates
-*   The code switches MOS-gate capacitors onto nodes a and b of the segments. A code unit is one
-*   half-unit capacitor on node a plus an equal one on node b: a and b move in opposite directions
-*   on every clock edge, so rising and falling edges see the same added delay (duty kept near 50 %).
-*   Each half-unit is an nmos gate capacitor (source/drain on an active-low control line) in
-*   parallel with a pmos gate capacitor (source/drain on the active-high copy): the nmos part
-*   loads the node above its threshold and the pmos part below it, so the load is about the same
-*   for rising and falling swings.
-*   Segments p0-p3 and p5-p7 carry the thermometer units of the three upper bits: thermometer
-*   segment k (k = 0..6 on p0, p1, p2, p3, p5, p6, p7) carries 16 units and switches on when
-*   (b6 b5 b4) > k. Segment p4 carries the four lower bits as binary groups of 1, 2, 4 and 8 units.
-*   Groups of 1 and 2 units are 1 and 2 unit devices; groups of 4, 8 and 16 units are 1, 2 and 4
-*   devices of a long-gate "quad" device whose switched charge equals four unit devices (0.97 um
-*   gate: ratio 1.004 tt, 1.02 ss, 0.99 ff; charge drawn over a 0-to-vdd ramp in a scratch deck,
-*   2026-12-19). The isolating inverter
-*   gives every segment the same input edge whatever the load of the segment before it, so a
-*   thermometer segment adds the same delay as 16 binary units: each code adds one unit.
-*   The current-starved inverters take a current from a constant-gm reference (I ~ 1/(mu R^2)),
-*   which rises as mobility falls (hot, ss); together with gate capacitors that shrink at ss
-*   this holds the step nearly constant over the corners.
+* Why current mode (FL-4): a current-starved CMOS line moved -3.1 ps per mV of its supply (tt,
+* code 64), so 10 mV of supply noise moved sampling by 30 to 60 ps against a budget of 15 ps. A
+* CML stage's delay is its load resistor times its node capacitance; the supply enters only as
+* the common mode of the nodes, not as the drive of a switch. The cost is a steady current of
+* about 1.3 mA a line.
 *
-* Measured with benches/deskew.sp, 2026-12-19 (signoff sim signoff/ashwire.toml deskew --corner C;
+* Topology (each line):
+*   (in, inb) -> input pair -> 16 delay stages -> isolating stage -> mirror-loaded converter
+*      -> inverter -> out
+*   The input pair compares the two clock phases, so the line's input crossing is the crossing of
+*   ck0 and ck180: no threshold of its own, and the spine's edge rate turns into no duty error (an
+*   input compared with its own inverted copy did, and at ss the shorter half-pulse shrank to
+*   nothing along the line at code 127: doc/failures.md). A pseudo-nmos nor of the two inputs sinks
+*   a few uA from p0 only while both are low, so the line then rests in its clock-low state.
+*   Every stage is an NMOS pair with rppd loads and a mirrored tail (deskew_stage). The code
+*   loads the nodes of stages 1 to 16 with NMOS gate capacitors whose source and drain sit on an
+*   active-low control line: control low, the channel forms under the gate (the node sits at
+*   0.69 to 1.26 V over the corners) and the unit loads the node; control high, the channel is off
+*   and only the overlap remains. Every unit sits on both nodes of its stage, so both edges see it.
+*   A unit is 0.15 x 0.99 um of gate; a device of n units is 0.15 x (0.99 n + 0.068) um, the
+*   0.068 um making up the two gate-end fringes that n single units would have (scratch charge
+*   deck, 2026-12-19).
+*   Thermometer group k (k = 0..6, 16 units) switches on when (b6 b5 b4) > k; its 16 units are 4
+*   devices of 4 units on four stages 4 apart (t0 and t4 on stages 1 5 9 13, t1 and t5 on 2 6 10
+*   14, t2 and t6 on 3 7 11 15, t3 on 4 8 12 16). The binary groups ride on stages 4 8 12 16:
+*   c3 (8 units) as 2 units on each, c2 (4) as 1 on each, c1 (2) on 4 and 12, c0 (1) on 8.
+*   Spreading a group keeps every stage within 0 to 8 units, so a stage's delay is nearly linear
+*   in its own load: with a group on one stage (16 units) the added delay of a unit depended on
+*   the neighbouring stage's load and code 48 came out 3.2 ps before code 47 at slow (doc/failures.md).
+*   The isolating stage (twice the current at half the resistance) gives the converter the same
+*   input edge whatever the load of stage 16. The converter is a mirror-loaded pair; one inverter
+*   drives the output, so only two CMOS stages carry the supply into the delay (two converters
+*   with swapped inputs and a cross-coupled pair of inverters added a CMOS stage and moved the
+*   line more: -6.9 against -4.7 ps per 10 mV, slow, scratch).
+*   Bias: a constant-gm reference (I ~ 1/(mu R^2)) feeds a 1.4:1 pmos copy into an nmos diode
+*   (vtn); every tail mirrors vtn: 64 / 55.5 / 53.6 uA a stage at slow / typ / fast (scratch op,
+*   2026-12-20). Its wide pmos mirror keeps pg at 0.50 V at slow, so the reference's nmos stays
+*   in saturation: with a 16u/4u mirror (pg 0.28 V) the tail current rose 1.95 % for +10 mV at
+*   slow and the line moved twice as much. Swing = I R_L grows as mobility falls (hot, ss),
+*   where the pairs need more drive. The cell feeds only from vdd and vss.
+*   Start-up (not mended in this version): the 64u/4u mirror and its two copies put about 18 pF
+*   on pg; from a 2 ns supply ramp at slow the reference had not started after 12 ns (scratch), and
+*   benches/clkpath_drift.sp at slow found no sck edge from 24 ns (2026-12-20). The benches that
+*   start from the operating point (deskew, clkpath, lane) are not affected.
+*
+* Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C, 2026-12-20;
 * 30 fF on each output; figures of both lines, worst of the two):
 *   corner                    typ        slow       fast
-*   step_max_ps               11.9       15.4       16.1     (limit 20)
-*   step_min_ps                4.5       10.3        4.8     (limit 1: monotonic)
-*   range_ps                1244       1446       1175       (limit 200; plan 900)
-*   delay0_ps (code 0)      1655       2210       1331
-*   delay at code 32/64/96  1967/2281/2597  2575/2938/3303  1629/1924/2221
-*   delay at code 127       2899       3656       2506
-*   duty_err_pct               0.85       1.18       0.51
-*   cin_ff                     2.54       2.40       2.52
-*   power_uw (code 64)      1024        882       1145      (typ: 0.51 pJ/bit, both lines)
-*   line_diff_ps               0.1        0.6        1.2    (e against o at equal codes)
+*   step_max_ps                9.4        9.4        9.4      (limit 20)
+*   step_min_ps                5.7        5.8        5.9      (limit 1: monotonic)
+*   range_ps                 997        980        992        (limit 200; plan 900)
+*   delay0_ps (code 0)      1016       1103        968
+*   delay at code 32/64/96  1286/1559/1788  1369/1636/1863  1235/1507/1737
+*   delay at code 127       2013       2084       1960
+*   duty_err_pct               2.42       3.98       1.69
+*   cin_ff                     3.83       3.85       3.88
+*   power_uw (code 64)      3262       3327       3361       (typ: 1.63 pJ/bit, both lines)
+*   line_diff_ps               0.1        0.1        0.1    (e against o at equal codes)
 *   stray_edges                0          0          0
-* Drift at a fixed code (scratch deck, tt models, 2026-12-19; not a bench figure): code 64 is
-* 2496 / 2281 / 2212 ps at -40 / 27 / 125 C (1.20 V) and 2490 / 2281 / 2112 ps at 1.14 / 1.20 / 1.26 V
-* (27 C): about -1.7 ps/K and -3.1 ps/mV. The supply figure also turns supply noise into jitter.
+*   CPU s                   1127       ~740       1293       (slow: wall time of the run)
+* Supply sensitivity in benches/clkpath.sp (FL-4: clkbuf and two of these cells on their own
+* supplies, signoff sim signoff/ashwire.toml clkpath --corner C, 2026-12-20), ps per mV of the
+* deskew's supply at codes 0 / 127 / 64 / 64:
+*   typ  -0.181 / -0.202 / -0.159 / -0.179     fl4_ps  5.55 (clkbuf and deskew together; limit 15)
+*   slow -0.455 / -0.402 / -0.452 / -0.452     fl4_ps 10.91
+*   fast -0.143 / -0.181 / -0.134 / -0.154     fl4_ps  3.67
+* Where it comes from (scratch deck, ideal complementary clocks with 65 ps edges, two cells on
+* supplies 10 mV apart, slow, 2026-12-20, this cell but for a 1.4 um input pair and a static nor):
+* -4.6 / -4.4 ps per 10 mV at codes 0 / 127, of which -2.6 / -1.9 ps in the 17 CML stages (the
+* reference's current and the tails) and the rest in the converter and the output inverter.
 *
 .subckt deskew cki_e cki_o e6 e5 e4 e3 e2 e1 e0 o6 o5 o4 o3 o2 o1 o0 cko_e cko_o vdd vss
 Xbias pg vdd vss deskew_bias                                   ; one reference for both lines
-Xle cki_e e6 e5 e4 e3 e2 e1 e0 cko_e pg vdd vss deskew_line   ; even line (sck_e)
-Xlo cki_o o6 o5 o4 o3 o2 o1 o0 cko_o pg vdd vss deskew_line   ; odd line (sck_o), identical
+Xle cki_e cki_o e6 e5 e4 e3 e2 e1 e0 cko_e pg vdd vss deskew_line   ; even line (sck_e)
+Xlo cki_o cki_e o6 o5 o4 o3 o2 o1 o0 cko_o pg vdd vss deskew_line   ; odd line (sck_o), identical
 .ends deskew
 
-* Constant-gm reference shared by the two lines: I = 2/(beta1 R^2) (1 - 1/sqrt(4))^2, about 35 uA.
-* pg is the gate of the pmos mirror; each line copies the current into its own bias pair.
+* Constant-gm reference shared by the two lines: I = 2/(beta1 R^2) (1 - 1/sqrt(4))^2, 40-48 uA
+* over the corners. pg is the gate of the pmos mirror; each line copies the current into its own
+* bias diode. Its current moves +0.58 / +0.38 / +0.35 % for +10 mV of vdd at slow / typ / fast (scratch op).
 .subckt deskew_bias pg vdd vss
 XMN1 n1 n1 vss vss sg13_lv_nmos w=2u l=1u ng=1     ; beta1: 1 um gate for square-law-like behaviour
 XMN2 pg n1 rs vss sg13_lv_nmos w=2u l=1u ng=1 m=4  ; 4 x beta1: sets the gm ratio of the loop
-XR1 rs vss vss rppd w=1u l=15.4u b=0               ; 4 kOhm rppd: 35 uA at gm1 ~ 1/R
-XMP1 n1 pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1     ; 1:1 pmos mirror, long gate for output resistance
-XMP2 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1     ; mirror diode
+XR1 rs vss vss rppd w=1u l=15.4u b=0               ; 4 kOhm rppd: about 40 uA at typ
+XMP1 n1 pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16   ; 1:1 pmos mirror, 4 um gate against vdd; 64 um: pg 0.50 V at slow, XMN2 saturated
+XMP2 pg pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16   ; mirror diode, as XMP1
 XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u     ; start-up: weak pull-up of st, ~1 uA
 XMS2 st n1 vss vss sg13_lv_nmos w=1u l=0.13u       ; start-up: holds st low once n1 is up
 XMS3 pg st vss vss sg13_lv_nmos w=0.15u l=1u       ; start-up: pulls pg down while the loop is off
 .ends deskew_bias
 
-* One delay line: bias copy, decoder, input buffer, eight segments, output buffer.
-.subckt deskew_line in b6 b5 b4 b3 b2 b1 b0 out pg vdd vss
-* bias copy: vbn and vbp set the starving currents (3 x 35 uA = 105 uA per inverter)
-XMPc vbn pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1      ; 1:1 copy of the reference, 35 uA
-XMNd vbn vbn vss vss sg13_lv_nmos w=1u l=0.26u       ; nmos diode, same gate length as the starving nmos
-XMNc vbp vbn vss vss sg13_lv_nmos w=1u l=0.26u       ; 35 uA into the pmos diode
-XMPd vbp vbp vdd vdd sg13_lv_pmos w=2.4u l=0.26u ng=2 ; pmos diode, same gate length as the starving pmos
-XCn vbn vss cap_cmim w=10u l=10u                     ; 150 fF: holds vbn against gate-drain kicks of 24 starving nmos
-XCp vdd vbp cap_cmim w=10u l=10u                     ; 150 fF: the same for vbp
+* One delay line: bias copy, decoder, input pair, 16 loaded stages, isolating stage, converter.
+.subckt deskew_line in inb b6 b5 b4 b3 b2 b1 b0 out pg vdd vss
+* bias copy: vtn sets every tail
+XMPc vtn pg vdd vdd sg13_lv_pmos w=89.6u l=4u ng=28   ; 1.4 x the reference's mirror: 55.5 uA at typ, 3.2 um fingers
+XMNd vtn vtn vss vss sg13_lv_nmos w=2u l=0.5u        ; tail diode, same 2u/0.5u as a stage's tail
+XCn vtn vss cap_cmim w=8u l=8u                       ; 96 fF: holds vtn against the tails' gate-drain kicks
 * thermometer decoder of b6 b5 b4, active-low outputs: tk = 0 when (b6 b5 b4) > k.
 * Pull-downs are wide: with the 60 fF line decoupling below they set a 40-70 ps time constant.
 XMN01 t0 b6 vss vss sg13_lv_nmos w=2u l=0.13u  ; t0 = nor(b6,b5,b4)
@@ -119,148 +148,138 @@ XMN63 y62 b4 vss vss sg13_lv_nmos w=6u l=0.13u  ; series with XMN61, 6 um
 XMP61 t6 b6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; parallel pull-ups, 0.5 um
 XMP62 t6 b5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; parallel pull-ups, 0.5 um
 XMP63 t6 b4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; parallel pull-ups, 0.5 um
-* active-high copies for the pmos halves: 2 um pull-up, ~60 ps with the 60 fF decoupling
-XMNq0 tb0 t0 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq0 tb0 t0 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-XMNq1 tb1 t1 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq1 tb1 t1 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-XMNq2 tb2 t2 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq2 tb2 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-XMNq3 tb3 t3 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq3 tb3 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-XMNq4 tb4 t4 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq4 tb4 t4 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-XMNq5 tb5 t5 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq5 tb5 t5 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-XMNq6 tb6 t6 vss vss sg13_lv_nmos w=1u l=0.13u  ; tb inverter pull-down, 1 um
-XMPq6 tb6 t6 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; tb inverter pull-up, 2 um: ~60 ps with 60 fF
-* binary bits: ck active low (nmos halves), cbk active high (pmos halves); drive scaled to the group
+* binary bits, active low: ck = 0 when bit k is set; drive scaled to the group
 XMN70 c0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; group of 1 unit
 XMP70 c0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; pull-up (group off)
 XMN71 c1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; group of 2 units
 XMP71 c1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; pull-up (group off)
-XMN72 c2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; group of 4 units (one quad device a node)
+XMN72 c2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; group of 4 units
 XMP72 c2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; pull-up (group off)
 XMN73 c3 b3 vss vss sg13_lv_nmos w=1u l=0.13u    ; group of 8 units: twice the pull-down
 XMP73 c3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; pull-up (group off)
-XMNr0 cb0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; cb inverter, 0.5 um
-XMPr0 cb0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; cb inverter pull-up (group on), 1 um
-XMNr1 cb1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; cb inverter, 0.5 um
-XMPr1 cb1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; cb inverter pull-up (group on), 1 um
-XMNr2 cb2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; cb inverter, 0.5 um
-XMPr2 cb2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; cb inverter pull-up (group on), 1 um
-XMNr3 cb3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; cb inverter, 0.5 um
-XMPr3 cb3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; cb inverter pull-up (group on), 1 um
-* control-line decoupling: with the drivers above, a control line moves in 100-250 ps (ss), so
-* the channel charge a switching capacitor takes from its node arrives slower than the 105 uA
-* starved current can restore it. Faster lines (20-30 ps, no decoupling) swallowed clock pulses
-* that were inside the line at a code change (ss, 95->96 and 111->112). The MIM also holds the
-* line against the channel charge of the node swings (~4 fC a line and edge, ~60 mV).
+* control-line decoupling: a control line moves in 100-250 ps, and holds against the channel
+* charge the units take from the stage nodes on every edge
 XCt0 t0 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb0 tb0 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCt1 t1 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb1 tb1 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCt2 t2 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb2 tb2 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCt3 t3 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb3 tb3 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCt4 t4 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb4 tb4 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCt5 t5 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb5 tb5 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCt6 t6 vss cap_cmim w=6.3u l=6.3u    ; 60 fF
-XCtb6 tb6 vss cap_cmim w=6.3u l=6.3u  ; 60 fF
 XCc0 c0 vss cap_cmim w=4.5u l=4.5u    ; 30 fF
-XCcb0 cb0 vss cap_cmim w=4.5u l=4.5u  ; 30 fF
 XCc1 c1 vss cap_cmim w=4.5u l=4.5u    ; 30 fF
-XCcb1 cb1 vss cap_cmim w=4.5u l=4.5u  ; 30 fF
 XCc2 c2 vss cap_cmim w=4.5u l=4.5u    ; 30 fF
-XCcb2 cb2 vss cap_cmim w=4.5u l=4.5u  ; 30 fF
 XCc3 c3 vss cap_cmim w=4.5u l=4.5u    ; 30 fF
-XCcb3 cb3 vss cap_cmim w=4.5u l=4.5u  ; 30 fF
-* input inverter: 0.4/0.8 um keeps the clock input near 2.5 fF and drives one segment input
-XMNi1 i2 in vss vss sg13_lv_nmos w=0.4u l=0.13u  ; small: clock input ~2.5 fF
-XMPi1 i2 in vdd vdd sg13_lv_pmos w=0.8u l=0.13u  ; 2 x nmos width: balanced edges
-* eight segments; p4 carries the binary bits
-Xp0 i2 a0 s0 q0 vbn vbp vdd vss deskew_seg  ; segment
-Xp1 q0 a1 s1 q1 vbn vbp vdd vss deskew_seg  ; segment
-Xp2 q1 a2 s2 q2 vbn vbp vdd vss deskew_seg  ; segment
-Xp3 q2 a3 s3 q3 vbn vbp vdd vss deskew_seg  ; segment
-Xp4 q3 a4 s4 q4 vbn vbp vdd vss deskew_seg  ; segment
-Xp5 q4 a5 s5 q5 vbn vbp vdd vss deskew_seg  ; segment
-Xp6 q5 a6 s6 q6 vbn vbp vdd vss deskew_seg  ; segment
-Xp7 q6 a7 s7 q7 vbn vbp vdd vss deskew_seg  ; segment
-* thermometer units: 16 units a segment = 4 quad devices on node a and 4 on node b, n and p halves
-XT0an t0 a0 t0 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT0ap tb0 a0 tb0 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT0bn t0 s0 t0 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT0bp tb0 s0 tb0 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT1an t1 a1 t1 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT1ap tb1 a1 tb1 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT1bn t1 s1 t1 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT1bp tb1 s1 tb1 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT2an t2 a2 t2 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT2ap tb2 a2 tb2 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT2bn t2 s2 t2 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT2bp tb2 s2 tb2 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT3an t3 a3 t3 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT3ap tb3 a3 tb3 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT3bn t3 s3 t3 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT3bp tb3 s3 tb3 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT4an t4 a5 t4 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT4ap tb4 a5 tb4 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT4bn t4 s5 t4 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT4bp tb4 s5 tb4 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT5an t5 a6 t5 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT5ap tb5 a6 tb5 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT5bn t5 s6 t5 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT5bp tb5 s6 tb5 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT6an t6 a7 t6 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT6ap tb6 a7 tb6 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-XT6bn t6 s7 t6 vss sg13_lv_nmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad nmos halves, switched by t (low = on)
-XT6bp tb6 s7 tb6 vdd sg13_lv_pmos w=0.15u l=0.97u m=4  ; 16 units: 4 quad pmos halves, switched by tb (high = on)
-* binary units on p4: unit device 0.15/0.3 um (0.52 fF switched, n + p, tt)
-XB0an c0 a4 c0 vss sg13_lv_nmos w=0.15u l=0.3u m=1    ; 1 unit
-XB0ap cb0 a4 cb0 vdd sg13_lv_pmos w=0.15u l=0.3u m=1  ; same group, other node or other half
-XB0bn c0 s4 c0 vss sg13_lv_nmos w=0.15u l=0.3u m=1  ; same group, other node or other half
-XB0bp cb0 s4 cb0 vdd sg13_lv_pmos w=0.15u l=0.3u m=1  ; same group, other node or other half
-XB1an c1 a4 c1 vss sg13_lv_nmos w=0.15u l=0.3u m=2    ; 2 units
-XB1ap cb1 a4 cb1 vdd sg13_lv_pmos w=0.15u l=0.3u m=2  ; same group, other node or other half
-XB1bn c1 s4 c1 vss sg13_lv_nmos w=0.15u l=0.3u m=2  ; same group, other node or other half
-XB1bp cb1 s4 cb1 vdd sg13_lv_pmos w=0.15u l=0.3u m=2  ; same group, other node or other half
-XB2an c2 a4 c2 vss sg13_lv_nmos w=0.15u l=0.97u m=1   ; 4 units: one quad device
-XB2ap cb2 a4 cb2 vdd sg13_lv_pmos w=0.15u l=0.97u m=1  ; same group, other node or other half
-XB2bn c2 s4 c2 vss sg13_lv_nmos w=0.15u l=0.97u m=1  ; same group, other node or other half
-XB2bp cb2 s4 cb2 vdd sg13_lv_pmos w=0.15u l=0.97u m=1  ; same group, other node or other half
-XB3an c3 a4 c3 vss sg13_lv_nmos w=0.15u l=0.97u m=2   ; 8 units: two quad devices
-XB3ap cb3 a4 cb3 vdd sg13_lv_pmos w=0.15u l=0.97u m=2  ; same group, other node or other half
-XB3bn c3 s4 c3 vss sg13_lv_nmos w=0.15u l=0.97u m=2  ; same group, other node or other half
-XB3bp cb3 s4 cb3 vdd sg13_lv_pmos w=0.15u l=0.97u m=2  ; same group, other node or other half
-* output buffer. Its first stage is a current-starved inverter like the first inverter of a
-* segment, so segment 7 sees the same next stage as every other segment (a plain inverter here
-* made the last thermometer segment 5 ps longer than the others at ss).
-XMPos xpo vbp vdd vdd sg13_lv_pmos w=7.2u l=0.26u ng=3 ; 105 uA, as in a segment
-XMNos xno vbn vss vss sg13_lv_nmos w=3u l=0.26u ng=2  ; 105 uA, as in a segment
-XMPo0 o0 q7 xpo vdd sg13_lv_pmos w=1u l=0.13u  ; same switch sizes as a segment
-XMNo0 o0 q7 xno vss sg13_lv_nmos w=0.5u l=0.13u  ; same switch sizes as a segment
-XMNo1 o1 o0 vss vss sg13_lv_nmos w=0.6u l=0.13u       ; x3 taper to 2/4 um
-XMPo1 o1 o0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; 2 x nmos width
-XMNo2 out o1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; ~35 ps edges into 30 fF
-XMPo2 out o1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; 2 x nmos width
+* input: the pair compares the two clock phases (full-swing drive, no reference needed)
+Xs0 in inb p0 n0 vtn vdd vss deskew_stage wp=1u       ; input pair, 1 um: rail-to-rail gates switch the whole tail; keeps cin near 4 fF
+* both clocks low (power-up, stopped clock): z high sinks a few uA from p0, so the line rests in
+* its clock-low state and the first rising clock edge gives a rising output edge
+XMz1 z in vss vss sg13_lv_nmos w=0.15u l=0.13u      ; z = nor(in, inb), pseudo-nmos: minimum gates on the clocks
+XMz2 z inb vss vss sg13_lv_nmos w=0.15u l=0.13u     ; as XMz1
+XMz3 z vss vdd vdd sg13_lv_pmos w=0.15u l=4u        ; always-on pull-up, about 1 uA: z stays low through a crossing
+XMzs p0 z vss vss sg13_lv_nmos w=0.15u l=1u         ; sink on p0 while z is high
+Cw_z z vss 2f ; wire-load estimate
+* 16 delay stages; code units (deskew_unit, w 0.15 um) on both nodes of a stage
+Xs1 p0 n0 p1 n1 vtn vdd vss deskew_stage
+Xk1a p1 n1 t0 deskew_unit l=4.028u    ; 4 units of t0
+Xk1b p1 n1 t4 deskew_unit l=4.028u    ; 4 units of t4
+Xs2 p1 n1 p2 n2 vtn vdd vss deskew_stage
+Xk2a p2 n2 t1 deskew_unit l=4.028u    ; 4 units of t1
+Xk2b p2 n2 t5 deskew_unit l=4.028u    ; 4 units of t5
+Xs3 p2 n2 p3 n3 vtn vdd vss deskew_stage
+Xk3a p3 n3 t2 deskew_unit l=4.028u    ; 4 units of t2
+Xk3b p3 n3 t6 deskew_unit l=4.028u    ; 4 units of t6
+Xs4 p3 n3 p4 n4 vtn vdd vss deskew_stage
+Xk4a p4 n4 t3 deskew_unit l=4.028u    ; 4 units of t3
+Xk4b p4 n4 c3 deskew_unit l=2.048u    ; 2 units of c3
+Xk4c p4 n4 c2 deskew_unit l=1.058u    ; 1 unit of c2
+Xk4d p4 n4 c1 deskew_unit l=1.058u    ; 1 unit of c1
+Xs5 p4 n4 p5 n5 vtn vdd vss deskew_stage
+Xk5a p5 n5 t0 deskew_unit l=4.028u    ; 4 units of t0
+Xk5b p5 n5 t4 deskew_unit l=4.028u    ; 4 units of t4
+Xs6 p5 n5 p6 n6 vtn vdd vss deskew_stage
+Xk6a p6 n6 t1 deskew_unit l=4.028u    ; 4 units of t1
+Xk6b p6 n6 t5 deskew_unit l=4.028u    ; 4 units of t5
+Xs7 p6 n6 p7 n7 vtn vdd vss deskew_stage
+Xk7a p7 n7 t2 deskew_unit l=4.028u    ; 4 units of t2
+Xk7b p7 n7 t6 deskew_unit l=4.028u    ; 4 units of t6
+Xs8 p7 n7 p8 n8 vtn vdd vss deskew_stage
+Xk8a p8 n8 t3 deskew_unit l=4.028u    ; 4 units of t3
+Xk8b p8 n8 c3 deskew_unit l=2.048u    ; 2 units of c3
+Xk8c p8 n8 c2 deskew_unit l=1.058u    ; 1 unit of c2
+Xk8d p8 n8 c0 deskew_unit l=1.058u    ; the single unit of c0
+Xs9 p8 n8 p9 n9 vtn vdd vss deskew_stage
+Xk9a p9 n9 t0 deskew_unit l=4.028u    ; 4 units of t0
+Xk9b p9 n9 t4 deskew_unit l=4.028u    ; 4 units of t4
+Xs10 p9 n9 p10 n10 vtn vdd vss deskew_stage
+Xk10a p10 n10 t1 deskew_unit l=4.028u ; 4 units of t1
+Xk10b p10 n10 t5 deskew_unit l=4.028u ; 4 units of t5
+Xs11 p10 n10 p11 n11 vtn vdd vss deskew_stage
+Xk11a p11 n11 t2 deskew_unit l=4.028u ; 4 units of t2
+Xk11b p11 n11 t6 deskew_unit l=4.028u ; 4 units of t6
+Xs12 p11 n11 p12 n12 vtn vdd vss deskew_stage
+Xk12a p12 n12 t3 deskew_unit l=4.028u ; 4 units of t3
+Xk12b p12 n12 c3 deskew_unit l=2.048u ; 2 units of c3
+Xk12c p12 n12 c2 deskew_unit l=1.058u ; 1 unit of c2
+Xk12d p12 n12 c1 deskew_unit l=1.058u ; 1 unit of c1
+Xs13 p12 n12 p13 n13 vtn vdd vss deskew_stage
+Xk13a p13 n13 t0 deskew_unit l=4.028u ; 4 units of t0
+Xk13b p13 n13 t4 deskew_unit l=4.028u ; 4 units of t4
+Xs14 p13 n13 p14 n14 vtn vdd vss deskew_stage
+Xk14a p14 n14 t1 deskew_unit l=4.028u ; 4 units of t1
+Xk14b p14 n14 t5 deskew_unit l=4.028u ; 4 units of t5
+Xs15 p14 n14 p15 n15 vtn vdd vss deskew_stage
+Xk15a p15 n15 t2 deskew_unit l=4.028u ; 4 units of t2
+Xk15b p15 n15 t6 deskew_unit l=4.028u ; 4 units of t6
+Xs16 p15 n15 p16 n16 vtn vdd vss deskew_stage
+Xk16a p16 n16 t3 deskew_unit l=4.028u ; 4 units of t3
+Xk16b p16 n16 c3 deskew_unit l=2.048u ; 2 units of c3
+Xk16c p16 n16 c2 deskew_unit l=1.058u ; 1 unit of c2
+* isolating stage: 2 x the current into half the resistance, same swing, half the time constant
+Xs17 p16 n16 p17 n17 vtn vdd vss deskew_stage_iso
+* converter: mirror-loaded pair, co falls while p17 is high; one inverter gives out = p17
+XMc1 dc n17 sc vss sg13_lv_nmos w=2u l=0.13u        ; 2 um: switches fully on the 0.3-0.45 V swing
+XMc2 co p17 sc vss sg13_lv_nmos w=2u l=0.13u        ; matched to XMc1
+XMc3 dc dc vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror diode
+XMc4 co dc vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror output: co swings near rail to rail
+XMct sc vtn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 4 x a stage tail: 222 uA at typ, co slews fast into the inverter
+Cw_dc dc vss 2f ; wire-load estimate
+Cw_co co vss 2f ; wire-load estimate
+Cw_sc sc vss 2f ; wire-load estimate
+XMo2n out co vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 30 fF in about 30 ps
+XMo2p out co vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; 2 x nmos width: balanced edges
 .ends deskew_line
 
-* Segment: three current-starved inverters sharing one starving pair: a and b carry the code
-* capacitors, c isolates. Node a falls while b rises and the reverse, so a and b never draw on the
-* same starving device at once (c, which falls with a, starts when a has nearly settled); c slews
-* at the starved current whatever the ramp of b, so the next segment sees the same input edge
-* whatever the load of this one.
-.subckt deskew_seg in a b c vbn vbp vdd vss
-XMPs xp vbp vdd vdd sg13_lv_pmos w=7.2u l=0.26u ng=3 ; 3 x the vbp diode: 105 uA
-XMNs xn vbn vss vss sg13_lv_nmos w=3u l=0.26u ng=2   ; 3 x the vbn diode: 105 uA
-XMP1 a in xp vdd sg13_lv_pmos w=1u l=0.13u   ; switch, 1.6 x the starving current at full drive
-XMN1 a in xn vss sg13_lv_nmos w=0.5u l=0.13u ; switch, same
-XMP2 b a xp vdd sg13_lv_pmos w=1u l=0.13u  ; switch, same as XMP1
-XMN2 b a xn vss sg13_lv_nmos w=0.5u l=0.13u  ; switch, same as XMN1
-XMP3 c b xp vdd sg13_lv_pmos w=1u l=0.13u   ; isolating inverter, same switch sizes
-XMN3 c b xn vss sg13_lv_nmos w=0.5u l=0.13u ; isolating inverter, same switch sizes
-.ends deskew_seg
+* Delay stage: NMOS pair, rppd loads, mirrored tail. 55.5 uA x 6.2 kOhm = 0.34 V of swing a side
+* at typ (0.45 V at slow); the delay is R_L times the node capacitance, so it follows rppd and the
+* gate capacitors, not vdd. Pair width wp: 1.4 um in the delay stages (3 um pairs cut the delay a
+* unit adds: range 832 ps at slow, doc/failures.md), 1 um in the input pair.
+.subckt deskew_stage inp inn outp outn vtn vdd vss wp=1.4u
+XM1 outn inp s vss sg13_lv_nmos w={wp} l=0.13u   ; 1.4 um: switches the whole tail on the swing
+XM2 outp inn s vss sg13_lv_nmos w={wp} l=0.13u   ; matched to XM1
+XMt s vtn vss vss sg13_lv_nmos w=2u l=0.5u       ; tail, a copy of the vtn diode: 55.5 uA at typ
+XR1 vdd outn vss rppd w=0.5u l=12u               ; 6.2 kOhm load
+XR2 vdd outp vss rppd w=0.5u l=12u               ; matched to XR1
+Cw_s s vss 2f ; wire-load estimate
+Cw_p outp vss 2f ; wire-load estimate
+Cw_n outn vss 2f ; wire-load estimate
+.ends deskew_stage
+
+* Isolating stage: twice the tail at half the load: the same swing, half the time constant
+.subckt deskew_stage_iso inp inn outp outn vtn vdd vss
+XM1 outn inp s vss sg13_lv_nmos w=2u l=0.13u     ; wider pair for 2 x the current
+XM2 outp inn s vss sg13_lv_nmos w=2u l=0.13u     ; matched to XM1
+XMt s vtn vss vss sg13_lv_nmos w=4u l=0.5u       ; 2 x the vtn diode: 111 uA at typ
+XR1 vdd outn vss rppd w=0.5u l=6u                ; 3.1 kOhm
+XR2 vdd outp vss rppd w=0.5u l=6u                ; matched to XR1
+Cw_s s vss 2f ; wire-load estimate
+Cw_p outp vss 2f ; wire-load estimate
+Cw_n outn vss 2f ; wire-load estimate
+.ends deskew_stage_iso
+
+* Code unit pair: an NMOS gate capacitor on each node of a stage, source and drain on the
+* active-low control line ctl; w 0.15 um, l = 0.99 um a unit plus 0.068 um of end fringe.
+.subckt deskew_unit p n ctl l=1.058u
+XKp ctl p ctl vss sg13_lv_nmos w=0.15u l={l}    ; on node p
+XKn ctl n ctl vss sg13_lv_nmos w=0.15u l={l}    ; on node n, same size
+.ends deskew_unit
