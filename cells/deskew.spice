@@ -50,39 +50,43 @@
 *   with swapped inputs and a cross-coupled pair of inverters added a CMOS stage and moved the
 *   line more: -6.9 against -4.7 ps per 10 mV, slow, scratch).
 *   Bias: a constant-gm reference (I ~ 1/(mu R^2)) feeds a 1.4:1 pmos copy into an nmos diode
-*   (vtn); every tail mirrors vtn: 64 / 55.5 / 53.6 uA a stage at slow / typ / fast (scratch op,
-*   2026-12-20). Its wide pmos mirror keeps pg at 0.50 V at slow, so the reference's nmos stays
-*   in saturation: with a 16u/4u mirror (pg 0.28 V) the tail current rose 1.95 % for +10 mV at
-*   slow and the line moved twice as much. Swing = I R_L grows as mobility falls (hot, ss),
+*   (vtn); every tail mirrors vtn: the diode carries 66 / 56 / 53 uA at slow / typ / fast (scratch
+*   op, 2026-12-20). Its pmos mirror's W/L of 16 keeps pg at 0.50 V at slow, so the reference's
+*   nmos stays in saturation: with a 16u/4u mirror (pg 0.28 V) the tail current rose 1.95 % for
+*   +10 mV at slow and the line moved about twice as much. Swing = I R_L grows as mobility falls (hot, ss),
 *   where the pairs need more drive. The cell feeds only from vdd and vss.
-*   Start-up (not mended in this version): the 64u/4u mirror and its two copies put about 18 pF
-*   on pg; from a 2 ns supply ramp at slow the reference had not started after 12 ns (scratch), and
-*   benches/clkpath_drift.sp at slow found no sck edge from 24 ns (2026-12-20). The benches that
-*   start from the operating point (deskew, clkpath, lane) are not affected.
+*   Start-up: a 1 um start-up pull-down on pg has the reference running within 4 ns of a 2 ns
+*   supply ramp at slow (scratch, 2026-12-20). A 64u/4u mirror of the same W/L (and its copies)
+*   put about 18 pF on pg and had not started after 12 ns (doc/failures.md).
+*   Open: at fast the cell draws 4468 uW against 3361 uW with the weaker start-up of the 64u/4u
+*   version (deskew bench, 2026-12-20), and its code-0 delay is 866 against 968 ps: most likely
+*   XMS2 (gate n1, about 0.52 V at fast) does not hold st low against the stronger XMS1 at ff and
+*   -40 C, so XMS3 pulls pg down and raises every tail's current. Not checked by an op run yet.
 *
 * Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C, 2026-12-20;
 * 30 fF on each output; figures of both lines, worst of the two):
-*   corner                    typ        slow       fast
-*   step_max_ps                9.4        9.4        9.4      (limit 20)
-*   step_min_ps                5.7        5.8        5.9      (limit 1: monotonic)
-*   range_ps                 997        980        992        (limit 200; plan 900)
-*   delay0_ps (code 0)      1016       1103        968
-*   delay at code 32/64/96  1286/1559/1788  1369/1636/1863  1235/1507/1737
-*   delay at code 127       2013       2084       1960
-*   duty_err_pct               2.42       3.98       1.69
-*   cin_ff                     3.83       3.85       3.88
-*   power_uw (code 64)      3262       3327       3361       (typ: 1.63 pJ/bit, both lines)
-*   line_diff_ps               0.1        0.1        0.1    (e against o at equal codes)
-*   stray_edges                0          0          0
-*   CPU s                   1127       ~740       1293       (slow: wall time of the run)
+*   corner                         typ        slow       fast
+*   step_max_ps                     9.4        9.4        9.6      (limit 20)
+*   step_min_ps                     5.8        5.8        6.1      (limit 1: monotonic)
+*   range_ps                        997        983        960      (limit 200; plan 900)
+*   delay0_ps (code 0)             1017       1108        866
+*   delay at code 32/64/96  1287/1560/1789  1375/1643/1869  1119/1378/1606
+*   delay at code 127              2014       2091       1826
+*   duty_err_pct                   2.49       4.15       0.95
+*   cin_ff                         3.83       3.84       4.04
+*   power_uw (code 64)             3269       3274       4468      (typ: 1.63 pJ/bit, both lines)
+*   line_diff_ps                    0.1        0.1        1.3      (e against o at equal codes)
+*   stray_edges                       0          0          0
+*   CPU s                          1244        881       1272
 * Supply sensitivity in benches/clkpath.sp (FL-4: clkbuf and two of these cells on their own
 * supplies, signoff sim signoff/ashwire.toml clkpath --corner C, 2026-12-20), ps per mV of the
 * deskew's supply at codes 0 / 127 / 64 / 64:
-*   typ  -0.181 / -0.202 / -0.159 / -0.179     fl4_ps  5.55 (clkbuf and deskew together; limit 15)
-*   slow -0.455 / -0.402 / -0.452 / -0.452     fl4_ps 10.91
-*   fast -0.143 / -0.181 / -0.134 / -0.154     fl4_ps  3.67
+*   typ  -0.294 / -0.329 / -0.291 / -0.312     fl4_ps  6.74 (clkbuf and deskew together; limit 15)
+*   slow -0.539 / -0.510 / -0.557 / -0.557     fl4_ps 11.84
+*   fast -0.348 / -0.456 / -0.423 / -0.440     fl4_ps  6.57
 * Where it comes from (scratch deck, ideal complementary clocks with 65 ps edges, two cells on
-* supplies 10 mV apart, slow, 2026-12-20, this cell but for a 1.4 um input pair and a static nor):
+* supplies 10 mV apart, slow, 2026-12-20, this cell but for a 1.4 um input pair, a static nor and
+* a 64u/4u mirror):
 * -4.6 / -4.4 ps per 10 mV at codes 0 / 127, of which -2.6 / -1.9 ps in the 17 CML stages (the
 * reference's current and the tails) and the rest in the converter and the output inverter.
 *
@@ -92,24 +96,24 @@ Xle cki_e cki_o e6 e5 e4 e3 e2 e1 e0 cko_e pg vdd vss deskew_line   ; even line 
 Xlo cki_o cki_e o6 o5 o4 o3 o2 o1 o0 cko_o pg vdd vss deskew_line   ; odd line (sck_o), identical
 .ends deskew
 
-* Constant-gm reference shared by the two lines: I = 2/(beta1 R^2) (1 - 1/sqrt(4))^2, 40-48 uA
+* Constant-gm reference shared by the two lines: I = 2/(beta1 R^2) (1 - 1/sqrt(4))^2, 37-48 uA
 * over the corners. pg is the gate of the pmos mirror; each line copies the current into its own
-* bias diode. Its current moves +0.58 / +0.38 / +0.35 % for +10 mV of vdd at slow / typ / fast (scratch op).
+* bias diode. Its current moves +0.68 / +0.47 / +0.42 % for +10 mV of vdd at slow / typ / fast (scratch op).
 .subckt deskew_bias pg vdd vss
 XMN1 n1 n1 vss vss sg13_lv_nmos w=2u l=1u ng=1     ; beta1: 1 um gate for square-law-like behaviour
 XMN2 pg n1 rs vss sg13_lv_nmos w=2u l=1u ng=1 m=4  ; 4 x beta1: sets the gm ratio of the loop
 XR1 rs vss vss rppd w=1u l=15.4u b=0               ; 4 kOhm rppd: about 40 uA at typ
-XMP1 n1 pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16   ; 1:1 pmos mirror, 4 um gate against vdd; 64 um: pg 0.50 V at slow, XMN2 saturated
-XMP2 pg pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16   ; mirror diode, as XMP1
-XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u     ; start-up: weak pull-up of st, ~1 uA
+XMP1 n1 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; 1:1 pmos mirror; W/L 16: pg 0.50 V at slow, XMN2 saturated; 1 um: 1/16 the gate of 64u/4u
+XMP2 pg pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; mirror diode, as XMP1
+XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u    ; start-up: pull-up of st, a few uA (XMS2 holds it down once running)
 XMS2 st n1 vss vss sg13_lv_nmos w=1u l=0.13u       ; start-up: holds st low once n1 is up
-XMS3 pg st vss vss sg13_lv_nmos w=0.15u l=1u       ; start-up: pulls pg down while the loop is off
+XMS3 pg st vss vss sg13_lv_nmos w=1u l=0.13u       ; start-up: pulls pg down while the loop is off; 1 um: running within 4 ns at slow
 .ends deskew_bias
 
 * One delay line: bias copy, decoder, input pair, 16 loaded stages, isolating stage, converter.
 .subckt deskew_line in inb b6 b5 b4 b3 b2 b1 b0 out pg vdd vss
 * bias copy: vtn sets every tail
-XMPc vtn pg vdd vdd sg13_lv_pmos w=89.6u l=4u ng=28   ; 1.4 x the reference's mirror: 55.5 uA at typ, 3.2 um fingers
+XMPc vtn pg vdd vdd sg13_lv_pmos w=22.4u l=1u ng=7   ; 1.4 x the reference's mirror, 3.2 um fingers
 XMNd vtn vtn vss vss sg13_lv_nmos w=2u l=0.5u        ; tail diode, same 2u/0.5u as a stage's tail
 XCn vtn vss cap_cmim w=8u l=8u                       ; 96 fF: holds vtn against the tails' gate-drain kicks
 * thermometer decoder of b6 b5 b4, active-low outputs: tk = 0 when (b6 b5 b4) > k.
@@ -242,7 +246,7 @@ XMc1 dc n17 sc vss sg13_lv_nmos w=2u l=0.13u        ; 2 um: switches fully on th
 XMc2 co p17 sc vss sg13_lv_nmos w=2u l=0.13u        ; matched to XMc1
 XMc3 dc dc vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror diode
 XMc4 co dc vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror output: co swings near rail to rail
-XMct sc vtn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 4 x a stage tail: 222 uA at typ, co slews fast into the inverter
+XMct sc vtn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 4 x a stage tail: about 224 uA at typ, co slews fast into the inverter
 Cw_dc dc vss 2f ; wire-load estimate
 Cw_co co vss 2f ; wire-load estimate
 Cw_sc sc vss 2f ; wire-load estimate
@@ -250,14 +254,14 @@ XMo2n out co vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 30 fF in about 30 ps
 XMo2p out co vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; 2 x nmos width: balanced edges
 .ends deskew_line
 
-* Delay stage: NMOS pair, rppd loads, mirrored tail. 55.5 uA x 6.2 kOhm = 0.34 V of swing a side
+* Delay stage: NMOS pair, rppd loads, mirrored tail. 56 uA x 6.2 kOhm = 0.35 V of swing a side
 * at typ (0.45 V at slow); the delay is R_L times the node capacitance, so it follows rppd and the
 * gate capacitors, not vdd. Pair width wp: 1.4 um in the delay stages (3 um pairs cut the delay a
 * unit adds: range 832 ps at slow, doc/failures.md), 1 um in the input pair.
 .subckt deskew_stage inp inn outp outn vtn vdd vss wp=1.4u
 XM1 outn inp s vss sg13_lv_nmos w={wp} l=0.13u   ; 1.4 um: switches the whole tail on the swing
 XM2 outp inn s vss sg13_lv_nmos w={wp} l=0.13u   ; matched to XM1
-XMt s vtn vss vss sg13_lv_nmos w=2u l=0.5u       ; tail, a copy of the vtn diode: 55.5 uA at typ
+XMt s vtn vss vss sg13_lv_nmos w=2u l=0.5u       ; tail, a copy of the vtn diode: about 56 uA at typ
 XR1 vdd outn vss rppd w=0.5u l=12u               ; 6.2 kOhm load
 XR2 vdd outp vss rppd w=0.5u l=12u               ; matched to XR1
 Cw_s s vss 2f ; wire-load estimate
@@ -269,7 +273,7 @@ Cw_n outn vss 2f ; wire-load estimate
 .subckt deskew_stage_iso inp inn outp outn vtn vdd vss
 XM1 outn inp s vss sg13_lv_nmos w=2u l=0.13u     ; wider pair for 2 x the current
 XM2 outp inn s vss sg13_lv_nmos w=2u l=0.13u     ; matched to XM1
-XMt s vtn vss vss sg13_lv_nmos w=4u l=0.5u       ; 2 x the vtn diode: 111 uA at typ
+XMt s vtn vss vss sg13_lv_nmos w=4u l=0.5u       ; 2 x the vtn diode: about 112 uA at typ
 XR1 vdd outn vss rppd w=0.5u l=6u                ; 3.1 kOhm
 XR2 vdd outp vss rppd w=0.5u l=6u                ; matched to XR1
 Cw_s s vss 2f ; wire-load estimate
