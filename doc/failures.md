@@ -370,10 +370,50 @@ the kit's models unless a bench is named; dates 2026-12-20.
   bench's 50 ps) turn into a duty error; at code 127 each stage's time constant is a large part of
   the half period, so the shorter half-pulse reaches less swing at every stage and shrinks to
   nothing by stage 12 (differential peak +0.35 V at stage 0, +0.08 V at stage 8). Not mended in time:
-  the cell keeps the starved line. Mending needs a duty-neutral input (a reference at the clock's
+  the cell kept the starved line (mended in attempt 4: the entries below). Mending needs a duty-neutral input (a reference at the clock's
   midpoint, or both clock phases) and more stage bandwidth at code 127 (fewer units a stage, lower
   R), then the deskew bench at three corners and the clock-path benches. The line also costs
   3.3 mW (typ) against 1.0 mW, and its clock input is 5.2 fF against 2.5 fF.
+- **CML line fed by both clock phases still moved 8 ps per 10 mV at slow (attempt 4, first step).**
+  The attempt-2 candidate with its input pair taking cki_e against cki_o (line o the reverse) kept
+  its pulses at code 127 when fed by clkbuf at slow, but moved -8.2 / +2.8 / -8.1 ps per 10 mV at
+  codes 0 / 127 / 64 (scratch deck: clkbuf and four deskews, two of them on a supply 10 mV higher,
+  2026-12-20). Causes, found by reading the crossings stage by stage in a scratch deck: the
+  reference's XMN2 sat at 0.12 V of drain-source voltage (pg at 0.28 V with a 16u/4u pmos mirror), so
+  the tail current rose 1.95 % for +10 mV; and at code 127 the stages reached only +-0.17 V of their
+  +-0.33 V differential swing, so the converter's offset, which follows vdd, turned into time (+4.9 ps
+  from p17 to co). Fix: a 64u/4u mirror (pg 0.50 V, +0.58 % for +10 mV) and a 1.4:1 copy, which gives
+  64 uA and +-0.45 V at slow; code 127 then swings +-0.29 V at stage 16 and the line moves -4.6 /
+  -4.4 ps per 10 mV at codes 0 / 127 (scratch, ideal 65 ps clock edges).
+- **Two converters with swapped inputs and cross-coupled inverters moved the line more.** Meant to
+  cancel the converter's offset, they added a CMOS stage: -6.9 ps per 10 mV at code 0 against -4.7
+  for one converter and one inverter (slow, scratch). Fix: one mirror-loaded converter and one
+  inverter, fed by a full-swing isolating stage.
+- **3 um pairs cut the range below the plan.** Wider pairs switch on a smaller part of the input
+  edge, so a unit adds less delay: range 832 ps at slow (plan 900; signoff sim deskew --corner
+  slow on that cell, 2026-12-20). Fix: pairs back to 1.4 um (range 980 ps at slow).
+- **First clock edge lost with both clock inputs low.** With both inputs low the input pair carries
+  no current, the line rests balanced and the converter's rest level puts the output high, so the
+  first rising clock edge gave no rising output edge: the deskew bench read line e one period long
+  (2408 against 1408 ps at slow, line_diff_ps 1001), and the model's deskew table starts its two
+  clocks the same way. Fix: a pseudo-nmos nor of the two inputs sinks a few uA from p0 while both
+  are low, so the line rests clock-low; first edges then come out at the steady delay less 55 ps
+  (slow, scratch), and the bench reads line_diff_ps 0.1.
+- **Clock input 7.5 fF.** The two-phase input with 1.4 um input pairs and a static nor with
+  0.15u/1u pmos gates on the clocks loaded each clock input with 7.5 fF (deskew bench, slow), above
+  the 6 fF a bit that the clock-path benches assume. Fix: a 1 um input pair and a pseudo-nmos nor
+  (only two minimum nmos gates on each clock): 3.85 fF.
+- **Reference too slow to start from zero.** The 64u/4u pmos mirror and its two 89.6u/4u copies put
+  about 18 pF on pg. From a 2 ns supply ramp at slow the reference had not started after 12 ns
+  (scratch), and benches/clkpath_drift.sp at slow, which powers up from zero, found no sck edge from
+  24 ns (`signoff sim signoff/ashwire.toml clkpath_drift --corner slow`, 2026-12-20); the deskew,
+  clkpath and lane benches start from the operating point and did not see it. A stronger start-up
+  alone started it at 13 ns with pg overshooting to 0.42 V (0.50 V settled) and still settling at
+  20 ns: the loop's pole is pg's capacitance over the diode's gm. Fix: the same W/L at 1 um gate
+  length (mirror 16u/1u, copies 22.4u/1u, 1/16 of the gate) and a start-up pull-down of 1u/0.13u
+  with a 0.15u/0.5u pull-up on its gate: running within 4 ns, pg within 2 mV of its operating
+  point at 20 ns (scratch, slow). The reference then moves +0.68 % for +10 mV at slow (0.58 % with
+  4 um gates).
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
