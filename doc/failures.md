@@ -414,6 +414,14 @@ the kit's models unless a bench is named; dates 2026-12-20.
   with a 0.15u/0.5u pull-up on its gate: running within 4 ns, pg within 2 mV of its operating
   point at 20 ns (scratch, slow). The reference then moves +0.68 % for +10 mV at slow (0.58 % with
   4 um gates).
+- **More current at fast with the stronger start-up (not mended).** With the 16u/1u mirror and
+  the 0.15u/0.5u start-up pull-up, the deskew bench at fast read 4468 uW against 3361 uW for the
+  64u/4u version with the weak start-up, and a code-0 delay of 866 against 968 ps (`signoff sim
+  signoff/ashwire.toml deskew --corner fast`, 2026-12-20); every row still held (step 9.6, range
+  960 ps, FL-4 6.57 ps). Likely cause, not yet checked by an op run: at ff and -40 C, XMS2 (gate n1,
+  about 0.52 V) does not hold st low against XMS1, so XMS3 keeps pulling pg down and every tail
+  carries more. Next: an op at fast with st and XMS3's current printed; a weaker pull-up or a wider
+  XMS2, then the start-up at slow again.
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
