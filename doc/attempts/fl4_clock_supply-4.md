@@ -30,9 +30,9 @@ CPU in user seconds from `time`):
   per mV, less than with the starved line (-0.45 / -0.74 / -0.28): the line now reads the crossing
   of ck0 and ck180 rather than ck0 against a threshold of its own, which may be the reason (not
   analysed). Transient peaks (fl4_pk_ps, for the record) 8.9 / 20.1 / 7.2 ps. CPU 1371 / 620 / 1395 s.
-- benches/clkpath_drift.sp (DR-7, reported rows), slow: 1.14 to 1.26 V -114.3 ps (-0.95 ps/mV),
-  -40 to 125 C +102.3 ps (+0.62 ps/K), powering up from zero (the starved line: -737.9 and -223.6
-  ps). CPU 929 s. Typ and fast: see the report of this attempt (running at the time of writing).
+- benches/clkpath_drift.sp (DR-7, reported rows; powers up from zero), typ / slow / fast:
+  1.14 to 1.26 V -76.7 / -114.3 / -88.7 ps, -40 to 125 C +60.3 / +102.3 / +15.6 ps (the starved
+  line: -455.2 / -737.9 / -338.3 and -226.2 / -223.6 / -160.0 ps). CPU 924 / 929 / 997 s.
 - Open: at fast the cell draws 4468 uW against 3361 uW for the first version below, and its
   code-0 delay is 866 against 968 ps; most likely the stronger start-up's pull-up (XMS1) is not
   held off by XMS2 at ff and -40 C, so XMS3 pulls pg down and raises every tail's current. Not
