@@ -139,6 +139,32 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   res/cap bcs gives +293/-296 uA (+45 %), |Z| 1.46 kOhm and 5.2 % over the pad range; ff with wcs
   +159/-157 uA (txdrv_dc run.sp with the passives swapped, 2026-12-20). Reported, not mended.
 
+- txdrv start-up, attempt 3 (signoff/pending txdrv_startup, txdrv_startup_range; doc/attempts):
+  the ties of the P output biases to vbp and vcp held the output P diode, its 0.3 pF and MPS's gate on
+  the loop's fast nodes until su fell, and the release rang the loop (x 10 % high 5 ns later, tt,
+  125 C, 1.26 V); the tied vcno/vcnr/vcnp node sat about 90 mV below its level, and B1 (2 units on
+  0.34 pF, time constant about 12 ns) brought vcno up only slowly, while the sink at Vds = nk follows
+  nk closely. Scratch runs of the power-up deck, reading both instances' bias nodes. Without the P ties
+  the N half met 90 % at 6 ns but the P output diode, alone, took 43 ns. Fix: the P ties hold only
+  while the kick is on (stk); a start-up booster B1x (4 units, input, output and bias switched) joins
+  B1 until su2, about 20 ns after the kick ends, and is unbiased and disconnected in mission mode.
+  90 % after 19.15 / 25.77 / 10.15 ns typ / slow / fast, at most 26.07 ns at the at cases (ff, 125 C,
+  1.14 V) (`signoff sim signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-20); the DC, into-
+  rx_front and pattern figures are those of the cell before the change to 0.03 % (same runs of
+  txdrv_dc, txdrv_rx, txdrv against runs of the earlier cell). Open: with the passives crossed, ss
+  with bcs gives 33.25 ns (its current 45 % high, txdrv-crossing); ff with wcs 18.65 ns.
+- txdrv start-up booster B1x, first cut: its output joined vcno through a transmission gate, with
+  B1x's side near vss when off; at ff, 125 C that gate's off leakage moved vcno and took 0.02 % off
+  the N current (imbalance into rx_front 2.858 to 2.880 %, `signoff sim ... txdrv_rx --corner fast`
+  against the same run of the cell before the change, 2026-12-20). Second cut: an NMOS-only switch
+  with B1x's side pulled to vdd when off, so the switch is off at Vgs = -vcno. At slow the txdrv
+  bench then drew 801 uW instead of 752 uW: B1x's follower output lf floated up at ss, 125 C and its
+  common source drew about 40 uA from the pull-up (`signoff sim ... txdrv --corner slow`). Fix: B1x
+  is a switched copy of the booster cell whose follower output is grounded when off; supply and both
+  currents equal those of the cell before the start-up booster to 0.03 % (scratch DC runs at tt 27 C,
+  ss and ff at -40 and 125 C). Lesson: the DC rows do not read the supply current; the txdrv bench's
+  power figure did.
+
 ## rx_front
 
 - **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1
@@ -510,6 +536,34 @@ the kit's models unless a bench is named; dates 2026-12-20.
   0 carries no mismatch), so its runs take the fast path; a lane at a trained non-zero trim may cost
   13 CPU minutes more, and a lane that finds no operating point at all stops with an error.
 
+- **Wall-clock limits failed runs on a loaded machine.** The lane's training harness (Verilator
+  build and run) had a 10-minute limit, and every ngspice run of the model, the lane and the
+  slicer_offset bench one of 5 to 100 minutes. With about 20 processes on 8 cores the three lane
+  runs of 2026-12-20 (19:17 UTC, `signoff sim signoff/ashwire.toml lane --corner X`) stopped at
+  "the training harness took over 10 minutes" while it was still compiling. Cause: a limit in
+  seconds depends on the machine's load, not on the design. Fix: no wall-clock limits in the
+  project's scripts; link_tb stops itself after a fixed count of words, each deck has a fixed
+  analysis length, and signoff's own time-out of a bench fails a run that hangs.
+
+- **The slow lane's operating point needs ngspice's whole sequence with the new slicer, and the
+  retry's message failed the bench.** With the slicer's resistor-string trim (its OTA-servoed
+  string), source stepping alone found no operating point for the whole lane at slow; the second
+  option set (ngspice's whole sequence: dynamic gmin stepping) found it after 877 CPU s, and the
+  transient then ran (`signoff sim signoff/ashwire.toml lane --corner slow`, 2026-12-20, codes 42/42,
+  trims 32/0). signoff still judged the run worthless: the script printed the first attempt's
+  ngspice error ("Timestep too small") in its log line, and a bench whose output carries an error
+  line is not measured. Fix in the script: a discarded attempt's messages stay in its own log
+  (lane_op0.log) and the printed line says which attempt failed and that the next follows, as the
+  slicer_offset bench counts its gear retries. Then, with the driver's new start-up as well, the
+  first attempt no longer failed quickly: after source stepping ngspice tried its transient operating
+  point (optran, armed by default, 10 us of transient) and ran 67 minutes before failing, in CI's run
+  of commit b087c9d (2026-12-20); the second attempt then found the point in 56 CPU s. Fix: each
+  attempt deselects optran (`optran ... 0 ...` before `op`); on the slow deck of that run (scratch,
+  2026-12-20) the first attempt now fails in 56 CPU s and the second finds the point in 58 CPU s.
+  The 67 minutes cost that run its slow lane: signoff's 110-minute time-out of the bench stopped it
+  during the transient (rows prbs7, eye_height, eye_width, latency and model_agreement at slow gave no
+  value). Open: why source stepping fails at slow (typ and fast pass).
+
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
 - **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
@@ -587,14 +641,99 @@ the kit's models unless a bench is named; dates 2026-12-20.
   subtractions. A first fix, windows judged as they finish but still a search in every bit, came
   to 60,021 cells. Fix: one deskew engine for the 16 bits, their window searches kept in a ring of
   16 slots and turned once a sweep step; per-bit registers reached through one request and its
-  answer (APB wait states); 5-word delays; a delay counter a bit. rx_top now 37,737 cells and
-  10,060 flops with its hierarchy kept (36,232 and 9,773 flat), `make rtl-synth`, 2026-12-20.
-- **DR-5's one-code check is marginal.** dr5_centre_at_code0 failed at 1.01 codes against its
-  tolerance of 1 at two commits of this work (before the stand-in's clocks moved), and with other
-  seeds 4 of 24 DR-5 runs land 1.00 to 1.03 codes off (2 of 24 in the first build). Cause: the
-  chosen code is the floor of the measured window's centre, and an edge code whose error
-  probability lies between 0 and 1/2 passes or fails by chance. Open: neither the check nor the
-  choice is changed; the bench's fixed seed passes.
+  answer (APB wait states); 5-word delays; a delay counter a bit. rx_top then 37,737 cells and
+  10,060 flops with its hierarchy kept (36,232 and 9,773 flat), `make rtl-synth`, 2026-12-20
+  (39,269 and 10,540 with the deskew's error counts, 38,603 and 10,253 flat, below).
+- **DR-5's one-code check was marginal.** dr5_centre_at_code0 failed at 1.01 codes against its
+  tolerance of 1 at two commits of this work (before the stand-in's clocks moved), and with +seed=2
+  to 13 4 of 24 DR-5 runs landed 1.00 to 1.03 codes off (2 of 24 in the first build). Cause: each
+  edge of a measured window is one code uncertain, where the edge code's error probability lies
+  between 0 and 1/2 and it passes or fails by chance, so the window's centre (a + b)/2 can lie more
+  than half a code from the eye's; the chosen code was the floor of that centre, which for a window
+  of an even number of codes took the lower of its two middle codes whatever the edges said: half a
+  code more, always downwards (mean -0.25 code). Fix: deskew_ctl counts each line's checker errors
+  at a code (5 bits, saturating at 31) instead of flagging them, and a window of an even number of
+  codes takes the middle code towards the edge whose failing code just outside it counted fewer
+  errors (the eye reaches further out on that side); equal counts take the lower; the check and the
+  stand-in are unchanged. Runs: a scratch copy of the bench that also prints each chosen code's
+  signed distance from its eye centre, `Vlink_tb +only=dr5_centre_at_code0` and
+  `+only=dr5_centre_at_last_code` with `+seed=N`, 2026-12-20: seeds 2 to 13 (24 runs), over one code
+  4 before (1.00 to 1.03) and 0 after (largest 0.84); seeds 1 to 24 (48 runs), 4 before and 0 after
+  (largest 0.89); mean distance -0.25 code before, -0.06 after; seeds 25 to 100 (152 runs), 10
+  before (1.01 to 1.10) and 0 after (largest 0.89). On the model's 16 bits (`signoff sim
+  signoff/ashwire.toml model --corner X`, 2026-12-20, this tree and a copy of the one before):
+  5/18/9 of the 32 lines typ/slow/fast train one code higher, the timing margin (the least of the
+  32) goes from 0.849/0.845/0.857 to 0.864/0.865/0.867 UI, and one line loses (bit 0's slicer_o at
+  slow, 0.873 to 0.868 UI: code 43 instead of 42, 7.5 ps from its statistical eye's centre against
+  -3.9; probably because the edge codes' counts tell where the eye is open at error probabilities of
+  about 1e-3 to 0.3, not at 1e-12). On tb/example_lane (harness, +seed=1 to 8), whose soft edges
+  leave several codes uncertain, the largest distance from the eye centres that its generator draws
+  (a scratch script) goes from 1.59 to 1.42 codes, the mean from -0.20 to +0.04, and the training
+  still takes 1863 to 1869 words. A scratch Monte Carlo of one line with the stand-in's statistics
+  (20,000 windows) gave a largest distance of 1.11 codes with the floor, 0.99 with counts saturating
+  at 15 and 0.90 at 31, hence 5 bits. Cost: rx_top 39,269 cells and 10,540 flops against 37,737 and
+  10,060 (`make rtl-synth`, 2026-12-20). Not rerun: the lane bench, whose transistor bit runs at
+  bit 0's trained codes; at slow they are now 42/43 where the README's lane run used 42/42.
+
+## slicer
+
+Figures from runs of 2026-12-20: the slicer bench through signoff (named), else scratch runs of
+ngspice on the cell with the kit's corner or mismatch sections.
+
+- **The offset trim was not monotonic under mismatch.** Found by the slicer_offset bench (signoff
+  sim signoff/ashwire.toml slicer_offset --corner typ --samples 30): the trimmed threshold after
+  calibration was 11.5 to 12.1 mV on three of 30 samples, against the specification's 10 mV (see
+  the slicer_offset bench section). Cause: the 6-bit trim switched binary-weighted auxiliary input
+  units (0.5 x 0.13 um, one finger of the main pair each) on and off, their gates onto rails c +-
+  10.9/43.6/87 mV. Each unit that turned on brought its own threshold mismatch, about 2.6 mV rms a
+  unit pair referred to the input, more than the 2.2 mV LSB it was to add: the 3 -> 4 carry stepped
+  11 to 14 mV on three samples, and codes -1 to -3 moved the threshold the wrong way on one; the
+  SAR then stopped beside the gap. Without mismatch the trim was linear, so the slicer bench never
+  saw it. Fix: one auxiliary pair, always on, its gates on two taps of one resistor string centred
+  on the input CM and chosen by two PMOS trees; every step is a string segment, all of one sign,
+  and the pair's mismatch is one code-independent offset that the calibration removes (the cell
+  header, "Trim").
+  Scratch scan of all 63 codes on one typ mismatch draw (the kit's mismatch sections, seed 1, the
+  cell alone, 500 MHz clock): every step positive, 0.88 to 2.92 mV; code 0 and -0 -8.24/-8.26 mV.
+  Seed 2: every step positive, 1.01 to 2.91 mV; code 0 and -0 -6.96/-6.99 mV. (The old trim's
+  carries stepped 11 to 14 mV.)
+- **A 4-finger always-on pair slowed small decisions at slow.** First cut of the fix: 4 fingers
+  (gm ratio 4/10, 5 mV string steps). A scratch run of the slicer bench's first two parts at slow
+  (ss, 1.14 V, 125 C): errors_small 5 of 10 at +-2 mV, 1 GHz. With the aux gates on ideal sources the -2 mV
+  decisions were still in transition 0.46 ns after the edge; with the pair off all ten were right.
+  Cause: the always-on pair draws 40 % of the main pair's current from xp/xn in common mode and
+  adds no signal, so xp/xn reach the latch's trip point with less differential voltage. Fix: 2
+  fingers (20 %) and gates that swing twice as far (+-160 mV at code 31; the trim stays linear):
+  t_cq_2mv 453 ps and errors_small 0 at slow (signoff sim signoff/ashwire.toml slicer --corner slow).
+- **xp - xn kept 1.3 mV of the last decision at slow.** Seen in the same runs, with the old trim as
+  well: at the sampling edge xp - xn was -1.3 mV after a 1 and +1.2 mV after a 0; with the aux
+  pair's lower front-end gain such history counts for more. Fix: M11, a 0.5 um PMOS from xp to xn,
+  on in precharge: 0.2 mV.
+- **The LSB window is 3.3 % wide.** LSB <= 2 mV with code 31 >= 60 mV leaves 1.935 to 2.0 mV for
+  the mean step at every corner. The first 2-finger cut (string s/c 1/80.75) read 1.950 mV, +-60.44
+  mV at typ in the slicer bench, and scratch scans put slow under 60 mV. The spread over corners,
+  1.8 %, is mostly the string centre's error against the CM (-2.9 mV at slow, +0.5 mV at fast: the
+  OTA's gain of about 22 against its mirror's unequal drain voltages), which lowers both the step
+  (s follows c) and the aux pair's gm. Fix for now: the bottom units 10.15 um instead of 10.28 um
+  (s/c 1/79.9 instead of 1/80.75, 1 % more gain), centring the corners: LSB 1.969/1.945/1.979
+  mV, code 31 at +-61.04/60.31/61.36 mV typ/slow/fast (signoff sim signoff/ashwire.toml slicer
+  --corner X). Open: a higher-gain OTA would take most of
+  the spread away.
+- **The bench reads the trim two edges after the operating point.** Its bisection starts each trial
+  from the operating point; the aux gates sit behind the trees and 96 fF, and reach their kicked
+  steady state only after some ns of clocking. Scratch scans that clock continuously (250 MHz, the
+  bench's rate) read 0.8 % more gain at typ (code 31: 60.92 mV against the bench's 60.44 mV, first
+  cut). The bench's readings meet the rows at every corner; the continuous reading of the final
+  cell was not run at fast (estimated from the first cut's ratio: LSB about 1.995 mV). Open: the
+  bench keeps its method.
+- **The ceil/floor split moves the aux gates' CM with t0 (open).** The all-code scan above shows a
+  step pattern that alternates with t0 and grows with the code: at m = 29..31 the steps are 2.85,
+  0.88, 2.92 mV (DNL -0.55..+0.50 LSB). Cause: for odd m the hi tap is half a step further out than
+  the lo tap (u(k+1) against l(k)), so the gates' CM sits s/2 = 5 mV above c, and the aux pair's gm
+  follows its CM: the odd codes carry about 1.7 % more trim (read from the scans' step pattern). Still monotonic (the
+  effect is bounded by 0.017 x 31 = 0.53 LSB), but it halves the smallest step. Fix, not made for
+  want of time to run the benches again: a string of half steps (c +- j s/2, j = 1..31) and two
+  32-leaf trees, hi = u(m) and lo = l(m), so the CM stays on c at every code (32 PMOS more).
 
 ## slicer_offset bench (benches/slicer_offset.py, benches/slicer_offset_top.sv)
 

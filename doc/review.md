@@ -10,10 +10,10 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | DR | finding | test or run | state |
 |---|---|---|---|
 | 1 | words can't be aligned | logic bench: TX reset at 16 bit offsets with 0 to 3 UI of skew, words equal after link-up | done: test dr1_tx_offsets, every link up and 48 words on each of 16 bits equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
-| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | part: out - ref sigma 13.7 mV, largest 36.1 mV; trimmed threshold worst 12.13 mV, 3 of 30 samples over 10 mV (`signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 30`, 2026-12-20); the misses are the slicer's trim DAC, not monotonic under mismatch (doc/failures.md, slicer_offset); slow and fast run in CI |
+| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | done: trimmed threshold, worst of 30 samples, 3.88/2.50/4.13 mV typ/slow/fast (limit 10); raw path threshold up to 46.2/40.7/51.6 mV; out - ref sigma 13.7/11.1/16.0 mV; the slicer's own sigma 10.4/9.6/10.2 mV (bench slicer_offset in `.ci/run` on a clean clone of commit b087c9d, 2026-12-20), with the slicer's resistor-string trim, monotonic by construction (cells/slicer.spice); the switched trim it replaced reached 12.13 mV (doc/failures.md, slicer) |
 | 3 | clock-domain hand-offs unsafe | ser8 reset: two ser8s from different states land together after one rstn (benches/ser8.sp, ck250_skew_ps); des2to8 at the end spacings (benches/des2to8.sp); training with random divider phases | done: two ser8s started from opposite states and released by one rstn send the same bits at all three corners (dr3_dout_mismatch 0 of 64 bits; ck250 skew 0.22/0.28/0.24 ps typ/slow/fast; `signoff sim signoff/ashwire.toml ser8 --corner X`, 2026-12-20; rows dr3_ser8_reset and ser8_errors); des2to8 reads every word right at sck_o - sck_e of 250, 500 and 750 ps (window_ok 1, errors 0 over 23 words at each corner; `signoff sim signoff/ashwire.toml des2to8 --corner X`, 2026-12-20); training: test dr3_random_phases, 4 runs of random phases and skew, no error at any code inside the eye, words equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 2.76/0.08/1.33 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
-| 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); with other seeds of the stand-in 4 of 24 such runs land 1.00 to 1.03 codes off (doc/failures.md, logic): the chosen code is the floor of the window's centre, and an edge code between 0 and 1/2 error probability passes or fails by chance |
+| 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); since the deskew's choice between a window's two middle codes follows the error counts of its edge codes (doc/failures.md, logic: "DR-5's one-code check was marginal"), every chosen code lies within 0.89 code of its eye centre over +seed=1 to 100, 200 runs (14 over one code with the former floor rule; a probe copy of the logic bench outside the repository that prints each distance, 2026-12-20) |
 | 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.90/1.08/0.78 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
 | 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run |
 | 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | done: no switch on inp or inn; the slicer_offset bench calibrates through the whole path with no line current (DR-2's row for its figures) |
@@ -30,7 +30,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | FL | finding | test or run | state |
 |---|---|---|---|
 | 1 | rx_front's stack fails DR-15 cold and hot | rx_front re-centred; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and rgc_zin at each corner and, as their _range rows, at -40 and 125 C with 1.14 and 1.26 V | done: worst over the range I2*R2 0.318 V, gm2*R2 4.86, M1 margin 0.467 V, Zin 44.0 Ohm (ss, 1.14 V, 125 C; limit 50) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); Zin 27.5/44.0/17.8 Ohm typ/slow/fast, on the schematic |
-| 2 | the driver is measured at a pad voltage the link never has | benches/txdrv_rx.sp (into rx_front through the 3 mm channel) and benches/txdrv_dc.sp (pad held at 0.23 to 0.40 V), three corners and -40/125 C x 1.14/1.26 V; rows txdrv_imbalance_rx(_range), txdrv_imbalance_pad_range(_at), txdrv_zout(_range) | part: the driver's N half is a regulated cascode now; into rx_front 0.25/0.17/1.03 % typ/slow/fast, over the pad range 0.90/1.82/1.52 %, Zout 2.97/2.37/2.93 kOhm; missed at 125 C: 2.77/2.86 % into rx_front (ff, 1.14/1.26 V, pad 0.240/0.254 V), 2.2 to 3.4 % over the pad range (`signoff sim signoff/ashwire.toml txdrv_rx` and `txdrv_dc --corner X`, 2026-12-20); the new rx_front holds the pad at 0.240 to 0.381 V over the range |
+| 2 | the driver is measured at a pad voltage the link never has | benches/txdrv_rx.sp (into rx_front through the 3 mm channel) and benches/txdrv_dc.sp (pad held at 0.23 to 0.40 V), three corners and -40/125 C x 1.14/1.26 V; rows txdrv_imbalance_rx(_range), txdrv_imbalance_pad_range(_at), txdrv_zout(_range) | part: the driver's N half is a regulated cascode now; into rx_front 0.25/0.17/1.03 % typ/slow/fast, over the pad range 0.90/1.82/1.52 %, Zout 2.97/2.37/2.93 kOhm; missed at 125 C: 2.77/2.86 % into rx_front (ff, 1.14/1.26 V, pad 0.240/0.254 V), 2.2 to 3.4 % over the pad range (`signoff sim signoff/ashwire.toml txdrv_rx` and `txdrv_dc --corner X`, 2026-12-20); the new rx_front holds the pad at 0.240 to 0.381 V over the range; the driver's start-up (rows txdrv_startup(_range), limit 30 ns): 90 % of both currents after 19.15/25.77/10.15 ns typ/slow/fast, at most 26.07 ns (ff, 125 C, 1.14 V) (`signoff sim signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-20), with the P output's ties released on the kick and a switched start-up booster on the N cascode's gate; its three attempts in doc/attempts/txdrv_startup-1 to -3 |
 | 3 | supply noise reaches the slicer amplified | rx_front's replica filter Cf to vdd; rx_front_ac prints out - ref per volt of vdd and of ground at 100 MHz, 500 MHz and 1 GHz; rx_front_ripple: PRBS7 through the channel into rx_front with and without 10 mV tones on the RX supply | done for the front end: psr_vdd 0.16/0.97/2.04 and psr_gnd 0.49/2.41/4.88 at 100 MHz/500 MHz/1 GHz (typ; the first cut 1.11/2.38/2.22 for vdd) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); the eye at out - ref closes from 381.5 to 345.5 mV with the ripple (`signoff sim signoff/ashwire.toml rx_front_ripple --corner typ`, 2026-12-20; doc/plots/rx_front_ripple_slow.png for slow); the whole lane with supply ripple is not run (the clock path's part is FL-4) |
 | 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | open: 39.8/67.7/26.4 ps per 10 mV typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath --corner X`, 2026-12-20): the deskew -2.5 to -6.1 ps/mV, clkbuf -0.3 to -0.7, rx_front's data path -0.04; a current-mode deskew line met every deskew row but swallowed pulses at code 127 at slow when fed by clkbuf, so it is not in the cell (doc/failures.md, deskew and clkbuf) |
 | 5 | rx_front leans on 14 to 24 um fingers | rx_front with fingers of 10 um or less (cells/rx_front.spice) and the rows of FL-1 | done: every device at 10 um fingers or less; the rows of FL-1 hold |
