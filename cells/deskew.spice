@@ -55,13 +55,18 @@
 *   nmos stays in saturation: with a 16u/4u mirror (pg 0.28 V) the tail current rose 1.95 % for
 *   +10 mV at slow and the line moved about twice as much. Swing = I R_L grows as mobility falls (hot, ss),
 *   where the pairs need more drive. The cell feeds only from vdd and vss.
-*   Start-up: a 1 um start-up pull-down on pg has the reference running within 4 ns of a 2 ns
-*   supply ramp at slow (scratch, 2026-12-20). A 64u/4u mirror of the same W/L (and its copies)
-*   put about 18 pF on pg and had not started after 12 ns (doc/failures.md).
-*   Open: at fast the cell draws 4468 uW against 3361 uW with the weaker start-up of the 64u/4u
-*   version (deskew bench, 2026-12-20), and its code-0 delay is 866 against 968 ps: most likely
-*   XMS2 (gate n1, about 0.52 V at fast) does not hold st low against the stronger XMS1 at ff and
-*   -40 C, so XMS3 pulls pg down and raises every tail's current. Not checked by an op run yet.
+*   Start-up: a 1 um start-up pull-down on pg (XMS3) has the reference running about 4 ns after the
+*   end of a 2 ns supply ramp at slow (st low by 6 ns, vtn within 0.1 V of its op by 8 ns; clkbuf
+*   and this cell from a ramp, ss 1.14 V at 125 and at -40 C, scratch, 2026-12-21). A 64u/4u mirror of the
+*   same W/L (and its copies) put about 18 pF on pg and had not started after 12 ns (doc/failures.md).
+*   XMS2 must hold st low against XMS1 once running: with XMS1 0.15u/0.5u and XMS2 1u, st sat at
+*   0.49 to 0.63 V at -40 C (n1 only 0.57 to 0.60 V), XMS3 sank 4.5 to 8.2 uA from pg and the loop
+*   raised every tail by about a third (op, code 64: tail copy 72.0 against 52.7 uA and 4345
+*   against 3287 uW at ff, 1.26 V, -40 C; the deskew bench's 4468 uW at fast). XMS1 0.15u/2u and
+*   XMS2 2u hold st at 0.02 to 0.04 V at -40 C over ff/tt/ss, 1.14/1.26 V (op, 2026-12-21).
+*   The reference is constant-gm, so its current rises with temperature: tail copy 34.9 / 42.8 /
+*   52.7 uA at ss 1.14 / tt 1.2 / ff 1.26 V and -40 C, 56.0 uA at tt 27 C, 66 uA at ss 1.14 V
+*   125 C, 100 uA (5621 uW) at ff 1.26 V 125 C (op, code 64, clocks static, 2026-12-21).
 *
 * Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C, 2026-12-20;
 * 30 fF on each output; figures of both lines, worst of the two):
@@ -105,8 +110,8 @@ XMN2 pg n1 rs vss sg13_lv_nmos w=2u l=1u ng=1 m=4  ; 4 x beta1: sets the gm rati
 XR1 rs vss vss rppd w=1u l=15.4u b=0               ; 4 kOhm rppd: about 40 uA at typ
 XMP1 n1 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; 1:1 pmos mirror; W/L 16: pg 0.50 V at slow, XMN2 saturated; 1 um: 1/16 the gate of 64u/4u
 XMP2 pg pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; mirror diode, as XMP1
-XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u    ; start-up: pull-up of st, a few uA (XMS2 holds it down once running)
-XMS2 st n1 vss vss sg13_lv_nmos w=1u l=0.13u       ; start-up: holds st low once n1 is up
+XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=2u      ; start-up: pull-up of st, a few uA; 2 um: at 0.5 um XMS2 lost to it at -40 C
+XMS2 st n1 vss vss sg13_lv_nmos w=2u l=0.13u       ; start-up: holds st low once n1 is up (st 0.02-0.04 V at -40 C, op)
 XMS3 pg st vss vss sg13_lv_nmos w=1u l=0.13u       ; start-up: pulls pg down while the loop is off; 1 um: running within 4 ns at slow
 .ends deskew_bias
 
