@@ -324,8 +324,11 @@ def tx_step(lane):
 # deskew_table: the two lines' code-to-delay tables
 # ---------------------------------------------------------------------------------------------
 
-DESKEW_CODES = (0, 64, 127)  # the straight lines between them miss codes 32 and 96 by 2 ps at most
-                             # (against a run at 0, 32, 64, 96, 127: typ, slow, fast, 2026-12-20)
+DESKEW_CODES = (0, 64, 127)  # the straight lines between them miss the present line by up to 2.7 /
+                             # 2.8 / 3.1 ps typ / slow / fast (codes 122 / 56 / 72), under half a step
+                             # (5.8 to 9.4 ps): every code of the deskew bench's runs (signoff sim
+                             # signoff/ashwire.toml deskew --corner C; typ, slow 2026-12-20 on the cell
+                             # before its start-up mend, fast 2026-12-21); at codes 32 and 96 up to 2.4 ps
 DESKEW_HOLD = 6e-9         # s a code is held: the measured edge enters 1.3 ns after the change and
                            # leaves up to 3.7 ns later (code 127 at slow, the deskew cell's header)
 DESKEW_LEAD = 4            # code 0 is read at the 5th rising input edge (the first fixes whole periods)
@@ -348,9 +351,10 @@ def deskew_table(lane):
     line's delay is read from the rising input edge one period after that change. The first output
     edge of each line (from the operating point, nothing in flight) fixes the whole periods; code 0
     is read by continuity with it, and each later code as the first edge out after the last code's
-    delay: the line is monotonic (row deskew_monotonic) and 64 codes add less than a period (0.6 to
-    0.73 ns over the corners, the deskew bench). Between the measured codes the table is the
-    straight line (the line is built of equal unit steps; the deskew bench checks every code)."""
+    delay: the line is monotonic (row deskew_monotonic) and 64 codes add less than a period (0.45 to
+    0.54 ns over the corners, the deskew bench). Between the measured codes the table is the
+    straight line: the line is built of equal units, but its steps run 5.8 to 9.4 ps, so the table
+    misses a code by up to 3.1 ps (DESKEW_CODES); the deskew bench checks every code."""
     from model.lane import SUPPLY, crossings, level_source
     codes = DESKEW_CODES
     n_first = DESKEW_LEAD + 2
