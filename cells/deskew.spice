@@ -68,21 +68,24 @@
 *   52.7 uA at ss 1.14 / tt 1.2 / ff 1.26 V and -40 C, 56.0 uA at tt 27 C, 66 uA at ss 1.14 V
 *   125 C, 100 uA (5621 uW) at ff 1.26 V 125 C (op, code 64, clocks static, 2026-12-21).
 *
-* Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C, 2026-12-20;
-* 30 fF on each output; figures of both lines, worst of the two):
+* Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C -j 1; 30 fF
+* on each output; figures of both lines, worst of the two). fast: this cell, 2026-12-21. typ and
+* slow: the cell before the start-up mend (XMS1 0.15u/0.5u, XMS2 1u), 2026-12-20, not rerun: there
+* st sat at 0.12 / 0.02 V and XMS3 passed 0.4 / 0.2 nA (op), so the mend moves no current there.
 *   corner                         typ        slow       fast
-*   step_max_ps                     9.4        9.4        9.6      (limit 20)
-*   step_min_ps                     5.8        5.8        6.1      (limit 1: monotonic)
-*   range_ps                        997        983        960      (limit 200; plan 900)
-*   delay0_ps (code 0)             1017       1108        866
-*   delay at code 32/64/96  1287/1560/1789  1375/1643/1869  1119/1378/1606
-*   delay at code 127              2014       2091       1826
-*   duty_err_pct                   2.49       4.15       0.95
-*   cin_ff                         3.83       3.84       4.04
-*   power_uw (code 64)             3269       3274       4468      (typ: 1.63 pJ/bit, both lines)
-*   line_diff_ps                    0.1        0.1        1.3      (e against o at equal codes)
+*   step_max_ps                     9.4        9.4        9.3      (limit 20)
+*   step_min_ps                     5.8        5.8        6.0      (limit 1: monotonic)
+*   range_ps                        997        983        991      (limit 200; plan 900)
+*   delay0_ps (code 0)             1017       1108        962
+*   delay at code 32/64/96  1287/1560/1789  1375/1643/1869  1228/1500/1729
+*   delay at code 127              2014       2091       1952
+*   duty_err_pct                   2.49       4.15       1.60
+*   cin_ff                         3.83       3.84       3.89
+*   power_uw (code 64)             3269       3274       3412      (typ: 1.63 pJ/bit, both lines)
+*   line_diff_ps                    0.1        0.1        0.1      (e against o at equal codes)
 *   stray_edges                       0          0          0
-*   CPU s                          1244        881       1272
+*   CPU s                          1244        881       1325
+*   (before the mend, fast read step 9.6/6.1, range 960, delay0 866, duty 0.95 %, 4468 uW, line_diff 1.3)
 * Supply sensitivity in benches/clkpath.sp (FL-4: clkbuf and two of these cells on their own
 * supplies, signoff sim signoff/ashwire.toml clkpath --corner C, 2026-12-20), ps per mV of the
 * deskew's supply at codes 0 / 127 / 64 / 64:
