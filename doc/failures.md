@@ -440,14 +440,19 @@ the kit's models unless a bench is named; dates 2026-12-20.
   with a 0.15u/0.5u pull-up on its gate: running within 4 ns, pg within 2 mV of its operating
   point at 20 ns (scratch, slow). The reference then moves +0.68 % for +10 mV at slow (0.58 % with
   4 um gates).
-- **More current at fast with the stronger start-up (not mended).** With the 16u/1u mirror and
-  the 0.15u/0.5u start-up pull-up, the deskew bench at fast read 4468 uW against 3361 uW for the
-  64u/4u version with the weak start-up, and a code-0 delay of 866 against 968 ps (`signoff sim
-  signoff/ashwire.toml deskew --corner fast`, 2026-12-20); every row still held (step 9.6, range
-  960 ps, FL-4 6.57 ps). Likely cause, not yet checked by an op run: at ff and -40 C, XMS2 (gate n1,
-  about 0.52 V) does not hold st low against XMS1, so XMS3 keeps pulling pg down and every tail
-  carries more. Next: an op at fast with st and XMS3's current printed; a weaker pull-up or a wider
-  XMS2, then the start-up at slow again.
+- **More current at fast with the stronger start-up.** With the 16u/1u mirror and the 0.15u/0.5u
+  start-up pull-up, the deskew bench at fast read 4468 uW against 3361 uW for the 64u/4u version with
+  the weak start-up, and a code-0 delay of 866 against 968 ps (`signoff sim signoff/ashwire.toml
+  deskew --corner fast`, 2026-12-20); every row still held. Cause (op of the cell, code 64, clocks
+  static, 2026-12-21): at -40 C n1 sits at only 0.57 to 0.60 V, so XMS2 (1u) lost to XMS1 and st sat
+  at 0.49 / 0.57 / 0.63 V at ff 1.26 V / tt 1.2 V / ss 1.14 V; XMS3 then sank 6.5 / 8.2 / 7.8 uA
+  from pg, and the loop, whose two sides no longer carried equal currents, raised the tail copy from
+  52.7 to 72.0 uA at ff, 1.26 V, -40 C (4345 against 3287 uW). The fast corner is at -40 C, so the
+  deskew bench saw it there; typ and slow (27 and 125 C) did not. Fix: XMS1 0.15u/2u, XMS2 2u: st at
+  0.02 to 0.04 V at -40 C over ff/tt/ss and 1.14/1.26 V (op); from a 2 ns ramp at slow the reference
+  runs about 4 ns after the ramp (st low by 6 ns, against 4 ns before; scratch, ss 1.14 V, 125 and
+  -40 C). Deskew bench at fast: 3412 uW, code 0 at 962 ps, step 9.33 / 6.0 ps, range 991 ps
+  (`signoff sim signoff/ashwire.toml deskew --corner fast -j 1`, 2026-12-21).
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
