@@ -87,11 +87,11 @@
 *   CPU s                          1244        881       1325
 *   (before the mend, fast read step 9.6/6.1, range 960, delay0 866, duty 0.95 %, 4468 uW, line_diff 1.3)
 * Supply sensitivity in benches/clkpath.sp (FL-4: clkbuf and two of these cells on their own
-* supplies, signoff sim signoff/ashwire.toml clkpath --corner C -j 1; typ, slow 2026-12-20 on the
-* cell before the start-up mend, fast 2026-12-21 on this cell), ps per mV of the deskew's supply at
-* codes 0 / 127 / 64 / 64:
+* supplies, signoff sim signoff/ashwire.toml clkpath --corner C -j 1, this cell, 2026-12-21; typ and
+* slow gave the same figures on the cell before the start-up mend), ps per mV of the deskew's supply
+* at codes 0 / 127 / 64 / 64:
 *   typ  -0.294 / -0.329 / -0.291 / -0.312     fl4_ps  6.74 (clkbuf and deskew together; limit 15)
-*   slow -0.539 / -0.510 / -0.557 / -0.557     fl4_ps 11.84
+*   slow -0.539 / -0.510 / -0.557 / -0.556     fl4_ps 11.84
 *   fast -0.251 / -0.304 / -0.259 / -0.280     fl4_ps  4.90 (before the mend -0.348 to -0.456, 6.57)
 * Where it comes from (scratch deck, ideal complementary clocks with 65 ps edges, two cells on
 * supplies 10 mV apart, slow, 2026-12-20, this cell but for a 1.4 um input pair, a static nor and
