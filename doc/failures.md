@@ -453,6 +453,12 @@ the kit's models unless a bench is named; dates 2026-12-20.
   runs about 4 ns after the ramp (st low by 6 ns, against 4 ns before; scratch, ss 1.14 V, 125 and
   -40 C). Deskew bench at fast: 3412 uW, code 0 at 962 ps, step 9.33 / 6.0 ps, range 991 ps
   (`signoff sim signoff/ashwire.toml deskew --corner fast -j 1`, 2026-12-21).
+- **Range under the plan at ff, 125 C, 1.14 V (open).** The issue-5 crossing of the deskew bench at
+  fast with `--at temp=125 --at vdd=1.14` (ff, bcs passives) read range 883.6 ps against the plan's
+  900 (row deskew_range_plan, a stretch row; deskew_range's 200 met), step 8.1 / 5.06 ps, 4656 uW
+  (`signoff sim signoff/ashwire.toml deskew --corner fast --at temp=125 --at vdd=1.14 -j 1`,
+  2026-12-21). Likely cause, not checked: the constant-gm reference's current rises with temperature and the bcs rppd loads are
+  low, so the swing is large and a unit's gate capacitance adds less delay. Not mended yet.
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
