@@ -459,6 +459,16 @@ the kit's models unless a bench is named; dates 2026-12-20.
   (`signoff sim signoff/ashwire.toml deskew --corner fast --at temp=125 --at vdd=1.14 -j 1`,
   2026-12-21). Likely cause, not checked: the constant-gm reference's current rises with temperature and the bcs rppd loads are
   low, so the swing is large and a unit's gate capacitance adds less delay. Not mended yet.
+- **Clock lost at high codes at ss, -40 C (open).** The issue-5 crossing of the deskew bench at slow
+  with `--at temp=-40` (ss, 1.14 V, wcs passives; the mended start-up) measured codes 0 to about 96
+  (1238 to 1911 ps, steps near 9 ps) but lost the clock above: no measurable edge at codes 112 and
+  127, 274 stray edges, duty error 39.8 %, 1915 uW (`signoff sim signoff/ashwire.toml deskew
+  --corner slow --at temp=-40 -j 1`, 2026-12-21). The constant-gm reference gives its least current
+  cold: tail copy 34.9 uA at ss, 1.14 V, -40 C (op, code 64), against 56.9 uA there while the
+  start-up leaked (the cell before the mend; not run on this bench at ss, -40 C). Likely cause, not
+  checked: too little swing and stage bandwidth for the heaviest loads, as the code-127 pulse at slow
+  in the first current-mode line. Not mended: the line needs a tail current that does not fall so
+  far cold (a larger copy ratio, or a reference less dependent on mobility).
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
