@@ -68,6 +68,10 @@
 *   52.7 uA at ss 1.14 / tt 1.2 / ff 1.26 V and -40 C, 56.0 uA at tt 27 C, 66 uA at ss 1.14 V
 *   125 C, 100 uA (5621 uW) at ff 1.26 V 125 C (op, code 64, clocks static, 2026-12-21).
 *
+* Open (issue-5 crossings, deskew bench, 2026-12-21): at ss, 1.14 V, -40 C the line loses the clock
+* above about code 96 (tail copy 34.9 uA there); at ff, 1.14 V, 125 C the range is 884 ps, under the
+* plan's 900 (doc/failures.md).
+*
 * Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C -j 1; 30 fF
 * on each output; figures of both lines, worst of the two). fast: this cell, 2026-12-21. typ and
 * slow: the cell before the start-up mend (XMS1 0.15u/0.5u, XMS2 1u), 2026-12-20, not rerun: there
