@@ -63,8 +63,9 @@ Cw_nref nref vss 2f ; wire-load estimate
 Cw_vb vb vss 2f ; wire-load estimate
 * ---- self-reference: gA - gB = in minus its RC mean ----
 XCc gA in cap_cmim w=16.3u l=16.3u                 ; 400 fF coupling, bottom plate on in; 0.85 of in reaches gA
-XRb1 gA vb vss rppd w=0.5u l=17u                   ; 8.8 kOhm: tau 4.3 ns with Cc + Cx + Cgs, corner 37 MHz
-XRb2 gB vb vss rppd w=0.5u l=17u                   ; equal R: vb's own wander reaches gA and gB alike
+XRb1 gA vb vss rppd w=0.5u l=8.5u                  ; 4.4 kOhm: tau 2.2 ns with Cc + Cx + Cgs, corner 73 MHz; the
+*                                                    start-up step of in's mean dies twice as fast (settle_ns)
+XRb2 gB vb vss rppd w=0.5u l=8.5u                  ; equal R: vb's own wander reaches gA and gB alike
 XCd gB vss cap_cmim w=17.5u l=17.5u                ; 460 fF = Cc + Cx: equal time constant on gB
 Cw_gA gA vss 2f ; wire-load estimate
 Cw_gB gB vss 2f ; wire-load estimate
@@ -146,6 +147,18 @@ Cw_sp sp vss 2f ; wire-load estimate
 Cw_pa pa vss 2f ; wire-load estimate
 Cw_pb pb vss 2f ; wire-load estimate
 Cw_sc sc vss 2f ; wire-load estimate
+* slow path (DR-12): doubles the servo's gain below about 60 MHz, where the pair's offset sits, and
+* adds little at the fast loop's crossover (about 200 MHz at slow), so the loop rings no more
+XRf0 pa fa vss rppd w=0.5u l=19u                   ; 10 kOhm } tau 2.7 ns: a longer one left the path saturated
+XRf1 pb fb vss rppd w=0.5u l=19u                   ; 10 kOhm } from power-up for 10 ns (settle_ns 27 at slow)
+XCf0 fa vss cap_cmim w=13u l=13u                   ; 254 fF
+XCf1 fb vss cap_cmim w=13u l=13u                   ; 254 fF
+XMs0 o1p fb ss vss sg13_lv_nmos w=8u l=1u          ; second correction pair, a copy of XMc0/XMc1: another +-42 mV at o1
+XMs1 o1n fa ss vss sg13_lv_nmos w=8u l=1u          ; as XMs0
+XMst ss nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA, as XMct
+Cw_fa fa vss 2f ; wire-load estimate
+Cw_fb fb vss 2f ; wire-load estimate
+Cw_ss ss vss 2f ; wire-load estimate
 * ---- ck250: 2-bit Johnson counter on ck0 (00 10 11 01: all four states on the cycle) ----
 XF1 q2b q1 q1b ck0 ck180 vdd vss clkbuf_dff            ; loads ck0 and ck180 alike (two n and two p gates each)
 XF2 q1 q2 q2b ck0 ck180 vdd vss clkbuf_dff             ; as XF1
