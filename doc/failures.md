@@ -301,6 +301,39 @@ the kit's models unless a bench is named; dates 2026-12-20.
   chains (x1 and x2 about 130 ps each). A re-taper (x1 3u/6u, x2 9u/18u, cross-coupled pair 6u/12u)
   gave -5.7 instead of -6.5 ps per 10 mV at slow and 40 ps less delay (scratch, clkbuf alone, 330 fF
   loads); not adopted, as it needs the clkbuf and DR-12 benches at three corners again.
+- **DR-12 missed at slow: the servo's gain too low for the clock lane's +-90 mV.** `signoff sim
+  signoff/ashwire.toml clkbuf_rx_mm --corner slow --samples 30 -j 2` (2026-12-20): worst 33.8 ps
+  (sample 8), sigma 8.5 ps. Scratch reruns of the samples' decks with added measures: with the
+  correction pair's gates tied, sample 8 gives 143.9 ps and the closed servo 33.8 ps (fast-path loop
+  gain about 3.3 at slow); the part a duty servo can't see (the two chains' delay mismatch) was -4.4 to
+  +2.8 ps. The preamp's gain is about 1.5 at slow, not 3: the RC means carry about +-160 mV of
+  differential 1 GHz ripple, which compresses it. Cause: the residual is the raw offset over
+  (1 + loop gain), and the loop can't take more gain at its crossover. Fix: a slow second
+  correction path (see the next two entries).
+- **More gain in the servo's fast path rang; a dominant pole slowed its start.** Scratch, clkbuf
+  bench at slow: preamp 32u/2u and correction pair 24u/1u gave settle_ns 21.3 and 39.3 at +-100 mV;
+  with the correction pair 48u/1u on 56 uA the loop oscillated (spacing error 1294 ps at +-100 mV).
+  A dominant pole on the preamp's outputs (150 or 294 fF) held it stable but settle_ns was 22 to 31.
+  Cause: two poles near 1 ns (RC means, preamp) and the chain's delay, and a servo that starts
+  saturated from the phases' idle levels. Fix: gain added only below the fast loop's band.
+- **A slow correction path saturated at power-up.** A second correction pair behind a 5.4 ns
+  low-pass (20 kOhm, 254 fF) took settle_ns at slow to 27.3 (17.3 before): it starts saturated with
+  the preamp and recovers at its own pace. Fix: 2.7 ns (10 kOhm), settle_ns 23.3; and the
+  self-reference time constant halved (Rb 8.8 -> 4.4 kOhm), since the start-up step of the input's
+  mean through it dominates the settling: settle_ns 16.3 at slow.
+- **The slow correction path lengthened settling at typ and fast and at +-250 mV (open).** clkbuf
+  bench, 2026-12-20, commit ffd75a8: settle_ns 13.25 / 10.25 / 16.25 at typ (before 8.3 / 13.3 /
+  10.3; nominal / +-100 / +-250 mV), 16.25 / 12.25 / 20.25 at slow (before 17.3 / 18.3 / 12.3),
+  11.25 at fast nominal (before 7.3). A per-cycle trace of the +-250 mV case at slow (scratch copy of
+  the bench's deck) shows a tail of about 5 ns time constant, -12.6 ps at the 15th cycle, -4.5 ps at
+  the 20th. Cause not proven; likely the slow path's start from saturation (its low-pass starts at the
+  preamp's saturated output, and where the fast loop's gain is low, at large input slopes, less of it
+  is suppressed). Not mended in the time: a smaller range for the slow pair (half the tail current on
+  a wider pair), or a shorter low-pass, are the next steps, each needing the clkbuf and DR-12 benches at
+  three corners again.
+- **A longer first pair stopped the clock at slow.** First pair at L = 0.8 um (to halve its offset
+  variance): delay +41 ps at slow, and with the clock lane's rx_front at slow ck0 no longer ran at
+  1 GHz in the DR-12 bench. Not kept.
 
 ## deskew
 
