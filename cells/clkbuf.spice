@@ -14,9 +14,9 @@
 *
 * How it works (DR-12, self-reference):
 *   in reaches gate gA through Cc; Rb1 returns gA to vb. The reference gate gB sits at vb through
-*   an equal R and C, so gA - gB = in minus its RC mean, tau = Rb*(Cc + Cx + Cgs) about 4.3 ns
+*   an equal R and C, so gA - gB = in minus its RC mean, tau = Rb*(Cc + Cx + Cgs) about 2.2 ns
 *   (a 1 GHz pattern has nothing below 1 GHz to lose; the high-pass only advances both crossings
-*   by about 6 ps alike). The common mode of in and the offsets of the driver and the receiver's
+*   by about 12 ps alike). The common mode of in and the offsets of the driver and the receiver's
 *   replica don't reach the crossings, and the pair's gates sit at vb = 0.77 vdd whatever in's
 *   common mode. Stage 1 (NMOS pair, rppd loads) compares them; Cx from gA to the tail node
 *   supplies the tail's capacitive current, so the single-ended drive puts little common mode on
@@ -24,26 +24,34 @@
 *   mirror-loaded converters with swapped inputs give c0 and c1; three inverters each make ck0 and
 *   ck180, with a cross-coupled pair at x2a/x2b. ck0's rising edge and ck180's rising edge take
 *   mirror-image paths, so their spacing does not depend on rise/fall skew. A duty servo (RC means
-*   of ck0 and ck180, a preamp, a correction pair on o1n/o1p) trims the pair's random offset.
+*   of ck0 and ck180, a preamp, a correction pair on o1n/o1p, and a second pair behind a 2.7 ns
+*   low-pass that doubles the gain at low frequency) trims the random offsets.
 *   Bias: Iref from an rppd resistor into a 4u/1u diode (about 56 uA at typ); every tail mirrors
 *   it at L = 1 um; rppd loads track Rref, so swings hold over corners. The bench feeds only vdd,
 *   vss and in.
 *
 * Measured: signoff sim signoff/ashwire.toml clkbuf --corner typ|slow|fast, benches/clkbuf.sp,
-* schematic, 2026-12-19; in = 1 GHz sine +-150 mV about 0.8 V (+-100 mV / +-250 mV in brackets),
-* 330 fF on each phase, 50 fF on ck250:
+* schematic, 2026-12-20, commit ffd75a8; in = 1 GHz sine +-150 mV about 0.8 V (+-100 mV / +-250 mV
+* in brackets), 330 fF on each phase, 50 fF on ck250:
 *                          typ                  slow                 fast
-*   spacing_err_ps   0.47 (0.24 / 0.88)   0.72 (0.48 / 1.50)   0.23 (0.14 / 0.35)
-*   duty_err_ps      2.2  (1.1  / 3.2)    3.1  (0.6  / 5.2)    1.9  (1.4  / 2.4)
-*   t_delay_ps       386  (403  / 369)    518  (544  / 493)    308  (325  / 292)
-*   t_rise_ps        44.7                 63.1                 32.0         (20-80 % at ck0)
-*   settle_ns        8.3  (13.3 / 10.3)   17.3 (18.3 / 12.3)   7.3  (12.3 / 8.3)
-*   ck250_ok         1 in every case at every corner
-*   power_uw         3897                 3154                 4789         (330 fF loads included)
-*   Common mode 0.65 V and 1.0 V give the same figures as 0.8 V to the printed digit (bench cases
-*   _cm065, _cm100), every corner.
-* Scratch ngspice runs, not benches of the repository (same date, the kit's corner libraries,
-* and its mismatch libraries for the seeds):
+*   spacing_err_ps   0.18 (0.06 / 0.45)   0.23 (0.13 / 0.48)   0.06 (0.06 / 0.09)
+*   duty_err_ps      1.9  (0.8  / 2.8)    2.5  (0.4  / 4.1)    1.8  (1.3  / 2.2)
+*   t_delay_ps       390  (408  / 373)    527  (554  / 501)    310  (328  / 294)
+*   t_rise_ps        44.8                 63.2                 32.0         (20-80 % at ck0)
+*   settle_ns        13.3 (10.3 / 16.3)   16.3 (12.3 / 20.3)   11.3 (8.3 / 13.3)
+*   ck250_ok         1 in every case run
+*   power_uw         3931                 3179                 4839         (330 fF loads included)
+*   Common mode 0.65 V gives the same figures as 0.8 V to the printed digit at every corner, 1.0 V
+*   at typ and fast (case _cm100 at slow not run in this run: stopped for a trace of the +-250 mV
+*   case). Before the slow correction path and the halved Rb (2026-12-19): settle_ns 8.3 (13.3 /
+*   10.3), 17.3 (18.3 / 12.3), 7.3 (12.3 / 8.3); delay 386 / 518 / 308 ps; power 3897 / 3154 / 4789
+*   uW. The settling at typ and fast and at +-250 mV is longer now (doc/failures.md, clkbuf, open).
+* DR-12 (row dr12_spacing): signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30,
+* benches/clkbuf_rx_mm.sp, 2026-12-20, commit ffd75a8: worst of 30 at slow 17.74 ps (sigma 4.86 ps;
+* before 33.76 ps, sigma 8.51 ps), typ 11.78 ps (sigma 3.22 ps), fast 11.30 ps (sigma 3.03 ps).
+* Scratch ngspice runs, not benches of the repository, on the cell before the slow correction path
+* and the halved Rb (2026-12-19, the kit's corner libraries, and its mismatch libraries for the seeds;
+* not rerun):
 *   mismatch, typ, kit mismatch libraries, 20 seeds: spacing error mean 0.1 ps, sigma 6.5 ps
 *   (without the servo, 24 seeds: sigma 13.3 ps).
 *   a 30 mV step of in at 40 ns (typ): spacing error peaks at 73 ps and is back within 5 ps in
@@ -125,8 +133,9 @@ Cw_x2b x2b vss 2f ; wire-load estimate
 * ck180's rise the other, so mean(ck0) - mean(ck180) = 2 vdd x / 1 ns (2.4 mV per ps). Delay
 * mismatch after the comparison moves both edges of a phase alike and leaves that difference at
 * zero, so the servo answers only to offsets; the cross-coupled pair at x2a/x2b averages the two
-* chains' delays. Loop gain about 1.2 (scratch, typ: a 20 ps offset is left at 9 ps); a higher
-* gain rang for 30 ns at slow with +-100 mV in.
+* chains' delays. Loop gain of the fast path about 1.2 at typ (scratch: a 20 ps offset is left at
+* 9 ps) and about 3.3 at slow with +-90 mV in (scratch: 144 ps open, 34 ps closed); a higher gain of
+* the fast path rang for 30 ns at slow with +-100 mV in, so the slow path adds gain below its band.
 XRs0 ck0 ls0 vss rppd w=0.5u l=5.75u               ; 3 kOhm } tau 0.9 ns: settles from its idle rail
 XRs1 ck180 ls1 vss rppd w=0.5u l=5.75u             ; 3 kOhm } level well inside 20 ns
 XCs0 ls0 vss cap_cmim w=14u l=14u                  ; 294 fF

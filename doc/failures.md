@@ -324,7 +324,7 @@ the kit's models unless a bench is named; dates 2026-12-20.
 - **The slow correction path lengthened settling at typ and fast and at +-250 mV (open).** clkbuf
   bench, 2026-12-20, commit ffd75a8: settle_ns 13.25 / 10.25 / 16.25 at typ (before 8.3 / 13.3 /
   10.3; nominal / +-100 / +-250 mV), 16.25 / 12.25 / 20.25 at slow (before 17.3 / 18.3 / 12.3),
-  11.25 at fast nominal (before 7.3). A per-cycle trace of the +-250 mV case at slow (scratch copy of
+  11.25 / 8.25 / 13.25 at fast (before 7.3 / 12.3 / 8.3). A per-cycle trace of the +-250 mV case at slow (scratch copy of
   the bench's deck) shows a tail of about 5 ns time constant, -12.6 ps at the 15th cycle, -4.5 ps at
   the 20th. Cause not proven; likely the slow path's start from saturation (its low-pass starts at the
   preamp's saturated output, and where the fast loop's gain is low, at large input slopes, less of it
