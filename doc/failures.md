@@ -331,6 +331,12 @@ the kit's models unless a bench is named; dates 2026-12-20.
   is suppressed). Not mended in the time: a smaller range for the slow pair (half the tail current on
   a wider pair), or a shorter low-pass, are the next steps, each needing the clkbuf and DR-12 benches at
   three corners again.
+- **DR-12 at slow with the passives of the fast corner: 25.2 ps (open).** Issue 5's crossing,
+  2026-12-20, commit ffd75a8: the run.sp of sample 8 of `signoff sim signoff/ashwire.toml clkbuf_rx_mm
+  --corner slow --samples 30` rerun with res_bcs/cap_bcs (ngspice -b in a copy): 25.20 ps against
+  17.74 ps with res_wcs/cap_wcs (sample 1: -1.93 ps). One sample, just over the 25 ps limit; not
+  mended in the time and not a row of the configuration yet. At fast with res_wcs/cap_wcs, sample 8:
+  6.93 ps (11.30 ps with bcs).
 - **A longer first pair stopped the clock at slow.** First pair at L = 0.8 um (to halve its offset
   variance): delay +41 ps at slow, and with the clock lane's rx_front at slow ck0 no longer ran at
   1 GHz in the DR-12 bench. Not kept.
