@@ -103,8 +103,12 @@ TAIL_WORDS = 1           # after the last checked word: a read falls half a word
 # HBT). abstol 1 nA, vntol 0.1 mV and reltol 2e-3 loosen Newton's convergence (15 % fewer
 # iterations); the step stays at tmax 10 ps, which sets the sampling clocks' accuracy (about 2 ps
 # against 5 ps steps; 20 ps steps: 8 ps).
-LANE_OP_OPTIONS = [".option gminsteps=0 noopiter abstol=1e-9 vntol=1e-4",
-                   ".option abstol=1e-9 vntol=1e-4"]     # if that fails: ngspice's whole sequence
+# Each attempt also deselects ngspice's last resort, the transient operating point ("optran", armed
+# by default: 10 us of transient at 100 ns steps), with its own optran command (step 0): on the
+# whole lane that transient ran 67 minutes at slow before failing (CI run of commit b087c9d,
+# 2026-12-20), where the second attempt's gmin stepping found the point in 56 CPU s.
+LANE_OP_OPTIONS = [(".option gminsteps=0 noopiter abstol=1e-9 vntol=1e-4", "optran 0 0 1 0 1u 0"),
+                   (".option abstol=1e-9 vntol=1e-4", "optran 1 1 1 0 1u 0")]   # then ngspice's gmin and source stepping
 LANE_TRAN_OPTIONS = ".option klu abstol=1e-9 vntol=1e-4 reltol=2e-3"
 
 
@@ -142,11 +146,11 @@ class Lane:
         self.log_lines.append(text)
         print(f"# {text}", flush=True)
 
-    def sim(self, body, name, minutes=60):
+    def sim(self, body, name):
         deck = "\n".join([f"* ashwire lane script: {name} at {self.corner}",
                           f'.include "{self.header}"', f'.include "{self.netlist}"', body, ".end", ""])
         start = time.time()
-        text, cpu = spice.run(deck, self.folder, name, minutes)
+        text, cpu = spice.run(deck, self.folder, name)
         self.cpu += cpu
         self.log(f"{name}: ngspice {cpu:.1f} CPU s ({time.time() - start:.0f} s)")
         return spice.read_raw(self.folder / f"{name}.raw"), cpu
@@ -245,13 +249,17 @@ class Lane:
         body.append(f"Xlane {ports} lane_top cdsk15={15 * self.deskew_cin:.4e}")
         # the operating point (Sparse), then the transient from it (KLU)
         op, before = None, children_cpu()
-        for k, options in enumerate(LANE_OP_OPTIONS):
+        for k, (options, optran) in enumerate(LANE_OP_OPTIONS):
             try:
-                op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", "op",
+                op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", optran, "op",
                                                    "rusage totiter", f"write lane_op{k}.raw", ".endc"]), f"lane_op{k}")
                 break
-            except spice.SimError as error:
-                self.log(f"lane: no operating point with {options} ({error})")
+            except spice.SimError:
+                # ngspice's own messages stay in lane_op{k}.log: the attempt is discarded, and its
+                # error lines are not this run's results
+                self.log(f"lane: attempt {k + 1} of {len(LANE_OP_OPTIONS)} ({options}) found no operating point "
+                         f"(its messages: {self.folder / f'lane_op{k}.log'}); "
+                         + ("the next attempt follows" if k + 1 < len(LANE_OP_OPTIONS) else "none is left"))
         op_cpu = children_cpu() - before                 # failed attempts included
         if op is None:
             raise spice.SimError("the lane has no operating point")
@@ -260,7 +268,7 @@ class Lane:
         probes = sorted(set(LANE_PROBES.values()) | {f"v(q{i})" for i in range(8)} | {f"i(vdd_{s})" for s in supplies})
         body += [LANE_TRAN_OPTIONS, *held, ".control", "set filetype=binary", "save " + " ".join(probes),
                  f"tran 5p {t_end:.4e} 0 {TMAX}", "rusage all", "write lane.raw", ".endc"]
-        raw, cpu = self.sim("\n".join(body), "lane", minutes=100)
+        raw, cpu = self.sim("\n".join(body), "lane")
         self.lane_cpu, self.sim_bits = op_cpu + cpu, int((t_end - T_FIRST) / UI)
         self.log(f"lane: codes {self.code_e}/{self.code_o}, trims {self.trim_e}/{self.trim_o} (e/o); {self.sim_bits} bits "
                  f"simulated, {CHECK_WORDS} words checked from {self.check_start * 1e9:.1f} ns; operating point (Sparse) "
