@@ -116,8 +116,11 @@ Cw_db db vss 2f ; wire-load estimate
 Cw_c0 c0 vss 2f ; wire-load estimate
 Cw_c1 c1 vss 2f ; wire-load estimate
 * ---- CMOS chains: c0 (high while in low) -> three inversions -> ck0 rises with in ----
-XIa1 x1a c0 vdd vss clkbuf_inv wn=1.5u wp=3u           ; light load on the converter
-XIb1 x1b c1 vdd vss clkbuf_inv wn=1.5u wp=3u           ; as XIa1
+XIa1 x1a c0 vdd vss clkbuf_inv wn=1.5u wp=6u           ; light load on the converter; wp = 4 wn trips it above c0's
+*                                                        balanced level (0.47-0.59 V), so with no clock x1a sits at its
+*                                                        rail and the servo's DC loop is open: the clock lane's operating
+*                                                        point then converges at fast (doc/failures.md, clkbuf)
+XIb1 x1b c1 vdd vss clkbuf_inv wn=1.5u wp=6u           ; as XIa1
 XIa2 x2a x1a vdd vss clkbuf_inv wn=6u wp=12u nf=3      ; fan-out 4
 XIb2 x2b x1b vdd vss clkbuf_inv wn=6u wp=12u nf=3      ; as XIa2
 XKa x2b x2a vdd vss clkbuf_inv wn=4u wp=8u             ; cross-coupled pair, 2/3 of the drivers: x2a and x2b switch
