@@ -356,13 +356,35 @@ the kit's models unless a bench is named; dates 2026-12-20.
   preamp's saturated output, and where the fast loop's gain is low, at large input slopes, less of it
   is suppressed). Not mended in the time: a smaller range for the slow pair (half the tail current on
   a wider pair), or a shorter low-pass, are the next steps, each needing the clkbuf and DR-12 benches at
-  three corners again.
+  three corners again. Trace at fast, nominal case (scratch copy of the bench's deck, cycle means of the
+  servo's nodes, 2026-12-21): the start-up step of the input's mean gives +126 ps for 2 ns, the preamp
+  saturates (-172 mV) and charges the slow path to -117 mV; when the fast loop has pulled the error back,
+  the slow path's charge carries it to -50 ps at 7 ns, and that overshoot decays with about 2 ns (the
+  slow path's 2.7 ns shortened by the fast loop's gain) to 5 ps at 13 ns. A self-reference of 1.1 ns
+  (Rb 2.2 kOhm) shortened settle_ns at fast to 8.25 (scratch, nominal case only); not adopted: halving
+  Rb had already made the clock lane's operating point harder to find (above), and it was not run at
+  slow or through the DR-12 bench in the time.
 - **DR-12 at slow with the passives of the fast corner: 25.2 ps (open).** Issue 5's crossing,
   2026-12-20, commit ffd75a8: the run.sp of sample 8 of `signoff sim signoff/ashwire.toml clkbuf_rx_mm
   --corner slow --samples 30` rerun with res_bcs/cap_bcs (ngspice -b in a copy): 25.20 ps against
   17.74 ps with res_wcs/cap_wcs (sample 1: -1.93 ps). One sample, just over the 25 ps limit; not
   mended in the time and not a row of the configuration yet. At fast with res_wcs/cap_wcs, sample 8:
   6.93 ps (11.30 ps with bcs).
+- **No operating point for the clock lane at fast with the slow correction path.** `signoff sim
+  signoff/ashwire.toml lane --corner fast -j 1` (2026-12-21, merge 6d52168) stopped in the link
+  model's clock_phase deck (clock lane from its driver to clkbuf): direct Newton, gmin stepping and
+  source stepping failed, then the transient operating point ("timestep too small"). Scratch
+  tran-OP copies of that deck at fast (2026-12-21): main's clkbuf converged by gmin stepping; with the
+  servo opened at the preamp's gates, or the slow pair's drains moved to vdd, or its gates held at vb,
+  gmin converged too; with the slow pair's tail halved it still failed; without the ck250 counter it
+  still failed. At typ the cell needed source stepping. Cause: with no clock the two converters sit
+  balanced at 0.47-0.59 V (slow/typ/fast), close to the first inverters' trip point, so the chain
+  from o1 to ck0/ck180 is linear there and the duty servo closes a DC loop through its full static
+  gain; the slow path doubled that loop's gain and Newton no longer reached the (symmetric) solution.
+  Fix: XIa1/XIb1 wp 3u -> 6u, trip above the balanced level, so x1a/x1b sit at their rail with no
+  clock and the DC loop is open: the scratch deck then converged by gmin stepping at typ, slow and
+  fast. Cost, clkbuf bench's nominal case at fast (scratch): spacing unchanged (about 0.0 ps), ck0's
+  high time +8.2 ps (was -1.7 ps; the trip moves both chains alike, so the servo does not see it).
 - **A longer first pair stopped the clock at slow.** First pair at L = 0.8 um (to halve its offset
   variance): delay +41 ps at slow, and with the clock lane's rx_front at slow ck0 no longer ran at
   1 GHz in the DR-12 bench. Not kept.
