@@ -383,8 +383,14 @@ the kit's models unless a bench is named; dates 2026-12-20.
   gain; the slow path doubled that loop's gain and Newton no longer reached the (symmetric) solution.
   Fix: XIa1/XIb1 wp 3u -> 6u, trip above the balanced level, so x1a/x1b sit at their rail with no
   clock and the DC loop is open: the scratch deck then converged by gmin stepping at typ, slow and
-  fast. Cost, clkbuf bench's nominal case at fast (scratch): spacing unchanged (about 0.0 ps), ck0's
-  high time +8.2 ps (was -1.7 ps; the trip moves both chains alike, so the servo does not see it).
+  fast, and the whole lane's operating point at fast and typ was found in the lane script's first
+  attempt (source stepping, 17 CPU s; `signoff sim signoff/ashwire.toml lane --corner fast|typ -j 1`,
+  2026-12-21, every row met). Cost (`signoff sim signoff/ashwire.toml clkbuf --corner slow|fast -j 1`,
+  2026-12-21): spacing unchanged (0.24 / 0.06 ps), but the duty error of each phase grew to 20.0 ps at
+  slow (26.4 ps at +-100 mV) and 8.2 ps at fast (was 2.5 and 1.8 ps): the trip moves both chains'
+  falling edges alike, and the servo answers only to their difference. Open: a smaller trip shift
+  (wp 4.5u) or an equal shift of the opposite sign in the second inverters would give the duty back;
+  not tried in the time.
 - **A longer first pair stopped the clock at slow.** First pair at L = 0.8 um (to halve its offset
   variance): delay +41 ps at slow, and with the clock lane's rx_front at slow ck0 no longer ran at
   1 GHz in the DR-12 bench. Not kept.
