@@ -389,7 +389,7 @@ the kit's models unless a bench is named; dates 2026-12-20.
   2026-12-21): spacing unchanged (0.24 / 0.06 ps), but the duty error of each phase grew to 20.0 ps at
   slow (26.4 ps at +-100 mV) and 8.2 ps at fast (was 2.5 and 1.8 ps): the trip moves both chains'
   falling edges alike, and the servo answers only to their difference. Open: a smaller trip shift
-  (wp 4.5u) or an equal shift of the opposite sign in the second inverters would give the duty back;
+  (wp 4.5u), or a trip shift of the opposite sign later in the chain, might give the duty back;
   not tried in the time.
 - **A longer first pair stopped the clock at slow.** First pair at L = 0.8 um (to halve its offset
   variance): delay +41 ps at slow, and with the clock lane's rx_front at slow ck0 no longer ran at
