@@ -56,6 +56,8 @@
 * DR-12 (row dr12_spacing): signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30,
 * benches/clkbuf_rx_mm.sp, 2026-12-20, commit ffd75a8: worst of 30 at slow 17.74 ps (sigma 4.86 ps;
 * before 33.76 ps, sigma 8.51 ps), typ 11.78 ps (sigma 3.22 ps), fast 11.30 ps (sigma 3.03 ps).
+* This cell (commit 4eda944), -j 1, 2026-12-21: slow 16.50 ps (sample 8; sigma 4.52 ps, mean 1.38 ps);
+* typ and fast not rerun with it.
 * Scratch ngspice runs, not benches of the repository, on the cell before the slow correction path
 * and the halved Rb (2026-12-19, the kit's corner libraries, and its mismatch libraries for the seeds;
 * not rerun):
