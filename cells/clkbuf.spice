@@ -14,9 +14,9 @@
 *
 * How it works (DR-12, self-reference):
 *   in reaches gate gA through Cc; Rb1 returns gA to vb. The reference gate gB sits at vb through
-*   an equal R and C, so gA - gB = in minus its RC mean, tau = Rb*(Cc + Cx + Cgs) about 4.3 ns
+*   an equal R and C, so gA - gB = in minus its RC mean, tau = Rb*(Cc + Cx + Cgs) about 2.2 ns
 *   (a 1 GHz pattern has nothing below 1 GHz to lose; the high-pass only advances both crossings
-*   by about 6 ps alike). The common mode of in and the offsets of the driver and the receiver's
+*   by about 12 ps alike). The common mode of in and the offsets of the driver and the receiver's
 *   replica don't reach the crossings, and the pair's gates sit at vb = 0.77 vdd whatever in's
 *   common mode. Stage 1 (NMOS pair, rppd loads) compares them; Cx from gA to the tail node
 *   supplies the tail's capacitive current, so the single-ended drive puts little common mode on
@@ -24,26 +24,43 @@
 *   mirror-loaded converters with swapped inputs give c0 and c1; three inverters each make ck0 and
 *   ck180, with a cross-coupled pair at x2a/x2b. ck0's rising edge and ck180's rising edge take
 *   mirror-image paths, so their spacing does not depend on rise/fall skew. A duty servo (RC means
-*   of ck0 and ck180, a preamp, a correction pair on o1n/o1p) trims the pair's random offset.
+*   of ck0 and ck180, a preamp, a correction pair on o1n/o1p, and a second pair behind a 2.7 ns
+*   low-pass that doubles the gain at low frequency) trims the random offsets.
 *   Bias: Iref from an rppd resistor into a 4u/1u diode (about 56 uA at typ); every tail mirrors
 *   it at L = 1 um; rppd loads track Rref, so swings hold over corners. The bench feeds only vdd,
 *   vss and in.
 *
-* Measured: signoff sim signoff/ashwire.toml clkbuf --corner typ|slow|fast, benches/clkbuf.sp,
-* schematic, 2026-12-19; in = 1 GHz sine +-150 mV about 0.8 V (+-100 mV / +-250 mV in brackets),
-* 330 fF on each phase, 50 fF on ck250:
-*                          typ                  slow                 fast
-*   spacing_err_ps   0.47 (0.24 / 0.88)   0.72 (0.48 / 1.50)   0.23 (0.14 / 0.35)
-*   duty_err_ps      2.2  (1.1  / 3.2)    3.1  (0.6  / 5.2)    1.9  (1.4  / 2.4)
-*   t_delay_ps       386  (403  / 369)    518  (544  / 493)    308  (325  / 292)
-*   t_rise_ps        44.7                 63.1                 32.0         (20-80 % at ck0)
-*   settle_ns        8.3  (13.3 / 10.3)   17.3 (18.3 / 12.3)   7.3  (12.3 / 8.3)
-*   ck250_ok         1 in every case at every corner
-*   power_uw         3897                 3154                 4789         (330 fF loads included)
-*   Common mode 0.65 V and 1.0 V give the same figures as 0.8 V to the printed digit (bench cases
-*   _cm065, _cm100), every corner.
-* Scratch ngspice runs, not benches of the repository (same date, the kit's corner libraries,
-* and its mismatch libraries for the seeds):
+* Measured: signoff sim signoff/ashwire.toml clkbuf --corner X -j 1, benches/clkbuf.sp, schematic;
+* slow and fast 2026-12-21 on this cell (commit 4eda944, first inverters at wp = 6u), typ 2026-12-20
+* on the cell before that change (commit ffd75a8, wp = 3u; not rerun); in = 1 GHz sine +-150 mV about
+* 0.8 V (+-100 mV / +-250 mV in brackets), 330 fF on each phase, 50 fF on ck250:
+*                          typ (wp = 3u)        slow                 fast
+*   spacing_err_ps   0.18 (0.06 / 0.45)   0.24 (0.10 / 0.56)   0.06 (0.06 / 0.08)
+*   duty_err_ps      1.9  (0.8  / 2.8)    20.0 (26.4 / 15.7)   8.2  (9.5  / 7.3)
+*   t_delay_ps       390  (408  / 373)    502  (530  / 477)    300  (318  / 284)
+*   t_rise_ps        44.8                 65.3                 32.9         (20-80 % at ck0)
+*   settle_ns        13.3 (10.3 / 16.3)   16.3 (11.3 / 20.3)   11.3 (8.3 / 13.3)
+*   ck250_ok         1 in every case run
+*   power_uw         3931                 3183                 4824         (330 fF loads included)
+*   Common mode 0.65 and 1.0 V give the same figures as 0.8 V to the printed digit at slow and fast
+*   (and at typ with wp = 3u). With wp = 3u (commit ffd75a8, 2026-12-20): duty_err_ps 2.5 (0.4 / 4.1)
+*   at slow and 1.8 (1.3 / 2.2) at fast, delay 527 / 310 ps: the higher trip point moves ck0's and
+*   ck180's falling edges alike (the servo answers only to their difference), so the duty error of
+*   each phase grew, up to 26 ps at slow; the spacing did not move. Before the slow correction path
+*   and the halved Rb (2026-12-19): settle_ns 8.3 (13.3 / 10.3), 17.3 (18.3 / 12.3), 7.3 (12.3 /
+*   8.3); delay 386 / 518 / 308 ps; power 3897 / 3154 / 4789 uW. The settling at typ and fast and
+*   at +-250 mV is longer now (doc/failures.md, clkbuf, open).
+* Lane, this cell: signoff sim signoff/ashwire.toml lane --corner typ|fast -j 1, 2026-12-21: every
+* row met at both (0 errors in 264 bits; eye 380 x 0.938 and 375 x 0.944 mV x UI); the lane at slow
+* was not run with it.
+* DR-12 (row dr12_spacing): signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30,
+* benches/clkbuf_rx_mm.sp, 2026-12-20, commit ffd75a8: worst of 30 at slow 17.74 ps (sigma 4.86 ps;
+* before 33.76 ps, sigma 8.51 ps), typ 11.78 ps (sigma 3.22 ps), fast 11.30 ps (sigma 3.03 ps).
+* This cell (commit 4eda944), -j 1, 2026-12-21: slow 16.50 ps (sample 8; sigma 4.52 ps, mean 1.38 ps);
+* typ and fast not rerun with it.
+* Scratch ngspice runs, not benches of the repository, on the cell before the slow correction path
+* and the halved Rb (2026-12-19, the kit's corner libraries, and its mismatch libraries for the seeds;
+* not rerun):
 *   mismatch, typ, kit mismatch libraries, 20 seeds: spacing error mean 0.1 ps, sigma 6.5 ps
 *   (without the servo, 24 seeds: sigma 13.3 ps).
 *   a 30 mV step of in at 40 ns (typ): spacing error peaks at 73 ps and is back within 5 ps in
@@ -63,8 +80,9 @@ Cw_nref nref vss 2f ; wire-load estimate
 Cw_vb vb vss 2f ; wire-load estimate
 * ---- self-reference: gA - gB = in minus its RC mean ----
 XCc gA in cap_cmim w=16.3u l=16.3u                 ; 400 fF coupling, bottom plate on in; 0.85 of in reaches gA
-XRb1 gA vb vss rppd w=0.5u l=17u                   ; 8.8 kOhm: tau 4.3 ns with Cc + Cx + Cgs, corner 37 MHz
-XRb2 gB vb vss rppd w=0.5u l=17u                   ; equal R: vb's own wander reaches gA and gB alike
+XRb1 gA vb vss rppd w=0.5u l=8.5u                  ; 4.4 kOhm: tau 2.2 ns with Cc + Cx + Cgs, corner 73 MHz; the
+*                                                    start-up step of in's mean dies twice as fast (settle_ns)
+XRb2 gB vb vss rppd w=0.5u l=8.5u                  ; equal R: vb's own wander reaches gA and gB alike
 XCd gB vss cap_cmim w=17.5u l=17.5u                ; 460 fF = Cc + Cx: equal time constant on gB
 Cw_gA gA vss 2f ; wire-load estimate
 Cw_gB gB vss 2f ; wire-load estimate
@@ -107,8 +125,11 @@ Cw_db db vss 2f ; wire-load estimate
 Cw_c0 c0 vss 2f ; wire-load estimate
 Cw_c1 c1 vss 2f ; wire-load estimate
 * ---- CMOS chains: c0 (high while in low) -> three inversions -> ck0 rises with in ----
-XIa1 x1a c0 vdd vss clkbuf_inv wn=1.5u wp=3u           ; light load on the converter
-XIb1 x1b c1 vdd vss clkbuf_inv wn=1.5u wp=3u           ; as XIa1
+XIa1 x1a c0 vdd vss clkbuf_inv wn=1.5u wp=6u           ; light load on the converter; wp = 4 wn trips it above c0's
+*                                                        balanced level (0.47-0.59 V), so with no clock x1a sits at its
+*                                                        rail and the servo's DC loop is open: the clock lane's operating
+*                                                        point then converges at fast (doc/failures.md, clkbuf)
+XIb1 x1b c1 vdd vss clkbuf_inv wn=1.5u wp=6u           ; as XIa1
 XIa2 x2a x1a vdd vss clkbuf_inv wn=6u wp=12u nf=3      ; fan-out 4
 XIb2 x2b x1b vdd vss clkbuf_inv wn=6u wp=12u nf=3      ; as XIa2
 XKa x2b x2a vdd vss clkbuf_inv wn=4u wp=8u             ; cross-coupled pair, 2/3 of the drivers: x2a and x2b switch
@@ -124,8 +145,9 @@ Cw_x2b x2b vss 2f ; wire-load estimate
 * ck180's rise the other, so mean(ck0) - mean(ck180) = 2 vdd x / 1 ns (2.4 mV per ps). Delay
 * mismatch after the comparison moves both edges of a phase alike and leaves that difference at
 * zero, so the servo answers only to offsets; the cross-coupled pair at x2a/x2b averages the two
-* chains' delays. Loop gain about 1.2 (scratch, typ: a 20 ps offset is left at 9 ps); a higher
-* gain rang for 30 ns at slow with +-100 mV in.
+* chains' delays. Loop gain of the fast path about 1.2 at typ (scratch: a 20 ps offset is left at
+* 9 ps) and about 3.3 at slow with +-90 mV in (scratch: 144 ps open, 34 ps closed); a higher gain of
+* the fast path rang for 30 ns at slow with +-100 mV in, so the slow path adds gain below its band.
 XRs0 ck0 ls0 vss rppd w=0.5u l=5.75u               ; 3 kOhm } tau 0.9 ns: settles from its idle rail
 XRs1 ck180 ls1 vss rppd w=0.5u l=5.75u             ; 3 kOhm } level well inside 20 ns
 XCs0 ls0 vss cap_cmim w=14u l=14u                  ; 294 fF
@@ -146,6 +168,18 @@ Cw_sp sp vss 2f ; wire-load estimate
 Cw_pa pa vss 2f ; wire-load estimate
 Cw_pb pb vss 2f ; wire-load estimate
 Cw_sc sc vss 2f ; wire-load estimate
+* slow path (DR-12): doubles the servo's gain below about 60 MHz, where the pair's offset sits, and
+* adds little at the fast loop's crossover (about 200 MHz at slow), so the loop rings no more
+XRf0 pa fa vss rppd w=0.5u l=19u                   ; 10 kOhm } tau 2.7 ns: a longer one left the path saturated
+XRf1 pb fb vss rppd w=0.5u l=19u                   ; 10 kOhm } from power-up for 10 ns (settle_ns 27 at slow)
+XCf0 fa vss cap_cmim w=13u l=13u                   ; 254 fF
+XCf1 fb vss cap_cmim w=13u l=13u                   ; 254 fF
+XMs0 o1p fb ss vss sg13_lv_nmos w=8u l=1u          ; second correction pair, a copy of XMc0/XMc1: another +-42 mV at o1
+XMs1 o1n fa ss vss sg13_lv_nmos w=8u l=1u          ; as XMs0
+XMst ss nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA, as XMct
+Cw_fa fa vss 2f ; wire-load estimate
+Cw_fb fb vss 2f ; wire-load estimate
+Cw_ss ss vss 2f ; wire-load estimate
 * ---- ck250: 2-bit Johnson counter on ck0 (00 10 11 01: all four states on the cycle) ----
 XF1 q2b q1 q1b ck0 ck180 vdd vss clkbuf_dff            ; loads ck0 and ck180 alike (two n and two p gates each)
 XF2 q1 q2 q2b ck0 ck180 vdd vss clkbuf_dff             ; as XF1
