@@ -15,12 +15,12 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 2.76/0.08/1.33 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
 | 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); since the deskew's choice between a window's two middle codes follows the error counts of its edge codes (doc/failures.md, logic: "DR-5's one-code check was marginal"), every chosen code lies within 0.89 code of its eye centre over +seed=1 to 100, 200 runs (14 over one code with the former floor rule; a probe copy of the logic bench outside the repository that prints each distance, 2026-12-20) |
 | 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.90/1.08/0.78 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
-| 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run |
+| 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run; with the current-mode deskew line before its start-up mend (2026-12-20): dr7_vdd -76.7/-114.3/-88.7 ps, dr7_temp +60.3/+102.3/+15.6 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X -j 1`); the CI run gives the present cell's figures |
 | 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | done: no switch on inp or inn; the slicer_offset bench calibrates through the whole path with no line current (DR-2's row for its figures) |
 | 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | done: test dr9_case3_first_mission_word, data-valid on the first mission word on all 16 bits and on no word before it (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 10 | deserialiser retiming gives false fails during the sweep | des2to8 retimed on the bit's own sck_e and sck_o; its bench passes over the whole range of sck_o - sck_e that training can give | done: window_ok 1 and errors 0 at typ, slow and fast (`signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20; rows dr10_des2to8_window and dr10_des2to8_errors) |
 | 11 | the lane can't afford a transistor deskew sweep | the RTL trains the model's 16 bits (Verilator, at the corner); the lane runs its transistor deck with the codes and trims training chose for its bit | done: codes (even, odd) and trims 71/71 and 32/0, 42/42 and 32/0, 65/65 and 32/0 (trim 32: sign bit alone, no trim; the lane's bit carries no mismatch) typ/slow/fast, trained in 1862/1866/1860 word clocks (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); the slicers then sat +10.6/+6.9, -1.5/-4.2 and +6.6/+2.3 ps from the eye centre |
-| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | part: with the re-centred rx_front, worst spacing error of 30 mismatch samples 20.7/33.8/17.4 ps typ/slow/fast, limit 25 ps: missed at slow, 1 of 30 samples (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30`, 2026-12-20; row dr12_spacing); sigma 8.4 ps at slow, 8.6 ps with the first rx_front (whose draws gave 23.2 ps); without mismatch 0.47/0.72/0.23 ps (`signoff sim signoff/ashwire.toml clkbuf --corner X`, 2026-12-20) |
+| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: clkbuf's duty servo has a second, slow correction path (self-reference 2.2 ns) and first inverters at wp = 6u; worst spacing error of 30 mismatch samples 11.44/16.50/10.17 ps typ/slow/fast, limit 25 (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21; slow on branch h-dr12's final cell, typ and fast on the merged cells); 20.7/33.8/17.4 ps before (2026-12-20); cost: each phase's duty error 20.0 ps at slow and 8.2 ps at fast, settling 13.3/16.3/11.3 ns (clkbuf bench, 2026-12-21; pending clkbuf-duty, clkbuf-settle); with the fast corner's passives at slow one sample gave 25.2 ps on the cell before the inverters' change (pending dr12-bcs-crossing) |
 | 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread 0.85/1.55/1.49 ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), with both data aggressors switching |
 | 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp); the model's statistical eye takes both aggressors' random bits at 8 launch phases and keeps the worst | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye 386 x 0.94, 347 x 0.91 and 379 x 0.94 mV x UI typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); the model's worst-case eye 361/325/369 mV and 1e-12 eye 347/313/355 mV (same runs) |
 | 15 | RGC headroom at 1.14 V | rx_front_ac prints i2r2_v, gm2r2 and m1_margin_v from .op at each corner, and at -40 and 125 C, 1.14 and 1.26 V (rows *_range) | done: I2*R2 0.512/0.477/0.581 V, gm2*R2 6.37/4.86/7.96, M1 drain margin 0.577/0.467/0.666 V typ/slow/fast; worst over the range I2*R2 0.318 V (ss, 1.14 V, -40 C), gm2*R2 4.86, margin 0.467 V (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and their _range rows) |
@@ -32,7 +32,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 1 | rx_front's stack fails DR-15 cold and hot | rx_front re-centred; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and rgc_zin at each corner and, as their _range rows, at -40 and 125 C with 1.14 and 1.26 V | done: worst over the range I2*R2 0.318 V, gm2*R2 4.86, M1 margin 0.467 V, Zin 44.0 Ohm (ss, 1.14 V, 125 C; limit 50) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); Zin 27.5/44.0/17.8 Ohm typ/slow/fast, on the schematic |
 | 2 | the driver is measured at a pad voltage the link never has | benches/txdrv_rx.sp (into rx_front through the 3 mm channel) and benches/txdrv_dc.sp (pad held at 0.23 to 0.40 V), three corners and -40/125 C x 1.14/1.26 V; rows txdrv_imbalance_rx(_range), txdrv_imbalance_pad_range(_at), txdrv_zout(_range) | met: the driver's N half is a regulated cascode whose boosters are cascoded (booster gain 33 to 186 at pad 0.23 V); into rx_front 0.13/0.26/0.31 % typ/slow/fast, at most 1.43 % at every at case (ff, 125 C, 1.26 V, pad 0.254 V); over pad 0.23..0.40 V 0.23/0.78/0.40 %, at most 1.64 % (ff, 125 C, 1.26 V); Zout 2.99/2.40/2.94 kOhm, at least 2.38 kOhm (`signoff sim signoff/ashwire.toml txdrv_rx` and `txdrv_dc --corner X -j 1`, 2026-12-21); the new rx_front holds the pad at 0.240 to 0.381 V over the range; start-up (rows txdrv_startup(_range), limit 30 ns) 21.81/26.11/17.19 ns, at most 26.29 ns (ff, 125 C, 1.14 V) (`signoff sim signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-21); attempts in doc/attempts/txdrv_imbalance_rx_range-1, -2, txdrv_imbalance_pad_range_at-1, -2 and txdrv_startup-1 to -3 |
 | 3 | supply noise reaches the slicer amplified | rx_front's replica filter Cf to vdd; rx_front_ac prints out - ref per volt of vdd and of ground at 100 MHz, 500 MHz and 1 GHz; rx_front_ripple: PRBS7 through the channel into rx_front with and without 10 mV tones on the RX supply | done for the front end: psr_vdd 0.16/0.97/2.04 and psr_gnd 0.49/2.41/4.88 at 100 MHz/500 MHz/1 GHz (typ; the first cut 1.11/2.38/2.22 for vdd) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); the eye at out - ref closes from 381.5 to 345.5 mV with the ripple (`signoff sim signoff/ashwire.toml rx_front_ripple --corner typ`, 2026-12-20; doc/plots/rx_front_ripple_slow.png for slow); the whole lane with supply ripple is not run (the clock path's part is FL-4) |
-| 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | open: 39.8/67.7/26.4 ps per 10 mV typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath --corner X`, 2026-12-20): the deskew -2.5 to -6.1 ps/mV, clkbuf -0.3 to -0.7, rx_front's data path -0.04; a current-mode deskew line met every deskew row but swallowed pulses at code 127 at slow when fed by clkbuf, so it is not in the cell (doc/failures.md, deskew and clkbuf) |
+| 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | done: 6.74/11.68/4.90 ps per 10 mV typ/slow/fast (limit 15) with the current-mode deskew line fed by two phases (`signoff sim signoff/ashwire.toml clkpath --corner X -j 1`, 2026-12-21: typ and fast with the present deskew and clkbuf before its servo's slow path, slow with both present cells); the deskew -0.25 to -0.58 ps/mV, clkbuf -0.11 to -0.64; four attempts recorded (doc/attempts/fl4_clock_supply-1 to -4); open at the crossings: at ss, -40 C the line loses the clock above about code 96 (pending deskew-crossing-ss-m40) |
 | 5 | rx_front leans on 14 to 24 um fingers | rx_front with fingers of 10 um or less (cells/rx_front.spice) and the rows of FL-1 | done: every device at 10 um fingers or less; the rows of FL-1 hold |
 | 6 | the lane ramps the slicers' supply, which a trimmed lane can't afford | the slicers and the clock lane start from their operating point (model/lane.py, full_run) | done: the trim rails sit at their level from t = 0 (h1 - l1 21.909 mV at 0, 21.911 mV at 14 ns); at trims +5/-5 the thresholds are +12.6/-10.3 mV, at 0/0 +1.5/+1.8 mV (threshold ramps at the pad, scratch runs of full_run at typ with the first rx_front, 2026-12-20); the lane runs at the trims training chose |
 | 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.3/5.3/6.0 CPU s a bit typ/slow/fast (lane bench, 2026-12-20), from 5.8 to 7.0; what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README; slicer_offset profiled (typ sample 1: dc 7.2, code0 51.7, cal 112.5, trimmed 37.0 CPU s; signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, 2026-12-21); kept: code0's operating point from the dc run's node voltages (under 2 % of a sample's iterations, figures unchanged); a 33 % cut of the calibration run moved codes on typ samples 3 and 4 and is not kept (doc/failures.md, slicer_offset bench) |
@@ -47,6 +47,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | clkbuf | self-referenced first stage, phase split, /4 | the same, plus a slow duty servo (RC means of ck0 and ck180 trimming the first stage) | mismatch gave a spacing sigma of 13 ps without it, 6.5 ps with it (typ, 20 seeds, scratch runs; the signed-off figure is row dr12_spacing) |
 | ser8 | words captured on ck250 | d0..d7 may change from a rising edge of ck250 to 1.5 ns after it; the cell captures them internally 2.3 to 3.4 ns after that edge (the ser8 cell's header, from bench ser8, 2026-12-19) | the leaner cell (172 transistors, from 506) captures in ck1g half-cycles gated by its own divider; the window the RTL sees is unchanged |
 | lane top | spine and 16 deskew pairs as load | the spine as 170 fF a phase (estimate, lumped) and the other 15 bits' deskew inputs as 15 times the input capacitance the lane script measures at the corner | instantiating 15 more deskews would add about 5,700 transistors to the lane run |
+| deskew energy | 1.0 pJ/bit of the 5.2 | 1.64/1.64/1.72 pJ/bit typ/slow/fast (lane bench, `signoff sim signoff/ashwire.toml lane --corner X -j 1`, 2026-12-21): the lane 4.44 pJ/bit at typ | the current-mode line that meets FL-4 holds its tail current through both phases; the sum stays under the limit (8) and the stretch (5) at typ |
 
 ## The lane's codes (DR-11)
 
