@@ -91,9 +91,12 @@ CPU time of each bench, one corner (user s; typ/slow/fast where three are given;
 with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 301/368/392); model
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset 166 to 203 a sample at typ (samples 1 to 4, -j 2, a machine
 loaded 7 to 8.5 deep, 2026-12-21), 200 to 230 at slow and fast (samples 1 and 2, 2026-12-21), 30 samples a corner; clkbuf_rx_mm about 41 a sample, 30 a corner;
-deskew 12 to 13 minutes a corner (2026-12-19); clkpath about 630/600/512; clkpath_drift 579/575/595 with five transients, about 990 at slow with the seven it runs now; txdrv
+deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1449/603/1587 (2026-12-21); clkpath_drift
+about 930 at slow (the current-mode line, 2026-12-20); clkbuf 475/524 at slow/fast (clkbuf with the servo's slow path, 2026-12-21); txdrv
 128/124/126; txdrv_dc 58/52/59, txdrv_rx 106/97/115 and txdrv_pwrup 169/165/163 (each five conditions, -j 1, 2026-12-21, with the cascoded boosters, which cost 15 to 126 % more CPU than the cell before in paired runs);
-at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737, clkbuf 474;
+at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737; the issue-5 crossings of ser8
+169/153 and of des2to8 600/578 (ss, -40 C, 1.14 V / ff, 125 C, 1.14 V; `signoff sim signoff/ashwire.toml BENCH --corner X --at ... -j 1`,
+2026-12-21, every row met);
 slicer 628/823/759 (the cell with the resistor-string trim; `signoff sim signoff/ashwire.toml slicer --corner X`, 2026-12-20); its issue-5 crossings
 898 (ss, -40 C, 1.14 V) and 790 (ff, 125 C, 1.14 V), met, with the passives swapped 823 and 718, met
 (`signoff sim signoff/ashwire.toml slicer --corner X --at ...` and the run.sp copies, 2026-12-21); logic 174 (no corners). The whole
