@@ -17,18 +17,14 @@
 *     about 1.7 %/10 mV of Vds in weak inversion; a plain cascode let the sink fall 7 % at pad 0.28 V).
 *   - P half: an N copy of MNd (MNdp, its Vds held at nkr by booster B3) feeds a cascoded P diode
 *     (MPo/MPCo); MPS/MPC = 8 x that diode. The P devices keep L = 1 um (MPS), where DIBL is small.
-*   - Boosters B1, B2, B3 are one replicated cell (PMOS follower, degenerated NMOS common source with a
-*     cascode, PMOS load with a cascode); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same
-*     level by construction. The NMOS cascodes share one gate, vnc, from one generator (a copy of the
-*     cascode over a resistor), which puts every booster's MB drain near 0.25 V; their gain is 33 to 186
-*     over the corners at pad 0.23 V (about 15 at ff, 125 C without them), so nk stays within 1.5 mV of nkr
-*     when MNC nears triode at 125 C and pad 0.23 V (scratch DC runs, 2026-12-21).
+*   - Boosters B1, B2, B3 are one replicated cell (PMOS follower, degenerated NMOS common source, PMOS
+*     load); B2 holds MNd's own cascode, so nkr, nk and nkp sit at the same level by construction.
 *   - B1 is slow (0.34 pF on vcno): it holds the mean of nk over the pad and dummy states at nkr. The
 *     dummy (a follower from vdd) puts sn near its pad-state level at typ; at ff, -40 C, 1.26 V it
 *     sits about 0.1 V higher and a pattern of 5 % stays in the N current (table below, PRBS). No
 *     dummy width suits every corner (scratch runs: 1.3 um fits typ, 0.8 um fits fast, 2 um slow).
-*   - The booster level (nk, nkr, nkp: 0.035 V ff cold to 0.081 V ss hot) is set low so that MNC stays
-*     near saturation down to pad 0.23 V: at 0.14 V it went into triode below pad 0.3 V, pad saw nk's
+*   - The booster level (nk, nkr, nkp: 0.04 V ff cold to 0.083 V ss hot) is set low so that MNC stays
+*     saturated down to pad 0.23 V: at 0.14 V it went into triode below pad 0.3 V, pad saw nk's
 *     capacitance (|Z| 1.43 kOhm at slow) and the sink lost 5 % at pad 0.23 V.
 *     A version that let B1 see nk only in the pad state (input mux, output switch) was tried and
 *     dropped: its output floated between pad states and its DC operating point was undefined.
@@ -48,37 +44,30 @@
 * falls): B1 alone (2 units on 0.34 pF) took about 12 ns a time constant to bring vcno the last 70 to
 * 90 mV after the ties released (scratch runs at 125 C), and the sink, at Vds = nk = 40 to 83 mV,
 * follows nk closely (about 1.4 % a mV if its current is taken as proportional to Vds). With B1x the
-* N loop is about three times faster until su2 falls; then B1 holds vcno alone. B1x's cascode gate
-* (vncx) is joined to vnc only while su2 and held at vss after: on vnc, B1x's cascode sources rising at
-* its turn-off kicked vnc 50 to 70 mV and every booster's level with it. vnc itself has 0.1 pF to vdd
-* and rises with the supply ramp to near its level: its generator (about 8 uA) alone took about 8 ns to
-* charge the cascode gates, and until then no booster could pull its output down.
+* N loop is about three times faster until su2 falls; then B1 holds vcno alone.
 * In steady state both detectors sit at 0.1 to 0.3 V (their replica device carries more than the
-* fraction), the kicks and ties are off, B1x is cut from nk and vcno with its bias at vdd, its
-* follower grounded and its cascodes off, and no start-up device carries current (supply and both currents as before the
+* fraction), the kicks and ties are off, B1x is cut from nk and vcno with its bias at vdd and its
+* follower grounded, and no start-up device carries current (supply and both currents as before the
 * start-up booster to 0.03 % at tt 27 C, ss and ff at -40 and 125 C, scratch DC runs).
 *
-* Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast -j 1, 2026-12-21; slow is ss
+* Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
 * 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
-*   txdrv_dc (pad held at 0.31 V)   current +201.3/-201.5, +203.5/-204.5, +204.9/-204.2 uA; imbalance
-*                                   0.13/0.45/0.32 %; over pad 0.23..0.40 V 0.23/0.78/0.40 %, at most
-*                                   1.03 % tt, 0.93 % ss (-40 C, 1.14 V), 1.64 % ff (125 C, 1.26 V) at the
-*                                   at cases; |Z| at 1 GHz 2.99/2.40/2.94 kOhm, at least 2.38 kOhm at every
-*                                   at case; idle 12 pA typ
-*   txdrv_rx (into rx_front)        imbalance 0.13/0.26/0.31 % at pad 0.315/0.293/0.318 V; at most 1.43 %
-*                                   at every at case (ff, 125 C, 1.26 V, pad 0.254 V; 1.32 % at 1.14 V,
-*                                   pad 0.240 V)
-*   txdrv (50 Ohm + 150 fF)         90 % settling 108/130/91 ps; din to zero crossing 76/88/66 ps;
-*                                   supply 813/763/887 uW; PRBS7 pattern imbalance 1.97/0.02/4.8 %
-*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 21.81/26.11/17.19 ns, at most 26.29 ns at
-*                                   every at case (ff, 125 C, 1.14 V); 99 % 51/54/43 ns
-* Before the cascoded boosters (same benches, 2026-12-20): over the pad range hot up to 3.38 % and into
-* rx_front 2.86 % (ff, 125 C), start-up 19.15/25.77/10.15 ns, supply 803/752/877 uW.
-* Crossings (the slow and fast run.sp of txdrv_dc, txdrv_rx and txdrv_pwrup with passives swapped,
-* ngspice -b, 2026-12-21): ss with res/cap bcs gives +289/-292 uA, |Z| 1.66 kOhm, 5.4 % over the pad
-* range, 0.07 % into rx_front and start-up 35.8 ns; ff with res/cap wcs +158/-157 uA, 0.57 % over the
-* pad range, |Z| 3.02 kOhm, 0.49 % into rx_front, start-up 16.2 ns: I = Vgs(MR1)/RR follows the
-* resistor corner, it does not track the MOS corner.
+*   txdrv_dc (pad held at 0.31 V)   current +201.1/-200.6, +203.0/-203.4, +205.8/-203.6 uA; imbalance
+*                                   0.24/0.21/1.04 %; over pad 0.23..0.40 V 0.90/1.82/1.52 %, hot up to
+*                                   2.23 % tt, 2.17 % ss, 3.38 % ff (row missed); |Z| at 1 GHz
+*                                   2.97/2.37/2.93 kOhm, at least 2.37 kOhm at every at case; idle 12 pA typ
+*   txdrv_rx (into rx_front)        imbalance 0.25/0.17/1.03 % at pad 0.315/0.293/0.318 V; hot ff 2.77 %
+*                                   (1.14 V, pad 0.240 V) and 2.86 % (1.26 V) (row missed), at most 1.60 %
+*                                   at every other at case
+*   txdrv (50 Ohm + 150 fF)         90 % settling 108/131/92 ps; din to zero crossing 76/89/65 ps;
+*                                   supply 803/752/877 uW; PRBS7 pattern imbalance 2.3/0.3/5.3 %
+*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 19.15/25.77/10.15 ns, at most 26.07 ns at
+*                                   every at case (ff, 125 C, 1.14 V); 99 % 32/41/28 ns
+* Crossings (txdrv_dc, passives swapped by hand in the slow and fast run.sp): ss with res/cap bcs
+* gives +293/-296 uA, |Z| 1.46 kOhm and 5.2 % over the pad range; ff with res/cap wcs +159/-157 uA,
+* 1.9 %: I = Vgs(MR1)/RR follows the resistor corner, it does not track the MOS corner.
+* Crossings of txdrv_pwrup (the slow and fast run.sp with passives swapped, ngspice -b, 2026-12-20):
+* ss with bcs 33.3 ns (at +45 % current), ff with wcs 18.7 ns.
 *
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
@@ -99,35 +88,25 @@ XMN1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 XMN2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,ceil(wn/4u))}
 .ends
 * Booster cell (one unit, about 6 uA): holds its input node in at its own level (Vgs(MB) + I*RB -
-* Vsg(MF): 0.03 to 0.08 V over the corners) by driving the gate out of the cascode above that node.
+* Vsg(MF): 0.04 to 0.083 V over the corners) by driving the gate out of the cascode above that node.
 * Every booster of txdrv is n copies of this unit, so all of them regulate to the same level.
-* Gain. Two boosters at different output voltages differ in level by that difference over the gain:
-* B1's output vcno rises 15 to 50 mV above vcnr when the pad is low and MNC nears triode. Without
-* MBC the gain was about 15 (MB's gm*ro is about 17 at L = 0.5 um, ff, 125 C; the load's ro is 11x
-* MB's): nk fell 1.9 mV below nkr at pad 0.23 V, ff, 125 C, the sink 2.5 % with it. MBC, a cascode
-* whose gate vnc puts MB's drain at about 0.25 V in every booster, raises it to about 41 there (113
-* at typ), so every booster's level is set at the same MB drain voltage (scratch DC runs, 2026-12-21).
-.subckt txdrv_boost in out vbp vnc vdd vss n=1
+.subckt txdrv_boost in out vbp vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA
 XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in (0.1-0.2 V) to the NMOS gate
-XMB md lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}            ; common source; drain held near 0.25 V by MBC: Vds 0.17-0.20 V, at or a little under its Vdsat (0.16-0.25 V)
-XMBC out vnc md vss sg13_lv_nmos w=4u l=0.5u m={n}         ; cascode; 4 um for a low Vdsat (0.11-0.18 V): Vds 0.19-0.31 V in B1, B2, B3 (least in B2 at ff, 125 C)
-XRB bs vss vss rppd w=0.5u l=15u m={n}                     ; 8 kOhm: sets the level (I*RB about 0.05 V; nk 0.03-0.08 V): MNC near saturation at pad 0.23 V
-XMBL ml vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}         ; load, about 6 uA from the loop's P bias
-XMBLC out vss ml vdd sg13_lv_pmos w=1.25u l=0.5u m={n}     ; load cascode, gate at vss: ml sits a Vsg (0.45-0.6 V) up, so it shields MBL while out is low (vcno at pad 0.23 V, ff, 125 C); gate at vcp instead put MBL in triode and the level fell to 0.01 V
+XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source, gain about 20 with its load
+XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm: sets the level (I*RB about 0.06 V; nk 0.04-0.083 V): MNC saturated at pad 0.23 V
+XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load, about 6 uA from the loop's P bias
 .ends
 
 * Switched booster: the booster cell with one more device, MD, which grounds the follower's output lf
 * while off = 1, so the common source is off hard whatever its output and input do (its bias is cut
 * outside). Used only for the start-up booster B1x; while on (off = 0) it is the booster cell.
-.subckt txdrv_boost_sw in out vbp vnc off vdd vss n=1
+.subckt txdrv_boost_sw in out vbp off vdd vss n=1
 XMFS lf vbp vdd vdd sg13_lv_pmos w=1.25u l=1u m={n}        ; follower bias, about 3 uA a unit (sizes as txdrv_boost)
 XMF vss in lf lf sg13_lv_pmos w=2.5u l=0.5u m={n}          ; PMOS follower: lifts in to the NMOS gate, as in B1
-XMB md lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}            ; common source; the same level as B1, so joining vcno moves no DC point
-XMBC out vnc md vss sg13_lv_nmos w=4u l=0.5u m={n}         ; cascode, as in txdrv_boost
-XRB bs vss vss rppd w=0.5u l=15u m={n}                     ; 8 kOhm a unit, as B1's RB
-XMBL ml vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}         ; load from the loop's P bias (vbpx: at vdd, off, in mission mode)
-XMBLC out vss ml vdd sg13_lv_pmos w=1.25u l=0.5u m={n}     ; load cascode, as in txdrv_boost
+XMB out lf bs vss sg13_lv_nmos w=1u l=0.5u m={n}           ; common source; the same level as B1, so joining vcno moves no DC point
+XRB bs vss vss rppd w=0.5u l=18u m={n}                     ; 9.6 kOhm a unit, as B1's RB
+XMBL out vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m={n}        ; load from the loop's P bias (vbpx: at vdd, off, in mission mode)
 XMD lf off vss vss sg13_lv_nmos w=0.3u l=0.13u m={n}        ; off: lf to vss, MB cut (lf floated up at ss, 125 C and MB drew 40 uA)
 .ends
 
@@ -178,10 +157,7 @@ Xsl4 stld2 su2 vdd vss txdrv_inv wn=0.5u wp=1u
 Xsl5 su2 su2b vdd vss txdrv_inv wn=0.5u wp=1u
 XT7n nk su2 nkx vss sg13_lv_nmos w=0.5u l=0.13u      ; B1x sees nk only while su2: its gates do not load nk (pad's |Z|) in mission mode
 XT7p nk su2b nkx vdd sg13_lv_pmos w=0.5u l=0.13u
-XB1x nkx vcnx vbpx vncx su2b vdd vss txdrv_boost_sw n=4 ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
-XT8n vnc su2 vncx vss sg13_lv_nmos w=0.5u l=0.13u     ; B1x's cascode gate from vnc only while su2: when B1x turned off, its four MBC sources rose and kicked vnc 50 mV (6 ns to recover, start-up 30.6 ns at ff, 125 C, 1.14 V)
-XT8p vnc su2b vncx vdd sg13_lv_pmos w=0.5u l=0.13u
-XT8d vncx su2b vss vss sg13_lv_nmos w=0.3u l=0.13u    ; vncx at vss once su2 falls: B1x's cascodes off
+XB1x nkx vcnx vbpx su2b vdd vss txdrv_boost_sw n=4  ; start-up booster: 4 units with B1's 2 make the N loop 3x faster
 XT5n vcnx su2 vcno vss sg13_lv_nmos w=1u l=0.13u     ; joins B1x to vcno while su2; NMOS only: off at Vgs = -vcno once vcnx is at vdd
 XT5u vcnx su2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; vcnx to vdd once su2 falls: a transmission gate here, vcnx near vss, took 0.02 % off the N current at ff, 125 C
 XT6n vbp su2 vbpx vss sg13_lv_nmos w=0.5u l=0.13u    ; B1x's bias from vbp while su2 (gates only, no current from the loop)
@@ -193,17 +169,12 @@ XMRP3C vbn vcp r3k vdd sg13_lv_pmos w=5u l=0.5u      ; its cascode
 XMNCr vbn vcnr nkr vss sg13_lv_nmos w=3u l=0.5u      ; 1/8 of MNC: all three cascodes at one density, so the boosters' outputs sit alike
 XMNd nkr vbn vss vss sg13_lv_nmos w=5u l=1u          ; THE unit: MNS is 8 of it, MNdp is 1 of it
 XCbn vbn vss cap_cmim w=3u l=3u                      ; 14 fF: vbn is a diode node; more slows the start
-XB2 nkr vcnr vbp vnc vdd vss txdrv_boost n=2            ; 2 units: it also precharges vcno and vcnp at start-up
+XB2 nkr vcnr vbp vdd vss txdrv_boost n=2             ; 2 units: it also precharges vcno and vcnp at start-up
 XCcn vcnr vss cap_cmim w=2u l=2u                     ; 6 fF
-* ---- the boosters' cascode gate vnc: Vgs of a copy of MBC plus I*RG, so MB's drain sits at about I*RG
-XMGP vnc vbp vdd vdd sg13_lv_pmos w=2.5u l=1u         ; a booster load's copy, about 6-9 uA (the boosters' unit current)
-XMGD vnc vnc gx vss sg13_lv_nmos w=4u l=0.5u          ; copy of MBC at its current: MBC's source sits at gx
-XRG gx vss vss rppd w=0.5u l=55u                      ; 29 kOhm: gx, and so MB's drain, 0.24-0.28 V over the corners
-XCgv vnc vdd cap_cmim w=8.2u l=8.2u                 ; 0.1 pF to vdd: vnc rises with the supply ramp to near its level (0.5-0.65 V) instead of charging 0.17 pF of cascode gates from about 8 uA: without it nkr stood 0.1 V high for 5 ns and start-up took 35 ns (ff, 125 C, 1.14 V)
 * ---- P output bias: an N copy of MNd feeds a cascoded P diode (same structure as the loop's P diode)
 XMNdp nkp vbn vss vss sg13_lv_nmos w=5u l=1u         ; copy of MNd
 XMNCp vcpo vcnp nkp vss sg13_lv_nmos w=3u l=0.5u     ; its cascode (1/8 of MNC); vcpo follows vdd: a plain cascode moved P 1.7 %/0.12 V
-XB3 nkp vcnp vbp vnc vdd vss txdrv_boost n=1            ; holds nkp at nkr's level
+XB3 nkp vcnp vbp vdd vss txdrv_boost n=1             ; holds nkp at nkr's level
 XCcnp vcnp vss cap_cmim w=2u l=2u                    ; 6 fF
 XRpo vbpo vcpo vss rppd w=0.5u l=8u                  ; 4.4 kOhm: I*Rpo = 0.11 V; 0.16 V left MNCp 0.13 V of Vds at 1.14 V
 XMPCo vbpo vcpo pko vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; unit of MPC (MPC is 8 of these)
@@ -215,7 +186,7 @@ XMPS pk vbpo vdd vdd sg13_lv_pmos w=80u l=1u ng=16   ; I/2 = 0.2 mA, 8x MPo
 XMPC sp vcpo pk vdd sg13_lv_pmos w=80u l=0.5u ng=16  ; cascode
 XMNS nk vbn vss vss sg13_lv_nmos w=40u l=1u ng=8     ; I/2 = 0.2 mA, 8x MNd, weak inversion (low Vdsat)
 XMNC sn vcno nk vss sg13_lv_nmos w=24u l=0.5u ng=6   ; regulated cascode (B1); 24 um: its drain is on pad in the N state (|Z| at 1 GHz)
-XB1 nk vcno vbp vnc vdd vss txdrv_boost n=2             ; 2 units on 0.34 pF: about 10 ns, it averages the two states
+XB1 nk vcno vbp vdd vss txdrv_boost n=2              ; 2 units on 0.34 pF: about 10 ns, it averages the two states
 XCo1 vcno vss cap_cmim w=10.6u l=10.6u               ; 0.17 pF, and 0.17 pF to vdd: 1 pF halved the pattern but took 40 ns to start (slow)
 XCo2 vcno vdd cap_cmim w=10.6u l=10.6u               ; half to vdd: vcno starts near vdd/2, near its level
 * ---- steering switches (gates full swing)
