@@ -76,8 +76,7 @@ rx_front, clkbuf and spine) 0.26 (same run).
 Blocks, each bench at typ/slow/fast (`signoff sim signoff/ashwire.toml BENCH --corner X`,
 2026-12-20): rx_front input impedance at 1 GHz 27.5/44.0/17.8 Ohm, 44.0 at worst over -40 to 125 C
 and 1.14 to 1.26 V (limit 50, rows rgc_zin and rgc_zin_range); the driver's P/N imbalance into
-rx_front 0.13/0.26/0.31 % (limit 2; at most 1.43 % over -40 to 125 C and 1.14 to 1.26 V, at ff, 125 C, 1.26 V;
-`signoff sim signoff/ashwire.toml txdrv_rx --corner X -j 1`, 2026-12-21); the deskew (a current-mode line fed by two phases) largest step 9.4/9.4/9.33 ps (limit 20), range
+rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew (a current-mode line fed by two phases) largest step 9.4/9.4/9.33 ps (limit 20), range
 997/983/991 ps (limit 200, plan 900), power 3269/3274/3412 uW at code 64 (`signoff sim signoff/ashwire.toml deskew
 --corner X -j 1`; typ and slow 2026-12-20 before its start-up mend, fast 2026-12-21); the clock path's
 sampling move for 10 mV on its supplies 6.74/11.68/4.90 ps (limit 15; `signoff sim signoff/ashwire.toml clkpath --corner X -j 1`,
@@ -93,7 +92,7 @@ with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 30
 loaded 7 to 8.5 deep, 2026-12-21), 200 to 230 at slow and fast (samples 1 and 2, 2026-12-21), 30 samples a corner; clkbuf_rx_mm about 41 a sample, 30 a corner;
 deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1449/603/1587 (2026-12-21); clkpath_drift
 about 930 at slow (the current-mode line, 2026-12-20); clkbuf 475/524 at slow/fast (clkbuf with the servo's slow path, 2026-12-21); txdrv
-128/124/126; txdrv_dc 58/52/59, txdrv_rx 106/97/115 and txdrv_pwrup 169/165/163 (each five conditions, -j 1, 2026-12-21, with the cascoded boosters, which cost 15 to 126 % more CPU than the cell before in paired runs);
+87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737; the issue-5 crossings of ser8
 169/153 and of des2to8 600/578 (ss, -40 C, 1.14 V / ff, 125 C, 1.14 V; `signoff sim signoff/ashwire.toml BENCH --corner X --at ... -j 1`,
 2026-12-21, every row met);

@@ -197,6 +197,17 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   19.15 / 25.77 / 10.15 ns, at most 26.07 ns: typical and fast start later (their level is lower, and the
   sink at Vds 0.035 V moves about 3 % a mV of nk while B1 settles).
 
+- txdrv with cascoded boosters in the lane (2026-12-21): every txdrv row met with it at three corners
+  and every at case, and the lane at slow ran on it (0 errors), but in CI (`.ci/run` on a clean clone
+  of commit b8a2348) the whole lane found no operating point at typ and fast in either attempt
+  (direct Newton without gmin stepping, then gmin and source stepping): the last iterations still
+  moved the drivers' start-up nodes (su, su2, stk at 0.6985 V) and the booster outputs' cascode
+  nodes. A scratch copy of the typ operating-point deck with only the txdrv section swapped back to
+  the earlier driver converged in the first attempt (369 iterations). Cause in the cell not found yet
+  (suspected: the shared cascode-gate line vnc and the switched vncx add a loop through the start-up
+  nodes at DC). Fix for now: the earlier driver back in the cell (commit c0cc3b4); the mend stays on
+  branch h-txhot until the lane converges with it. Lesson: a driver change is not done until the
+  whole lane's operating point has been found with it at every corner.
 ## rx_front
 
 - **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1

@@ -19,3 +19,10 @@ Margin. 0.36 % at ff, 125 C, 1.26 V. What is left there (scratch pad sweep of th
 2026-12-21): the N current is 0.9 % lower at pad 0.23 V than at 0.40 V (206.3 against 208.1 uA; nk
 0.8 mV below nkr), and the P current (209.7 uA) is 0.7 % above the N current at 0.40 V (B3's level
 offset and the P mirror's Vds difference); both would be the next steps if margin is wanted.
+
+Not kept in the product. With this cell the whole lane found no operating point at typ and fast in
+either of the lane script's two attempts (the lane bench in `.ci/run` on a clean clone of commit
+b8a2348, 2026-12-21); the same operating-point deck with the earlier driver converged in its first
+attempt (a scratch copy of the typ deck with only the txdrv section swapped, 2026-12-21). The cell
+went back to the earlier driver (commit c0cc3b4); the mend waits on branch h-txhot until the lane's
+operating point converges with it.

@@ -23,3 +23,10 @@ ss with bcs, 0.49 % at ff with wcs.
 
 Margin. 0.57 % at ff, 125 C, 1.26 V; of the 1.43 % about 0.7 % is the P side (B3's level and the P
 mirror), not the N sink (scratch pad sweep of the same cell at ff, 125 C, 1.26 V).
+
+Not kept in the product. With this cell the whole lane found no operating point at typ and fast in
+either of the lane script's two attempts (the lane bench in `.ci/run` on a clean clone of commit
+b8a2348, 2026-12-21); the same operating-point deck with the earlier driver converged in its first
+attempt (a scratch copy of the typ deck with only the txdrv section swapped, 2026-12-21). The cell
+went back to the earlier driver (commit c0cc3b4); the mend waits on branch h-txhot until the lane's
+operating point converges with it.
