@@ -91,7 +91,7 @@ with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 30
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset 166 to 203 a sample at typ (samples 1 to 4, -j 2, a machine
 loaded 7 to 8.5 deep, 2026-12-21), 200 to 230 at slow and fast (samples 1 and 2, 2026-12-21), 30 samples a corner; clkbuf_rx_mm about 41 a sample, 30 a corner;
 deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1449/603/1587 (2026-12-21); clkpath_drift
-about 930 at slow (the current-mode line, 2026-12-20); clkbuf 475/524 at slow/fast (clkbuf with the servo's slow path, 2026-12-21); txdrv
+873/857/879 (the present cells, -j 1, 2026-12-21); clkbuf 475/524 at slow/fast (clkbuf with the servo's slow path, 2026-12-21); txdrv
 87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737; the issue-5 crossings of ser8
 169/153 and of des2to8 600/578 (ss, -40 C, 1.14 V / ff, 125 C, 1.14 V; `signoff sim signoff/ashwire.toml BENCH --corner X --at ... -j 1`,

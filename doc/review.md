@@ -15,7 +15,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 2.76/0.08/1.33 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
 | 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); since the deskew's choice between a window's two middle codes follows the error counts of its edge codes (doc/failures.md, logic: "DR-5's one-code check was marginal"), every chosen code lies within 0.89 code of its eye centre over +seed=1 to 100, 200 runs (14 over one code with the former floor rule; a probe copy of the logic bench outside the repository that prints each distance, 2026-12-20) |
 | 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.90/1.08/0.78 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
-| 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run; with the current-mode deskew line before its start-up mend (2026-12-20): dr7_vdd -76.7/-114.3/-88.7 ps, dr7_temp +60.3/+102.3/+15.6 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X -j 1`); the CI run gives the present cell's figures |
+| 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run; on the present cells (the current-mode deskew line, clkbuf's servo with its slow path): dr7_vdd -75.6/-113.9/-62.2 ps, dr7_temp -117.3/-90.8/-100.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X -j 1` on commit c0cc3b4, 2026-12-21; 873/857/879 CPU s) |
 | 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | done: no switch on inp or inn; the slicer_offset bench calibrates through the whole path with no line current (DR-2's row for its figures) |
 | 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | done: test dr9_case3_first_mission_word, data-valid on the first mission word on all 16 bits and on no word before it (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 10 | deserialiser retiming gives false fails during the sweep | des2to8 retimed on the bit's own sck_e and sck_o; its bench passes over the whole range of sck_o - sck_e that training can give | done: window_ok 1 and errors 0 at typ, slow and fast (`signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20; rows dr10_des2to8_window and dr10_des2to8_errors) |
