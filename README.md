@@ -77,8 +77,8 @@ Blocks, each bench at typ/slow/fast (`signoff sim signoff/ashwire.toml BENCH --c
 2026-12-20): rx_front input impedance at 1 GHz 27.5/44.0/17.8 Ohm, 44.0 at worst over -40 to 125 C
 and 1.14 to 1.26 V (limit 50, rows rgc_zin and rgc_zin_range); the driver's P/N imbalance into
 rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew (a current-mode line fed by two phases) largest step 9.4/9.4/9.33 ps (limit 20), range
-997/983/991 ps (limit 200, plan 900), power 3269/3274/3412 uW at code 64 (`signoff sim signoff/ashwire.toml deskew
---corner X -j 1`; typ and slow 2026-12-20 before its start-up mend, fast 2026-12-21); the clock path's
+997/983/991 ps (limit 200, plan 900), power 3259/3269/3412 uW at code 64 (bench deskew in `.ci/run` on a clean clone of commit b8a2348,
+2026-12-21, a run stopped after its lane had failed at typ and fast; the deskew had finished at three corners, every row met); the clock path's
 sampling move for 10 mV on its supplies 6.74/11.68/4.90 ps (limit 15; `signoff sim signoff/ashwire.toml clkpath --corner X -j 1`,
 2026-12-21); the ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
 11.44/16.50/10.17 ps (the plan's 25 ps; `signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21); the slicer's threshold after calibration, worst of 30 mismatch samples, 3.88/2.50/4.13 mV (limit 10;
