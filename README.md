@@ -79,8 +79,8 @@ and 1.14 to 1.26 V (limit 50, rows rgc_zin and rgc_zin_range); the driver's P/N 
 rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew (a current-mode line fed by two phases) largest step 9.4/9.4/9.33 ps (limit 20), range
 997/983/991 ps (limit 200, plan 900), power 3259/3269/3412 uW at code 64 (bench deskew in `.ci/run` on a clean clone of commit b8a2348,
 2026-12-21, a run stopped after its lane had failed at typ and fast; the deskew had finished at three corners, every row met); the clock path's
-sampling move for 10 mV on its supplies 6.74/11.68/4.90 ps (limit 15; `signoff sim signoff/ashwire.toml clkpath --corner X -j 1`,
-2026-12-21); the ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
+sampling move for 10 mV on its supplies 6.49/11.68/4.79 ps (limit 15; `signoff sim signoff/ashwire.toml clkpath --corner X -j 1`
+on the present cells, 2026-12-21); the ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
 11.44/16.50/10.17 ps (the plan's 25 ps; `signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21); the slicer's threshold after calibration, worst of 30 mismatch samples, 3.88/2.50/4.13 mV (limit 10;
 bench slicer_offset in `.ci/run` on a clean clone of commit b087c9d, 2026-12-20; the slicer's resistor-string trim). The
 logic bench passes its 27 tests (`signoff sim signoff/ashwire.toml logic`, 2026-12-20). The review
@@ -90,7 +90,7 @@ CPU time of each bench, one corner (user s; typ/slow/fast where three are given;
 with /usr/bin/time unless named, 2026-12-20): lane 2096/2141/2410 (model part 301/368/392); model
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset 166 to 203 a sample at typ (samples 1 to 4, -j 2, a machine
 loaded 7 to 8.5 deep, 2026-12-21), 200 to 230 at slow and fast (samples 1 and 2, 2026-12-21), 30 samples a corner; clkbuf_rx_mm about 41 a sample, 30 a corner;
-deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1449/603/1587 (2026-12-21); clkpath_drift
+deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1304/603/1399 (2026-12-21); clkpath_drift
 873/857/879 (the present cells, -j 1, 2026-12-21); clkbuf 475/524 at slow/fast (clkbuf with the servo's slow path, 2026-12-21); txdrv
 87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737; the issue-5 crossings of ser8
