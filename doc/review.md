@@ -10,19 +10,19 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | DR | finding | test or run | state |
 |---|---|---|---|
 | 1 | words can't be aligned | logic bench: TX reset at 16 bit offsets with 0 to 3 UI of skew, words equal after link-up | done: test dr1_tx_offsets, every link up and 48 words on each of 16 bits equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
-| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | done: trimmed threshold, worst of 30 samples, 3.88/2.50/4.13 mV typ/slow/fast (limit 10); raw path threshold up to 46.2/40.7/51.6 mV; out - ref sigma 13.7/11.1/16.0 mV; the slicer's own sigma 10.4/9.6/10.2 mV (bench slicer_offset in `.ci/run` on a clean clone of commit b087c9d, 2026-12-20), with the slicer's resistor-string trim, monotonic by construction (cells/slicer.spice); the switched trim it replaced reached 12.13 mV (doc/failures.md, slicer) |
+| 2 | replica reference offset untrimmed | slicer_offset bench: rx_front into the slicers with no line current (the driver's idle state), 30 mismatch samples a corner: out - ref, the path's threshold at code 0 and after offset_cal's SAR (rtl/offset_cal.sv under Icarus in the bench), limit 10 mV | done: trimmed threshold worst of 30 samples 3.88/2.50/4.13 mV typ/slow/fast (limit 10), raw path threshold up to 46.2/40.7/51.6 mV, out - ref sigma 13.7/11.1/16.0 mV, the slicer's own sigma 10.4/9.6/10.2 mV (bench slicer_offset in `.ci/run` on a clean clone of commit b8a2348, 2026-12-21 (the run stopped after the lane failed; slicer_offset had finished its 90 samples), 30 samples a corner); with the slicer's resistor-string trim, monotonic by construction (cells/slicer.spice); the switched trim it replaces reached 12.13 mV (doc/failures.md, slicer) |
 | 3 | clock-domain hand-offs unsafe | ser8 reset: two ser8s from different states land together after one rstn (benches/ser8.sp, ck250_skew_ps); des2to8 at the end spacings (benches/des2to8.sp); training with random divider phases | done: two ser8s started from opposite states and released by one rstn send the same bits at all three corners (dr3_dout_mismatch 0 of 64 bits; ck250 skew 0.22/0.28/0.24 ps typ/slow/fast; `signoff sim signoff/ashwire.toml ser8 --corner X`, 2026-12-20; rows dr3_ser8_reset and ser8_errors); des2to8 reads every word right at sck_o - sck_e of 250, 500 and 750 ps (window_ok 1, errors 0 over 23 words at each corner; `signoff sim signoff/ashwire.toml des2to8 --corner X`, 2026-12-20); training: test dr3_random_phases, 4 runs of random phases and skew, no error at any code inside the eye, words equal (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
-| 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 2.76/0.08/1.33 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
+| 4 | model agreement compares unlike eyes | model_agreement at three corners, deterministic replay of the lane's stimulus | done: the model replays the lane's own PRBS7 bits from the same start, aggressors inverted, measured by the lane's eye function on the same grid; model_eye_err_pct 1.04/0.32/1.12 % typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); tests/test_model_stateye.py: the statistical path with noise and jitter off gives the deterministic eye |
 | 5 | deskew range and step can't both close | deskew deck at three corners (rows deskew_step, deskew_range, deskew_monotonic, deskew_range_plan); training with the eye centre at code 0 and at the last code | done for the deskew: largest step 11.9/15.4/16.1 ps, range 1244/1446/1175 ps, smallest step 4.5/10.3/4.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml deskew --corner X`, 2026-12-20); training: tests dr5_centre_at_code0 and dr5_centre_at_last_code, every chosen code within one code of an eye centre (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); since the deskew's choice between a window's two middle codes follows the error counts of its edge codes (doc/failures.md, logic: "DR-5's one-code check was marginal"), every chosen code lies within 0.89 code of its eye centre over +seed=1 to 100, 200 runs (14 over one code with the former floor rule; a probe copy of the logic bench outside the repository that prints each distance, 2026-12-20) |
-| 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.90/1.08/0.78 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
+| 6 | latency misses the clock path (checked, not a fault) | the lane's latency row pairs each launch edge with the SR output of the same bit, at the code chosen | done: latency 0.92/1.12/0.80 ns typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21), limit 1.5 ns at slow; each launch edge is paired with the SR output of the same bit at the codes chosen |
 | 7 | sampling phase drifts after training | drift figure of the clock path at a fixed code; lane at slow with the code trained at fast | part: bench clkpath_drift (rows dr7_drift_vdd and dr7_drift_temp, reported) gives the phase move at code 64: -40 to 125 C -226.2/-223.6/-160.0 ps, 1.14 to 1.26 V -455.2/-737.9/-338.3 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X`, 2026-12-20; the slow supply move read in three 40 mV steps, the typ and fast figures from the deck's first version, which read it in one step); the RTL re-centres on request (test recentre, `signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures); the re-centring interval goes in the datasheet; the lane at slow with the code trained at fast is not run; on the present cells (the current-mode deskew line, clkbuf's servo with its slow path): dr7_vdd -75.6/-113.9/-62.2 ps, dr7_temp -117.3/-90.8/-100.8 ps typ/slow/fast (`signoff sim signoff/ashwire.toml clkpath_drift --corner X -j 1` on commit c0cc3b4, 2026-12-21; 873/857/879 CPU s) |
 | 8 | cal switch shorts live shared nets | the slicer has no cal switch (cells/slicer.spice); calibration in the driver's idle state, as DR-2 | done: no switch on inp or inn; the slicer_offset bench calibrates through the whole path with no line current (DR-2's row for its figures) |
 | 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | done: test dr9_case3_first_mission_word, data-valid on the first mission word on all 16 bits and on no word before it (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 10 | deserialiser retiming gives false fails during the sweep | des2to8 retimed on the bit's own sck_e and sck_o; its bench passes over the whole range of sck_o - sck_e that training can give | done: window_ok 1 and errors 0 at typ, slow and fast (`signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20; rows dr10_des2to8_window and dr10_des2to8_errors) |
-| 11 | the lane can't afford a transistor deskew sweep | the RTL trains the model's 16 bits (Verilator, at the corner); the lane runs its transistor deck with the codes and trims training chose for its bit | done: codes (even, odd) and trims 71/71 and 32/0, 42/42 and 32/0, 65/65 and 32/0 (trim 32: sign bit alone, no trim; the lane's bit carries no mismatch) typ/slow/fast, trained in 1862/1866/1860 word clocks (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); the slicers then sat +10.6/+6.9, -1.5/-4.2 and +6.6/+2.3 ps from the eye centre |
+| 11 | the lane can't afford a transistor deskew sweep | the RTL trains the model's 16 bits (Verilator, at the corner); the lane runs its transistor deck with the codes and trims training chose for its bit | done: codes (even, odd) and trims 38/39 and 32/0, 73/73 and 32/0, 56/56 and 32/0 (trim 32: sign bit alone, no trim; the lane's bit carries no mismatch) typ/slow/fast, trained in 1860/1860/1863 word clocks (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); the slicers then sat -4.8/+1.2, +12.5/+9.7, +12.7/+9.7 ps from the eye centre |
 | 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: clkbuf's duty servo has a second, slow correction path (self-reference 2.2 ns) and first inverters at wp = 6u; worst spacing error of 30 mismatch samples 11.44/16.50/10.17 ps typ/slow/fast, limit 25 (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21; slow on branch h-dr12's final cell, typ and fast on the merged cells); 20.7/33.8/17.4 ps before (2026-12-20); cost: each phase's duty error 20.0 ps at slow and 8.2 ps at fast, settling 13.3/16.3/11.3 ns (clkbuf bench, 2026-12-21; pending clkbuf-duty, clkbuf-settle); with the fast corner's passives at slow one sample gave 25.2 ps on the cell before the inverters' change (pending dr12-bcs-crossing) |
-| 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread 0.85/1.55/1.49 ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20), with both data aggressors switching |
-| 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp); the model's statistical eye takes both aggressors' random bits at 8 launch phases and keeps the worst | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye 386 x 0.94, 347 x 0.91 and 379 x 0.94 mV x UI typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X`, 2026-12-20); the model's worst-case eye 361/325/369 mV and 1e-12 eye 347/313/355 mV (same runs) |
+| 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread 1.65/2.09/1.55 ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21), with both data aggressors switching |
+| 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp); the model's statistical eye takes both aggressors' random bits at 8 launch phases and keeps the worst | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye 380 x 0.94, 345 x 0.91, 380 x 0.94 mV x UI typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); the model's worst-case eye 361/325/369 mV and 1e-12 eye 347/313/355 mV (same runs) |
 | 15 | RGC headroom at 1.14 V | rx_front_ac prints i2r2_v, gm2r2 and m1_margin_v from .op at each corner, and at -40 and 125 C, 1.14 and 1.26 V (rows *_range) | done: I2*R2 0.512/0.477/0.581 V, gm2*R2 6.37/4.86/7.96, M1 drain margin 0.577/0.467/0.666 V typ/slow/fast; worst over the range I2*R2 0.318 V (ss, 1.14 V, -40 C), gm2*R2 4.86, margin 0.467 V (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and their _range rows) |
 
 ## Findings of the built lane's review (FL-1 to FL-7)
@@ -35,7 +35,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | done: 6.49/11.68/4.79 ps per 10 mV typ/slow/fast (limit 15) with the current-mode deskew line fed by two phases and clkbuf's servo with its slow path (`signoff sim signoff/ashwire.toml clkpath --corner X -j 1` on the present cells, 2026-12-21); the deskew -0.25 to -0.58 ps/mV, clkbuf -0.11 to -0.64; four attempts recorded (doc/attempts/fl4_clock_supply-1 to -4); open at the crossings: at ss, -40 C the line loses the clock above about code 96 (pending deskew-crossing-ss-m40) |
 | 5 | rx_front leans on 14 to 24 um fingers | rx_front with fingers of 10 um or less (cells/rx_front.spice) and the rows of FL-1 | done: every device at 10 um fingers or less; the rows of FL-1 hold |
 | 6 | the lane ramps the slicers' supply, which a trimmed lane can't afford | the slicers and the clock lane start from their operating point (model/lane.py, full_run) | done: the trim rails sit at their level from t = 0 (h1 - l1 21.909 mV at 0, 21.911 mV at 14 ns); at trims +5/-5 the thresholds are +12.6/-10.3 mV, at 0/0 +1.5/+1.8 mV (threshold ramps at the pad, scratch runs of full_run at typ with the first rx_front, 2026-12-20); the lane runs at the trims training chose |
-| 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.3/5.3/6.0 CPU s a bit typ/slow/fast (lane bench, 2026-12-20), from 5.8 to 7.0; what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README; slicer_offset profiled (typ sample 1: dc 7.2, code0 51.7, cal 112.5, trimmed 37.0 CPU s; signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, 2026-12-21); kept: code0's operating point from the dc run's node voltages (under 2 % of a sample's iterations, figures unchanged); a 33 % cut of the calibration run moved codes on typ samples 3 and 4 and is not kept (doc/failures.md, slicer_offset bench) |
+| 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.5/5.1/6.0 CPU s a bit typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README; slicer_offset profiled (typ sample 1: dc 7.2, code0 51.7, cal 112.5, trimmed 37.0 CPU s; signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, 2026-12-21); kept: code0's operating point from the dc run's node voltages (under 2 % of a sample's iterations, figures unchanged); a 33 % cut of the calibration run moved codes on typ samples 3 and 4 and is not kept (doc/failures.md, slicer_offset bench) |
 
 ## Departures from the architecture's ports and cells
 
