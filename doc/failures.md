@@ -203,7 +203,9 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   (direct Newton without gmin stepping, then gmin and source stepping): the last iterations still
   moved the drivers' start-up nodes (su, su2, stk at 0.6985 V) and the booster outputs' cascode
   nodes. A scratch copy of the typ operating-point deck with only the txdrv section swapped back to
-  the earlier driver converged in the first attempt (369 iterations). Cause in the cell not found yet
+  the earlier driver converged in the first attempt (369 iterations); with the new driver and the
+  earlier clkbuf and deskew both attempts still fail (scratch, same deck), so the driver alone sets it.
+  Cause in the cell not found yet
   (suspected: the shared cascode-gate line vnc and the switched vncx add a loop through the start-up
   nodes at DC). Fix for now: the earlier driver back in the cell (commit c0cc3b4); the mend stays on
   branch h-txhot until the lane converges with it. Lesson: a driver change is not done until the
