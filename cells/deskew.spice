@@ -74,8 +74,9 @@
 *
 * Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C -j 1; 30 fF
 * on each output; figures of both lines, worst of the two). fast: this cell, 2026-12-21. typ and
-* slow: the cell before the start-up mend (XMS1 0.15u/0.5u, XMS2 1u), 2026-12-20, not rerun: there
-* st sat at 0.12 / 0.02 V and XMS3 passed 0.4 / 0.2 nA (op), so the mend moves no current there.
+* slow: the cell before the start-up mend (XMS1 0.15u/0.5u, XMS2 1u), 2026-12-20; on this cell the
+* deskew bench in `.ci/run` on a clean clone of commit b8a2348 (2026-12-21) gave the same step, range
+* and stray figures at typ and slow, power 3259 / 3269 uW.
 *   corner                         typ        slow       fast
 *   step_max_ps                     9.4        9.4        9.3      (limit 20)
 *   step_min_ps                     5.8        5.8        6.0      (limit 1: monotonic)
@@ -91,9 +92,10 @@
 *   CPU s                          1244        881       1325
 *   (before the mend, fast read step 9.6/6.1, range 960, delay0 866, duty 0.95 %, 4468 uW, line_diff 1.3)
 * Supply sensitivity in benches/clkpath.sp (FL-4: clkbuf and two of these cells on their own
-* supplies, signoff sim signoff/ashwire.toml clkpath --corner C -j 1, this cell, 2026-12-21; typ and
-* slow gave the same figures on the cell before the start-up mend), ps per mV of the deskew's supply
-* at codes 0 / 127 / 64 / 64:
+* supplies, signoff sim signoff/ashwire.toml clkpath --corner C -j 1, this cell with clkbuf before
+* its servo's slow path, 2026-12-21; typ and slow gave the same figures on the cell before the
+* start-up mend), ps per mV of the deskew's supply at codes 0 / 127 / 64 / 64 (with the present
+* clkbuf, same command on commit c0cc3b4, 2026-12-21: fl4_ps 6.49 / 11.68 / 4.79):
 *   typ  -0.294 / -0.329 / -0.291 / -0.312     fl4_ps  6.74 (clkbuf and deskew together; limit 15)
 *   slow -0.539 / -0.510 / -0.557 / -0.556     fl4_ps 11.84
 *   fast -0.251 / -0.304 / -0.259 / -0.280     fl4_ps  4.90 (before the mend -0.348 to -0.456, 6.57)
