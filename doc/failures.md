@@ -415,6 +415,9 @@ the kit's models unless a bench is named; dates 2026-12-20.
   17.74 ps with res_wcs/cap_wcs (sample 1: -1.93 ps). One sample, just over the 25 ps limit; not
   mended in the time and not a row of the configuration yet. At fast with res_wcs/cap_wcs, sample 8:
   6.93 ps (11.30 ps with bcs).
+  On the present cell (first inverters at wp = 6u) the same swap gives 32.5 ps on sample 8 and 2.0 ps on
+  sample 1 (run.sp copies of the slow run, ngspice -b, 2026-12-21): the crossing is worse, not mended
+  (pending dr12-bcs-crossing); its cause is not found yet.
 - **No operating point for the clock lane at fast with the slow correction path.** `signoff sim
   signoff/ashwire.toml lane --corner fast -j 1` (2026-12-21, merge 6d52168) stopped in the link
   model's clock_phase deck (clock lane from its driver to clkbuf): direct Newton, gmin stepping and
