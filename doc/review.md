@@ -29,7 +29,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 
 | FL | finding | test or run | state |
 |---|---|---|---|
-| 1 | rx_front's stack fails DR-15 cold and hot | rx_front re-centred; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and rgc_zin at each corner and, as their _range rows, at -40 and 125 C with 1.14 and 1.26 V | done: worst over the range I2*R2 0.318 V, gm2*R2 4.86, M1 margin 0.467 V, Zin 44.0 Ohm (ss, 1.14 V, 125 C; limit 50) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); Zin 27.5/44.0/17.8 Ohm typ/slow/fast, on the schematic |
+| 1 | rx_front's stack fails DR-15 cold and hot | rx_front re-centred; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and rgc_zin at each corner and, as their _range rows, at -40 and 125 C with 1.14 and 1.26 V | done: worst over the range I2*R2 0.318 V, gm2*R2 4.86, M1 margin 0.467 V, Zin 44.0 Ohm (ss, 1.14 V, 125 C; limit 50) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); Zin 27.5/44.0/17.8 Ohm typ/slow/fast, on the schematic; with the passives against the transistors (issue 5: ss with res_bcs/cap_bcs, ff with res_wcs/cap_wcs; run.sp copies of `signoff sim signoff/ashwire.toml rx_front_ac --corner X -j 1`, ngspice -b, 2026-12-21): Zin 35.4/22.1 Ohm, I2*R2 0.446/0.602 V, gm2*R2 4.48/8.49, M1 margin 0.441/0.679 V, all met |
 | 2 | the driver is measured at a pad voltage the link never has | benches/txdrv_rx.sp (into rx_front through the 3 mm channel) and benches/txdrv_dc.sp (pad held at 0.23 to 0.40 V), three corners and -40/125 C x 1.14/1.26 V; rows txdrv_imbalance_rx(_range), txdrv_imbalance_pad_range(_at), txdrv_zout(_range) | part: the driver's N half is a regulated cascode now; into rx_front 0.25/0.17/1.03 % typ/slow/fast, over the pad range 0.90/1.82/1.52 %, Zout 2.97/2.37/2.93 kOhm; missed at 125 C: 2.77/2.86 % into rx_front (ff, 1.14/1.26 V, pad 0.240/0.254 V), 2.2 to 3.4 % over the pad range (`signoff sim signoff/ashwire.toml txdrv_rx` and `txdrv_dc --corner X`, 2026-12-20); the new rx_front holds the pad at 0.240 to 0.381 V over the range; the driver's start-up (rows txdrv_startup(_range), limit 30 ns): 90 % of both currents after 19.15/25.77/10.15 ns typ/slow/fast, at most 26.07 ns (ff, 125 C, 1.14 V) (`signoff sim signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-20), with the P output's ties released on the kick and a switched start-up booster on the N cascode's gate; its three attempts in doc/attempts/txdrv_startup-1 to -3; cascoded boosters (branch h-txhot) met both imbalance rows at every corner and at case (at most 1.43 % into rx_front, 1.64 % over the pad range, 2026-12-21; doc/attempts/txdrv_imbalance_rx_range-1, -2), but the whole lane then found no operating point at typ and fast (CI of commit b8a2348), so the cell is the earlier one |
 | 3 | supply noise reaches the slicer amplified | rx_front's replica filter Cf to vdd; rx_front_ac prints out - ref per volt of vdd and of ground at 100 MHz, 500 MHz and 1 GHz; rx_front_ripple: PRBS7 through the channel into rx_front with and without 10 mV tones on the RX supply | done for the front end: psr_vdd 0.16/0.97/2.04 and psr_gnd 0.49/2.41/4.88 at 100 MHz/500 MHz/1 GHz (typ; the first cut 1.11/2.38/2.22 for vdd) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); the eye at out - ref closes from 381.5 to 345.5 mV with the ripple (`signoff sim signoff/ashwire.toml rx_front_ripple --corner typ`, 2026-12-20; doc/plots/rx_front_ripple_slow.png for slow); the whole lane with supply ripple is not run (the clock path's part is FL-4) |
 | 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | done: 6.49/11.68/4.79 ps per 10 mV typ/slow/fast (limit 15) with the current-mode deskew line fed by two phases and clkbuf's servo with its slow path (`signoff sim signoff/ashwire.toml clkpath --corner X -j 1` on the present cells, 2026-12-21); the deskew -0.25 to -0.58 ps/mV, clkbuf -0.11 to -0.64; four attempts recorded (doc/attempts/fl4_clock_supply-1 to -4); open at the crossings: at ss, -40 C the line loses the clock above about code 96 (pending deskew-crossing-ss-m40) |
