@@ -30,34 +30,34 @@
 *   it at L = 1 um; rppd loads track Rref, so swings hold over corners. The bench feeds only vdd,
 *   vss and in.
 *
-* Measured: signoff sim signoff/ashwire.toml clkbuf --corner X -j 1, benches/clkbuf.sp, schematic;
-* slow and fast 2026-12-21 on this cell (commit 4eda944, first inverters at wp = 6u), typ 2026-12-20
-* on the cell before that change (commit ffd75a8, wp = 3u; not rerun); in = 1 GHz sine +-150 mV about
-* 0.8 V (+-100 mV / +-250 mV in brackets), 330 fF on each phase, 50 fF on ck250:
-*                          typ (wp = 3u)        slow                 fast
-*   spacing_err_ps   0.18 (0.06 / 0.45)   0.24 (0.10 / 0.56)   0.06 (0.06 / 0.08)
-*   duty_err_ps      1.9  (0.8  / 2.8)    20.0 (26.4 / 15.7)   8.2  (9.5  / 7.3)
-*   t_delay_ps       390  (408  / 373)    502  (530  / 477)    300  (318  / 284)
-*   t_rise_ps        44.8                 65.3                 32.9         (20-80 % at ck0)
+* Measured: signoff sim signoff/ashwire.toml clkbuf --corner X -j 1, benches/clkbuf.sp, schematic,
+* this cell: slow and fast 2026-12-21 (commit 4eda944), typ 2026-12-21 (commit ccdc46f); in = 1 GHz
+* sine +-150 mV about 0.8 V (+-100 mV / +-250 mV in brackets), 330 fF on each phase, 50 fF on ck250:
+*                          typ                  slow                 fast
+*   spacing_err_ps   0.16 (0.05 / 0.47)   0.24 (0.10 / 0.56)   0.06 (0.06 / 0.08)
+*   duty_err_ps      12.4 (15.0 / 10.5)   20.0 (26.4 / 15.7)   8.2  (9.5  / 7.3)
+*   t_delay_ps       374  (392  / -  )    502  (530  / 477)    300  (318  / 284)
 *   settle_ns        13.3 (10.3 / 16.3)   16.3 (11.3 / 20.3)   11.3 (8.3 / 13.3)
 *   ck250_ok         1 in every case run
-*   power_uw         3931                 3183                 4824         (330 fF loads included)
-*   Common mode 0.65 and 1.0 V give the same figures as 0.8 V to the printed digit at slow and fast
-*   (and at typ with wp = 3u). With wp = 3u (commit ffd75a8, 2026-12-20): duty_err_ps 2.5 (0.4 / 4.1)
-*   at slow and 1.8 (1.3 / 2.2) at fast, delay 527 / 310 ps: the higher trip point moves ck0's and
-*   ck180's falling edges alike (the servo answers only to their difference), so the duty error of
-*   each phase grew, up to 26 ps at slow; the spacing did not move. Before the slow correction path
-*   and the halved Rb (2026-12-19): settle_ns 8.3 (13.3 / 10.3), 17.3 (18.3 / 12.3), 7.3 (12.3 /
-*   8.3); delay 386 / 518 / 308 ps; power 3897 / 3154 / 4789 uW. The settling at typ and fast and
-*   at +-250 mV is longer now (doc/failures.md, clkbuf, open).
-* Lane, this cell: signoff sim signoff/ashwire.toml lane --corner typ|fast -j 1, 2026-12-21: every
-* row met at both (0 errors in 264 bits; eye 380 x 0.938 and 375 x 0.944 mV x UI); the lane at slow
-* was not run with it.
+*   power_uw         3916                 3183                 4824         (330 fF loads included)
+*   Common mode 0.65 and 1.0 V give the same figures as 0.8 V to the printed digit at every corner.
+* Crossings (issue 5), same command with --at, this cell, 2026-12-21: ss, 1.14 V, -40 C: spacing
+*   0.20 (0.08 / 0.74) ps, duty 18.9 (21.3 / 16.6) ps, settle 16.3 (13.3 / 20.3) ns, ck250_ok 1;
+*   ff, 1.14 V, 125 C: spacing 0.23 (0.08 / 0.73) ps, duty 11.1 (14.4 / 8.3) ps, settle 11.3 (8.3 /
+*   14.3) ns, ck250_ok 1.
+* With wp = 3u (commit ffd75a8, 2026-12-20): duty_err_ps 1.9 / 2.5 / 1.8 typ / slow / fast, delay
+*   390 / 527 / 310 ps: the higher trip point moves ck0's and ck180's falling edges alike (the servo
+*   answers only to their difference), so the duty error of each phase grew, up to 26 ps at slow; the
+*   spacing did not move. Before the slow correction path and the halved Rb (2026-12-19): settle_ns
+*   8.3 (13.3 / 10.3), 17.3 (18.3 / 12.3), 7.3 (12.3 / 8.3); delay 386 / 518 / 308 ps; power 3897 /
+*   3154 / 4789 uW. The settling at typ and fast and at +-250 mV is longer now (doc/failures.md,
+*   clkbuf, open).
+* Lane, this cell: signoff sim signoff/ashwire.toml lane --corner typ|slow|fast -j 1 on commit
+*   c0cc3b4, 2026-12-21: every row met at three corners (0 errors in 264 bits; README).
 * DR-12 (row dr12_spacing): signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30,
-* benches/clkbuf_rx_mm.sp, 2026-12-20, commit ffd75a8: worst of 30 at slow 17.74 ps (sigma 4.86 ps;
-* before 33.76 ps, sigma 8.51 ps), typ 11.78 ps (sigma 3.22 ps), fast 11.30 ps (sigma 3.03 ps).
-* This cell (commit 4eda944), -j 1, 2026-12-21: slow 16.50 ps (sample 8; sigma 4.52 ps, mean 1.38 ps);
-* typ and fast not rerun with it.
+*   benches/clkbuf_rx_mm.sp, this cell, 2026-12-21: worst of 30 11.44 / 16.50 / 10.17 ps typ / slow /
+*   fast (slow: sample 8, sigma 4.52 ps; before the slow path 33.76 ps, sigma 8.51 ps). At slow with
+*   the fast corner's passives (res_bcs/cap_bcs, run.sp copy): sample 8 32.5 ps (open, pending).
 * Scratch ngspice runs, not benches of the repository, on the cell before the slow correction path
 * and the halved Rb (2026-12-19, the kit's corner libraries, and its mismatch libraries for the seeds;
 * not rerun):
