@@ -36,7 +36,7 @@
 *                          typ                  slow                 fast
 *   spacing_err_ps   0.16 (0.05 / 0.47)   0.24 (0.10 / 0.56)   0.06 (0.06 / 0.08)
 *   duty_err_ps      12.4 (15.0 / 10.5)   20.0 (26.4 / 15.7)   8.2  (9.5  / 7.3)
-*   t_delay_ps       374  (392  / -  )    502  (530  / 477)    300  (318  / 284)
+*   t_delay_ps       374  (392  / 356)    502  (530  / 477)    300  (318  / 284)
 *   settle_ns        13.3 (10.3 / 16.3)   16.3 (11.3 / 20.3)   11.3 (8.3 / 13.3)
 *   ck250_ok         1 in every case run
 *   power_uw         3916                 3183                 4824         (330 fF loads included)
