@@ -1,37 +1,4 @@
-// apb_regs: the RX's APB register block and the watchdog on the APB clock.
-//
-// Function: APB (AMBA 3) access to the settings and status of the RX logic. The per-bit
-//   registers live in the RX word clock: an access to one of them is carried there and back as one
-//   request with its answer (reqack_cdc) and holds PREADY low meanwhile (a round trip, about 3
-//   APB and 3 RX word clocks); every other access takes no wait state.
-//   Map (byte addresses, 32-bit registers; the logic description, "Registers", has the fields):
-//     0x000 CTRL     rw  [0] start (write 1), [1] re-centre (write 1), [2] code override,
-//                        [3] trim override, [8] watchdog flag clear (write 1)
-//     0x004 STATUS   ro  [0] busy [1] rx_ready [2] data_valid [3] train_error [4] watchdog flag
-//                        [5] RX word clock seen [10:8] phase [14:12] failed phase [18:16] reason
-//                        [21:20] retries
-//     0x008 TRAIN_WORDS ro [15:0]   0x00C FAIL_BITS ro [15:0]
-//     0x010 SWEEP    rw  [6:0] narrowest window, codes; [13:8] re-centre span, codes
-//     0x020..0x034 TIMEOUT of CAL, PATTERN, DESKEW, ALIGN, CHECK, END  rw [11:0] words
-//     0x100 + 16 b   CODES of bit b  rw  read: codes in use [6:0] e, [14:8] o; write: override
-//     0x104 + 16 b   TRIMS of bit b  rw  read: trims in use [5:0] e, [13:8] o; write: override
-//     0x108 + 16 b   ERRCNT of bit b ro  [15:0] frame-check errors since the last start
-//   Any other address, a misaligned one or a write to a read-only register answers PSLVERR and
-//   changes nothing. While the RX word clock is missing (the watchdog below) a per-bit access
-//   ends at once (or, in flight, when the watchdog fires) with PSLVERR and data 0; a request left
-//   in flight then is finished before the next one starts. Start and re-centre travel to the RX as counts in cfg_o (two requests
-//   within one snapshot round trip count as one).
-//   Watchdog (the training rules, rule 4): the status snapshots from the RX word clock arrive every
-//   few clocks while that clock runs; if none arrives for WdogCycles APB clocks, the RX word clock
-//   (the forwarded clock divided by 4) is missing: the watchdog flag is set (sticky; a clear only
-//   holds once the clock is back) and raises link_err_o, with the RX's train_error.
-// Ports: APB slave (pclk_i, presetn_i, psel_i, penable_i, pwrite_i, paddr_i, pwdata_i, prdata_o,
-//   pready_o, pslverr_o); cfg_o (settings, to snapshot_cdc); st_i, st_update_i (status copy from
-//   snapshot_cdc, and its arrival pulse); breq_launch_o, breq_o, breq_busy_i, bans_i (the per-bit
-//   access, to and from reqack_cdc); link_err_o.
-// Clock domain: pclk_i only.
-// Topology: settings registers, read multiplexer, address decoder, per-bit access flag,
-//   watchdog counter and flag.
+// APB registers and watchdog of the RX
 
 `timescale 1ns / 1ps
 
@@ -113,7 +80,12 @@ module apb_regs
           end
           8'h10: begin
             hit   = 1'b1;
-            rdata = {18'd0, cfg_q.span, 1'b0, cfg_q.min_width};
+            rdata = {8'd0, cfg_q.ui2, 2'b00, cfg_q.span, 1'b0, cfg_q.min_width};
+          end
+          8'h14: begin
+            hit   = 1'b1;
+            ro    = 1'b1;
+            rdata = {16'd0, st_i.lost_bits};
           end
           8'h20, 8'h24, 8'h28, 8'h2c, 8'h30, 8'h34: begin
             hit   = 1'b1;
@@ -142,6 +114,7 @@ module apb_regs
         8'h10: begin
           cfg_d.min_width = pwdata_i[6:0];
           cfg_d.span      = pwdata_i[13:8];
+          cfg_d.ui2       = pwdata_i[23:16];
         end
         default: begin  // the time-outs (the decoder let only them through)
           cfg_d.timeout[3'((paddr_i[7:0] - 8'h20) >> 2)] = pwdata_i[11:0];
@@ -218,7 +191,7 @@ module apb_regs
   end
 
   logic unused_pwdata;
-  assign unused_pwdata = ^{pwdata_i[31:15], pwdata_i[7]};
+  assign unused_pwdata = ^{pwdata_i[31:24], pwdata_i[15], pwdata_i[7]};
 
   assign prdata_o   = (access && !pwrite_i && hit && !berr) ? (in_bits ? {16'd0, bans_i} : rdata) : 32'd0;
   assign pready_o   = bready;

@@ -1,7 +1,4 @@
-// ashwire_pkg: constants shared by the TX and RX logic of the ashwire data slice.
-//
-// The training words and the sideband's command codes; the phase and reason codes that the
-// training sequencer reports in its status register (the logic description lists them).
+// ashwire shared constants and types
 
 `timescale 1ns / 1ps
 
@@ -58,6 +55,7 @@ package ashwire_pkg;
     logic              trim_ovr;      // slicer trims from the per-bit override registers (outside calibration)
     logic [6:0]        min_width;     // narrowest window counted, codes
     logic [5:0]        span;          // re-centre: codes swept on each side of the trained code
+    logic [7:0]        ui2;           // cut windows: the UI in half codes when no line measures it (0: none)
     logic [5:0][11:0]  timeout;       // per phase CAL..END, words
   } cfg_t;
 
@@ -73,6 +71,7 @@ package ashwire_pkg;
     logic [1:0]        retries;
     logic [15:0]       train_words;
     logic [15:0]       fail_bits;
+    logic [15:0]       lost_bits;     // bits whose word clock went missing since the last request
   } st_t;
 
   // ---- deskew: the state of one line's window tracking (window_track), relative codes ----
@@ -101,6 +100,14 @@ package ashwire_pkg;
     logic [7:0] fmhi2;
     logic       hv;          // re-centre: the complete window holding the trained code, valid
     logic [6:0] hc;          //   its code (win_code)
+    logic       lcut;        // the first qualifying run started at code 0
+    logic [SweepErrW-1:0] ef;  // error count of the first failing code after the latest qualifying run
+    logic       rv;          // the first complete failing region: seen
+    logic       rcut;        //   the window below it is cut by code 0
+    logic [7:0] rm2;         //   its doubled middle
+    logic       rup;         //   a window next to it takes the upper of two middle codes
+    logic       ronly;       //   no later failing region has completed
+    logic       ab;          //   the run after it was still open at the span's end (window above cut)
   } line_st_t;
 
   // The code of a window [a, b] from its doubled centre c2 = a + b: the centre itself when the
@@ -110,6 +117,15 @@ package ashwire_pkg;
   // edge lies further out on that side), else the lower one (also on equal counts).
   function automatic logic [6:0] win_code(input logic [7:0] c2, input logic up);
     return c2[7:1] + {6'd0, c2[0] & up};
+  endfunction
+
+  // The code nearest a centre given in quarter codes (c4 = 4 x centre); a centre exactly between
+  // two codes takes the upper one when up, as win_code does.
+  function automatic logic [6:0] quarter_code(input logic [8:0] c4, input logic up);
+    logic [6:0] below;
+    below = c4[8:2];
+    if (c4[1:0] == 2'd2) return below + {6'd0, up};
+    return below + {6'd0, c4[1]};
   endfunction
 
   // ---- a per-bit register access, APB clock to RX word clock (reqack_cdc); 16-bit answer ----

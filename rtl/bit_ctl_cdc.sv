@@ -1,33 +1,10 @@
-// bit_ctl_cdc: one RX bit's deskew codes and slicer trims, retimed into the bit's own word clock.
-//
-// Function: the codes and trims change only on an edge of the bit's des2to8 word clock (ck250 of
-//   the bit, cke / 4: a fixed phase against the bit's sampling clocks sck_e and sck_o), never on
-//   the RX word clock (DR-10; the deskew and slicer cells' headers: change codes while the bit's
-//   clocks are low; the flow places the change inside that phase, see the logic description,
-//   "Constraints for the flow"). The RX side walks each code towards its target by at most
-//   MaxCodeStep codes a transfer (the deskew cell's header: small steps) and takes the trims as
-//   they are; a transfer starts only when the last one has been acknowledged, so the bit side
-//   sees every step, in order, and no step larger than MaxCodeStep.
-// Scheme: two-phase request/acknowledge handshake with a held bus. The RX side loads the held
-//   register and toggles req; the bit side sees the toggle through sync2, copies the held register
-//   (stable since the toggle, at least two bit clocks earlier) on its own clock edge and toggles
-//   ack; the RX side sees ack through sync2 and may load the next value. The bit side copies 2
-//   to 4 of its clocks after the toggle (at most 16 ns), the RX side sees the acknowledge 2 to 3
-//   of its clocks later: 16 to 28 ns a transfer.
-// Ports: clk_i, rst_ni (RX word clock, its synchronised reset); tgt_e_i, tgt_o_i (target codes),
-//   trim_e_i, trim_o_i (trims); code_e_o, code_o_o, trim_e_o, trim_o_o (the values sent last,
-//   RX side: the codes and trims in use once arrived_o); arrived_o (the last value is delivered
-//   and equals the targets and trims); bclk_i, brst_ni (the bit's word clock and its synchronised
-//   reset); bcode_e_o, bcode_o_o, btrim_e_o, btrim_o_o (to the analog bit, on bclk_i).
-// Crossings: req (RX to bit) and ack (bit to RX) through sync2, one bit changing at a time; the
-//   held bus (26 bits) is read by the bit side only while it is held.
-// Topology: held register, req flop and the ramp (RX side); copy register and ack flop (bit
-//   side); two sync2.
+// Codes and trims into a bit's word clock
 
 `timescale 1ns / 1ps
 
 module bit_ctl_cdc #(
-  parameter int unsigned MaxCodeStep = 8   // largest code change a transfer (deskew cell: small steps)
+  parameter int unsigned MaxCodeStep = 8,   // largest code change a transfer (deskew cell: small steps)
+  parameter int unsigned QuietClocks = 8    // RX word clocks without a beat: the bit's word clock is missing
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
@@ -40,6 +17,7 @@ module bit_ctl_cdc #(
   output logic [5:0] trim_e_o,
   output logic [5:0] trim_o_o,
   output logic       arrived_o,
+  output logic       missing_o,
   input  logic       bclk_i,
   input  logic       brst_ni,
   output logic [6:0] bcode_e_o,
@@ -48,18 +26,63 @@ module bit_ctl_cdc #(
   output logic [5:0] btrim_o_o
 );
 
-  logic [25:0] hold_q, hold_d, next;   // RX side
-  logic        req_q, req_d;
-  logic        ack_s;
-  logic        ready;
-  logic        differ;                 // the held value is not the target
-  logic [25:0] copy_q;                 // bit side
-  logic        ack_q;
-  logic        req_s;
+  localparam int unsigned QuietW = $clog2(QuietClocks + 1);
 
-  // ---- RX side ----
+  logic [25:0]       hold_q, hold_d, next;
+  logic              req_q, req_d;
+  logic              ack_s;
+  logic              ready;
+  logic              differ;
+  logic [2:0]        beat_q;
+  logic              beat_s, beat_prev_q;
+  logic [QuietW-1:0] quiet_q, quiet_d;
+  logic              missing_q;
+  logic              bside_rst_n;
+  logic [25:0]       copy_q;
+  logic              ack_q;
+  logic              req_s;
 
-  // one step from cur towards tgt: at most MaxCodeStep codes
+  // ---- bit side: a beat that changes every 4 word clocks ----
+  // The beat keeps the chip's reset only, so that it runs again as soon as the safe code has
+  // brought the word clock back.
+  always_ff @(posedge bclk_i or negedge brst_ni) begin
+    if (!brst_ni) begin
+      beat_q <= '0;
+    end else begin
+      beat_q <= beat_q + 3'd1;
+    end
+  end
+
+  // ---- RX side: watch the beat ----
+  sync2 u_sync_beat (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .d_i    (beat_q[2]),
+    .q_o    (beat_s)
+  );
+
+  always_comb begin
+    quiet_d = quiet_q;
+    if (beat_s != beat_prev_q) begin
+      quiet_d = '0;
+    end else if (quiet_q != QuietW'(QuietClocks)) begin
+      quiet_d = quiet_q + 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      beat_prev_q <= 1'b0;
+      quiet_q     <= '0;
+      missing_q   <= 1'b0;
+    end else begin
+      beat_prev_q <= beat_s;
+      quiet_q     <= quiet_d;
+      missing_q   <= (quiet_d == QuietW'(QuietClocks));
+    end
+  end
+
+  // ---- RX side: walk the codes, one transfer at a time ----
   function automatic logic [6:0] ramp(input logic [6:0] cur, input logic [6:0] tgt);
     logic [7:0] diff;
     diff = {1'b0, tgt} - {1'b0, cur};
@@ -75,14 +98,19 @@ module bit_ctl_cdc #(
     .q_o    (ack_s)
   );
 
-  assign ready  = (ack_s == req_q);
+  assign ready  = (ack_s == req_q) && !missing_q;
   assign differ = (hold_q != {tgt_e_i, tgt_o_i, trim_e_i, trim_o_i});
   assign next   = {ramp(hold_q[25:19], tgt_e_i), ramp(hold_q[18:12], tgt_o_i), trim_e_i, trim_o_i};
 
+  // While the word clock is missing the bit side sits in reset (codes and trims 0, no
+  // acknowledge), and the RX side keeps the same values, so both agree when the clock returns.
   always_comb begin
     hold_d = hold_q;
     req_d  = req_q;
-    if (ready && differ) begin
+    if (missing_q) begin
+      hold_d = '0;
+      req_d  = 1'b0;
+    end else if (ready && differ) begin
       hold_d = next;
       req_d  = ~req_q;
     end
@@ -100,17 +128,27 @@ module bit_ctl_cdc #(
 
   assign {code_e_o, code_o_o, trim_e_o, trim_o_o} = hold_q;
   assign arrived_o = ready && !differ;
+  assign missing_o = missing_q;
 
-  // ---- bit side ----
+  // ---- bit side: forced to the safe code while its clock is missing ----
+  // The AND feeds an asynchronous reset: both inputs come straight from flops, and the release
+  // is retimed to the bit's clock once it runs again.
+  rst_sync u_bside_rst (
+    .clk_i  (bclk_i),
+    .rst_ni (brst_ni & ~missing_q),
+    .rst_no (bside_rst_n)
+  );
+
   sync2 u_sync_req (
     .clk_i  (bclk_i),
-    .rst_ni (brst_ni),
+    .rst_ni (bside_rst_n),
     .d_i    (req_q),
     .q_o    (req_s)
   );
 
-  always_ff @(posedge bclk_i or negedge brst_ni) begin
-    if (!brst_ni) begin
+  // ---- bit side: copy the held value ----
+  always_ff @(posedge bclk_i or negedge bside_rst_n) begin
+    if (!bside_rst_n) begin
       copy_q <= '0;
       ack_q  <= 1'b0;
     end else if (req_s != ack_q) begin

@@ -1,23 +1,4 @@
-// deskew_ctl: the per-bit part of the deskew training of one RX bit: error counts and targets.
-//
-// Function: during a sweep (sequenced by train_seq for all 16 bits at once) each slicer's
-//   decisions (slicer_e's are q0, q2, q4, q6 of des2to8's word, slicer_o's q1, q3, q5, q7) are
-//   checked by their own self-synchronising PRBS7 checker; a line's error count sums the checker's
-//   errors over the counted words of the step, saturating at SweepErrMax (a code with any error
-//   fails that line). The counts go to the shared deskew_engine at each step end, which finds the
-//   windows and makes the choice (the counts of a window's edge codes choose between its two
-//   middle codes).
-//   Targets: the sweep's code (the span's first code lo plus the targeted step), else the
-//   override when enabled, else the trained code; the codes walk there in steps of at most 8
-//   codes, retimed into the bit's own clock (bit_ctl_cdc).
-// Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); byte_valid_i, byte_i (the
-//   bit's elastic-buffer output); sw_start_i, sw_active_i, sw_step_i (the step whose code is the
-//   target), sw_count_i, sw_step_end_i (from train_seq); err_e_o, err_o_o (valid with
-//   sw_step_end_i); lo_e_i, lo_o_i, trained_e_i, trained_o_i (from deskew_engine); ovr_en_i,
-//   ovr_e_i, ovr_o_i (register override of the codes); tgt_e_o, tgt_o_o (target codes, to
-//   bit_ctl_cdc).
-// Topology: two PRBS7 checkers (4 bits a byte each), two saturating error counters, two target
-//   adders and multiplexers.
+// Per-bit deskew counts and code targets
 
 `timescale 1ns / 1ps
 
@@ -42,12 +23,17 @@ module deskew_ctl
   input  logic       ovr_en_i,
   input  logic [6:0] ovr_e_i,
   input  logic [6:0] ovr_o_i,
+  input  logic       ovr_wr_i,
+  input  logic       missing_i,
+  output logic       lost_o,
   output logic [6:0] tgt_e_o,
   output logic [6:0] tgt_o_o
 );
 
   logic [2:0]           err_e, err_o;   // the checkers' errors in this byte (0..4)
   logic [SweepErrW-1:0] cnt_e_q, cnt_e_d, cnt_o_q, cnt_o_d;
+  logic                 lost_q, lost_d;   // the word clock went missing since the sweep started
+  logic                 park_q, park_d;   // it went missing outside a sweep: hold the safe code
 
   // a + e, saturating at SweepErrMax
   function automatic logic [SweepErrW-1:0] sat_add(input logic [SweepErrW-1:0] a,
@@ -79,6 +65,7 @@ module deskew_ctl
     .err_o   (err_o)
   );
 
+  // count the step's errors
   always_comb begin
     cnt_e_d = cnt_e_q;
     cnt_o_d = cnt_o_q;
@@ -91,19 +78,55 @@ module deskew_ctl
     end
   end
 
+  // remember a missing word clock
+  // A bit whose clock went missing in a sweep stays at the safe code 0 for the rest of the sweep
+  // (deskew_engine ends its search there); outside a sweep it stays there until the next sweep or
+  // an override write, so that the code that stopped the clock is not sent again.
+  always_comb begin
+    lost_d = lost_q;
+    park_d = park_q;
+    if (sw_start_i) begin
+      lost_d = 1'b0;
+      park_d = 1'b0;
+    end else if (ovr_wr_i) begin
+      park_d = 1'b0;
+    end
+    if (missing_i) begin
+      lost_d = 1'b1;
+      if (!sw_active_i) park_d = 1'b1;
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       cnt_e_q <= '0;
       cnt_o_q <= '0;
+      lost_q  <= 1'b0;
+      park_q  <= 1'b0;
     end else begin
       cnt_e_q <= cnt_e_d;
       cnt_o_q <= cnt_o_d;
+      lost_q  <= lost_d;
+      park_q  <= park_d;
+    end
+  end
+
+  // choose the targets
+  always_comb begin
+    if (sw_active_i) begin
+      tgt_e_o = lost_q ? 7'd0 : lo_e_i + sw_step_i;
+      tgt_o_o = lost_q ? 7'd0 : lo_o_i + sw_step_i;
+    end else if (park_q) begin
+      tgt_e_o = 7'd0;
+      tgt_o_o = 7'd0;
+    end else begin
+      tgt_e_o = ovr_en_i ? ovr_e_i : trained_e_i;
+      tgt_o_o = ovr_en_i ? ovr_o_i : trained_o_i;
     end
   end
 
   assign err_e_o = cnt_e_q;
   assign err_o_o = cnt_o_q;
-  assign tgt_e_o = sw_active_i ? (lo_e_i + sw_step_i) : (ovr_en_i ? ovr_e_i : trained_e_i);
-  assign tgt_o_o = sw_active_i ? (lo_o_i + sw_step_i) : (ovr_en_i ? ovr_o_i : trained_o_i);
+  assign lost_o  = lost_q;
 
 endmodule

@@ -1,39 +1,4 @@
-// deskew_engine: the deskew choice of all 16 RX bits, one shared engine visiting the bits in turn.
-//
-// Function: each bit's deskew_ctl gives, at each step end of a sweep (sequenced by train_seq for
-//   all 16 bits at once), the error count of each of its two lines at the step's code (a code
-//   passes a line with no error). The engine keeps every bit's window search (two line_st_t and
-//   its best pair so far) in a ring of 16 slots and, once a step (steps are 24 clocks apart),
-//   turns the ring once: on each of 16 clocks the slot in front is one bit's, it goes through the
-//   engine (two window_track and the pair judgement) and comes back at the ring's tail. The same
-//   turn serves the start of a sweep (each bit's swept span and a cleared state) and its end (the
-//   last windows, the choice, the trained codes).
-//   - swept span: full training: every one of the 128 codes (no coarse pass, the training
-//     rules, rule 2); re-centre: 2 * span + 1 codes around each line's trained code, moved to
-//     stay inside 0..127. Codes inside the engine are relative to the span's first code (lo).
-//   - full training: a pair of complete windows, one a line, whose centres differ by less than
-//     half a UI (rule 1): the o window's centre lies between the middles of the failing regions
-//     on either side of the e window, and the e window's centre between those of the o window
-//     (each middle is half a UI from the window's centre, measured on the line's own map; the two
-//     lines of a bit are one cell's matched lines, so codes compare as delays). A pair is judged
-//     when its later window finishes, against the other line's latest finished window: when both
-//     lines finish one on the same step, the new e window is judged against the o line's previous
-//     and new windows. Of the pairs that pass, the earliest (the smallest sum of the two centres,
-//     the first found on a tie) is kept. Each line's code is its window's code: its centre, or,
-//     for a window of an even number of codes, the middle code towards the edge whose outer
-//     failing code had fewer errors (window_track, win_code).
-//   - re-centre: each line's complete window that holds its trained code; its code.
-//   No such pair or window: the bit's fail bit, and its trained codes stay as they were (never a
-//   guess).
-// Ports: clk_i (RX word clock), rst_ni (asynchronous active-low); sw_start_i, recentre_i, span_i,
-//   min_width_i, sw_rep_step_i, sw_step_end_i, sw_finish_i (from train_seq); err_e_i, err_o_i (per
-//   bit: the line's error count in the counted words of the step, valid with sw_step_end_i);
-//   lo_e_o, lo_o_o (per bit, the swept span's first code), trained_e_o, trained_o_o (per bit);
-//   busy_o (a turn is under way or due); done_o (pulse: the choice is made), fail_o (per bit, valid
-//   with done_o, until the next sweep).
-// Topology: the ring (16 slots of 186 flops), a turn counter with the pending turns, the step's
-//   error counts, two window_track, two pair checks, the span and result arithmetic; per bit the lo
-//   and trained registers and the fail bit.
+// Deskew choice of the 16 RX bits
 
 `timescale 1ns / 1ps
 
@@ -46,11 +11,13 @@ module deskew_engine
   input  logic             recentre_i,
   input  logic [5:0]       span_i,
   input  logic [6:0]       min_width_i,
+  input  logic [7:0]       ui2_i,
   input  logic [6:0]       sw_rep_step_i,
   input  logic             sw_step_end_i,
   input  logic             sw_finish_i,
   input  logic [15:0][SweepErrW-1:0] err_e_i,
   input  logic [15:0][SweepErrW-1:0] err_o_i,
+  input  logic [15:0]      lost_i,
   output logic [15:0][6:0] lo_e_o,
   output logic [15:0][6:0] lo_o_o,
   output logic [15:0][6:0] trained_e_o,
@@ -63,10 +30,12 @@ module deskew_engine
   typedef struct packed {
     line_st_t   e;
     line_st_t   o;
-    logic       bv;          // best pair so far: valid
+    logic       bv;          // best pair of complete windows so far: valid
     logic [8:0] bsum;        //   sum of the doubled centres
     logic [6:0] be;          //   codes (win_code)
     logic [6:0] bo;
+    logic       ended;       // the bit's word clock went missing: its search has ended
+    logic [6:0] hi;          //   at this code, relative (the last one swept with the clock running)
   } slot_t;
 
   typedef enum logic [1:0] {
@@ -74,6 +43,15 @@ module deskew_engine
     TurnStep   = 2'd1,
     TurnFinish = 2'd2
   } turn_e;
+
+  // a window for the pair rule, in quarter codes: its centre and the middles of the failing
+  // regions on either side
+  typedef struct packed {
+    logic               v;
+    logic signed [11:0] c4;
+    logic signed [11:0] lo4;
+    logic signed [11:0] hi4;
+  } cand_t;
 
   slot_t [15:0]      ring_q;            // ring_q[0] is in front
   logic              turning_q;
@@ -83,24 +61,42 @@ module deskew_engine
   logic              recentre_q;
   logic [6:0]        rep_q;             // the step's code, relative
   logic [15:0][SweepErrW-1:0] err_e_q, err_o_q;   // the step's error counts
+  logic [15:0]       lost_q;            // the step's missing word clocks
   logic [15:0][6:0]  lo_e_q, lo_o_q, tr_e_q, tr_o_q;
   logic [15:0]       fail_q;
   logic              done_q;
+  logic [13:0]       usum_q;            // UI measurements of the sweep: sum, half codes
+  logic [5:0]        ucnt_q;            //   and their number
+  logic              mean_q;            // the mean UI is being divided out
+  logic [3:0]        mstep_q;
+  logic [7:0]        rem_q, num_q;
+  logic [6:0]        quo_q;
+  logic              uiv_q;             // a UI for the cut windows: valid
+  logic [7:0]        ui2_q;             //   half codes
 
   // ---- the bit in front ----
   slot_t      cur, nxt;
   logic [6:0] tr_e, tr_o, lo_e, lo_o;
   logic [6:0] hi;                       // the span's last code, relative
-  logic       step, finish;
+  logic       step, finish, start;
+  logic       end_now;                  // the bit's clock went missing during this step
+  logic       trk_step, trk_finish;
+  logic [6:0] trk_hi, bit_hi;
 
-  assign cur    = ring_q[0];
-  assign tr_e   = tr_e_q[k_q];
-  assign tr_o   = tr_o_q[k_q];
-  assign lo_e   = lo_e_q[k_q];
-  assign lo_o   = lo_o_q[k_q];
-  assign hi     = recentre_q ? {span_i, 1'b0} : 7'd127;
-  assign step   = turning_q && kind_q == TurnStep;
-  assign finish = turning_q && kind_q == TurnFinish;
+  assign cur        = ring_q[0];
+  assign tr_e       = tr_e_q[k_q];
+  assign tr_o       = tr_o_q[k_q];
+  assign lo_e       = lo_e_q[k_q];
+  assign lo_o       = lo_o_q[k_q];
+  assign hi         = recentre_q ? {span_i, 1'b0} : 7'd127;
+  assign start      = turning_q && kind_q == TurnStart;
+  assign step       = turning_q && kind_q == TurnStep;
+  assign finish     = turning_q && kind_q == TurnFinish;
+  assign end_now    = step && !cur.ended && lost_q[k_q];
+  assign trk_step   = step && !cur.ended && !lost_q[k_q];
+  assign trk_finish = (finish && !cur.ended) || end_now;
+  assign trk_hi     = end_now ? rep_q - 7'd1 : hi;
+  assign bit_hi     = cur.ended ? cur.hi : hi;
 
   function automatic logic [6:0] span_lo(input logic [6:0] centre, input logic [5:0] span);
     logic [7:0] top;   // the highest first code that keeps the span inside 0..127
@@ -110,38 +106,44 @@ module deskew_engine
     return centre - {1'b0, span};
   endfunction
 
-  line_st_t st_e, st_o;
-  logic     fin_e, fin_o;
+  line_st_t   st_e, st_o;
+  logic       fin_e, fin_o;
+  logic       umeas_e, umeas_o;
+  logic [7:0] ui2_e, ui2_o;
 
   window_track u_track_e (
     .st_i        (cur.e),
-    .clear_i     (turning_q && kind_q == TurnStart),
-    .step_i      (step),
+    .clear_i     (start),
+    .step_i      (trk_step),
     .code_i      (rep_q),
     .err_i       (err_e_q[k_q]),
-    .finish_i    (finish),
+    .finish_i    (trk_finish),
     .min_width_i (min_width_i),
-    .hi_i        (hi),
+    .hi_i        (trk_hi),
     .trel_i      (tr_e - lo_e),
     .st_o        (st_e),
-    .fin_o       (fin_e)
+    .fin_o       (fin_e),
+    .umeas_o     (umeas_e),
+    .ui2_o       (ui2_e)
   );
 
   window_track u_track_o (
     .st_i        (cur.o),
-    .clear_i     (turning_q && kind_q == TurnStart),
-    .step_i      (step),
+    .clear_i     (start),
+    .step_i      (trk_step),
     .code_i      (rep_q),
     .err_i       (err_o_q[k_q]),
-    .finish_i    (finish),
+    .finish_i    (trk_finish),
     .min_width_i (min_width_i),
-    .hi_i        (hi),
+    .hi_i        (trk_hi),
     .trel_i      (tr_o - lo_o),
     .st_o        (st_o),
-    .fin_o       (fin_o)
+    .fin_o       (fin_o),
+    .umeas_o     (umeas_o),
+    .ui2_o       (ui2_o)
   );
 
-  // ---- the pair: (new e, o before), then (e after, o after) ----
+  // ---- the pair of complete windows: (new e, o before), then (e after, o after) ----
   // the latest finished windows of the two lines: each centre between the other's middles
   function automatic logic pair_ok(input logic ev, input logic [7:0] ec2, input logic [7:0] emlo2,
                                    input logic [7:0] emhi2, input logic ov, input logic [7:0] oc2,
@@ -162,8 +164,9 @@ module deskew_engine
     nxt   = cur;
     nxt.e = st_e;
     nxt.o = st_o;
-    if (turning_q && kind_q == TurnStart) begin
-      nxt.bv = 1'b0;
+    if (start) begin
+      nxt.bv    = 1'b0;
+      nxt.ended = 1'b0;
     end else begin
       if (ok1 && (!nxt.bv || sum1 < nxt.bsum)) begin
         nxt.bv   = 1'b1;
@@ -177,8 +180,93 @@ module deskew_engine
         nxt.be   = win_code(st_e.fc2, st_e.fup);
         nxt.bo   = win_code(st_o.fc2, st_o.fup);
       end
+      if (end_now) begin
+        nxt.ended = 1'b1;
+        nxt.hi    = trk_hi;
+      end
     end
   end
+
+  // ---- windows cut by the ends of the span ----
+  // Windows repeat every UI, so a complete failing region and the UI place the centre of the
+  // window cut by code 0 below it and of the window cut by the span's end above it.
+  function automatic cand_t cand_complete(input logic fv, input logic [7:0] fc2,
+                                          input logic [7:0] fmlo2, input logic [7:0] fmhi2);
+    cand_t c;
+    c.v   = fv;
+    c.c4  = {3'b000, fc2, 1'b0};
+    c.lo4 = {3'b000, fmlo2, 1'b0};
+    c.hi4 = {3'b000, fmhi2, 1'b0};
+    return c;
+  endfunction
+
+  function automatic cand_t cand_below(input logic rv, input logic rcut, input logic [7:0] rm2,
+                                       input logic uv, input logic [7:0] u2);
+    cand_t c;
+    c.c4  = {3'b000, rm2, 1'b0} - {4'b0000, u2};
+    c.lo4 = c.c4 - {4'b0000, u2};
+    c.hi4 = {3'b000, rm2, 1'b0};
+    c.v   = uv && rv && rcut && c.c4 >= 0;
+    return c;
+  endfunction
+
+  function automatic cand_t cand_above(input logic ab, input logic [7:0] rm2, input logic uv,
+                                       input logic [7:0] u2, input logic [6:0] last);
+    cand_t c;
+    c.c4  = {3'b000, rm2, 1'b0} + {4'b0000, u2};
+    c.lo4 = {3'b000, rm2, 1'b0};
+    c.hi4 = c.c4 + {4'b0000, u2};
+    c.v   = uv && ab && c.c4 <= {3'b000, last, 2'b00};
+    return c;
+  endfunction
+
+  function automatic logic cand_pair(input cand_t ce, input cand_t co);
+    return ce.v && co.v && ce.lo4 < co.c4 && co.c4 < ce.hi4 && co.lo4 < ce.c4 && ce.c4 < co.hi4;
+  endfunction
+
+  cand_t [2:0] cand_e, cand_o;          // [0] complete, [1] cut below, [2] cut above
+  logic [2:0]  up_e, up_o;              // each one's choice between two middle codes
+  logic        cut_v;                   // a pair with a cut window: valid
+  logic [6:0]  cut_e, cut_o;            //   its codes, relative
+
+  assign cand_e = {cand_above(st_e.ab, st_e.rm2, uiv_q, ui2_q, bit_hi),
+                   cand_below(st_e.rv, st_e.rcut, st_e.rm2, uiv_q, ui2_q),
+                   cand_complete(st_e.fv, st_e.fc2, st_e.fmlo2, st_e.fmhi2)};
+  assign cand_o = {cand_above(st_o.ab, st_o.rm2, uiv_q, ui2_q, bit_hi),
+                   cand_below(st_o.rv, st_o.rcut, st_o.rm2, uiv_q, ui2_q),
+                   cand_complete(st_o.fv, st_o.fc2, st_o.fmlo2, st_o.fmhi2)};
+  assign up_e   = {st_e.rup, st_e.rup, st_e.fup};
+  assign up_o   = {st_o.rup, st_o.rup, st_o.fup};
+
+  // take the earliest pair (smallest sum of centres, the first found on a tie)
+  always_comb begin
+    logic signed [12:0] best, sum;
+    cut_v = 1'b0;
+    cut_e = '0;
+    cut_o = '0;
+    best  = '0;
+    for (int i = 0; i < 3; i++) begin
+      for (int j = 0; j < 3; j++) begin
+        sum = 13'(cand_e[i].c4) + 13'(cand_o[j].c4);
+        if (!(i == 0 && j == 0) && cand_pair(cand_e[i], cand_o[j]) && (!cut_v || sum < best)) begin
+          cut_v = 1'b1;
+          best  = sum;
+          cut_e = quarter_code(cand_e[i].c4[8:0], up_e[i]);
+          cut_o = quarter_code(cand_o[j].c4[8:0], up_o[j]);
+        end
+      end
+    end
+  end
+
+  // ---- the mean UI of the lines that measured one ----
+  // A restoring division of (2 usum + ucnt) by 2 ucnt, rounded; the quotient is below 256, so
+  // the remainder starts from the dividend's top bits and 8 quotient bits follow.
+  logic [14:0] dividend;
+  logic [6:0]  divisor;
+  logic [8:0]  trial;
+  assign dividend = {usum_q, 1'b0} + {9'd0, ucnt_q};
+  assign divisor  = {ucnt_q, 1'b0};
+  assign trial    = {rem_q, num_q[7]} - {2'b00, divisor};
 
   // ---- turns ----
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -192,14 +280,34 @@ module deskew_engine
       rep_q      <= '0;
       err_e_q    <= '0;
       err_o_q    <= '0;
+      lost_q     <= '0;
       lo_e_q     <= '0;
       lo_o_q     <= '0;
       tr_e_q     <= '0;
       tr_o_q     <= '0;
       fail_q     <= '0;
       done_q     <= 1'b0;
+      usum_q     <= '0;
+      ucnt_q     <= '0;
+      mean_q     <= 1'b0;
+      mstep_q    <= '0;
+      rem_q      <= '0;
+      num_q      <= '0;
+      quo_q      <= '0;
+      uiv_q      <= 1'b0;
+      ui2_q      <= '0;
     end else begin
       done_q <= 1'b0;
+
+      // collect the UI measurements
+      if (start) begin
+        usum_q <= '0;
+        ucnt_q <= '0;
+      end else if (umeas_e || umeas_o) begin
+        usum_q <= usum_q + (umeas_e ? 14'(ui2_e) : 14'd0) + (umeas_o ? 14'(ui2_o) : 14'd0);
+        ucnt_q <= ucnt_q + 6'(umeas_e) + 6'(umeas_o);
+      end
+
       if (turning_q) begin
         ring_q <= {nxt, ring_q[15:1]};
         k_q    <= k_q + 4'd1;
@@ -210,38 +318,71 @@ module deskew_engine
             fail_q[k_q] <= 1'b0;
           end
           TurnFinish: begin
-            // the choice of bit k (its last windows were judged in nxt)
+            // the choice of bit k; a bit that lost its clock and found nothing takes code 0
             if (recentre_q) begin
               if (st_e.hv && st_o.hv) begin
                 tr_e_q[k_q] <= lo_e + st_e.hc;
                 tr_o_q[k_q] <= lo_o + st_o.hc;
+              end else if (cur.ended) begin
+                tr_e_q[k_q] <= '0;
+                tr_o_q[k_q] <= '0;
               end
               fail_q[k_q] <= !(st_e.hv && st_o.hv);
             end else begin
               if (nxt.bv) begin
                 tr_e_q[k_q] <= nxt.be;
                 tr_o_q[k_q] <= nxt.bo;
+              end else if (cut_v) begin
+                tr_e_q[k_q] <= lo_e + cut_e;
+                tr_o_q[k_q] <= lo_o + cut_o;
+              end else if (cur.ended) begin
+                tr_e_q[k_q] <= '0;
+                tr_o_q[k_q] <= '0;
               end
-              fail_q[k_q] <= !nxt.bv;
+              fail_q[k_q] <= !(nxt.bv || cut_v);
             end
           end
           default: ;
         endcase
         if (k_q == 4'd15) begin
+          turning_q <= 1'b0;
+          done_q    <= (kind_q == TurnFinish);
           if (fin_pend_q) begin
-            kind_q     <= TurnFinish;     // the step's turn is over: the end of the sweep
+            mean_q     <= 1'b1;       // the step's turn is over: the end of the sweep
+            mstep_q    <= '0;
             fin_pend_q <= 1'b0;
-          end else begin
-            turning_q <= 1'b0;
-            done_q    <= (kind_q == TurnFinish);
           end
         end
       end
+
+      // divide out the mean UI, then the finishing turn
+      if (mean_q) begin
+        mstep_q <= mstep_q + 4'd1;
+        if (mstep_q == 4'd0) begin
+          rem_q <= {1'b0, dividend[14:8]};
+          num_q <= dividend[7:0];
+        end else begin
+          rem_q <= trial[8] ? {rem_q[6:0], num_q[7]} : trial[7:0];
+          num_q <= {num_q[6:0], 1'b0};
+          quo_q <= {quo_q[5:0], !trial[8]};
+        end
+        if (mstep_q == 4'd8) begin
+          // the measured mean, else the register's UI (0: none)
+          uiv_q     <= (ucnt_q != '0) || (ui2_i != '0);
+          ui2_q     <= (ucnt_q != '0) ? {quo_q[6:0], !trial[8]} : ui2_i;
+          mean_q    <= 1'b0;
+          turning_q <= 1'b1;
+          kind_q    <= TurnFinish;
+          k_q       <= '0;
+        end
+      end
+
       if (sw_start_i) begin
         turning_q  <= 1'b1;
         kind_q     <= TurnStart;
         k_q        <= '0;
         fin_pend_q <= 1'b0;
+        mean_q     <= 1'b0;
         recentre_q <= recentre_i;
       end else if (sw_step_end_i) begin
         turning_q <= 1'b1;
@@ -250,13 +391,13 @@ module deskew_engine
         rep_q     <= sw_rep_step_i;
         err_e_q   <= err_e_i;
         err_o_q   <= err_o_i;
+        lost_q    <= lost_i;
       end else if (sw_finish_i) begin
         if (turning_q && !(k_q == 4'd15)) begin
           fin_pend_q <= 1'b1;
         end else begin
-          turning_q <= 1'b1;
-          kind_q    <= TurnFinish;
-          k_q       <= '0;
+          mean_q  <= 1'b1;
+          mstep_q <= '0;
         end
       end
     end
@@ -266,7 +407,7 @@ module deskew_engine
   assign lo_o_o      = lo_o_q;
   assign trained_e_o = tr_e_q;
   assign trained_o_o = tr_o_q;
-  assign busy_o      = turning_q || fin_pend_q;
+  assign busy_o      = turning_q || fin_pend_q || mean_q;
   assign done_o      = done_q;
   assign fail_o      = fail_q;
 

@@ -1,25 +1,4 @@
-// rx_bit: the RX logic of one data bit.
-//
-// Function: moves the bit's des2to8 words into the RX word clock (elastic_buf), packs them into
-//   16-bit words at the bit's slip (des8to16), delays them by whole words (word_delay), and
-//   holds the bit's offset calibration (offset_cal, both slicers), its part of the deskew
-//   training (deskew_ctl: error counts and code targets; the choice is deskew_engine's)
-//   and frame check (frame_check), the register overrides of its codes and trims, a saturating
-//   count of the frame checker's errors, and the retiming of its codes and trims into its own
-//   word clock (bit_ctl_cdc: they change only on an edge of that clock, DR-10).
-// Ports: clk_i, rst_ni (RX word clock, its synchronised reset); bclk_i (the bit's des2to8 ck250),
-//   brst_ni (the chip's reset, synchronised here into bclk_i); q_i (q0..q7 of des2to8); the
-//   common controls of train_seq and word_align (see rx_top); the swept span's first codes and
-//   the trained codes from deskew_engine, and the error counts to it; the override enables and
-//   the override writes (ovr_wr_codes_i, ovr_wr_trims_i with ovr_wdata_i, {o, e} as in the CODES
-//   register); the analog controls on bclk_i: code_e_o, code_o_o (deskew e6..e0, o6..o0) and
-//   trim_e_o, trim_o_o (slicer {t5, t4..t0}); the values in use for the registers (codes_o,
-//   trims_o: sent last, RX side) and errcnt_o; the aligned word word_o with word_valid_o; status
-//   for train_seq.
-// Clock domains: bclk_i (elastic buffer write side, bit_ctl_cdc's copy), clk_i (the rest); the
-//   crossings are the elastic buffer's and bit_ctl_cdc's.
-// Topology: rst_sync, elastic_buf, des8to16, word_delay, offset_cal, deskew_ctl, bit_ctl_cdc,
-//   frame_check, override registers, error counter.
+// RX logic of one data bit
 
 `timescale 1ns / 1ps
 
@@ -71,6 +50,7 @@ module rx_bit
   output logic        cal_done_o,
   output logic        cal_range_err_o,
   output logic        at_target_o,
+  output logic        lost_o,
   output logic [SweepErrW-1:0] err_e_o,
   output logic [SweepErrW-1:0] err_o_o,
   output logic        mk_found_o,
@@ -101,6 +81,7 @@ module rx_bit
   logic [6:0]  tgt_e, tgt_o;
   logic [5:0]  trim_e, trim_o;
   logic [6:0]  use_code_e, use_code_o;
+  logic        missing;
   logic [5:0]  use_trim_e, use_trim_o;
 
   rst_sync u_brst_sync (
@@ -183,6 +164,9 @@ module rx_bit
     .ovr_en_i      (code_ovr_i),
     .ovr_e_i       (ovr_code_e_q),
     .ovr_o_i       (ovr_code_o_q),
+    .ovr_wr_i      (ovr_wr_codes_i),
+    .missing_i     (missing),
+    .lost_o        (lost_o),
     .tgt_e_o       (tgt_e),
     .tgt_o_o       (tgt_o)
   );
@@ -255,6 +239,7 @@ module rx_bit
     .trim_e_o  (use_trim_e),
     .trim_o_o  (use_trim_o),
     .arrived_o (at_target_o),
+    .missing_o (missing),
     .bclk_i    (bclk_i),
     .brst_ni   (brst_n),
     .bcode_e_o (code_e_o),

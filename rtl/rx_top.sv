@@ -1,31 +1,4 @@
-// rx_top: the RX logic of the ashwire data slice (16 data bits).
-//
-// Function: per bit an rx_bit (elastic buffer, 8:16, slip, word delay, offset calibration,
-//   deskew training, frame check); for all bits the training sequencer (train_seq), word
-//   alignment (word_align), the sideband's RX end (rx_sideband), and the APB registers with the
-//   watchdog (apb_regs). Puts out each bit's mission words, rx_valid_o from the first mission
-//   word on (DR-9; the training rules, rule 3).
-// Ports: clk_i (RX word clock, 250 MHz: clkbuf's ck250), rst_ni (the chip's asynchronous
-//   active-low reset, synchronised here into every domain); bclk_i, q_i (each bit's des2to8
-//   ck250 and q0..q7); code_e_o, code_o_o (each bit's deskew codes e6..e0, o6..o0); trim_e_o,
-//   trim_o_o (each slicer's trim {t5, t4..t0}); sb_req_o, sb_ack_i (sideband to and from TX);
-//   rx_word_o, rx_valid_o, rx_ready_o, train_error_o (RX word clock); APB slave on pclk_i with
-//   presetn_i; link_err_o (APB clock: watchdog or training error).
-// Clock domains and crossings (the logic description lists them):
-//   - each bit's bclk_i -> clk_i: the bit's 4-entry elastic buffer (data), sync2 on its two
-//     control levels;
-//   - sb_ack_i (TX clock) -> clk_i: sync2 on a toggle (rx_sideband);
-//   - pclk_i -> clk_i (settings) and clk_i -> pclk_i (status): snapshot_cdc, a held bus with a
-//     toggle request and acknowledge each through sync2; the status arrivals feed the watchdog;
-//   - pclk_i <-> clk_i, the per-bit registers: reqack_cdc, one request and its answer, each a
-//     held bus with a toggle through sync2;
-//   - clk_i -> each bclk_i: the bit's codes and trims (bit_ctl_cdc inside rx_bit), a held bus
-//     with a toggle request and acknowledge through sync2;
-//   - resets: rst_sync in clk_i and in each bclk_i (inside rx_bit); presetn_i is the APB's own,
-//     synchronised by the APB master's system.
-// Topology: 16 rx_bit, deskew_engine, train_seq, word_align, rx_sideband, apb_regs, two
-//   snapshot_cdc,
-//   reqack_cdc with the per-bit register multiplexer and write strobes.
+// RX logic of the ashwire data slice
 
 `timescale 1ns / 1ps
 
@@ -170,7 +143,7 @@ module rx_top
   logic [1:0]  retries;
   logic [15:0] train_words, fail_bits;
 
-  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail;
+  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail, lost;
   logic [15:0][SweepErrW-1:0] err_e, err_o;
   logic [15:0][6:0]  lo_e, lo_o, trained_e, trained_o;
   logic              desk_busy, desk_done;
@@ -280,11 +253,13 @@ module rx_top
     .recentre_i    (sw_recentre),
     .span_i        (cfg.span),
     .min_width_i   (cfg.min_width),
+    .ui2_i         (cfg.ui2),
     .sw_rep_step_i (sw_rep_step),
     .sw_step_end_i (sw_step_end),
     .sw_finish_i   (sw_finish),
     .err_e_i       (err_e),
     .err_o_i       (err_o),
+    .lost_i        (lost),
     .lo_e_o        (lo_e),
     .lo_o_o        (lo_o),
     .trained_e_o   (trained_e),
@@ -336,6 +311,7 @@ module rx_top
       .cal_done_o      (cal_done[b]),
       .cal_range_err_o (cal_range[b]),
       .at_target_o     (at_target[b]),
+      .lost_o          (lost[b]),
       .err_e_o         (err_e[b]),
       .err_o_o         (err_o[b]),
       .mk_found_o      (mk_found[b]),
@@ -358,7 +334,6 @@ module rx_top
     end
   end
 
-  // ---- status to the registers ----
   // ---- per-bit register access (RX side of reqack_cdc) ----
   always_comb begin
     for (int b = 0; b < 16; b++) begin
@@ -372,6 +347,23 @@ module rx_top
     endcase
   end
 
+  // ---- word clocks that went missing since the last request ----
+  logic [15:0] lost_seen_q, lost_seen_d;
+
+  always_comb begin
+    lost_seen_d = lost_seen_q | lost;
+    if (start_req || (recentre_req && dv)) lost_seen_d = lost;
+  end
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_seen_q <= '0;
+    end else begin
+      lost_seen_q <= lost_seen_d;
+    end
+  end
+
+  // ---- status to the registers ----
   always_comb begin
     st.busy        = busy;
     st.rx_ready    = rx_ready;
@@ -383,6 +375,7 @@ module rx_top
     st.retries     = retries;
     st.train_words = train_words;
     st.fail_bits   = fail_bits;
+    st.lost_bits   = lost_seen_q;
   end
 
   // ---- mission words ----

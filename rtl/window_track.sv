@@ -1,33 +1,4 @@
-// window_track: one step of the window search on one deskew line's error map (combinational).
-//
-// Function: the line's state st_i (line_st_t) and one swept code (step_i with code_i, a code
-//   relative to the swept span's first code, and err_i: the line's error count at that code; the
-//   code passes when it is 0), or the end of the sweep (finish_i), give the next state st_o. Codes
-//   arrive in rising order. A complete window is a run of passing codes at least min_width_i codes
-//   long with a failing code on each side inside the swept span 0..hi_i (a run that starts at code
-//   0 or is still open at hi_i is incomplete). A failing code always ends a run, so a gap of one
-//   failing code between two eyes is never stepped over (the training rules, rule 2); a passing run
-//   shorter than min_width_i (a ragged eye edge) counts as failing codes. A window is described by
-//   its doubled centre c2 = a + b (a, b its first and last passing codes) and the doubled middles
-//   of the failing regions before and after it, mlo2 and mhi2: the eye's neighbour boundaries, half
-//   a UI from its centre on either side, which the pair rule uses (deskew_engine). mlo2 = (last
-//   code of the last qualifying run before it) + a, or a - 1 when none; mhi2 = b + (first code of
-//   the next qualifying run), or b + 1 + hi when none (where a failing region is cut by the end of
-//   the span its middle is taken at the cut region's middle, nearer the window than the true one,
-//   so the rule is only made stricter). A complete window waits (pend) until the next run reaches
-//   min_width_i codes, or the sweep ends: then its mhi2 is known and it becomes the line's latest
-//   finished window (fv, fc2, fmlo2, fmhi2) and fin_o is high. Nothing else is kept: windows are
-//   judged as they finish. A window's code is its centre; a window of an even number of codes has
-//   two middle codes, and the error counts of the failing codes just outside it choose one (the
-//   upper when the code after it had fewer errors than the code before it: win_code in
-//   ashwire_pkg); the count of the latest failing code is kept for that (ecnt), and the choice goes
-//   with the window (pup, fup). Re-centre: the complete window holding trel_i (the trained code,
-//   relative) is kept (hv, hc, its code); windows are disjoint, so there is at most one. clear_i:
-//   the state at the start of a sweep.
-// Ports: st_i, clear_i, step_i, code_i, err_i, finish_i, min_width_i, hi_i, trel_i; st_o, fin_o.
-// Topology: run-length compare, three adders (centre, lower and upper middle), the edge-count
-//   compare and the code's increment, the re-centre compare; no flops (the state is kept by
-//   deskew_engine).
+// Window search on one deskew line, one step
 
 `timescale 1ns / 1ps
 
@@ -44,7 +15,9 @@ module window_track
   input  logic [6:0] hi_i,
   input  logic [6:0] trel_i,
   output line_st_t   st_o,
-  output logic       fin_o
+  output logic       fin_o,
+  output logic       umeas_o,
+  output logic [7:0] ui2_o
 );
 
   logic       pass;        // no error at code_i
@@ -55,6 +28,7 @@ module window_track
   logic [7:0] c2, mlo2;    // the window [run_a, b]
   logic [7:0] mhi2;        // the pending window's upper middle
   logic       up;          // the window [run_a, b]: its upper edge is the more open one
+  logic [7:0] rmid2;       // doubled middle of the failing region that a qualifying run ends
 
   assign pass       = (err_i == '0);
   assign start      = st_i.in_run ? st_i.run_a : code_i;
@@ -66,10 +40,13 @@ module window_track
                                      : ({1'b0, st_i.run_a} - 8'd1);
   assign mhi2       = {1'b0, st_i.pb} + (finish_i ? ({1'b0, hi_i} + 8'd1) : {1'b0, start});
   assign up         = err_i < st_i.ecnt;   // code_i closes the run; ecnt: the code before run_a
+  assign rmid2      = {1'b0, st_i.last_end} + {1'b0, start};
+  assign ui2_o      = rmid2 - st_i.rm2;
 
   always_comb begin
-    st_o  = st_i;
-    fin_o = 1'b0;
+    st_o    = st_i;
+    fin_o   = 1'b0;
+    umeas_o = 1'b0;
     if (clear_i) begin
       st_o.in_run    = 1'b0;
       st_o.qual      = 1'b0;
@@ -78,6 +55,11 @@ module window_track
       st_o.pend      = 1'b0;
       st_o.fv        = 1'b0;
       st_o.hv        = 1'b0;
+      st_o.lcut      = 1'b0;
+      st_o.ef        = '0;
+      st_o.rv        = 1'b0;
+      st_o.ronly     = 1'b0;
+      st_o.ab        = 1'b0;
     end else if (step_i) begin
       if (pass) begin
         st_o.in_run = 1'b1;
@@ -93,6 +75,19 @@ module window_track
             st_o.fmhi2 = mhi2;
             st_o.pend  = 1'b0;
             fin_o      = 1'b1;
+          end
+          // keep the first complete failing region; the next one measures the UI
+          if (st_i.have_last) begin
+            if (!st_i.rv) begin
+              st_o.rv    = 1'b1;
+              st_o.rcut  = st_i.lcut;
+              st_o.rm2   = rmid2;
+              st_o.rup   = st_i.ef < st_i.ecnt;
+              st_o.ronly = 1'b1;
+            end else if (st_i.ronly) begin
+              st_o.ronly = 1'b0;
+              umeas_o    = 1'b1;
+            end
           end
         end
       end else begin
@@ -115,10 +110,13 @@ module window_track
             end
             st_o.have_last = 1'b1;
             st_o.last_end  = b;
+            st_o.ef        = err_i;
+            if (!st_i.have_last) st_o.lcut = (st_i.run_a == 7'd0);
           end
         end
       end
     end else if (finish_i) begin
+      if (st_i.in_run && st_i.qual && st_i.rv && st_i.ronly) st_o.ab = 1'b1;
       if (st_i.pend) begin
         st_o.fv    = 1'b1;
         st_o.fc2   = st_i.pc2;

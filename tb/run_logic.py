@@ -3,14 +3,12 @@
 
 Usage: python3 tb/run_logic.py OUT [--jobs N] [--only TEST]
 
-1. Lints the TX and RX tops with Verilator -Wall (a warning fails).
-2. Builds tb/link_tb.sv with the RTL into OUT/obj (Verilator --binary --timing).
-3. Runs it and reads every line it prints: "test NAME PASS|FAIL|KNOWN-MISS: reason", the
-   summary "tests = N", "failures = N", "known_misses = N", and Verilator's closing
-   "- ...: Verilog $finish". Any other line, a missing summary, a disagreement between the test
-   lines and the summary, or a non-zero exit of a tool fails the run (exit 1).
-Prints the test lines and the three figures (signoff reads "tests" and "failures"), and the
-CPU time of the build and of the run. Nothing is cached: OUT is built from scratch.
+It lints the RTL with Verilator -Wall (a warning fails), builds tb/link_tb.sv with the RTL into
+OUT/obj afresh, runs it and reads every line it prints: "test NAME PASS|FAIL|KNOWN-MISS: reason",
+the summary "tests = N", "failures = N", "known_misses = N", and Verilator's closing
+"- ...: Verilog $finish". Any other line, a missing summary, a disagreement between the test lines
+and the summary, or a non-zero exit of a tool fails the run (exit 1). It prints the test lines,
+the three figures (signoff reads "tests" and "failures") and the CPU time of the build and run.
 """
 
 import os
@@ -50,6 +48,27 @@ def run(cmd, log):
         fail(f"{cmd[0]} failed (exit {p.returncode}); last lines of {log}:\n" + "\n".join(tail))
 
 
+def class_lists(obj):
+    """The generated classes for make, with the bench's tests (the class Bench, which runs once)
+    moved among the slow ones, which are compiled without optimisation."""
+    lists = {"VM_CLASSES_FAST": [], "VM_CLASSES_SLOW": []}
+    key = None
+    with open(os.path.join(obj, "Vlink_tb_classes.mk")) as f:
+        for line in f:
+            m = re.match(r"^(VM_CLASSES_FAST|VM_CLASSES_SLOW) \+= \\$", line.rstrip())
+            if m:
+                key = m.group(1)
+            elif key and line.startswith("  "):
+                lists[key].append(line.strip().rstrip("\\").strip())
+            else:
+                key = None
+    tests = [c for c in lists["VM_CLASSES_FAST"] if "__03a__03aBench_" in c]
+    if not tests or not lists["VM_CLASSES_SLOW"]:
+        fail("the generated class lists hold no Bench class or no slow class")
+    fast = [c for c in lists["VM_CLASSES_FAST"] if c not in tests]
+    return [f"VM_CLASSES_FAST={' '.join(fast)}", f"VM_CLASSES_SLOW={' '.join(lists['VM_CLASSES_SLOW'] + tests)}"]
+
+
 def main():
     args = sys.argv[1:]
     if not args:
@@ -70,12 +89,17 @@ def main():
         shutil.rmtree(obj)
 
     cpu0 = child_cpu()
-    for top in ("tx_top", "rx_top"):
-        run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDPARAM", "--top-module", top] + PKG + RTL,
-            os.path.join(out, f"lint_{top}.log"))
-    run(["verilator", "--binary", "--timing", "-j", jobs, "--unroll-count", "1",
+    # both tops (tx_top, rx_top) in one pass
+    run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDPARAM", "-Wno-MULTITOP"] + PKG + RTL,
+        os.path.join(out, "lint.log"))
+    run(["verilator", "--cc", "--exe", "--main", "--timing", "--unroll-count", "1",
          "-Wno-fatal", "-Wno-WIDTH", "-Wno-UNUSEDPARAM", "-Wno-DECLFILENAME", "-Wno-ZERODLY",
          "--top-module", "link_tb", "-Mdir", obj] + PKG + RTL + TB,
+        os.path.join(out, "verilate.log"))
+    # Verilator's run-time library without optimisation, but for its scheduler, which runs at
+    # every time step
+    run(["make", "-C", obj, "-f", "Vlink_tb.mk", "verilated_timing.o"], os.path.join(out, "build_timing.log"))
+    run(["make", "-C", obj, "-f", "Vlink_tb.mk", "-j", jobs, "OPT_GLOBAL=-O0"] + class_lists(obj),
         os.path.join(out, "build.log"))
     cpu1 = child_cpu()
 
