@@ -1,19 +1,4 @@
-// link_tb: the logic bench of ashwire (TX and RX RTL on the behavioural lane stand-in), and the
-// training harness of the model. Behavioural SystemVerilog for Verilator (--binary --timing).
-//
-// Two modes:
-//   - the logic bench (default): runs the tests listed in run_tests, each printed as
-//     "test NAME PASS|FAIL|KNOWN-MISS: reason", then "tests = N", "failures = N",
-//     "known_misses = N". A test in known_miss that fails is counted as a known miss, not a
-//     failure (the list is below, with its reasons). +only=NAME runs one test.
-//   - the training harness (+lane_dir=DIR, read by lane_standin): one training of all 16 bits on
-//     the lane in DIR with random clock phases from +seed=N; prints train_word_clocks = N (the
-//     RTL's count of 16-bit words from the start of training to data-valid, or to the error flag),
-//     train_error = 0|1 and a line a bit with its codes and trims; +trace=FILE writes the deskew
-//     sweep (bit,line,code,errors,decisions; line 0 = slicer_e, 1 = slicer_o) and
-//     +cal_trace=FILE the SAR steps (bit,line,step,trim,ones,decisions).
-// Limits are counted in simulated words, never in seconds: a run that passes its limit stops
-// with $fatal (non-zero exit), as does a causality error of the stand-in.
+// Logic bench and training harness of ashwire
 
 `timescale 1ps / 1ps
 

@@ -810,6 +810,39 @@ the kit's models unless a bench is named; dates 2026-12-20.
   at 15 and 0.90 at 31, hence 5 bits. Cost: rx_top 39,269 cells and 10,540 flops against 37,737 and
   10,060 (`make rtl-synth`, 2026-12-20). Not rerun: the lane bench, whose transistor bit runs at
   bit 0's trained codes; at slow they are now 42/43 where the README's lane run used 42/42.
+- **A code that stopped a bit's word clock froze its own code path (TL-1).** The bit side of
+  bit_ctl_cdc ran only on the bit's word clock, which comes through its e line; a code that stops
+  the line (a cold deskew above about code 96) left the next transfer unacknowledged, DESKEW timed
+  out and the retry's elastic-buffer restart waited on the same dead clock. Shown on a changed copy
+  with the watch removed (the bit side's missing flop held at 0; bench tests tl1_*, 2026-12-21):
+  tl1_clock_stop_named ended in CAL on a time-out with bit 6 at codes 97/97 and its clock stopped,
+  tl1_clock_stop_trained_below found no link, tl1_recentre_clock_stop left bit 4 at 100/101 with
+  its clock stopped. Fix: the RX side watches a beat of the bit's clock and resets the bit side
+  asynchronously to code 0 while it is missing; the sweep treats the codes from the loss up as
+  unknown and the bit is named in LOST_BITS (and FAIL_BITS when nothing was found below).
+- **No complete window fitted a short deskew range (TL-2).** With 869 ps for 127 codes (73 codes
+  a UI) and windows of 0.93 UI, 8 of the 32 bits planted at 20 phases across a UI had a line with
+  no complete window, and training failed on them (a changed copy without cut windows,
+  tl2_cut_window_20_phases: no link, 2026-12-21). Fix: windows cut by the sweep's ends are placed
+  from a complete failing region and the mean UI measured on the lines that show two (training
+  rules, rule 6).
+- **The bench's C++ took most of its CPU.** Verilator copies a task into every place that calls
+  it, and the tests formed one coroutine of 51,500 lines, which g++ -Os compiled in 67 CPU s of a
+  130 s build. Running each test in its own fork cut the build to about 90 s; making the tests
+  and their helpers static methods of one class (Verilator emits each method once) cut the C++
+  from 102,000 lines to 57,000, and that class is compiled without optimisation.
+- **Writes from the bench's class did not reach the RTL's combinational logic.** After the move
+  into a class, no training started: the APB writes set psel and penable but apb_regs' access
+  decode never saw them. Cause: Verilator re-evaluates combinational logic after writes made by
+  module processes, not after writes inside class methods. Fix: the class sets copies of the bus
+  (and of the answer wire's controls) and triggers an event, on which a module process drives
+  them; the tests' first words are drawn by the scoreboard's process on request.
+- **A figure of a test line was printed as a constant.** tl2_cut_window_20_phases printed "0 of
+  32 bits" with no complete window where the count was 8: Verilator folded the count to its
+  starting value inside `pass ? $sformatf(...) : why` in the call of report (a class method; the
+  same line in a module task printed 8). Fix: the message is formatted in its own statement; a
+  scratch check of every $sformatf of the bench against the generated C++ found no other folded
+  argument.
 
 ## slicer
 

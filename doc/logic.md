@@ -1,10 +1,10 @@
 # ashwire logic: training, registers and clock crossings
 
 The RTL of the slice (rtl/, synthesisable SystemVerilog, one module a file) and its bench (tb/).
-It follows the architecture's section "Training and logic", the four training rules (Training and
-logic: rules the RTL keeps, rules 1 to 4), the design review's DR-1, DR-3, DR-5, DR-9
-and DR-10, and the shared interface text "the model's 16-bit lane as seen by the RTL". Figures
-below name the run that made them.
+It follows the architecture's section "Training and logic", the six training rules (Training and
+logic: rules the RTL keeps), the design review's DR-1, DR-3, DR-5, DR-9 and DR-10, the review of
+the trained lane's TL-1 and TL-2, and the shared interface text "the model's 16-bit lane as seen by
+the RTL". Figures below name the run that made them.
 
 ## Blocks
 
@@ -20,9 +20,9 @@ below name the run that made them.
 | RX | des8to16 | 32-decision window, the 16-bit word at the bit's slip, marker search at all 16 slips |
 | RX | word_delay | 0 to 5 whole words of delay (word alignment) |
 | RX | offset_cal | SAR on both slicers' 6-bit trims, as the shared interface defines it |
-| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error counts of a sweep step, the code targets |
-| RX | deskew_engine, window_track | one engine for the 16 bits: a ring of the bits' window searches, turned once a sweep step; complete windows, the pair of windows, trained codes |
-| RX | bit_ctl_cdc | per bit: codes (in steps of at most 8) and trims into the bit's own word clock (DR-10) |
+| RX | deskew_engine, window_track | one engine for the 16 bits: a ring of the bits' window searches, turned once a sweep step; complete windows, the pair of windows, windows cut by the sweep's ends placed from the mean UI (rule 6), trained codes |
+| RX | bit_ctl_cdc | per bit: codes (in steps of at most 8) and trims into the bit's own word clock (DR-10); watches that clock and holds the bit side at code 0 while it is missing (rule 5) |
+| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error counts of a sweep step, the code targets, the bit's lost and parked flags (rule 5) |
 | RX | frame_check, prbs7_check | markers in their slots and a PRBS7 check of the other 7 words |
 | RX | word_align | each bit's first marker: slip, and the words until the last bit's marker (its delay) |
 | RX | train_seq | the sequence, time-outs, one retry, status |
@@ -31,36 +31,31 @@ below name the run that made them.
 | both | sync2, rst_sync, snapshot_cdc, reqack_cdc, ashwire_pkg | synchronisers, reset synchroniser, bus crossings, shared constants and types |
 
 Synthesis check: `make rtl-synth OUT=DIR` (Yosys 0.69 with read_slang, the hierarchy kept,
-`synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-20 on
-this tree: tx_top 1,158 cells, 317 flops; rx_top 39,269 cells, 10,540 flops, no latch (37,737 and
-10,060 before the deskew's error counts: design failures, Logic, "DR-5's one-code check was
-marginal"). The same tops synthesised flat (`synth` without --keep-hierarchy, run by hand the same
-day): rx_top 38,603 cells, 10,253 flops (36,232 and 9,773 before the error counts); tx_top 1,401
-cells, 302 flops. The first build of this logic synthesised flat to rx_top 93,838 cells and
-14,916 flops (design failures, Logic: "The RX logic was too large"). Per module, cells of all
-instances (flops), hierarchy kept, before and after (modules whose sources the error counts did
-not touch differ by up to 28 cells, train_seq, from the run before them):
+`synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-21 on
+this tree (`make rtl-synth OUT=build/synth`): tx_top 1,158 cells, 317 flops; rx_top 46,158 cells,
+11,661 flops, no latch. Before the safe code and the cut windows (the same command, 2026-12-20):
+rx_top 39,269 cells, 10,540 flops; flat synthesis was not rerun (38,603 cells, 10,253 flops on
+2026-12-20). The first build's 93,838 cells flat are in the design failures (Logic, "The RX logic
+was too large"). Per module, cells of all instances (flops), hierarchy kept:
 
-| module (instances) | first build | now | what changed |
+| module (instances) | 2026-12-20 | now | what changed |
 |---|---|---|---|
-| deskew_ctl (16) | 37,733 (1,488) | 2,768 (160) | the window search and the choice left the bits: only the checkers' error counts (5 bits a line) and the targets stay |
-| window_track | 25,984 (5,312), 32 with state | 1,364 (0), 2 combinational | one step of one line; the state is kept in deskew_engine's ring |
-| deskew_engine (1) | - | 6,417 (3,618) | new: 16 slots of 186 flops and one engine for all bits |
-| word_delay (16) | 5,872 (2,064) | 2,976 (1,552) | 5 words deep, not 7 (the bench met at most 1) |
-| offset_cal (16) | 4,498 (656) | 4,465 (656) | unchanged (the shared interface's module) |
-| des8to16 (16) | 4,128 (864) | 4,112 (864) | unchanged |
-| bit_ctl_cdc (16) | - | 3,790 (864) | new: DR-10's retiming; the code ramps moved here from deskew_ctl |
-| prbs7_check (48) | 3,632 (448) | 3,616 (448) | unchanged |
-| apb_regs (1) | 2,544 (516) | 556 (101) | per-bit registers live in the RX clock, reached through reqack_cdc; no per-bit copy on the APB side |
-| snapshot_cdc (2) | 2,462 (2,456) | 286 (280) | settings and status carry only the global fields (91 and 47 bits, from 507 and 719) |
-| rx_bit (16) | 2,112 (272) | 2,525 (688) | now holds its override registers (416 flops in all) |
-| rx_top (1) | 520 (4) | 2,121 (4) | the per-bit register multiplexer (was in apb_regs) |
-| word_align (1) | 1,943 (329) | 613 (145) | a delay counter a bit instead of a strobe count, a maximum and 16 subtractions |
+| deskew_engine (1) | 6,417 (3,618) | 11,021 (4,427) | 16 slots of 232 flops (a line's first complete failing region, its UI measure, the bit's lost code), the UI mean (a divider), the cut windows and their pairs |
+| bit_ctl_cdc (16) | 3,790 (864) | 4,880 (1,008) | the word clock's beat and its watch, the bit side's reset synchroniser |
+| offset_cal (16) | 4,465 (656) | 4,479 (656) | unchanged |
+| des8to16 (16) | 4,112 (864) | 4,112 (864) | unchanged |
+| prbs7_check (48) | 3,616 (448) | 3,616 (448) | unchanged |
+| deskew_ctl (16) | 2,768 (160) | 3,456 (192) | the lost and parked flags and their targets |
+| word_delay (16) | 2,976 (1,552) | 2,976 (1,552) | unchanged |
+| rx_bit (16) | 2,525 (688) | 2,528 (688) | unchanged |
+| rx_top (1) | 2,121 (4) | 2,171 (20) | LOST_BITS |
+| window_track (2) | 1,364 (0) | 1,610 (0) | the first complete failing region, the UI measure |
 | elastic_buf (16) | 1,440 (768) | 1,440 (768) | unchanged |
-| train_seq (1) | 1,322 (137) | 1,293 (144) | the targeted step, answers that name their command |
-| frame_check (16) | 624 (16) | 624 (16) | unchanged |
-| others (sync2, rst_sync, rx_sideband, reqack_cdc) | 159 | 303 | the answer decoder, 34 more sync2 (bit_ctl_cdc, reqack_cdc) |
-| rx_top, all | 94,973 (15,450) | 39,269 (10,540) | |
+| train_seq (1) | 1,293 (144) | 1,299 (144) | unchanged |
+| apb_regs (1) | 556 (101) | 632 (109) | SWEEP's UI field, LOST_BITS |
+| frame_check (16), word_align (1), snapshot_cdc (2) | 1,523 (441) | 1,571 (489) | the status and settings carry the new fields |
+| others (sync2, rst_sync, rx_sideband, reqack_cdc) | 303 | 367 | 16 more sync2 and rst_sync (bit_ctl_cdc) |
+| rx_top, all | 39,269 (10,540) | 46,158 (11,661) | |
 
 Lint: `make rtl-lint` (Verilator 5.046 -Wall on both tops) is clean.
 
@@ -83,6 +78,8 @@ header).
 | des2to8 words | bit word clock, RX word clock | elastic_buf: 4 entries written in turn, read in turn; a word is read 4 to 12 ns after it is written and at least 4 ns before it is overwritten; the bit's clock moves with its e line's code by up to 1.45 ns (the deskew's range at slow), inside those margins (test eb_code_walk) |
 | elastic buffer control | RX word clock to bit clock (write enable), back (write running) | sync2 on each level; each changes once per restart |
 | codes and trims | RX word clock, bit word clock | bit_ctl_cdc, one a bit: two-phase request/acknowledge handshake with a held bus (26 bits held from the request toggle until the acknowledge returns; the bit side copies them 2 to 4 of its clocks after the toggle); the RX side walks each code to its target by at most 8 codes a transfer |
+| word clock beat | bit word clock, RX word clock | bit_ctl_cdc: bit 2 of a 3-bit count of the bit's clock (it changes every 4 clocks) through sync2; no change for 8 RX word clocks means the clock is missing |
+| safe code | RX word clock, bit word clock | bit_ctl_cdc: the RX side's missing flop resets the bit side asynchronously (rst_sync, with the chip's reset), which releases on the bit's clock once it runs again |
 | sideband request | RX word clock, TX clock | sync2 on sb_req (a level held 4 to 16 clocks) |
 | sideband answer | TX clock, RX word clock | sync2 on sb_ack (a level held 4 to 16 clocks; the answer is a pulse that names its command) |
 | settings | APB clock, RX word clock | snapshot_cdc: the bus held in a register while a request toggle crosses (sync2), copied on arrival, acknowledged by a toggle back (sync2); start and re-centre travel as 2-bit request counts (two requests within one round trip count as one) |
@@ -124,6 +121,27 @@ The stand-in applies a code to the word it makes after the change (the shared in
 word earlier than des2to8 does, so the bench's margins are a word wider than the hardware's: the
 2.5 ns above comes from the analysis, not from the bench.
 
+### When a code stops the bit's word clock (rule 5)
+
+The bit side of bit_ctl_cdc runs on the clock that its own e code delays, so a code that stops the
+line would stop the only clock able to change it. The bit side counts its clock and the RX side
+watches bit 2 of the count: it changes every 4 clocks (5 at most with the synchroniser), so 8 RX
+word clocks without a change mean the clock is missing, 3 clocks after it stopped at the earliest
+and within about 12 clocks of its last edge. Then the RX side sets its missing flop, which resets
+the bit side asynchronously (codes 0 and trims 0, no acknowledge pending), and holds its own copy
+of the sent values at 0 with no request open, so both sides agree. At code 0 the line passes its
+edges again; the first beat seen clears the flop, and the bit side leaves reset on its second clock
+edge after that. The beat keeps only the chip's reset, so it counts through the forced reset.
+
+In a sweep a code changes only at a step's start: a code that stops the clock lands by the second
+RX word clock of its step, and the flop is set by about the 14th, before the step's counts go to
+deskew_engine (clock 24). deskew_ctl keeps the bit's lost flag from then to the next sweep's start
+and aims the bit at code 0; deskew_engine ends that bit's search at the step before (the lost step
+and every later one are unknown). Outside a sweep the parked flag holds the bit at code 0 until
+the next sweep or an override write, so the code that stopped the clock is not sent again.
+LOST_BITS gathers the lost flags from the last start or re-centre request. The elastic buffer's
+write side keeps running through all this; DESKEW restarts every buffer before ALIGN.
+
 ### Constraints for the flow (the next piece of work; nothing checks them yet)
 
 1. The change of a bit's codes and trims must land while the line it feeds is low. The slicers'
@@ -151,7 +169,10 @@ word earlier than des2to8 does, so the bench's margins are a word wider than the
    clock): at most 2 ns, data path only (a word is read at least 4 ns after it is written, 2.5 ns
    when the bit's clock has moved its furthest).
 4. The first flop of every sync2 and rst_sync takes an asynchronous input: no timing check on its
-   D pin; keep the two flops of each next to each other.
+   D pin; keep the two flops of each next to each other. bit_ctl_cdc's missing flop (RX word
+   clock) drives the asynchronous reset of the bit side's rst_sync through one AND with the chip's
+   synchronised reset: no timing check from it, and no other logic in that path (a glitch there
+   resets the bit's codes).
 5. Clocks: the RX word clock, 16 bit word clocks and the TX clock at 250 MHz (4 ns), the APB clock
    as the system gives it (the bench uses 103 MHz); no path is timed between them except the
    bounds above.
@@ -204,8 +225,17 @@ train_error (and link_err_o). Status gives the phase that failed and the reason.
    even number of codes has two middle codes, and it takes the one towards the edge whose failing
    code just outside the window counted fewer errors (a lower error probability there: the eye's
    edge lies further out on that side), the lower one on equal counts (the re-centre's choice
-   likewise; design failures, Logic: "DR-5's one-code check was marginal"). No pair on some
-   bit: reason 3 (FAIL_BITS names the bits) and that bit keeps its codes (never a guess). The
+   likewise; design failures, Logic: "DR-5's one-code check was marginal"). A bit with no such
+   pair gets a second look at the sweep's end (rule 6): its lines' windows cut by code 0 or by
+   the sweep's end are placed half a UI from the middle of the line's first complete failing
+   region, and the earliest pair of complete and cut windows that keeps the pair rule is taken
+   (a cut window's centre in quarter codes; exactly between two codes, the code towards the
+   region's failing code with fewer errors). The UI is the mean of the UI measured on every
+   line that shows two complete failing regions, divided out in 9 clocks before the sweep's last
+   turn; with none, SWEEP's UI field, and with that 0, no cut window. A bit whose word clock went
+   missing in the sweep (rule 5) ended its search at its last good code, so its cut windows end
+   there too; with no pair it takes code 0. No pair on some bit: reason 3 (FAIL_BITS names the
+   bits) and that bit keeps its codes (never a guess), or takes code 0 when its clock was lost. The
    first build kept up to four windows a line and judged every pair of them after the sweep; on
    lanes whose eyes lie a UI apart on both lines (all the bench's and the example's) both give the
    same pair; a map with a line's windows closer than a UI (an eye split by a failing code) can
@@ -238,17 +268,17 @@ the delay change, about 200 ps for 16 units at ss).
 
 Word budget: words from CTRL.start reaching the RX to data-valid (TRAIN_WORDS register; the
 harness prints it). On the example lane (tb/example_lane, with its code_delay.hex), seeds 1 to 8,
-`make train-harness` and `OUT/obj/Vlink_tb +lane_dir=tb/example_lane +seed=N`, 2026-12-20: 1863
-to 1869 words, against the specification's 2000 and the plan's 1720 (the first build: 1804 to
-1807). Seed 1, by phase (+debug's state times): CAL 164 (commands, answer and settling 16.5,
-buffer restart 9, calibration 138.5), PATTERN 20.5, DESKEW 1609 (spans and walk to the first code
-9, the sweep 1536, the last turns and the choice 17.5, walk to the chosen codes 36.5, buffer
-restart 10), ALIGN 23, CHECK 24, END 23.5. Against the first build: calibration +18.5 (7 ignored
-words a step), answers that name their command +6 (they are as long as the commands), the
-engine's turns +25, the walks through bit_ctl_cdc about +10. The plan's 64 words for what is not
-calibration or sweep became about 190: two sideband handshakes with their settling, the commands
-for frames and end, two buffer restarts, the code walks, the engine's turns, a 16-word check and
-the end marker's wait for its slot.
+`make train-harness` and `OUT/obj/Vlink_tb +lane_dir=tb/example_lane +seed=N`, 2026-12-21: 1868
+to 1873 words, against the specification's 2000 and the plan's 1720. The UI mean of rule 6 takes 9
+RX word clocks before the sweep's last turn, 4 to 5 words a training (1863 to 1869 before it, the
+same seeds on the tree of 2026-12-20; the chosen codes and trims are the same). Seed 1 before it,
+by phase (+debug's state times): CAL 164 (commands, answer and settling 16.5, buffer restart 9,
+calibration 138.5), PATTERN 20.5, DESKEW 1609 (spans and walk to the first code 9, the sweep 1536,
+the last turns and the choice 17.5, walk to the chosen codes 36.5, buffer restart 10), ALIGN 23,
+CHECK 24, END 23.5. The plan's 64 words for what is not calibration or sweep became about 195:
+two sideband handshakes with their settling, the commands for frames and end, two buffer
+restarts, the code walks, the engine's turns and the UI mean, a 16-word check and the end marker's
+wait for its slot.
 
 ## Registers (APB, byte addresses, 32-bit)
 
@@ -258,11 +288,14 @@ the end marker's wait for its slot.
 | 0x004 | STATUS | ro | [0] busy, [1] rx_ready, [2] data_valid, [3] train_error, [4] watchdog flag (sticky), [5] RX word clock seen, [10:8] phase (the failed one after an error), [14:12] failed phase, [18:16] reason, [21:20] retries |
 | 0x008 | TRAIN_WORDS | ro | [15:0] words from start to data-valid |
 | 0x00c | FAIL_BITS | ro | [15:0] bits that failed (range error, no window, check errors, end marker) |
-| 0x010 | SWEEP | rw | [6:0] narrowest window, codes (6); [13:8] re-centre span, codes (40) |
+| 0x010 | SWEEP | rw | [6:0] narrowest window, codes (6); [13:8] re-centre span, codes (40); [23:16] UI for cut windows when no line measures one, half codes (0: none) |
+| 0x014 | LOST_BITS | ro | [15:0] bits whose word clock went missing since the last start or re-centre request |
 | 0x020 + 4 (p - 1) | TIMEOUT p | rw | [11:0] words; p = 1 CAL (256), 2 PATTERN (64), 3 DESKEW (1800), 4 ALIGN (96), 5 CHECK (64), 6 END (64) |
 | 0x100 + 16 b | CODES of bit b | rw, waits | read: codes in use (sent last to the bit), [6:0] e, [14:8] o; write: override codes (0) |
 | 0x104 + 16 b | TRIMS of bit b | rw, waits | read: trims in use, [5:0] e, [13:8] o ({t5, t4..t0}); write: override trims (0) |
 | 0x108 + 16 b | ERRCNT of bit b | ro, waits | [15:0] frame-check errors since the last start (saturating) |
+
+A CODES write also releases a bit parked at code 0 after its word clock went missing (rule 5).
 
 Phases: 0 off, 1 CAL, 2 PATTERN, 3 DESKEW, 4 ALIGN, 5 CHECK, 6 END, 7 done. Reasons: 0 none,
 1 time-out, 2 trim range, 3 no window, 4 spread, 5 check, 6 end marker. Overrides apply outside a
