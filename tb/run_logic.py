@@ -48,25 +48,37 @@ def run(cmd, log):
         fail(f"{cmd[0]} failed (exit {p.returncode}); last lines of {log}:\n" + "\n".join(tail))
 
 
-def class_lists(obj):
-    """The generated classes for make, with the bench's tests (the class Bench, which runs once)
-    moved among the slow ones, which are compiled without optimisation."""
-    lists = {"VM_CLASSES_FAST": [], "VM_CLASSES_SLOW": []}
+def unity_build(obj):
+    """Make's options for a build of two translation units: Verilator's fast classes in one,
+    compiled with its usual -Os, and its slow classes with the bench's tests (the class Bench,
+    which runs once) in the other, without optimisation. Two units instead of about twenty save
+    the precompiled headers and a parse of the headers a file."""
+    lists = {}
     key = None
     with open(os.path.join(obj, "Vlink_tb_classes.mk")) as f:
         for line in f:
-            m = re.match(r"^(VM_CLASSES_FAST|VM_CLASSES_SLOW) \+= \\$", line.rstrip())
+            m = re.match(r"^(VM_\w+) \+= \\$", line.rstrip())
             if m:
                 key = m.group(1)
+                lists[key] = []
             elif key and line.startswith("  "):
                 lists[key].append(line.strip().rstrip("\\").strip())
             else:
                 key = None
-    tests = [c for c in lists["VM_CLASSES_FAST"] if "__03a__03aBench_" in c]
-    if not tests or not lists["VM_CLASSES_SLOW"]:
+    fast = lists.get("VM_CLASSES_FAST", []) + lists.get("VM_SUPPORT_FAST", [])
+    slow = lists.get("VM_CLASSES_SLOW", []) + lists.get("VM_SUPPORT_SLOW", [])
+    tests = [c for c in fast if "__03a__03aBench_" in c]
+    if not tests or not slow:
         fail("the generated class lists hold no Bench class or no slow class")
-    fast = [c for c in lists["VM_CLASSES_FAST"] if c not in tests]
-    return [f"VM_CLASSES_FAST={' '.join(fast)}", f"VM_CLASSES_SLOW={' '.join(lists['VM_CLASSES_SLOW'] + tests)}"]
+    fast = [c for c in fast if c not in tests]
+    units = {"Vlink_tb__fast_all": fast, "Vlink_tb__slow_all": slow + tests}
+    for unit, classes in units.items():
+        with open(os.path.join(obj, unit + ".cpp"), "w") as f:
+            if unit.endswith("slow_all"):
+                f.write('#pragma GCC optimize ("O0")\n')
+            f.writelines(f'#include "{c}.cpp"\n' for c in classes)
+    return ["VM_PARALLEL_BUILDS=0", "VM_CLASSES_FAST=", "VM_CLASSES_SLOW=", "VM_SUPPORT_FAST=",
+            "VM_SUPPORT_SLOW=", "VM_USER_CLASSES=" + " ".join(units)]
 
 
 def main():
@@ -99,7 +111,7 @@ def main():
     # Verilator's run-time library without optimisation, but for its scheduler, which runs at
     # every time step
     run(["make", "-C", obj, "-f", "Vlink_tb.mk", "verilated_timing.o"], os.path.join(out, "build_timing.log"))
-    run(["make", "-C", obj, "-f", "Vlink_tb.mk", "-j", jobs, "OPT_GLOBAL=-O0"] + class_lists(obj),
+    run(["make", "-C", obj, "-f", "Vlink_tb.mk", "-j", jobs, "OPT_GLOBAL=-O0"] + unity_build(obj),
         os.path.join(out, "build.log"))
     cpu1 = child_cpu()
 
