@@ -42,9 +42,9 @@ module bit_ctl_cdc #(
   logic              ack_q;
   logic              req_s;
 
-  // ---- bit side: a beat that changes every 4 word clocks ----
-  // The beat keeps the chip's reset only, so that it runs again as soon as the safe code has
-  // brought the word clock back.
+  // count the bit's clock
+  // The beat (bit 2, a change every 4 clocks) keeps the chip's reset only, so that it runs
+  // again as soon as the safe code has brought the word clock back.
   always_ff @(posedge bclk_i or negedge brst_ni) begin
     if (!brst_ni) begin
       beat_q <= '0;
@@ -53,7 +53,7 @@ module bit_ctl_cdc #(
     end
   end
 
-  // ---- RX side: watch the beat ----
+  // watch the beat
   sync2 u_sync_beat (
     .clk_i  (clk_i),
     .rst_ni (rst_ni),
@@ -82,7 +82,7 @@ module bit_ctl_cdc #(
     end
   end
 
-  // ---- RX side: walk the codes, one transfer at a time ----
+  // walk the codes, one transfer at a time
   function automatic logic [6:0] ramp(input logic [6:0] cur, input logic [6:0] tgt);
     logic [7:0] diff;
     diff = {1'b0, tgt} - {1'b0, cur};
@@ -130,7 +130,7 @@ module bit_ctl_cdc #(
   assign arrived_o = ready && !differ;
   assign missing_o = missing_q;
 
-  // ---- bit side: forced to the safe code while its clock is missing ----
+  // force the safe code while the clock is missing
   // The AND feeds an asynchronous reset: both inputs come straight from flops, and the release
   // is retimed to the bit's clock once it runs again.
   rst_sync u_bside_rst (
@@ -146,7 +146,7 @@ module bit_ctl_cdc #(
     .q_o    (req_s)
   );
 
-  // ---- bit side: copy the held value ----
+  // copy the held value
   always_ff @(posedge bclk_i or negedge bside_rst_n) begin
     if (!bside_rst_n) begin
       copy_q <= '0;

@@ -187,7 +187,7 @@ module deskew_engine
     end
   end
 
-  // ---- windows cut by the ends of the span ----
+  // place the cut windows
   // Windows repeat every UI, so a complete failing region and the UI place the centre of the
   // window cut by code 0 below it and of the window cut by the span's end above it.
   function automatic cand_t cand_complete(input logic fv, input logic [7:0] fc2,
@@ -258,7 +258,7 @@ module deskew_engine
     end
   end
 
-  // ---- the mean UI of the lines that measured one ----
+  // divide out the mean UI
   // A restoring division of (2 usum + ucnt) by 2 ucnt, rounded; the quotient is below 256, so
   // the remainder starts from the dividend's top bits and 8 quotient bits follow.
   logic [14:0] dividend;

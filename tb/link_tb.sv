@@ -369,19 +369,22 @@ module link_tb;
     st_prev <= u_rx.u_seq.st_q;
   end
 
+  // ---------------------------------------------------------------------------------------------
   // Bench state used by the tests
+  // ---------------------------------------------------------------------------------------------
   // A line of a bit: the sampling point at code c lies at x(c) = x0 + c / cpu UI of the bit's
   // stream (cpu: codes a UI); it decides the UI floor(x), k = floor(x); the distance to the
   // nearer data crossing, d = min(frac, 1 - frac), gives perr = 0.5 erfc((d - h) / (sqrt2 sig))
   // (h: half the width of the crossing region, sig: its spread), at most 0.5.
   real line_x0 [16][2];
   real line_cpu [16][2];
-  real slicer_off [16][2];          // planted offsets, LSB of the trim
+  real slicer_off [16][2];           // planted offsets, LSB of the trim
+
   int run_limit_words = 6000;        // words a training may take before the run is stopped
   int incomplete_seen = 0;           // tl2: bits with a line that has no complete window
-  // status fields
-  logic [31:0] status;
+  logic [31:0] status;               // the last STATUS read
   int n_tests = 0, n_fail = 0, n_known = 0;
+
   // Known misses: tests that fail and are known to fail, each with its reason.
   //   offset_cal_within_1lsb: the SAR of offset_cal (the shared interface: keep a bit while the
   //     count stays on its starting side) ends at the trim code on the near side of the offset, so

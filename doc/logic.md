@@ -320,17 +320,41 @@ then `tests = N`, `failures = N`, `known_misses = N`; any other line, a crash or
 word limit fails the run. The lane is tb/lane_standin.sv, behavioural, as the shared interface
 text defines it: per bit skew, code tables (k, perr), trim table, random des2to8 word phase and own
 word clock phase, each bit's word clock moving with its e line's delay at its current code (the
-fifth file code_delay.hex, or derived from k), a stoppable forwarded clock; the bench writes its
-own hand-made tables (a line's sampling point moves 1/cpu UI a code; perr from an erfc bathtub).
-The bench follows every word through a copy of each elastic buffer's entries and des8to16's
-window with the codes and trims it was made at, so it can tell at what codes each counted decision
-was made.
+fifth file code_delay.hex, or derived from k), a stoppable forwarded clock, and a word clock
+that stops while the bit's e code lies above a limit (stop_above, 127 unless a test sets it);
+the bench writes its own hand-made tables (a line's sampling point moves 1/cpu UI a code; perr
+from an erfc bathtub). The bench follows every word through a copy of each elastic buffer's
+entries and des8to16's window with the codes and trims it was made at, so it can tell at what
+codes each counted decision was made.
 
-Tests (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20): 27 tests, 0 failures,
-0 known misses (the listed known miss passed in this run, below); CPU time of that run: lint and
-build 135.6 s, the tests 36.9 s. Again with the deskew's error counts (`signoff sim
-signoff/ashwire.toml logic --out DIR`, 2026-12-20): 27 tests, 0 failures, 0 known misses; lint and
-build 139.0 s, the tests 35.2 s.
+The stand-in's model, in ticks of 125 ps (a UI is 4 ticks, a word clock period 32):
+
+| part | model |
+|---|---|
+| TX | at each TX clock edge the 8-bit word of each data bit (d0 first) and its idle control are taken; serial bit j of bit b is d(j mod 8) of the (j div 8)-th word taken since the TX reset rose |
+| slicers | slicer L of bit b at code c decides, on its n-th edge, stream bit 2n + k(b, L, c) - skew(b), wrong with probability perr / 65536; on an idle bit it reads one with the trim table's probability at its trim |
+| des2to8 | q0 = e edge m, q1 = o edge m, ..., q7 = o edge m + 3, m = the bit's word phase mod 4; the word is put out one tick after each rising edge of the bit's word clock, at the codes and trims of that moment (a change takes effect on the next word) |
+| word clock | edge k of bit b at ph_b + 32 k + D ticks, D the e line's delay at its code (code_delay, rounded to a tick); no edge while the e code lies above stop_above |
+| forwarded clock | stopped (fwd_run = 0): the RX word clock and every bit's word clock stop |
+
+The tests and their helpers are static methods of one class (Bench) in link_tb: Verilator emits
+each method once (it copies a plain task into every place that calls it), and the bench's runner
+compiles that class without optimisation, as Verilator does its start-up code. The class sets the
+APB bus and the answer wire's controls through copies that a module process drives on an event:
+Verilator does not re-evaluate the RTL's combinational logic after a write made inside a class
+method.
+
+Tests (`signoff sim signoff/ashwire.toml logic --corner typ -j 1`, 2026-12-21, the tree of commit
+95440b0): 31 tests, 0 failures, 1 known miss (below); CPU time: lint and build 46.2 s, the tests
+28.5 s, 74.7 s in all, with the machine's load average about 7; run again beside another build,
+49.1 s and 32.4 s. The bench before the tl tests and the leaner build (commit e6c4f9c, 27 tests),
+run the same way just after: lint and build 121.7 s, the tests 33.7 s.
+
+The build: one lint pass of both tops (-Wall, MULTITOP waived); Verilator's C++ in two units,
+its fast classes at -Os and its slow classes with the class Bench without optimisation (a GCC
+pragma at the top of that unit); Verilator's run-time library without optimisation but for its
+scheduler (verilated_timing, -Os), which runs at every time step. A change of the bench that
+makes Verilator define one function in two of its files that land in one unit fails the build.
 
 | test | what it shows |
 |---|---|
@@ -354,6 +378,10 @@ build 139.0 s, the tests 35.2 s.
 | apb_override_codes_trims | codes and trims by override reach the lane and read back; cleared, the trained ones return |
 | check_errors_retry | errors planted during CHECK: the check fails, counts them (ERRCNT), the retry links |
 | recentre | eyes moved 6 codes after training: an 81-code re-centre puts every line within one code of the new centre |
+| tl1_clock_stop_trained_below | rule 5: every bit's word clock stops above code 96; every bit trains below it at an eye centre, LOST_BITS names all 16, words equal, every code change on its bit's clock edge |
+| tl1_clock_stop_named | rule 5: as above, and bit 6 has no window below code 97: training ends (error flag, DESKEW, reason 3) with bit 6 in FAIL_BITS and LOST_BITS, its codes 0 and its clock running; with the lane warm again a new training links, without a chip reset |
+| tl1_recentre_clock_stop | rule 5 in mission: bit 4 trained hot near code 100; cooled (no edge above 96), its clock stops and its codes go to 0; a re-centre ends with bit 4 named (reason 3), codes 0, clock running; warm again, a new training links without a chip reset |
+| tl2_cut_window_20_phases | rule 6: a range of 869 ps (73.1 codes a UI), windows of about 0.93 UI, the failing region planted at 20 phases across one UI over two trainings of 16 bits: every bit trains within one code of an eye centre, slicer_o one UI after slicer_e, words equal; it prints how many bits had a line with no complete window |
 
 What the new tests can catch, each shown once by a changed copy of the tree built without lint
 (`verilator --binary` as the bench does, one test, 2026-12-20; copies thrown away):
@@ -362,12 +390,15 @@ the late answer"); dr10_codes_on_bit_clock fails when bit_ctl_cdc puts out its R
 (2252 changes off the bit's clock edge), when the next step's code is set four words before the
 step ends instead of one (6224 swept decisions at another code), and when offset_cal ignores 4
 words a step instead of 7 (165 calibration words at another trim); eb_code_walk fails when the word
-clocks move by up to 9000 ps instead of 1446 (956 word errors).
+clocks move by up to 9000 ps instead of 1446 (956 word errors). On 2026-12-21, the same way: with
+bit_ctl_cdc's missing flop held at 0 the three tl1 tests fail (tl1_clock_stop_named: the training
+ends in CAL on a time-out with bit 6 at codes 97/97 and its clock stopped, the lock-up of TL-1);
+with deskew_engine's cut windows removed tl2_cut_window_20_phases fails (no link).
 
 Known miss: offset_cal_within_1lsb (32 slicers, noise 0.4 LSB): a trim can land a few hundredths
-of an LSB beyond one LSB from its planted offset (1.01 LSB on one slicer of 32 in the first
-build's run; the bench's random draws have changed since, and it passed in the run above with a
-worst residue of 1.00 LSB, but its cause stays). The SAR of the shared interface (keep a bit while
+of an LSB beyond one LSB from its planted offset (1.04 LSB on one slicer of 32 in the run above,
+1.01 in the first build's run; it passed with 1.00 LSB on the bench of 2026-12-20, whose random
+draws differ). The SAR of the shared interface (keep a bit while
 the count stays on its starting side) ends at the code on the near side of the offset: the
 residue is below one LSB only without noise, and with noise the last comparison can go the wrong
 way when the offset lies just above a code. Rounding to the nearer code needs a seventh comparison,
@@ -375,10 +406,10 @@ which changes the shared interface; at the slicer's LSB (1.95 mV, the slicer cel
 residue is about 2 mV against the 10 mV row.
 
 Planted faults (tests/faults, each a [[fault]] on row logic_failures): offset_cal_sign_swapped
-(the trim sign swapped: 23 of 27 tests fail) and prbs_check_stuck (every PRBS7 checker's error
-output at 0: 19 of 27 fail); each applied with `patch -p1` to a copy and run through the bench
-(`python3 tb/run_logic.py OUT`), 2026-12-20, and again with the deskew's error counts (the same
-23 and 19).
+(the trim sign swapped) and prbs_check_stuck (every PRBS7 checker's error output at 0). Each
+applied with `patch -p1` to a copy of this tree (commit 2f03caf) and run through the bench
+(`python3 tb/run_logic.py OUT`), 2026-12-21: 27 of 31 tests fail with the sign swapped and 23 of
+31 with the checkers stuck (23 and 19 of 27 before the four tl tests, 2026-12-20).
 
 The training harness for the model: `make train-harness OUT=DIR` builds the same bench binary,
 run as `DIR/obj/Vlink_tb +lane_dir=LANE +seed=N [+trace=FILE] [+cal_trace=FILE]`: one training on
@@ -400,5 +431,11 @@ a model run).
 - The streaming pair search judges each finished window against the other line's latest finished
   window only (Training sequence, DESKEW); no test plants a map whose windows lie closer than a UI.
 - The SAR's residue (known miss above).
-- The Verilator build of the bench takes about 2.3 CPU minutes (one test coroutine of about 51,000
-  lines of C++); the tests 37 s.
+- A line that loses its edges without stopping the word clock (the o line of a cold deskew)
+  reads as failing codes, so a window next to those codes can look complete with a false edge:
+  the logic cannot tell a dead line from a closed eye there. The deskew's own bias fix (every code
+  passes its edge) removes the case; the stand-in stops only the word clock.
+- The mean UI of rule 6 takes every line with two complete failing regions; a line whose eye is
+  split by a failing code measures a short UI and pulls the mean down. No test plants one.
+- Verilator folded one bench figure to a constant (design failures, Logic); the bench's messages
+  were checked against the generated C++ by hand, not by the runner.
