@@ -219,7 +219,7 @@ module link_tb;
     tag_t wd_tag [2];                // the bytes of des8to16's word
     int   ee = 0, eo = 0;            // errors of the step so far
 
-    always @(posedge bclk[gb]) begin
+    always @(posedge u_rx.g_bit[gb].u_bit.bclk_i) begin   // (the RTL's own trigger)
       t_rise[gb] = $time;
       if (u_rx.g_bit[gb].u_bit.u_eb.wr_run_q) begin
         tag_mem[u_rx.g_bit[gb].u_bit.u_eb.wptr_q] <= {u_lane.w_code_e[gb], u_lane.w_code_o[gb],
