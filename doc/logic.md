@@ -344,11 +344,11 @@ APB bus and the answer wire's controls through copies that a module process driv
 Verilator does not re-evaluate the RTL's combinational logic after a write made inside a class
 method.
 
-Tests (`signoff sim signoff/ashwire.toml logic --corner typ -j 1`, 2026-12-21, the tree of commit
-95440b0): 31 tests, 0 failures, 1 known miss (below); CPU time: lint and build 46.2 s, the tests
-28.5 s, 74.7 s in all, with the machine's load average about 7; run again beside another build,
-49.1 s and 32.4 s. The bench before the tl tests and the leaner build (commit e6c4f9c, 27 tests),
-run the same way just after: lint and build 121.7 s, the tests 33.7 s.
+Tests (`signoff sim signoff/ashwire.toml logic --corner typ -j 1`, 2026-12-21, commit 427a4dd):
+31 tests, 0 failures, 1 known miss (below); CPU time: lint and build 48.4 s, the tests 24.6 s,
+73.0 s in all, with the machine's load average about 8 (three earlier runs of nearly the same
+tree, 74.7, 81.5 and 86.0 s). The bench before the tl tests and the leaner build (commit e6c4f9c,
+27 tests), run the same way beside them: lint and build 121.7 s, the tests 33.7 s.
 
 The build: one lint pass of both tops (-Wall, MULTITOP waived); Verilator's C++ in two units,
 its fast classes at -Os and its slow classes with the class Bench without optimisation (a GCC
@@ -407,7 +407,7 @@ residue is about 2 mV against the 10 mV row.
 
 Planted faults (tests/faults, each a [[fault]] on row logic_failures): offset_cal_sign_swapped
 (the trim sign swapped) and prbs_check_stuck (every PRBS7 checker's error output at 0). Each
-applied with `patch -p1` to a copy of this tree (commit 2f03caf) and run through the bench
+applied with `patch -p1` to a copy of this tree (commit 427a4dd) and run through the bench
 (`python3 tb/run_logic.py OUT`), 2026-12-21: 27 of 31 tests fail with the sign swapped and 23 of
 31 with the checkers stuck (23 and 19 of 27 before the four tl tests, 2026-12-20).
 
@@ -435,6 +435,11 @@ a model run).
   reads as failing codes, so a window next to those codes can look complete with a false edge:
   the logic cannot tell a dead line from a closed eye there. The deskew's own bias fix (every code
   passes its edge) removes the case; the stand-in stops only the word clock.
+- Rule 6 needs a UI measured on some line of the slice. At a short range (869 ps) a line sees two
+  complete failing regions only at about half of the bit phases, so a slice whose 32 lines all
+  sit near one phase (bits matched to a small fraction of a UI) may measure none: then training
+  fails on the bits without a complete pair unless SWEEP's UI field is set. The bench plants its
+  phases spread over a UI.
 - The mean UI of rule 6 takes every line with two complete failing regions; a line whose eye is
   split by a failing code measures a short UI and pulls the mean down. No test plants one.
 - Verilator folded one bench figure to a constant (design failures, Logic); the bench's messages

@@ -43,16 +43,16 @@ tl2_cut_window_20_phases (doc/logic.md, "Bench and harness", has the runs).
 6. **A window cut by an end of the sweep still places the eye centre.** The deskew's range can be
    as short as 869 ps (ss, 125 C with the fast corner's passives): against 1 UI plus a window of
    up to 0.94 UI plus a failing code on each side, so at 15 to 20 % of bit phases no complete
-   window fits (TL-2). Windows repeat every UI, so when a bit has no pair of complete windows its
-   lines' cut windows are placed from a complete failing region and the UI in codes: the window
-   cut by code 0 is centred half a UI below the middle of the line's first complete failing
-   region, the window cut by the sweep's end half a UI above it. A cut window counts only when its
-   centre lies inside the sweep (and below a lost code), in the run of passing codes that the cut
-   holds. The pair rule and the earliest pair (rule 1) apply to cut and complete windows alike,
-   and a centre exactly between two codes takes the code towards the failing code with fewer
-   errors, as a complete window does. The UI in codes is the mean, over every line of the 16 bits
-   that shows two complete failing regions in the sweep, of the distance between their middles
-   (every bit's deskew is the same cell, so a code is the same delay on every line to within
-   mismatch). With no such
-   line the SWEEP register's UI field is used; it is 0 after reset, and then no cut window is
-   placed: the bit fails with reason 3 and its fail bit, never a guess.
+   window fits (TL-2). Windows repeat every UI, so when a full training finds no pair of complete
+   windows on a bit, its lines' cut windows are placed from a complete failing region and the UI
+   in codes: the window cut by code 0 is centred half a UI below the middle of the line's first
+   complete failing region, the window cut by the sweep's end half a UI above it. A cut window
+   counts only when its centre lies inside the sweep (and below a lost code), in the run of
+   passing codes that the cut holds. The pair rule and the earliest pair (rule 1) apply to cut and
+   complete windows alike, and a centre exactly between two codes takes the code towards the
+   failing code with fewer errors, as a complete window does. The UI in codes is the mean, over
+   every line of the 16 bits that shows two complete failing regions in the sweep, of the distance
+   between their middles (every bit's deskew is the same cell, so a code is the same delay on every
+   line to within mismatch). With no such line the SWEEP register's UI field is used; it is 0
+   after reset, and then no cut window is placed: the bit fails with reason 3 and its fail bit,
+   never a guess. A re-centre keeps its own rule (the complete window that holds the trained code).
