@@ -51,6 +51,7 @@ module rx_bit
   output logic        cal_range_err_o,
   output logic        at_target_o,
   output logic        lost_o,
+  output logic        missing_o,
   output logic [SweepErrW-1:0] err_e_o,
   output logic [SweepErrW-1:0] err_o_o,
   output logic        mk_found_o,
@@ -251,6 +252,7 @@ module rx_bit
   assign codes_o = {use_code_o, use_code_e};
   assign trims_o = {use_trim_o, use_trim_e};
 
+  assign missing_o   = missing;
   assign eb_valid_o  = byte_valid;
   assign cal_busy_o  = cal_busy;
   assign raw_valid_o = raw_valid;

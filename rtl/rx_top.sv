@@ -143,7 +143,7 @@ module rx_top
   logic [1:0]  retries;
   logic [15:0] train_words, fail_bits;
 
-  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail, lost;
+  logic [15:0]       eb_valid, cal_busy, cal_done, cal_range, at_target, desk_fail, lost, missing;
   logic [15:0][SweepErrW-1:0] err_e, err_o;
   logic [15:0][6:0]  lo_e, lo_o, trained_e, trained_o;
   logic              desk_busy, desk_done;
@@ -312,6 +312,7 @@ module rx_top
       .cal_range_err_o (cal_range[b]),
       .at_target_o     (at_target[b]),
       .lost_o          (lost[b]),
+      .missing_o       (missing[b]),
       .err_e_o         (err_e[b]),
       .err_o_o         (err_o[b]),
       .mk_found_o      (mk_found[b]),
@@ -351,8 +352,9 @@ module rx_top
   logic [15:0] lost_seen_q, lost_seen_d;
 
   always_comb begin
-    lost_seen_d = lost_seen_q | lost;
-    if (start_req || (recentre_req && dv)) lost_seen_d = lost;
+    lost_seen_d = lost_seen_q;
+    if (start_req || (recentre_req && dv)) lost_seen_d = '0;
+    lost_seen_d = lost_seen_d | missing;
   end
 
   always_ff @(posedge clk_i or negedge rst_n) begin

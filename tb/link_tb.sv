@@ -1476,12 +1476,19 @@ module link_tb;
       if (named) begin
         retrain(ok2);
         why = ok2 ? check_codes(1.0, cok) : "warm again: no link without a chip reset";
-        if (ok2) run_mission(16);
+        if (ok2) begin
+          run_mission(16);
+          rd(ALostBits, lb);
+          if (cok && lb[15:0] != 0) begin
+            cok = 1'b0;
+            why = $sformatf("warm again: LOST_BITS %h, not 0", lb[15:0]);
+          end
+        end
       end
       report("tl1_clock_stop_named", named && ok2 && cok && mis_errors == 0 && retime_errors == 0,
              !named ? why : (!ok2 || !cok ? why : (mis_errors != 0 || retime_errors != 0 ?
              $sformatf("word errors %0d, changes off the clock edge %0d", mis_errors, retime_errors) :
-             $sformatf("%s; warm again: a new training linked without a chip reset, words equal", cold))));
+             $sformatf("%s; warm again: a new training linked without a chip reset, LOST_BITS 0, words equal", cold))));
     endtask
 
     // TL-1 in mission: bit 4 trained hot near code 100; the lane cools (no edge above code 96), its
@@ -1546,9 +1553,13 @@ module link_tb;
         if (ok2) begin
           why = check_codes(1.0, cok);
           run_mission(16);
+          rd(ALostBits, lb);
           if (cok && mis_errors != err0) begin
             cok = 1'b0;
             why = "word errors after the warm training";
+          end else if (cok && lb[15:0] != 0) begin
+            cok = 1'b0;
+            why = $sformatf("warm again: LOST_BITS %h, not 0", lb[15:0]);
           end
         end else begin
           why = "warm again: no link without a chip reset";
@@ -1557,7 +1568,7 @@ module link_tb;
       report("tl1_recentre_clock_stop", ok_hot && parked && named && ok2 && cok && retime_errors == 0,
              !(ok_hot && parked && named && ok2 && cok) ? why : (retime_errors != 0 ?
              $sformatf("%0d changes off the clock edge", retime_errors) :
-             "trained hot at codes above 96; cooled in mission: clock stopped, codes forced to 0; the re-centre named the bit (reason no window, LOST_BITS), codes 0, clock running; warm again: linked without a chip reset"));
+             "trained hot at codes above 96; cooled in mission: clock stopped, codes forced to 0; the re-centre named the bit (reason no window, LOST_BITS), codes 0, clock running; warm again: linked without a chip reset, LOST_BITS 0"));
     endtask
 
     // TL-2: a deskew range of 869 ps (73.1 codes a UI) and windows of about 0.93 UI: the failing

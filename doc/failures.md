@@ -826,6 +826,12 @@ the kit's models unless a bench is named; dates 2026-12-20.
   tl2_cut_window_20_phases: no link, 2026-12-21). Fix: windows cut by the sweep's ends are placed
   from a complete failing region and the mean UI measured on the lines that show two (training
   rules, rule 6).
+- **LOST_BITS carried an earlier sweep's losses.** The first LOST_BITS was cleared on a request
+  to the lost flags of the time, which deskew_ctl keeps until the next sweep starts, so a warm
+  training after a cold one still showed every bit (a changed copy of the final tree: "warm again:
+  LOST_BITS ffff, not 0" in tl1_clock_stop_named, 1502 in tl1_recentre_clock_stop, 2026-12-21).
+  Fix: LOST_BITS gathers the missing word clocks themselves, cleared on each request; both tests
+  check it after the warm training.
 - **The bench's C++ took most of its CPU.** Verilator copies a task into every place that calls
   it, and the tests formed one coroutine of 51,500 lines, which g++ -Os compiled in 67 CPU s of a
   130 s build. Running each test in its own fork cut the build to about 90 s; making the tests

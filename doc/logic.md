@@ -139,7 +139,7 @@ deskew_engine (clock 24). deskew_ctl keeps the bit's lost flag from then to the 
 and aims the bit at code 0; deskew_engine ends that bit's search at the step before (the lost step
 and every later one are unknown). Outside a sweep the parked flag holds the bit at code 0 until
 the next sweep or an override write, so the code that stopped the clock is not sent again.
-LOST_BITS gathers the lost flags from the last start or re-centre request. The elastic buffer's
+LOST_BITS gathers the missing word clocks from the last start or re-centre request on. The elastic buffer's
 write side keeps running through all this; DESKEW restarts every buffer before ALIGN.
 
 ### Constraints for the flow (the next piece of work; nothing checks them yet)
@@ -379,8 +379,8 @@ makes Verilator define one function in two of its files that land in one unit fa
 | check_errors_retry | errors planted during CHECK: the check fails, counts them (ERRCNT), the retry links |
 | recentre | eyes moved 6 codes after training: an 81-code re-centre puts every line within one code of the new centre |
 | tl1_clock_stop_trained_below | rule 5: every bit's word clock stops above code 96; every bit trains below it at an eye centre, LOST_BITS names all 16, words equal, every code change on its bit's clock edge |
-| tl1_clock_stop_named | rule 5: as above, and bit 6 has no window below code 97: training ends (error flag, DESKEW, reason 3) with bit 6 in FAIL_BITS and LOST_BITS, its codes 0 and its clock running; with the lane warm again a new training links, without a chip reset |
-| tl1_recentre_clock_stop | rule 5 in mission: bit 4 trained hot near code 100; cooled (no edge above 96), its clock stops and its codes go to 0; a re-centre ends with bit 4 named (reason 3), codes 0, clock running; warm again, a new training links without a chip reset |
+| tl1_clock_stop_named | rule 5: as above, and bit 6 has no window below code 97: training ends (error flag, DESKEW, reason 3) with bit 6 in FAIL_BITS and LOST_BITS, its codes 0 and its clock running; with the lane warm again a new training links, without a chip reset, and LOST_BITS reads 0 |
+| tl1_recentre_clock_stop | rule 5 in mission: bit 4 trained hot near code 100; cooled (no edge above 96), its clock stops and its codes go to 0; a re-centre ends with bit 4 named (reason 3), codes 0, clock running; warm again, a new training links without a chip reset, and LOST_BITS reads 0 |
 | tl2_cut_window_20_phases | rule 6: a range of 869 ps (73.1 codes a UI), windows of about 0.93 UI, the failing region planted at 20 phases across one UI over two trainings of 16 bits: every bit trains within one code of an eye centre, slicer_o one UI after slicer_e, words equal; it prints how many bits had a line with no complete window |
 
 What the new tests can catch, each shown once by a changed copy of the tree built without lint
