@@ -139,8 +139,9 @@ deskew_engine (clock 24). deskew_ctl keeps the bit's lost flag from then to the 
 and aims the bit at code 0; deskew_engine ends that bit's search at the step before (the lost step
 and every later one are unknown). Outside a sweep the parked flag holds the bit at code 0 until
 the next sweep or an override write, so the code that stopped the clock is not sent again.
-LOST_BITS gathers the missing word clocks from the last start or re-centre request on. The elastic buffer's
-write side keeps running through all this; DESKEW restarts every buffer before ALIGN.
+LOST_BITS gathers the missing word clocks from the last start or re-centre request on. The
+elastic buffer's write side keeps running through all this; DESKEW restarts every buffer before
+ALIGN.
 
 ### Constraints for the flow (the next piece of work; nothing checks them yet)
 
