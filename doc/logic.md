@@ -32,15 +32,16 @@ the RTL". Figures below name the run that made them.
 
 Synthesis check: `make rtl-synth OUT=DIR` (Yosys 0.69 with read_slang, the hierarchy kept,
 `synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-21 on
-this tree (`make rtl-synth OUT=build/synth`): tx_top 1,158 cells, 317 flops; rx_top 46,158 cells,
-11,661 flops, no latch. Before the safe code and the cut windows (the same command, 2026-12-20):
+commit 3a4c9dc (`make rtl-synth OUT=build/synth`): tx_top 1,158 cells, 317 flops; rx_top 46,919
+cells, 11,661 flops, no latch (46,158 on a run of the same logic a few commits earlier, whose
+deskew_engine came out 761 cells smaller: the mapping moves with the source's layout). Before the safe code and the cut windows (the same command, 2026-12-20):
 rx_top 39,269 cells, 10,540 flops; flat synthesis was not rerun (38,603 cells, 10,253 flops on
 2026-12-20). The first build's 93,838 cells flat are in the design failures (Logic, "The RX logic
 was too large"). Per module, cells of all instances (flops), hierarchy kept:
 
 | module (instances) | 2026-12-20 | now | what changed |
 |---|---|---|---|
-| deskew_engine (1) | 6,417 (3,618) | 11,021 (4,427) | 16 slots of 232 flops (a line's first complete failing region, its UI measure, the bit's lost code), the UI mean (a divider), the cut windows and their pairs |
+| deskew_engine (1) | 6,417 (3,618) | 11,782 (4,427) | 16 slots of 232 flops (a line's first complete failing region, its UI measure, the bit's lost code), the UI mean (a divider), the cut windows and their pairs |
 | bit_ctl_cdc (16) | 3,790 (864) | 4,880 (1,008) | the word clock's beat and its watch, the bit side's reset synchroniser |
 | offset_cal (16) | 4,465 (656) | 4,479 (656) | unchanged |
 | des8to16 (16) | 4,112 (864) | 4,112 (864) | unchanged |
@@ -55,7 +56,7 @@ was too large"). Per module, cells of all instances (flops), hierarchy kept:
 | apb_regs (1) | 556 (101) | 632 (109) | SWEEP's UI field, LOST_BITS |
 | frame_check (16), word_align (1), snapshot_cdc (2) | 1,523 (441) | 1,571 (489) | the status and settings carry the new fields |
 | others (sync2, rst_sync, rx_sideband, reqack_cdc) | 303 | 367 | 16 more sync2 and rst_sync (bit_ctl_cdc) |
-| rx_top, all | 39,269 (10,540) | 46,158 (11,661) | |
+| rx_top, all | 39,269 (10,540) | 46,919 (11,661) | |
 
 Lint: `make rtl-lint` (Verilator 5.046 -Wall on both tops) is clean.
 
@@ -345,10 +346,10 @@ APB bus and the answer wire's controls through copies that a module process driv
 Verilator does not re-evaluate the RTL's combinational logic after a write made inside a class
 method.
 
-Tests (`signoff sim signoff/ashwire.toml logic --corner typ -j 1`, 2026-12-21, commit 427a4dd):
-31 tests, 0 failures, 1 known miss (below); CPU time: lint and build 48.4 s, the tests 24.6 s,
-73.0 s in all, with the machine's load average about 8 (three earlier runs of nearly the same
-tree, 74.7, 81.5 and 86.0 s). The bench before the tl tests and the leaner build (commit e6c4f9c,
+Tests (`signoff sim signoff/ashwire.toml logic --corner typ -j 1`, 2026-12-21, commit 3a4c9dc):
+31 tests, 0 failures, 1 known miss (below); CPU time: lint and build 46.0 s, the tests 27.7 s,
+73.7 s in all, with the machine's load average about 8 (four runs of nearly the same tree
+earlier that day: 74.7, 81.5, 86.0 and 73.0 s). The bench before the tl tests and the leaner build (commit e6c4f9c,
 27 tests), run the same way beside them: lint and build 121.7 s, the tests 33.7 s.
 
 The build: one lint pass of both tops (-Wall, MULTITOP waived); Verilator's C++ in two units,
@@ -408,7 +409,7 @@ residue is about 2 mV against the 10 mV row.
 
 Planted faults (tests/faults, each a [[fault]] on row logic_failures): offset_cal_sign_swapped
 (the trim sign swapped) and prbs_check_stuck (every PRBS7 checker's error output at 0). Each
-applied with `patch -p1` to a copy of this tree (commit 427a4dd) and run through the bench
+applied with `patch -p1` to a copy of this tree (commit 3a4c9dc) and run through the bench
 (`python3 tb/run_logic.py OUT`), 2026-12-21: 27 of 31 tests fail with the sign swapped and 23 of
 31 with the checkers stuck (23 and 19 of 27 before the four tl tests, 2026-12-20).
 
