@@ -1,10 +1,10 @@
 # ashwire logic: training, registers and clock crossings
 
 The RTL of the slice (rtl/, synthesisable SystemVerilog, one module a file) and its bench (tb/).
-It follows the architecture's section "Training and logic", the four training rules (Training and
-logic: rules the RTL keeps, rules 1 to 4), the design review's DR-1, DR-3, DR-5, DR-9
-and DR-10, and the shared interface text "the model's 16-bit lane as seen by the RTL". Figures
-below name the run that made them.
+It follows the architecture's section "Training and logic", the six training rules (Training and
+logic: rules the RTL keeps), the design review's DR-1, DR-3, DR-5, DR-9 and DR-10, the review of
+the trained lane's TL-1 and TL-2, and the shared interface text "the model's 16-bit lane as seen by
+the RTL". Figures below name the run that made them.
 
 ## Blocks
 
@@ -20,9 +20,9 @@ below name the run that made them.
 | RX | des8to16 | 32-decision window, the 16-bit word at the bit's slip, marker search at all 16 slips |
 | RX | word_delay | 0 to 5 whole words of delay (word alignment) |
 | RX | offset_cal | SAR on both slicers' 6-bit trims, as the shared interface defines it |
-| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error counts of a sweep step, the code targets |
-| RX | deskew_engine, window_track | one engine for the 16 bits: a ring of the bits' window searches, turned once a sweep step; complete windows, the pair of windows, trained codes |
-| RX | bit_ctl_cdc | per bit: codes (in steps of at most 8) and trims into the bit's own word clock (DR-10) |
+| RX | deskew_engine, window_track | one engine for the 16 bits: a ring of the bits' window searches, turned once a sweep step; complete windows, the pair of windows, windows cut by the sweep's ends placed from the mean UI (rule 6), trained codes |
+| RX | bit_ctl_cdc | per bit: codes (in steps of at most 8) and trims into the bit's own word clock (DR-10); watches that clock and holds the bit side at code 0 while it is missing (rule 5) |
+| RX | deskew_ctl | per bit: the two slicers' PRBS7 checkers and error counts of a sweep step, the code targets, the bit's lost and parked flags (rule 5) |
 | RX | frame_check, prbs7_check | markers in their slots and a PRBS7 check of the other 7 words |
 | RX | word_align | each bit's first marker: slip, and the words until the last bit's marker (its delay) |
 | RX | train_seq | the sequence, time-outs, one retry, status |
@@ -31,36 +31,32 @@ below name the run that made them.
 | both | sync2, rst_sync, snapshot_cdc, reqack_cdc, ashwire_pkg | synchronisers, reset synchroniser, bus crossings, shared constants and types |
 
 Synthesis check: `make rtl-synth OUT=DIR` (Yosys 0.69 with read_slang, the hierarchy kept,
-`synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-20 on
-this tree: tx_top 1,158 cells, 317 flops; rx_top 39,269 cells, 10,540 flops, no latch (37,737 and
-10,060 before the deskew's error counts: design failures, Logic, "DR-5's one-code check was
-marginal"). The same tops synthesised flat (`synth` without --keep-hierarchy, run by hand the same
-day): rx_top 38,603 cells, 10,253 flops (36,232 and 9,773 before the error counts); tx_top 1,401
-cells, 302 flops. The first build of this logic synthesised flat to rx_top 93,838 cells and
-14,916 flops (design failures, Logic: "The RX logic was too large"). Per module, cells of all
-instances (flops), hierarchy kept, before and after (modules whose sources the error counts did
-not touch differ by up to 28 cells, train_seq, from the run before them):
+`synth -top`, `check -assert`, `stat`; it prints each module's cells and flops). Run 2026-12-21 on
+commit 3a4c9dc (`make rtl-synth OUT=build/synth`): tx_top 1,158 cells, 317 flops; rx_top 46,919
+cells, 11,661 flops, no latch (46,158 on a run of the same logic a few commits earlier, whose
+deskew_engine came out 761 cells smaller: the mapping moves with the source's layout). Before the safe code and the cut windows (the same command, 2026-12-20):
+rx_top 39,269 cells, 10,540 flops; flat synthesis was not rerun (38,603 cells, 10,253 flops on
+2026-12-20). The first build's 93,838 cells flat are in the design failures (Logic, "The RX logic
+was too large"). Per module, cells of all instances (flops), hierarchy kept:
 
-| module (instances) | first build | now | what changed |
+| module (instances) | 2026-12-20 | now | what changed |
 |---|---|---|---|
-| deskew_ctl (16) | 37,733 (1,488) | 2,768 (160) | the window search and the choice left the bits: only the checkers' error counts (5 bits a line) and the targets stay |
-| window_track | 25,984 (5,312), 32 with state | 1,364 (0), 2 combinational | one step of one line; the state is kept in deskew_engine's ring |
-| deskew_engine (1) | - | 6,417 (3,618) | new: 16 slots of 186 flops and one engine for all bits |
-| word_delay (16) | 5,872 (2,064) | 2,976 (1,552) | 5 words deep, not 7 (the bench met at most 1) |
-| offset_cal (16) | 4,498 (656) | 4,465 (656) | unchanged (the shared interface's module) |
-| des8to16 (16) | 4,128 (864) | 4,112 (864) | unchanged |
-| bit_ctl_cdc (16) | - | 3,790 (864) | new: DR-10's retiming; the code ramps moved here from deskew_ctl |
-| prbs7_check (48) | 3,632 (448) | 3,616 (448) | unchanged |
-| apb_regs (1) | 2,544 (516) | 556 (101) | per-bit registers live in the RX clock, reached through reqack_cdc; no per-bit copy on the APB side |
-| snapshot_cdc (2) | 2,462 (2,456) | 286 (280) | settings and status carry only the global fields (91 and 47 bits, from 507 and 719) |
-| rx_bit (16) | 2,112 (272) | 2,525 (688) | now holds its override registers (416 flops in all) |
-| rx_top (1) | 520 (4) | 2,121 (4) | the per-bit register multiplexer (was in apb_regs) |
-| word_align (1) | 1,943 (329) | 613 (145) | a delay counter a bit instead of a strobe count, a maximum and 16 subtractions |
+| deskew_engine (1) | 6,417 (3,618) | 11,782 (4,427) | 16 slots of 232 flops (a line's first complete failing region, its UI measure, the bit's lost code), the UI mean (a divider), the cut windows and their pairs |
+| bit_ctl_cdc (16) | 3,790 (864) | 4,880 (1,008) | the word clock's beat and its watch, the bit side's reset synchroniser |
+| offset_cal (16) | 4,465 (656) | 4,479 (656) | unchanged |
+| des8to16 (16) | 4,112 (864) | 4,112 (864) | unchanged |
+| prbs7_check (48) | 3,616 (448) | 3,616 (448) | unchanged |
+| deskew_ctl (16) | 2,768 (160) | 3,456 (192) | the lost and parked flags and their targets |
+| word_delay (16) | 2,976 (1,552) | 2,976 (1,552) | unchanged |
+| rx_bit (16) | 2,525 (688) | 2,528 (688) | unchanged |
+| rx_top (1) | 2,121 (4) | 2,171 (20) | LOST_BITS |
+| window_track (2) | 1,364 (0) | 1,610 (0) | the first complete failing region, the UI measure |
 | elastic_buf (16) | 1,440 (768) | 1,440 (768) | unchanged |
-| train_seq (1) | 1,322 (137) | 1,293 (144) | the targeted step, answers that name their command |
-| frame_check (16) | 624 (16) | 624 (16) | unchanged |
-| others (sync2, rst_sync, rx_sideband, reqack_cdc) | 159 | 303 | the answer decoder, 34 more sync2 (bit_ctl_cdc, reqack_cdc) |
-| rx_top, all | 94,973 (15,450) | 39,269 (10,540) | |
+| train_seq (1) | 1,293 (144) | 1,299 (144) | unchanged |
+| apb_regs (1) | 556 (101) | 632 (109) | SWEEP's UI field, LOST_BITS |
+| frame_check (16), word_align (1), snapshot_cdc (2) | 1,523 (441) | 1,571 (489) | the status and settings carry the new fields |
+| others (sync2, rst_sync, rx_sideband, reqack_cdc) | 303 | 367 | 16 more sync2 and rst_sync (bit_ctl_cdc) |
+| rx_top, all | 39,269 (10,540) | 46,919 (11,661) | |
 
 Lint: `make rtl-lint` (Verilator 5.046 -Wall on both tops) is clean.
 
@@ -83,6 +79,8 @@ header).
 | des2to8 words | bit word clock, RX word clock | elastic_buf: 4 entries written in turn, read in turn; a word is read 4 to 12 ns after it is written and at least 4 ns before it is overwritten; the bit's clock moves with its e line's code by up to 1.45 ns (the deskew's range at slow), inside those margins (test eb_code_walk) |
 | elastic buffer control | RX word clock to bit clock (write enable), back (write running) | sync2 on each level; each changes once per restart |
 | codes and trims | RX word clock, bit word clock | bit_ctl_cdc, one a bit: two-phase request/acknowledge handshake with a held bus (26 bits held from the request toggle until the acknowledge returns; the bit side copies them 2 to 4 of its clocks after the toggle); the RX side walks each code to its target by at most 8 codes a transfer |
+| word clock beat | bit word clock, RX word clock | bit_ctl_cdc: bit 2 of a 3-bit count of the bit's clock (it changes every 4 clocks) through sync2; no change for 8 RX word clocks means the clock is missing |
+| safe code | RX word clock, bit word clock | bit_ctl_cdc: the RX side's missing flop resets the bit side asynchronously (rst_sync, with the chip's reset), which releases on the bit's clock once it runs again |
 | sideband request | RX word clock, TX clock | sync2 on sb_req (a level held 4 to 16 clocks) |
 | sideband answer | TX clock, RX word clock | sync2 on sb_ack (a level held 4 to 16 clocks; the answer is a pulse that names its command) |
 | settings | APB clock, RX word clock | snapshot_cdc: the bus held in a register while a request toggle crosses (sync2), copied on arrival, acknowledged by a toggle back (sync2); start and re-centre travel as 2-bit request counts (two requests within one round trip count as one) |
@@ -124,6 +122,28 @@ The stand-in applies a code to the word it makes after the change (the shared in
 word earlier than des2to8 does, so the bench's margins are a word wider than the hardware's: the
 2.5 ns above comes from the analysis, not from the bench.
 
+### When a code stops the bit's word clock (rule 5)
+
+The bit side of bit_ctl_cdc runs on the clock that its own e code delays, so a code that stops the
+line would stop the only clock able to change it. The bit side counts its clock and the RX side
+watches bit 2 of the count: it changes every 4 clocks (5 at most with the synchroniser), so 8 RX
+word clocks without a change mean the clock is missing, 3 clocks after it stopped at the earliest
+and within about 12 clocks of its last edge. Then the RX side sets its missing flop, which resets
+the bit side asynchronously (codes 0 and trims 0, no acknowledge pending), and holds its own copy
+of the sent values at 0 with no request open, so both sides agree. At code 0 the line passes its
+edges again; the first beat seen clears the flop, and the bit side leaves reset on its second clock
+edge after that. The beat keeps only the chip's reset, so it counts through the forced reset.
+
+In a sweep a code changes only at a step's start: a code that stops the clock lands by the second
+RX word clock of its step, and the flop is set by about the 14th, before the step's counts go to
+deskew_engine (clock 24). deskew_ctl keeps the bit's lost flag from then to the next sweep's start
+and aims the bit at code 0; deskew_engine ends that bit's search at the step before (the lost step
+and every later one are unknown). Outside a sweep the parked flag holds the bit at code 0 until
+the next sweep or an override write, so the code that stopped the clock is not sent again.
+LOST_BITS gathers the missing word clocks from the last start or re-centre request on. The
+elastic buffer's write side keeps running through all this; DESKEW restarts every buffer before
+ALIGN.
+
 ### Constraints for the flow (the next piece of work; nothing checks them yet)
 
 1. The change of a bit's codes and trims must land while the line it feeds is low. The slicers'
@@ -151,7 +171,10 @@ word earlier than des2to8 does, so the bench's margins are a word wider than the
    clock): at most 2 ns, data path only (a word is read at least 4 ns after it is written, 2.5 ns
    when the bit's clock has moved its furthest).
 4. The first flop of every sync2 and rst_sync takes an asynchronous input: no timing check on its
-   D pin; keep the two flops of each next to each other.
+   D pin; keep the two flops of each next to each other. bit_ctl_cdc's missing flop (RX word
+   clock) drives the asynchronous reset of the bit side's rst_sync through one AND with the chip's
+   synchronised reset: no timing check from it, and no other logic in that path (a glitch there
+   resets the bit's codes).
 5. Clocks: the RX word clock, 16 bit word clocks and the TX clock at 250 MHz (4 ns), the APB clock
    as the system gives it (the bench uses 103 MHz); no path is timed between them except the
    bounds above.
@@ -204,8 +227,17 @@ train_error (and link_err_o). Status gives the phase that failed and the reason.
    even number of codes has two middle codes, and it takes the one towards the edge whose failing
    code just outside the window counted fewer errors (a lower error probability there: the eye's
    edge lies further out on that side), the lower one on equal counts (the re-centre's choice
-   likewise; design failures, Logic: "DR-5's one-code check was marginal"). No pair on some
-   bit: reason 3 (FAIL_BITS names the bits) and that bit keeps its codes (never a guess). The
+   likewise; design failures, Logic: "DR-5's one-code check was marginal"). A bit with no such
+   pair gets a second look at the sweep's end (rule 6): its lines' windows cut by code 0 or by
+   the sweep's end are placed half a UI from the middle of the line's first complete failing
+   region, and the earliest pair of complete and cut windows that keeps the pair rule is taken
+   (a cut window's centre in quarter codes; exactly between two codes, the code towards the
+   region's failing code with fewer errors). The UI is the mean of the UI measured on every
+   line that shows two complete failing regions, divided out in 9 clocks before the sweep's last
+   turn; with none, SWEEP's UI field, and with that 0, no cut window. A bit whose word clock went
+   missing in the sweep (rule 5) ended its search at its last good code, so its cut windows end
+   there too; with no pair it takes code 0. No pair on some bit: reason 3 (FAIL_BITS names the
+   bits) and that bit keeps its codes (never a guess), or takes code 0 when its clock was lost. The
    first build kept up to four windows a line and judged every pair of them after the sweep; on
    lanes whose eyes lie a UI apart on both lines (all the bench's and the example's) both give the
    same pair; a map with a line's windows closer than a UI (an eye split by a failing code) can
@@ -238,17 +270,17 @@ the delay change, about 200 ps for 16 units at ss).
 
 Word budget: words from CTRL.start reaching the RX to data-valid (TRAIN_WORDS register; the
 harness prints it). On the example lane (tb/example_lane, with its code_delay.hex), seeds 1 to 8,
-`make train-harness` and `OUT/obj/Vlink_tb +lane_dir=tb/example_lane +seed=N`, 2026-12-20: 1863
-to 1869 words, against the specification's 2000 and the plan's 1720 (the first build: 1804 to
-1807). Seed 1, by phase (+debug's state times): CAL 164 (commands, answer and settling 16.5,
-buffer restart 9, calibration 138.5), PATTERN 20.5, DESKEW 1609 (spans and walk to the first code
-9, the sweep 1536, the last turns and the choice 17.5, walk to the chosen codes 36.5, buffer
-restart 10), ALIGN 23, CHECK 24, END 23.5. Against the first build: calibration +18.5 (7 ignored
-words a step), answers that name their command +6 (they are as long as the commands), the
-engine's turns +25, the walks through bit_ctl_cdc about +10. The plan's 64 words for what is not
-calibration or sweep became about 190: two sideband handshakes with their settling, the commands
-for frames and end, two buffer restarts, the code walks, the engine's turns, a 16-word check and
-the end marker's wait for its slot.
+`make train-harness` and `OUT/obj/Vlink_tb +lane_dir=tb/example_lane +seed=N`, 2026-12-21: 1868
+to 1873 words, against the specification's 2000 and the plan's 1720. The UI mean of rule 6 takes 9
+RX word clocks before the sweep's last turn, 4 to 5 words a training (1863 to 1869 before it, the
+same seeds on the tree of 2026-12-20; the chosen codes and trims are the same). Seed 1 before it,
+by phase (+debug's state times): CAL 164 (commands, answer and settling 16.5, buffer restart 9,
+calibration 138.5), PATTERN 20.5, DESKEW 1609 (spans and walk to the first code 9, the sweep 1536,
+the last turns and the choice 17.5, walk to the chosen codes 36.5, buffer restart 10), ALIGN 23,
+CHECK 24, END 23.5. The plan's 64 words for what is not calibration or sweep became about 195:
+two sideband handshakes with their settling, the commands for frames and end, two buffer
+restarts, the code walks, the engine's turns and the UI mean, a 16-word check and the end marker's
+wait for its slot.
 
 ## Registers (APB, byte addresses, 32-bit)
 
@@ -258,11 +290,14 @@ the end marker's wait for its slot.
 | 0x004 | STATUS | ro | [0] busy, [1] rx_ready, [2] data_valid, [3] train_error, [4] watchdog flag (sticky), [5] RX word clock seen, [10:8] phase (the failed one after an error), [14:12] failed phase, [18:16] reason, [21:20] retries |
 | 0x008 | TRAIN_WORDS | ro | [15:0] words from start to data-valid |
 | 0x00c | FAIL_BITS | ro | [15:0] bits that failed (range error, no window, check errors, end marker) |
-| 0x010 | SWEEP | rw | [6:0] narrowest window, codes (6); [13:8] re-centre span, codes (40) |
+| 0x010 | SWEEP | rw | [6:0] narrowest window, codes (6); [13:8] re-centre span, codes (40); [23:16] UI for cut windows when no line measures one, half codes (0: none) |
+| 0x014 | LOST_BITS | ro | [15:0] bits whose word clock went missing since the last start or re-centre request |
 | 0x020 + 4 (p - 1) | TIMEOUT p | rw | [11:0] words; p = 1 CAL (256), 2 PATTERN (64), 3 DESKEW (1800), 4 ALIGN (96), 5 CHECK (64), 6 END (64) |
 | 0x100 + 16 b | CODES of bit b | rw, waits | read: codes in use (sent last to the bit), [6:0] e, [14:8] o; write: override codes (0) |
 | 0x104 + 16 b | TRIMS of bit b | rw, waits | read: trims in use, [5:0] e, [13:8] o ({t5, t4..t0}); write: override trims (0) |
 | 0x108 + 16 b | ERRCNT of bit b | ro, waits | [15:0] frame-check errors since the last start (saturating) |
+
+A CODES write also releases a bit parked at code 0 after its word clock went missing (rule 5).
 
 Phases: 0 off, 1 CAL, 2 PATTERN, 3 DESKEW, 4 ALIGN, 5 CHECK, 6 END, 7 done. Reasons: 0 none,
 1 time-out, 2 trim range, 3 no window, 4 spread, 5 check, 6 end marker. Overrides apply outside a
@@ -287,17 +322,41 @@ then `tests = N`, `failures = N`, `known_misses = N`; any other line, a crash or
 word limit fails the run. The lane is tb/lane_standin.sv, behavioural, as the shared interface
 text defines it: per bit skew, code tables (k, perr), trim table, random des2to8 word phase and own
 word clock phase, each bit's word clock moving with its e line's delay at its current code (the
-fifth file code_delay.hex, or derived from k), a stoppable forwarded clock; the bench writes its
-own hand-made tables (a line's sampling point moves 1/cpu UI a code; perr from an erfc bathtub).
-The bench follows every word through a copy of each elastic buffer's entries and des8to16's
-window with the codes and trims it was made at, so it can tell at what codes each counted decision
-was made.
+fifth file code_delay.hex, or derived from k), a stoppable forwarded clock, and a word clock
+that stops while the bit's e code lies above a limit (stop_above, 127 unless a test sets it);
+the bench writes its own hand-made tables (a line's sampling point moves 1/cpu UI a code; perr
+from an erfc bathtub). The bench follows every word through a copy of each elastic buffer's
+entries and des8to16's window with the codes and trims it was made at, so it can tell at what
+codes each counted decision was made.
 
-Tests (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20): 27 tests, 0 failures,
-0 known misses (the listed known miss passed in this run, below); CPU time of that run: lint and
-build 135.6 s, the tests 36.9 s. Again with the deskew's error counts (`signoff sim
-signoff/ashwire.toml logic --out DIR`, 2026-12-20): 27 tests, 0 failures, 0 known misses; lint and
-build 139.0 s, the tests 35.2 s.
+The stand-in's model, in ticks of 125 ps (a UI is 4 ticks, a word clock period 32):
+
+| part | model |
+|---|---|
+| TX | at each TX clock edge the 8-bit word of each data bit (d0 first) and its idle control are taken; serial bit j of bit b is d(j mod 8) of the (j div 8)-th word taken since the TX reset rose |
+| slicers | slicer L of bit b at code c decides, on its n-th edge, stream bit 2n + k(b, L, c) - skew(b), wrong with probability perr / 65536; on an idle bit it reads one with the trim table's probability at its trim |
+| des2to8 | q0 = e edge m, q1 = o edge m, ..., q7 = o edge m + 3, m = the bit's word phase mod 4; the word is put out one tick after each rising edge of the bit's word clock, at the codes and trims of that moment (a change takes effect on the next word) |
+| word clock | edge k of bit b at ph_b + 32 k + D ticks, D the e line's delay at its code (code_delay, rounded to a tick); no edge while the e code lies above stop_above |
+| forwarded clock | stopped (fwd_run = 0): the RX word clock and every bit's word clock stop |
+
+The tests and their helpers are static methods of one class (Bench) in link_tb: Verilator emits
+each method once (it copies a plain task into every place that calls it), and the bench's runner
+compiles that class without optimisation, as Verilator does its start-up code. The class sets the
+APB bus and the answer wire's controls through copies that a module process drives on an event:
+Verilator does not re-evaluate the RTL's combinational logic after a write made inside a class
+method.
+
+Tests (`signoff sim signoff/ashwire.toml logic --corner typ -j 1`, 2026-12-21, commit 3a4c9dc):
+31 tests, 0 failures, 1 known miss (below); CPU time: lint and build 46.0 s, the tests 27.7 s,
+73.7 s in all, with the machine's load average about 8 (four runs of nearly the same tree
+earlier that day: 74.7, 81.5, 86.0 and 73.0 s). The bench before the tl tests and the leaner build (commit e6c4f9c,
+27 tests), run the same way beside them: lint and build 121.7 s, the tests 33.7 s.
+
+The build: one lint pass of both tops (-Wall, MULTITOP waived); Verilator's C++ in two units,
+its fast classes at -Os and its slow classes with the class Bench without optimisation (a GCC
+pragma at the top of that unit); Verilator's run-time library without optimisation but for its
+scheduler (verilated_timing, -Os), which runs at every time step. A change of the bench that
+makes Verilator define one function in two of its files that land in one unit fails the build.
 
 | test | what it shows |
 |---|---|
@@ -321,6 +380,10 @@ build 139.0 s, the tests 35.2 s.
 | apb_override_codes_trims | codes and trims by override reach the lane and read back; cleared, the trained ones return |
 | check_errors_retry | errors planted during CHECK: the check fails, counts them (ERRCNT), the retry links |
 | recentre | eyes moved 6 codes after training: an 81-code re-centre puts every line within one code of the new centre |
+| tl1_clock_stop_trained_below | rule 5: every bit's word clock stops above code 96; every bit trains below it at an eye centre, LOST_BITS names all 16, words equal, every code change on its bit's clock edge |
+| tl1_clock_stop_named | rule 5: as above, and bit 6 has no window below code 97: training ends (error flag, DESKEW, reason 3) with bit 6 in FAIL_BITS and LOST_BITS, its codes 0 and its clock running; with the lane warm again a new training links, without a chip reset, and LOST_BITS reads 0 |
+| tl1_recentre_clock_stop | rule 5 in mission: bit 4 trained hot near code 100; cooled (no edge above 96), its clock stops and its codes go to 0; a re-centre ends with bit 4 named (reason 3), codes 0, clock running; warm again, a new training links without a chip reset, and LOST_BITS reads 0 |
+| tl2_cut_window_20_phases | rule 6: a range of 869 ps (73.1 codes a UI), windows of about 0.93 UI, the failing region planted at 20 phases across one UI over two trainings of 16 bits: every bit trains within one code of an eye centre, slicer_o one UI after slicer_e, words equal; it prints how many bits had a line with no complete window |
 
 What the new tests can catch, each shown once by a changed copy of the tree built without lint
 (`verilator --binary` as the bench does, one test, 2026-12-20; copies thrown away):
@@ -329,12 +392,15 @@ the late answer"); dr10_codes_on_bit_clock fails when bit_ctl_cdc puts out its R
 (2252 changes off the bit's clock edge), when the next step's code is set four words before the
 step ends instead of one (6224 swept decisions at another code), and when offset_cal ignores 4
 words a step instead of 7 (165 calibration words at another trim); eb_code_walk fails when the word
-clocks move by up to 9000 ps instead of 1446 (956 word errors).
+clocks move by up to 9000 ps instead of 1446 (956 word errors). On 2026-12-21, the same way: with
+bit_ctl_cdc's missing flop held at 0 the three tl1 tests fail (tl1_clock_stop_named: the training
+ends in CAL on a time-out with bit 6 at codes 97/97 and its clock stopped, the lock-up of TL-1);
+with deskew_engine's cut windows removed tl2_cut_window_20_phases fails (no link).
 
 Known miss: offset_cal_within_1lsb (32 slicers, noise 0.4 LSB): a trim can land a few hundredths
-of an LSB beyond one LSB from its planted offset (1.01 LSB on one slicer of 32 in the first
-build's run; the bench's random draws have changed since, and it passed in the run above with a
-worst residue of 1.00 LSB, but its cause stays). The SAR of the shared interface (keep a bit while
+of an LSB beyond one LSB from its planted offset (1.04 LSB on one slicer of 32 in the run above,
+1.01 in the first build's run; it passed with 1.00 LSB on the bench of 2026-12-20, whose random
+draws differ). The SAR of the shared interface (keep a bit while
 the count stays on its starting side) ends at the code on the near side of the offset: the
 residue is below one LSB only without noise, and with noise the last comparison can go the wrong
 way when the offset lies just above a code. Rounding to the nearer code needs a seventh comparison,
@@ -342,10 +408,10 @@ which changes the shared interface; at the slicer's LSB (1.95 mV, the slicer cel
 residue is about 2 mV against the 10 mV row.
 
 Planted faults (tests/faults, each a [[fault]] on row logic_failures): offset_cal_sign_swapped
-(the trim sign swapped: 23 of 27 tests fail) and prbs_check_stuck (every PRBS7 checker's error
-output at 0: 19 of 27 fail); each applied with `patch -p1` to a copy and run through the bench
-(`python3 tb/run_logic.py OUT`), 2026-12-20, and again with the deskew's error counts (the same
-23 and 19).
+(the trim sign swapped) and prbs_check_stuck (every PRBS7 checker's error output at 0). Each
+applied with `patch -p1` to a copy of this tree (commit 3a4c9dc) and run through the bench
+(`python3 tb/run_logic.py OUT`), 2026-12-21: 27 of 31 tests fail with the sign swapped and 23 of
+31 with the checkers stuck (23 and 19 of 27 before the four tl tests, 2026-12-20).
 
 The training harness for the model: `make train-harness OUT=DIR` builds the same bench binary,
 run as `DIR/obj/Vlink_tb +lane_dir=LANE +seed=N [+trace=FILE] [+cal_trace=FILE]`: one training on
@@ -367,5 +433,16 @@ a model run).
 - The streaming pair search judges each finished window against the other line's latest finished
   window only (Training sequence, DESKEW); no test plants a map whose windows lie closer than a UI.
 - The SAR's residue (known miss above).
-- The Verilator build of the bench takes about 2.3 CPU minutes (one test coroutine of about 51,000
-  lines of C++); the tests 37 s.
+- A line that loses its edges without stopping the word clock (the o line of a cold deskew)
+  reads as failing codes, so a window next to those codes can look complete with a false edge:
+  the logic cannot tell a dead line from a closed eye there. The deskew's own bias fix (every code
+  passes its edge) removes the case; the stand-in stops only the word clock.
+- Rule 6 needs a UI measured on some line of the slice. At a short range (869 ps) a line sees two
+  complete failing regions only at about half of the bit phases, so a slice whose 32 lines all
+  sit near one phase (bits matched to a small fraction of a UI) may measure none: then training
+  fails on the bits without a complete pair unless SWEEP's UI field is set. The bench plants its
+  phases spread over a UI.
+- The mean UI of rule 6 takes every line with two complete failing regions; a line whose eye is
+  split by a failing code measures a short UI and pulls the mean down. No test plants one.
+- Verilator folded one bench figure to a constant (design failures, Logic); the bench's messages
+  were checked against the generated C++ by hand, not by the runner.
