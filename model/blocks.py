@@ -454,24 +454,22 @@ class ClockPhase:
 
 
 def clock_dout(lane, n_slots):
-    """ser8's clock-pattern dout (10101010, d0 = 1 first) as the PWL of its own edges: the rising and
-    falling edges of the lane script's ser8 run, each put at its slot (d0's edges are the rising ones,
-    launched by ck1g edges of d0's polarity). Returns (t, v) on a 1 ps grid from 0."""
-    from model.lane import crossings
+    """ser8's clock-pattern dout (10101010, d0 = 1 first) as the PWL of its own edges: a rising edge
+    after one bit on d0's ck1g polarity and a falling edge after one bit on the other, both from the
+    lane script's ser8 run (lane.launch_edges), each put at its slot. Returns (t, v) on a 1 ps grid
+    from 0."""
     ser = spice.read_raw(lane.folder / "ser8_timing.raw")
     t, v = ser["time"], ser["v(dout)"]
-    up = crossings(t, v, lane.vdd / 2, +1)
-    down = crossings(t, v, lane.vdd / 2, -1)
-    up, down = up[up > 5e-9], down[down > 5e-9]
+    d0_parity = lane.first_slot % 2
+    up = lane.launch_edges[("rise", d0_parity, True)][0]
+    down = lane.launch_edges[("fall", 1 - d0_parity, True)][0]
     span = np.arange(-100e-12, 100e-12, 1e-12)
-    rise = np.interp(up[0] + span, t, v)
-    fall = np.interp(down[0] + span, t, v)
-    r_off = (up[0] - T_FIRST) % UI           # each edge's delay from its ck1g edge
-    f_off = (down[0] - T_FIRST) % UI
+    rise = np.interp(up + span, t, v)
+    fall = np.interp(down + span, t, v)
+    r_off = (up - T_FIRST) % UI              # each edge's delay from its ck1g edge
+    f_off = (down - T_FIRST) % UI
     grid = np.arange(0, T_FIRST + n_slots * UI, 1e-12)
     out = np.full(grid.shape, 0.0)
-    d0_parity = lane.first_slot % 2
-    level = 0.0
     for m in range(-2, n_slots):
         up_edge = (m % 2) == d0_parity
         centre = T_FIRST + m * UI + (r_off if up_edge else f_off)

@@ -1,32 +1,43 @@
 """The link model at one corner: block measurements, pulses, eyes, the RTL's training, figures.
 
 Called by the lane script (model/lane.py) for both of its benches:
-  model   measure the blocks (model/blocks.py), build the pulse responses (model/pulse.py), the
-          deterministic replay of the lane's stimulus and the statistical eye of the 16 bits
-          (model/stateye.py), write the RTL's tables and run its training on them (model/train.py),
-          and print the model's figures;
+  model   measure the blocks (model/blocks.py), build the pulse responses (model/pulse.py) and
+          the statistical eye of the 16 bits (model/stateye.py), the edge responses and the
+          deterministic replay of the lane's stimulus (model/edges.py), write the RTL's tables and
+          run its training on them (model/train.py), and print the model's figures;
   lane    all of that, then the transistor lane at the codes and trims training chose for bit 0,
-          and the model's eye height against the lane's (model_eye_err_pct).
+          and the model's eye against the lane's (model_eye_err_pct on height,
+          model_eye_width_err_ui on width).
 
 Figures (printed `name = number`; signoff prefixes the bench's name):
-  train_word_clocks, train_error    the RTL's training on the model's 16 bits (its harness's lines)
+  train_word_clocks  the RTL's training on the model's 16 bits: its count of words from the start
+                     of training to data-valid; a training that ends on its error flag never gets
+                     there and is given the counter's full count, 65535 (train.WORDS_NEVER)
+  train_error        1 where the training ended on its error flag
+  train_stop_word_clocks  the words up to data-valid or up to the error flag (the harness's count)
   timing_margin_ui   twice the smaller distance, in UI, from the trained sampling instant to the
                      edges of the 1e-12 bathtub at the slicer's trained threshold; the least over
                      the 32 slicers (16 bits x slicer_e, slicer_o); 0 where a bathtub is closed
   eye_height_1e12_mv the statistical eye's largest vertical opening at BER 1e-12 (noise, 3 ps rms
                      jitter, both aggressors' bits random at each of 8 launch phases, the worst
-                     phase taken; the driver's imbalance and the residual duty distortion;
-                     thresholds are read against the signal, so offsets do not enter it)
+                     phase taken; the driver's imbalance and the edges' timing that the pulses
+                     miss, edge_offsets; thresholds are read against the signal, so offsets do
+                     not enter it)
   eye_width_1e12_ui  its horizontal opening at BER 1e-12 at the trimmed threshold g(0)
   eye_width_1e12_worst_ui  the same at each slicer's trained threshold, the least of the 32
   eye_height_worst_mv   the worst-case eye (every pattern of the victim's and aggressors' bits, every
                      aggressor alignment, no noise or jitter): the statistical eye where BER > 0
-  det_eye_height_mv, det_eye_width_ui  the deterministic replay of the lane bench's stimulus,
-                     measured by the lane's own eye function (DR-4): the model's eye of the lane
+  det_eye_height_mv, det_eye_width_ui  the deterministic replay of the lane bench's stimulus
+                     (model/edges.py), measured by the lane's own eye function (DR-4): the model's
+                     eye of the lane
   bit0_sample_offset_e_ps, bit0_sample_offset_o_ps  where bit 0's slicers sample at the trained
                      codes, from that eye's centre (the lane prints its own as sample_offset_e_ps, _o_ps)
   noise_mv           rms noise at the slicer input (.noise, 1 MHz to 10 GHz)
-  dcd_ps             the front's duty distortion the pulses do not carry (transistors less model)
+  dcd_ps             the duty distortion the pulses do not carry: how much later than the model's
+                     the transistors' falling edge crosses, less the same for the rising edge
+                     (tx_step's edges; edge_lag); its sign is kept, the eye takes both edges
+  edge_dj_ps         peak-to-peak of the eight kinds of edge's offsets (edge_offsets): the
+                     deterministic jitter that the statistical eye adds
   trim_lsb_mv, path_offset_mv   the slicer's trim LSB, the nominal path's threshold (thr(0) - g(0))
   trim_residual_max_mv          the largest |theta - g(0)| after the RTL's calibration, 32 slicers
   model_cpu_s        CPU seconds of the model's own ngspice runs and of the training harness
@@ -37,8 +48,12 @@ What the model leaves out (each named where it is measured or argued):
   - the slicer's own noise (the noise is rx_front's path from .noise);
   - the trim DAC's own mismatch (the trim curve is the nominal slicer's; the slicer_offset bench
     finds about 2.2 mV a unit);
-  - the receiver's large-signal rise/fall asymmetry in the pulses themselves (taken as dual-Dirac
-    duty distortion in the statistical eye only; the deterministic replay is symmetric);
+  - the pattern's effect on an edge beyond the bit before it: ser8 launches an edge earlier after
+    a lone bit than after a longer run (both kinds measured in ser8_timing, and the replay and the
+    statistical eye take them), and a little earlier still after two lone bits; the edge's own
+    shape after a lone bit (the replay shifts the edge responses measured after long runs);
+  - in the statistical eye, the correlation between an edge's kind and the pulses' own ISI (its
+    eight kinds are taken as deterministic jitter independent of the pattern);
   - supply noise on the clock path (FL-4) beyond the specification's assumed 3 ps rms of jitter;
   - the clock lane's crosstalk (its trace is shielded; the lane prints sck_e_spread_ps).
 """
@@ -47,10 +62,11 @@ import dataclasses
 
 import numpy as np
 
-from model import blocks, prbs, pulse, spice, stateye, train
+from model import blocks, edges, prbs, pulse, spice, stateye, train
 
 UI = 500e-12
 WORD = 8 * UI
+EYE_DV = 0.2e-3            # V, the statistical eye's threshold grid: a tenth of a trim step
 
 
 @dataclasses.dataclass
@@ -82,10 +98,27 @@ def crossing_50(t, v, t0):
     return float(t[k0 + k - 1] + (0.5 - s[k - 1]) / (s[k] - s[k - 1]) * (t[k0 + k] - t[k0 + k - 1]))
 
 
-def duty_distortion(pm, tx):
-    """The receiver's rising-to-falling asymmetry that the pulses miss (s): in the tx_step run, the
-    transistor slicer input's 50 % crossing after the falling step less that after the rising step,
-    minus the same for the model's replay of that run's two steps."""
+def model_steps(pm, n_before, n_after):
+    """The pulse model's responses (V) to a lone rising and a lone falling step launched at 0, each
+    from its settled level and less it, on tau = k dt - n_before dt, k = 0 .. n_before + n_after
+    (the lane bench's stimulus: the aggressors send the victim's inverse)."""
+    lead = 40 * UI                      # 20 ns of the other level first, so that it has settled
+    n = n_before + n_after + 1
+    out = []
+    for sign in (1.0, -1.0):
+        launches = np.arange(-lead, n_after * pm.dt + 3e-9, UI)
+        sym = sign * np.where(launches >= -UI / 4, 1.0, -1.0)
+        k0 = int(round(lead / pm.dt)) - n_before
+        v = stateye.replay(pm, launches + lead, sym, 0.0, k0 + n)[k0:]
+        out.append(v - v[0])
+    return out[0], out[1]
+
+
+def edge_lag(pm, tx):
+    """(a_rise, a_fall) (s): how much later the transistor slicer input crosses 50 % than the
+    model's, after the tx_step run's rising and after its falling step; each crossing is taken
+    halfway between the levels before and after its step (the model's replay of the same two
+    steps). a_fall - a_rise is the front's duty distortion that the pulses miss."""
     r, f = tx.launch(tx.rises[0]), tx.launch(tx.falls[0])
     t = tx.t
     lead = 40 * UI                      # the replay starts 20 ns early, so the 0 level has settled
@@ -93,12 +126,35 @@ def duty_distortion(pm, tx):
     sym = np.where((launches >= r - UI / 4) & (launches < f - UI / 4), 1.0, -1.0)
     n_lead = int(round((t[0] - (r - lead)) / pm.dt))
     v_m = stateye.replay(pm, launches - (r - lead), sym, 0.0, n_lead + len(t))[n_lead:]
-    half = 0.5 * (f - r)
     tr_t = crossing_50(t[t < f], tx.v_s[t < f], r)
     tf_t = crossing_50(t, tx.v_s, f)
     tr_m = crossing_50(t[t < f], v_m[t < f], r)
     tf_m = crossing_50(t, v_m, f)
-    return ((tf_t - f) - (tr_t - r)) - ((tf_m - f) - (tr_m - r)), half
+    return tr_t - tr_m, tf_t - tf_m
+
+
+def launch_shifts(launch_delay, p0):
+    """ser8's launch delay of each kind of edge (edge, ck1g polarity, after one bit) less that of
+    the tx_step run's edge of the same direction (polarity p0, after a long run) (s)."""
+    return {kind: d - launch_delay[(kind[0], p0, False)] for kind, d in launch_delay.items()}
+
+
+def edge_offsets(lag, shifts):
+    """The deterministic timing (s) of each kind of edge that the pulses miss: its direction's lag
+    (edge_lag) plus its launch shift (launch_shifts). The statistical eye averages over the eight
+    kinds alike (random data: each direction, polarity and previous run of one bit or more is as
+    likely as its other)."""
+    a = {"rise": lag[0], "fall": lag[1]}
+    return {kind: a[kind[0]] + d for kind, d in shifts.items()}
+
+
+def edge_responses(pm, tx, shifts):
+    """The replay's edge responses (model/edges.py) from the tx_step run, continued with the pulse
+    model's own steps."""
+    n_after = int(round(edges.TAIL / pm.dt))
+    m_rise, m_fall = model_steps(pm, edges.LEAD, n_after)
+    return edges.from_runs(tx.t, tx.v_s, tx.launch(tx.rises[0]), tx.launch(tx.falls[0]), m_rise, m_fall, shifts,
+                           lead=edges.LEAD, dt=pm.dt)
 
 
 def lane_stimulus(first_slot, n_words, seed_bits=None):
@@ -116,18 +172,21 @@ def lane_stimulus(first_slot, n_words, seed_bits=None):
 class Result:
     m: Measured
     pm: object
+    er: object               # edges.EdgeResponses: the deterministic replay's
     centre: float            # s after launch: the worst-case eye's centre at g(0)
     eye: object              # stateye.StatEye
     worst: float             # V, the worst-case eye's height (every pattern and alignment, no noise)
     bits: object
     tables: object
     training: object
-    dcd: float
+    lag: tuple               # s, edge_lag: (a_rise, a_fall)
+    offsets: dict            # s, edge_offsets by kind
     fig: dict
 
 
 def statistical(lane, m):
-    """Pulses, the worst-case eye's centre, the duty distortion and the statistical eye."""
+    """Pulses, the worst-case eye's centre, the edges' timing that the pulses miss, the
+    statistical eye and the replay's edge responses."""
     pm = pulse.from_blocks(m.ac, m.tx, UI)
     g0 = float(pm.g(0.0))
     taus = np.arange(0.0, 2.5e-9, 1e-12)
@@ -142,22 +201,28 @@ def statistical(lane, m):
     while b < len(taus) - 1 and is_open[b + 1]:
         b += 1
     centre = 0.5 * (taus[a] + taus[b])
-    dcd, _ = duty_distortion(pm, m.tx)
-    dcd = max(dcd, 0.0)
-    span = np.arange(centre - 0.8 * UI, centre + 0.8 * UI, 1e-12)
-    eye = stateye.stat_eye(pm, span, m.ac.noise_v, train.SIGMA_J, dcd)
+    lag = edge_lag(pm, m.tx)
+    shifts = launch_shifts(lane.launch_delay, lane.first_slot % 2)
+    offsets = edge_offsets(lag, shifts)
+    # the trained instants lie within UI/2 of the centre; the timing average takes its kernel off each end
+    span = np.arange(centre - 0.65 * UI, centre + 0.65 * UI, 1e-12)
+    eye = stateye.stat_eye(pm, span, m.ac.noise_v, train.SIGMA_J, list(offsets.values()), dv=EYE_DV)
+    er = edge_responses(pm, m.tx, shifts)
     worst = float(np.max(lo1 - hi0))
     lane.log(f"model: worst-case eye (every pattern and aggressor alignment, no noise) {worst * 1e3:.1f} mV, open "
-             f"from {taus[a] * 1e12:.0f} to {taus[b] * 1e12:.0f} ps after launch, centre {centre * 1e12:.1f} ps; duty "
-             f"distortion not in the pulses {dcd * 1e12:.1f} ps")
-    return pm, centre, eye, worst, dcd
+             f"from {taus[a] * 1e12:.0f} to {taus[b] * 1e12:.0f} ps after launch, centre {centre * 1e12:.1f} ps; the "
+             f"transistors' edges cross {lag[0] * 1e12:.1f} ps (rising) and {lag[1] * 1e12:.1f} ps (falling) later "
+             f"than the pulses'; with ser8's launch, by kind (edge, ck1g polarity, after one bit): "
+             + ", ".join(f"{k[0]} {k[1]} {'one' if k[2] else 'more'} {v * 1e12:+.1f}" for k, v in sorted(offsets.items()))
+             + " ps")
+    return pm, er, centre, eye, worst, lag, offsets
 
 
 def run(lane, harness):
     """Everything of the `model` bench. harness(lane, folder) runs the RTL's training on the tables
     in folder and returns a train.Training."""
     m = measure(lane)
-    pm, centre, eye, worst, dcd = statistical(lane, m)
+    pm, er, centre, eye, worst, lag, offsets = statistical(lane, m)
     g0 = float(pm.g(0.0))
     bits = train.draw_bits(lane.corner)
     sig = train.OFFSET_SIGMA[lane.corner]
@@ -170,8 +235,9 @@ def run(lane, harness):
     lane.log(f"model: tables written to {folder} (K0 = {tab.k0}; skews {[int(x) for x in bits.whole]} UI whole, "
              f"fractions {', '.join(f'{x:.2f}' for x in bits.fraction)} UI)")
     tr = harness(lane, folder)
-    fig = figures(lane, m, pm, centre, eye, worst, bits, tab, tr, dcd)
-    return Result(m=m, pm=pm, centre=centre, eye=eye, worst=worst, bits=bits, tables=tab, training=tr, dcd=dcd, fig=fig)
+    fig = figures(lane, m, pm, centre, eye, worst, bits, tab, tr, lag, offsets)
+    return Result(m=m, pm=pm, er=er, centre=centre, eye=eye, worst=worst, bits=bits, tables=tab, training=tr,
+                  lag=lag, offsets=offsets, fig=fig)
 
 
 def trained(tab, bits, m, tr, b, li):
@@ -181,11 +247,12 @@ def trained(tab, bits, m, tr, b, li):
     return float(tab.tau[b, li, code]), float(m.trim.at(t) + bits.offset[b, li])
 
 
-def figures(lane, m, pm, centre, eye, worst, bits, tab, tr, dcd):
+def figures(lane, m, pm, centre, eye, worst, bits, tab, tr, lag, offsets):
     g0 = float(pm.g(0.0))
     fig = {}
-    fig["train_word_clocks"] = tr.word_clocks
+    fig["train_word_clocks"] = train.WORDS_NEVER if tr.error else tr.word_clocks
     fig["train_error"] = tr.error
+    fig["train_stop_word_clocks"] = tr.word_clocks
     margins, widths, residuals = [], [], []
     for b in range(train.N_BITS):
         for li in range(2):
@@ -207,7 +274,8 @@ def figures(lane, m, pm, centre, eye, worst, bits, tab, tr, dcd):
     fig["eye_width_1e12_worst_ui"] = float(min(widths))
     fig["eye_height_worst_mv"] = worst * 1e3
     fig["noise_mv"] = m.ac.noise_v * 1e3
-    fig["dcd_ps"] = dcd * 1e12
+    fig["dcd_ps"] = (lag[1] - lag[0]) * 1e12
+    fig["edge_dj_ps"] = float(np.ptp(list(offsets.values()))) * 1e12
     fig["trim_lsb_mv"] = m.trim.lsb * 1e3
     fig["path_offset_mv"] = (float(m.trim.at(0)) - g0) * 1e3
     fig["trim_residual_max_mv"] = max(residuals) * 1e3
@@ -238,17 +306,18 @@ def model_span(lane):
     return [(float(t), 0) for t in launch], int(np.ceil(t_end / 1e-12)), lane.first_slot
 
 
-def replay_eye(lane, pm, slots_span, n_t, first_slot):
+def replay_eye(lane, er, slots_span, n_t, first_slot):
     """The deterministic eye of the lane bench's stimulus (the lane's own Waves.eye on the model's
-    slicer input): slots_span the (launch, bit) pairs the eye reads, n_t the 1 ps grid's length.
-    The bits are the model's own (lane_stimulus); returns (eye, [(launch, bit)] it sent there)."""
+    slicer input, model/edges.py): slots_span the (launch, bit) pairs the eye reads, n_t the 1 ps
+    grid's length. The bits are the model's own (lane_stimulus); returns (eye, [(launch, bit)] it
+    sent there)."""
     from model.lane import T_FIRST, Waves
     last = int(round((max(t for t, _ in slots_span) - T_FIRST) / UI))
     n_words = (last - first_slot) // 8 + 3
     slots, stream = lane_stimulus(first_slot, n_words)
     launches = T_FIRST + slots * UI
-    v = stateye.replay(pm, launches, 2.0 * stream - 1.0, 0.0, n_t)
-    t = np.arange(n_t) * pm.dt
+    v = edges.replay(er, launches, stream, slots % 2, n_t)
+    t = np.arange(n_t) * er.dt
     mine = {int(s): int(b) for s, b in zip(slots, stream)}
     sent = [(t0, mine.get(int(round((t0 - T_FIRST) / UI)), -1)) for t0, _ in slots_span]
     if any(b < 0 for _, b in sent):

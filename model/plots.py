@@ -45,7 +45,7 @@ def stat_eye(path, corner, eye, centre, g0, worst, fig):
     a1.set_ylabel("threshold at the slicer input (mV)")
     f.colorbar(im, ax=[a1, a2], label="log10 BER (upper panel)", pad=0.01, shrink=0.6, anchor=(0, 1))
     a1.set_title(f"ashwire model, {corner} corner: statistical eye of one bit\n"
-                 f"noise {fig['noise_mv']:.2f} mV rms, jitter 3 ps rms, duty {fig['dcd_ps']:.1f} ps, all crosstalk alignments;\n"
+                 f"noise {fig['noise_mv']:.2f} mV rms, jitter 3 ps rms, edges' timing {fig['edge_dj_ps']:.1f} ps p-p, all crosstalk alignments;\n"
                  f"at 1e-12: {hh:.0f} mV, {fig['eye_width_1e12_ui']:.2f} UI (+: the least-margin slicer)", fontsize=8)
     for theta, label, style in ((g0, "trimmed threshold g(0)", "-"), (worst[2], f"{worst[0]} (least margin), trained", "--")):
         a2.semilogy(x, np.clip(eye.ber(theta), 1e-30, 1), style, lw=1, label=label)

@@ -1,9 +1,10 @@
 """Eyes of the ashwire data bit from its pulse responses (model/pulse.py, PulseModel).
 
-Deterministic (DR-4): the lane bench's exact stimulus replayed through the pulses,
+Deterministic: a stimulus replayed through the pulses,
     u(t) = i_mid + sum_k a_k (u_v + u_r)(t - t_k),    v(t) = g(u(t)),
-a_k = +-1 the bit launched by the ck1g edge t_k, the aggressors carrying -a_k (lane/lane_top.sp).
-Its eye is measured by the lane's own function (model/lane.py, Waves.eye) on the lane's time grid.
+a_k = +-1 the bit launched by the ck1g edge t_k, the aggressors carrying -a_k (lane/lane_top.sp):
+the pulse model's own steps (model/link.py) and the worst patterns' eye that bounds the statistical
+one. The lane bench's stimulus is replayed through the receiver's own edges (model/edges.py).
 
 Statistical: at a sampling instant tau after the decided bit's launch, with the victim's other bits
 and both aggressors' bits independent and equally likely +-1 (every pattern, every alignment of
@@ -15,11 +16,13 @@ The distribution of S is the convolution of the two-point distributions of its c
 cursor rounded to the u grid's bin); g maps it onto a v grid; the noise is a Gaussian convolution
 in v. A decision at threshold theta is wrong with
     BER(tau, theta) = 1/2 P(v < theta | a_0 = +1) + 1/2 P(v > theta | a_0 = -1),
-and the sampling clock's random jitter (sigma_j, Gaussian) averages BER over tau, with the duty
-distortion dcd that the pulses miss (the receiver's rising and falling responses differ; measured,
-model/link.py) as dual-Dirac deterministic jitter:
-    BER_j(tau, theta) = sum_d w(d) BER(tau + d, theta),
-    w(d) ~ exp(-(d - dcd/2)^2 / (2 sigma_j^2)) + exp(-(d + dcd/2)^2 / (2 sigma_j^2)).
+and the sampling clock's random jitter (sigma_j, Gaussian) averages BER over tau, with the edges'
+timing that the pulses miss as deterministic jitter: the offsets o_c of the data's kinds of edge
+(rising or falling, launched on either ck1g polarity, after one bit or more; measured, model/link.py),
+equally likely:
+    BER_j(tau, theta) = sum_d w(d) BER(tau - d, theta),
+    w(d) ~ sum_c exp(-(d - o_c)^2 / (2 sigma_j^2)).
+Two offsets of +-dcd/2 are the dual-Dirac model of a duty distortion dcd, whatever its sign.
 With sigma_n = sigma_j = 0 the set where BER > 0 is bounded by the worst-case patterns: the same eye
 as the deterministic replay of a pattern holding every combination of the cursors' bits.
 
@@ -139,7 +142,7 @@ class StatEye:
     above0: np.ndarray       # P(v > theta | 0)
     sigma_n: float           # V rms
     sigma_j: float           # s rms
-    dcd: float               # s, dual-Dirac
+    offsets: tuple           # s, the deterministic jitter's offsets, equally likely
 
     def ber(self, theta):
         """BER(tau) at one threshold theta (V): the bathtub, shape (n_tau,)."""
@@ -209,11 +212,11 @@ def _spread_rows(p, s):
     return out
 
 
-def stat_eye(pm, taus, sigma_n, sigma_j, dcd=0.0, du=0.1e-6, dv=0.1e-3, ui=UI, phases=None):
-    """The statistical eye on taus (s, 1 ps apart; the timing average needs 5 sigma_j + dcd/2 of
+def stat_eye(pm, taus, sigma_n, sigma_j, offsets=(0.0,), du=0.1e-6, dv=0.1e-3, ui=UI, phases=None):
+    """The statistical eye on taus (s, 1 ps apart; the timing average needs 8 sigma_j + max |o| of
     extra span on either side, which the returned eye drops). du (A) and dv (V) are the u and v
-    grids' bins. dcd (s): a duty-cycle distortion the pulses do not carry, taken as dual-Dirac
-    deterministic jitter: the timing kernel is w(d) = (N(d - dcd/2) + N(d + dcd/2)) / 2.
+    grids' bins. offsets (s): the edges' timing that the pulses do not carry, deterministic jitter
+    of equally likely offsets: the timing kernel is w(d) = mean_c N(d - o_c).
     The aggressors' bits are random at each of their launch phases (s after the victim's; by
     default ALIGNMENTS of them, 0 .. UI in equal steps), and each of P(v < theta | 1) and
     P(v > theta | 0) is the largest over the phases: the eye holds at every alignment."""
@@ -251,13 +254,14 @@ def stat_eye(pm, taus, sigma_n, sigma_j, dcd=0.0, du=0.1e-6, dv=0.1e-3, ui=UI, p
         below1 = b1 if below1 is None else np.maximum(below1, b1)
         above0 = a0_ if above0 is None else np.maximum(above0, a0_)
     below1, above0 = _noise(below1, sigma_n, dv), _noise(above0, sigma_n, dv)
-    below1, above0 = _timing(below1, taus, sigma_j, dcd), _timing(above0, taus, sigma_j, dcd)
+    offsets = tuple(float(o) for o in offsets)
+    below1, above0 = _timing(below1, taus, sigma_j, offsets), _timing(above0, taus, sigma_j, offsets)
     keep = slice(None)
     if len(below1) < len(taus):
         m = (len(taus) - len(below1)) // 2
         keep = slice(m, m + len(below1))
     return StatEye(taus=taus[keep], v=edges, below1=below1, above0=above0, sigma_n=sigma_n, sigma_j=sigma_j,
-                   dcd=dcd)
+                   offsets=offsets)
 
 
 def _cdfs(p, vbin, n_v):
@@ -287,23 +291,28 @@ def _noise(cdf, sigma_n, dv):
     return convolve1d(cdf, w / w.sum(), axis=1, mode="nearest")
 
 
-def _timing(tail, taus, sigma_j, dcd):
-    """The average along tau over the sampling clock's Gaussian jitter and the dual-Dirac duty
-    distortion; the span shrinks by the kernel's half-width at each end."""
-    if sigma_j <= 0 and dcd <= 0:
+def _timing(tail, taus, sigma_j, offsets):
+    """The average along tau over the sampling clock's Gaussian jitter and the edges' deterministic
+    jitter (equally likely offsets; an edge o late moves the bathtub o later, so the tail at tau is
+    the jitter-free one at tau - o); the span shrinks by the kernel's half-width at each end."""
+    if sigma_j <= 0 and not any(offsets):
         return tail
     dt = taus[1] - taus[0]
-    m = int(np.ceil((5 * sigma_j + dcd / 2) / dt)) + 1
+    # the Gaussian runs to 8 sigma (Q(8) = 6e-16): cut at 5 sigma, where it is still 3e-7 of its
+    # peak, it set the edge of a 1e-12 bathtub by where it ended
+    m = int(np.ceil((8 * sigma_j + max(abs(o) for o in offsets)) / dt)) + 1
     d = np.arange(-m, m + 1) * dt
     if sigma_j > 0:
-        w = sum(np.exp(-0.5 * ((d - x) / sigma_j) ** 2) for x in (-dcd / 2, dcd / 2))
+        w = sum(np.exp(-0.5 * ((d - x) / sigma_j) ** 2) for x in offsets)
     else:
-        w = sum(np.maximum(0.0, 1 - np.abs(d - x) / dt) for x in (-dcd / 2, dcd / 2))
+        w = sum(np.maximum(0.0, 1 - np.abs(d - x) / dt) for x in offsets)
     w /= w.sum()
     rows = len(taus) - 2 * m
     if rows < 3:
         raise ValueError("the span of tau is too short for the timing average")
-    return sum(w[i] * tail[i:i + rows] for i in range(2 * m + 1))
+    # tail(tau) -> sum_d w(d) tail(tau - d): row r of the result is tau index r + m
+    from scipy.ndimage import convolve1d
+    return convolve1d(tail, w, axis=0, mode="nearest")[m:m + rows]
 
 
 def gauss_tail(x):

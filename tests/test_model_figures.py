@@ -19,6 +19,8 @@ from model import blocks, link, train  # noqa: E402
 from runner import run_tests
 
 UI = 500e-12
+LAG = (0.0, 0.0)                          # no edge timing beyond the pulses'
+OFFSETS = {("rise", 0, False): 0.0, ("fall", 0, False): 0.0}
 
 
 class SquareEye:
@@ -60,7 +62,7 @@ def setup(tau_e, tau_o, offset=0.0):
 def test_timing_margin_is_twice_the_nearer_edge_at_the_worst_slicer():
     eye = SquareEye()                                   # edges 450 and 900 ps
     lane, m, pm, bits, tab, tr = setup(tau_e=675e-12, tau_o=700e-12)
-    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, 0.0)
+    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, LAG, OFFSETS)
     # bit 5 slicer_o at 800 ps: 350 ps to the left edge, 100 ps to the right: 2 x 100 ps = 0.4 UI
     assert abs(fig["timing_margin_ui"] - 0.4) < 0.005, fig["timing_margin_ui"]
     assert abs(fig["eye_width_1e12_ui"] - 0.9) < 0.005, fig["eye_width_1e12_ui"]
@@ -71,7 +73,7 @@ def test_timing_margin_is_zero_where_a_bathtub_is_closed():
     eye = SquareEye()
     lane, m, pm, bits, tab, tr = setup(tau_e=675e-12, tau_o=700e-12)
     tab.tau[9, 0, 40] = 1.2e-9                         # bit 9's slicer_e samples outside its eye
-    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, 0.0)
+    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, LAG, OFFSETS)
     assert fig["timing_margin_ui"] == 0.0 and fig["eye_width_1e12_worst_ui"] == 0.0, fig
 
 
@@ -79,9 +81,35 @@ def test_a_threshold_outside_the_vertical_opening_closes_every_bathtub():
     eye = SquareEye(open_v=50e-3)
     lane, m, pm, bits, tab, tr = setup(tau_e=675e-12, tau_o=675e-12, offset=60e-3)
     bits.offset[0] = 0.0                               # bit 0 (the lane's) has no offset
-    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, 0.0)
+    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, LAG, OFFSETS)
     assert fig["timing_margin_ui"] == 0.0, fig["timing_margin_ui"]
     assert abs(fig["trim_residual_max_mv"] - 60.0) < 1e-9, fig["trim_residual_max_mv"]
+
+
+def test_a_training_that_ends_on_its_error_flag_never_completes():
+    eye = SquareEye()
+    lane, m, pm, bits, tab, tr = setup(tau_e=675e-12, tau_o=700e-12)
+    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, LAG, OFFSETS)
+    assert fig["train_word_clocks"] == 1800 and fig["train_error"] == 0, fig
+    tr.error = 1
+    fig = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, LAG, OFFSETS)
+    # the count up to the flag stays apart; the training's figure is the counter's full count
+    assert fig["train_word_clocks"] == train.WORDS_NEVER == 65535, fig["train_word_clocks"]
+    assert fig["train_stop_word_clocks"] == 1800 and fig["train_error"] == 1, fig
+
+
+def test_duty_distortion_keeps_its_sign_and_the_spread_does_not():
+    eye = SquareEye()
+    lane, m, pm, bits, tab, tr = setup(tau_e=675e-12, tau_o=700e-12)
+    late_fall = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, (2e-12, 14e-12),
+                             link.edge_offsets((2e-12, 14e-12), {("rise", 0, False): 0.0, ("fall", 0, False): 0.0,
+                                                                 ("rise", 1, True): -8e-12, ("fall", 1, True): 3e-12}))
+    late_rise = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, (14e-12, 2e-12),
+                             link.edge_offsets((14e-12, 2e-12), {("rise", 0, False): 0.0, ("fall", 0, False): 0.0,
+                                                                 ("rise", 1, True): 3e-12, ("fall", 1, True): -8e-12}))
+    assert abs(late_fall["dcd_ps"] - 12.0) < 1e-9 and abs(late_rise["dcd_ps"] + 12.0) < 1e-9
+    # offsets 2, 14, -6, 17 ps against 14, 2, 17, -6 ps: a spread of 23 ps either way
+    assert abs(late_fall["edge_dj_ps"] - 23.0) < 1e-9 and abs(late_rise["edge_dj_ps"] - 23.0) < 1e-9
 
 
 def main():

@@ -123,7 +123,7 @@ def test_jitter_widens_nothing_when_absent_and_narrows_the_bathtub():
     taus = np.arange(0.0, 0.65e-9, 1e-12)
     e0 = stateye.stat_eye(pm, taus, 2e-3, 0.0, du=0.2e-6, phases=[0.0])
     e3 = stateye.stat_eye(pm, taus, 2e-3, 3e-12, du=0.2e-6, phases=[0.0])
-    ed = stateye.stat_eye(pm, taus, 2e-3, 3e-12, dcd=20e-12, du=0.2e-6, phases=[0.0])
+    ed = stateye.stat_eye(pm, taus, 2e-3, 3e-12, offsets=(-10e-12, 10e-12), du=0.2e-6, phases=[0.0])
     w = [np.subtract(*e.edges(0.0, 1e-12, 0.31e-9)[::-1]) for e in (e0, e3, ed)]
     assert w[0] > w[1] > w[2], w
     # a Gaussian jitter of 3 ps takes about 2 x 7 x 3 ps at 1e-12 off the width (less: the slope is finite)
