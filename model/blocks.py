@@ -579,15 +579,24 @@ def slicer_trim(lane, vcm):
             thr[int(float(w[1]))] = float(w[2])
     if sorted(thr) != list(range(len(signed))):
         raise spice.SimError(f"slicer_trim printed thresholds for {sorted(thr)} of {len(signed)} codes")
-    th = np.array([thr[k] for k in range(len(signed))])
+    out = trim_table(signed, [thr[k] for k in range(len(signed))])
+    lane.log(f"slicer_trim: thresholds {', '.join(f'{s:+d}: {v * 1e3:.2f}' for s, v in zip(out.signed, out.threshold))} "
+             f"mV; LSB {out.lsb * 1e3:.3f} mV; code 0 {out.at(0) * 1e3:.3f} mV")
+    return out
+
+
+def trim_table(signed, thresholds):
+    """The SlicerTrim of thresholds (V) measured at signed trims, with TRIM_MIRRORED's negative codes
+    added as mirrors. A trim that lowers the threshold as its signed code rises is taken as it is
+    (its LSB comes out negative): the calibration, not this measurement, is what such a slicer fails.
+    Thresholds that are not monotonic, or that lie at the search's edge, are no measurement."""
+    signed, th = list(signed), list(thresholds)
     for m in TRIM_MIRRORED:
         signed.append(-m)
-        th = np.append(th, -th[signed.index(m)])
+        th.append(-th[signed.index(m)])
     order = np.argsort(signed)
-    signed, th = list(np.array(signed)[order]), th[order]
-    if np.any(np.diff(th) <= 0) or np.any(np.abs(th) > TRIM_SPAN * 0.99):
+    signed, th = np.array(signed)[order], np.array(th)[order]
+    steps = np.diff(th)
+    if not (np.all(steps > 0) or np.all(steps < 0)) or np.any(np.abs(th) > TRIM_SPAN * 0.99):
         raise spice.SimError(f"slicer_trim: thresholds not monotonic in the trim or at the search's edge: {np.round(th * 1e3, 2)} mV")
-    out = SlicerTrim(signed=np.array(signed), threshold=th, lsb=float((th[-1] - th[0]) / 62))
-    lane.log(f"slicer_trim: thresholds {', '.join(f'{s:+d}: {v * 1e3:.2f}' for s, v in zip(signed, th))} mV; "
-             f"LSB {out.lsb * 1e3:.3f} mV; code 0 {out.at(0) * 1e3:.3f} mV")
-    return out
+    return SlicerTrim(signed=signed, threshold=th, lsb=float((th[-1] - th[0]) / (signed[-1] - signed[0])))

@@ -202,9 +202,6 @@ def read_tables(folder):
 # The RTL's training harness
 # ---------------------------------------------------------------------------------------------
 
-READY = Path("/work/briefs/status/rtl-harness-ready")
-
-
 @dataclasses.dataclass
 class Training:
     word_clocks: int
@@ -239,6 +236,8 @@ def parse_harness(text):
 
 
 HARNESS_SEED = 1           # the stand-in's clock and divider phases and the TX start offset
+WORDS_NEVER = 65535        # the RTL's training-word counter saturates here: a training that ends on
+                           # its error flag never completes and is given this count (link.figures)
 
 
 def _children_cpu():
@@ -250,8 +249,8 @@ def _children_cpu():
 def harness(lane, folder):
     """The RTL's training of the 16 bits on the tables in `folder`: the RTL's own harness (the
     logic's Makefile, target train-harness) built into the run folder (no cache), then run with
-    +lane_dir=folder and a fixed seed. A training that ends on its error flag is a failed run:
-    its word count is the count up to the flag, not a training time."""
+    +lane_dir=folder and a fixed seed. A training that ends on its error flag is returned with
+    error = 1: its word count is the count up to the flag, not a training time (link.figures)."""
     import shutil
     root = spice.ROOT
     out = Path(lane.folder) / "harness"
@@ -274,8 +273,6 @@ def harness(lane, folder):
     wc, err, codes, trims = parse_harness(done.stdout)
     lane.log(f"training: {' '.join(shlex.quote(c) for c in cmd)}: {wc} word clocks, error flag {err}; "
              f"build and run {cpu:.1f} CPU s")
-    if err:
-        raise spice.SimError(f"the RTL's training ended on its error flag after {wc} word clocks (log {out / 'run.log'})")
     for path in (trace, cal):
         if not path.exists():
             raise spice.SimError(f"the training harness wrote no {path.name}")

@@ -159,6 +159,27 @@ def test_harness_output_missing_a_bit_or_a_figure_fails():
         raise AssertionError(f"accepted: {bad[:60]!r}")
 
 
+def test_trim_table_mirrors_its_codes_and_takes_a_reversed_trim_as_it_is():
+    measured = (-31, 0, 8, 16, 24, 31)
+    rising = [-62e-3, 0.0, 16e-3, 32e-3, 48e-3, 62e-3]
+    t = blocks.trim_table(measured, rising)
+    assert list(t.signed) == [-31, -24, -16, -8, 0, 8, 16, 24, 31], t.signed
+    assert abs(t.lsb - 2e-3) < 1e-12 and abs(t.at(32 | 16) + 32e-3) < 1e-12 and abs(t.at(12) - 24e-3) < 1e-12
+    # the sign swapped in the cell: every code moves the threshold the other way
+    t = blocks.trim_table(measured, [-x for x in rising])
+    assert abs(t.lsb + 2e-3) < 1e-12 and abs(t.at(16) + 32e-3) < 1e-12 and abs(t.at(32 | 16) - 32e-3) < 1e-12
+
+
+def test_trim_table_refuses_a_garbled_measurement():
+    for bad in ([-62e-3, 0.0, 16e-3, 40e-3, 32e-3, 62e-3],        # not monotonic
+                [-62e-3, 0.0, 16e-3, 32e-3, 48e-3, 0.199]):       # at the search's edge
+        try:
+            blocks.trim_table((-31, 0, 8, 16, 24, 31), bad)
+        except blocks.spice.SimError:
+            continue
+        raise AssertionError(f"trim_table took {bad}")
+
+
 def main():
     return run_tests(globals())
 
