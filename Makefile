@@ -77,10 +77,14 @@ logic-bench:
 
 # The training harness for the model: the same bench binary, built into $(OUT); run it as
 #   $(OUT)/obj/Vlink_tb +lane_dir=DIR +seed=N [+trace=FILE] [+cal_trace=FILE]
+# Every model run builds it afresh and runs it once for a few seconds, so its C++ is compiled
+# without optimisation and as one file (no precompiled headers): the compiler, not the
+# simulation, is its cost.
 train-harness:
 	@mkdir -p $(OUT)
 	verilator --binary --timing -j $(VERILATOR_JOBS) --unroll-count 1 -Wno-fatal -Wno-WIDTH \
 	  -Wno-UNUSEDPARAM -Wno-DECLFILENAME -Wno-ZERODLY --top-module link_tb -Mdir $(OUT)/obj \
+	  -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0 VM_PARALLEL_BUILDS=0" \
 	  $(RTL_SRC) tb/lane_standin.sv tb/link_tb.sv > $(OUT)/build.log 2>&1 || { tail -30 $(OUT)/build.log; exit 1; }
 
 # Synthesis check: Yosys (read_slang built in) synthesises the TX top and the RX top with their

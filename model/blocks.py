@@ -53,12 +53,31 @@ def _wrdata(path, ncols):
     return data
 
 
+# Every operating point of these decks is found by source stepping alone first (no direct Newton
+# attempt, no gmin stepping, no transient operating point): direct Newton fails on them and dynamic
+# gmin stepping takes about ten times the iterations to the same point. Where source stepping
+# fails, the deck runs again with ngspice's whole sequence.
+OP_FIRST = (".option gminsteps=0 noopiter", "optran 0 0 1 0 1u 0")
+
+
 def _sim(lane, body, name):
     """One ngspice run of `body` under the corner's header and cells, in the lane's run folder;
     returns its log text (the deck's echo lines) and adds its CPU time to the lane's."""
-    deck = "\n".join([f"* ashwire model: {name} at {lane.corner}", f'.include "{lane.header}"',
-                      f'.include "{lane.netlist}"', body, ".end", ""])
-    text, cpu = spice.run(deck, lane.folder, name)
+    option, optran = OP_FIRST
+    quick = body.replace("\n.control\n", f"\n{option}\n.control\n{optran}\n", 1)
+    if quick == body:
+        raise ValueError(f"the deck {name} has no .control section")
+    for k, text in enumerate((quick, body)):
+        deck = "\n".join([f"* ashwire model: {name} at {lane.corner}", f'.include "{lane.header}"',
+                          f'.include "{lane.netlist}"', text, ".end", ""])
+        try:
+            text, cpu = spice.run(deck, lane.folder, f"{name}_full" if k else name)
+            break
+        except spice.SimError:
+            if k:
+                raise
+            lane.log(f"{name}: source stepping found no operating point (its messages: {name}.log); ngspice's "
+                     f"whole sequence follows ({name}_full)")
     lane.cpu += cpu
     lane.log(f"{name}: ngspice {cpu:.1f} CPU s")
     return text
@@ -86,6 +105,9 @@ class FrontAC:
 
 NOISE_BAND = (1e6, 10e9)   # Hz: below 1 MHz noise moves slower than a training and acts as offset
                            # drift (re-calibration); above 10 GHz the front end has no gain left
+NOISE_POINTS = 10          # a decade: the density is integrated in log f (trapezoids of S f d ln f)
+DC_STEP = "10u"            # A: the receiver curve bends by 3 % over 0.2 mA, so a straight line
+                           # between points misses it by nanovolts
 
 AC_DECK = """* rx_front with the lane's load on out and ref: the wire and both slicers (clocks low: precharge,
 * the state .ac can linearise; a clocked StrongARM has no operating point in evaluation)
@@ -96,45 +118,38 @@ Cw_of outf 0 {wire}
 Cw_rf reff 0 {wire}
 Xs1 reff outf 0 0 0 0 0 0 0 q1 q1b vddf 0 slicer
 Xs2 reff outf 0 0 0 0 0 0 0 q2 q2b vddf 0 slicer
-* txdrv's output admittance, pad held at rx_front's pad level
+* txdrv's output admittance at din = 0 and at din = 1, each pad held at rx_front's pad level
 Vdd_t vddt 0 {{vdd}}
-Vpt padt 0 dc 0.37 ac 1
-Vdint dint 0 0
-Xtx dint 0 padt vddt 0 txdrv
+Vpt0 padt0 0 dc 0.37 ac 1
+Xtx0 0 0 padt0 vddt 0 txdrv
+Vpt1 padt1 0 dc 0.37 ac 1
+Xtx1 vddt 0 padt1 vddt 0 txdrv
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let vpad = v(padf)
 let vcm = (v(outf) + v(reff)) / 2
-let vsup = v(vddt)
-set vsup = "$&vsup"
 echo "fe_op $&vpad $&vcm"
-alter Vpt dc = $&vpad
-dc Iin -300u 300u 5u
+alter Vpt0 dc = $&vpad
+alter Vpt1 dc = $&vpad
+dc Iin -300u 300u {dc_step}
 let vs = v(reff) - v(outf)
 wrdata {folder}/front_dc.txt vs
 op
-let ineg = i(Vpt)
-echo "tx_neg $&ineg"
+let ineg = i(Vpt0)
+let ipos = i(Vpt1)
+echo "tx_op $&ineg $&ipos"
 ac lin 1 1k 1k
 let zt = v(reff) - v(outf)
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac0_d0.txt v(padf) zt ytx
+let ytx0 = -i(Vpt0)
+let ytx1 = -i(Vpt1)
+wrdata {folder}/front_ac0.txt v(padf) zt ytx0 ytx1
 ac lin {npts} {fstart:.10e} {fstop:.10e}
 let zt = v(reff) - v(outf)
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac_d0.txt v(padf) zt ytx
-alter Vdint dc = $vsup
-op
-let ipos = i(Vpt)
-echo "tx_pos $&ipos"
-ac lin 1 1k 1k
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac0_d1.txt ytx
-ac lin {npts} {fstart:.10e} {fstop:.10e}
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac_d1.txt ytx
+let ytx0 = -i(Vpt0)
+let ytx1 = -i(Vpt1)
+wrdata {folder}/front_ac.txt v(padf) zt ytx0 ytx1
 .endc
 """
 
@@ -167,7 +182,7 @@ Xn2 refn outn 0 0 0 0 0 0 0 n2 n2b vddn 0 slicer
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(refn,outn) Inz dec 20 10k {fhi:.4e}
+noise v(refn,outn) Inz dec {points} 10k {fhi:.4e}
 setplot previous
 wrdata {folder}/front_noise.txt onoise_spectrum
 .endc
@@ -179,36 +194,34 @@ def front_ac(lane):
     f = GRID.f
     k = len(f) - 1                     # bins 1..K swept on the grid; bin 0 from 1 kHz
     body = [AC_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder, npts=k, fstart=f[1], fstop=f[-1],
-                           fhi=NOISE_BAND[1])]
+                           dc_step=DC_STEP)]
     text = _sim(lane, "\n".join(body), "front_ac")
     _sim(lane, "\n".join([lane.lane_includes(), NOISE_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder,
-                                                                  fhi=NOISE_BAND[1])]), "front_noise")
+                                                                  fhi=NOISE_BAND[1], points=NOISE_POINTS)]), "front_noise")
     ops = {}
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0] in ("fe_op", "tx_neg", "tx_pos"):
+        if words and words[0] in ("fe_op", "tx_op"):
             ops[words[0]] = [float(x) for x in words[1:]]
-    if set(ops) != {"fe_op", "tx_neg", "tx_pos"}:
+    if set(ops) != {"fe_op", "tx_op"} or len(ops["tx_op"]) != 2:
         raise spice.SimError(f"front_ac printed {sorted(ops)} of its operating points")
     folder = lane.folder
-    d0 = _wrdata(folder / "front_ac_d0.txt", 7)
-    d1 = _wrdata(folder / "front_ac_d1.txt", 3)
-    z0 = _wrdata(folder / "front_ac0_d0.txt", 7)
-    y0 = _wrdata(folder / "front_ac0_d1.txt", 3)
-    if len(d0) != k or not np.allclose(d0[:, 0], f[1:], rtol=1e-6):
+    sweep = _wrdata(folder / "front_ac.txt", 9)
+    at_dc = _wrdata(folder / "front_ac0.txt", 9)
+    if len(sweep) != k or not np.allclose(sweep[:, 0], f[1:], rtol=1e-6):
         raise spice.SimError("front_ac's .ac points are not the pulse grid's bins")
     cplx = lambda a, c: a[:, c] + 1j * a[:, c + 1]
-    zin = np.concatenate([cplx(z0, 1).real, cplx(d0, 1)])
-    zt = np.concatenate([cplx(z0, 3).real, cplx(d0, 3)])
-    y_tx = 0.5 * (np.concatenate([cplx(z0, 5).real, cplx(d0, 5)]) + np.concatenate([cplx(y0, 1).real, cplx(d1, 1)]))
+    column = lambda c: np.concatenate([cplx(at_dc, c).real, cplx(sweep, c)])
+    zin, zt = column(1), column(3)
+    y_tx = 0.5 * (column(5) + column(7))
     dc = _wrdata(folder / "front_dc.txt", 2)
     nz = _wrdata(folder / "front_noise.txt", 2)
     fn, sn = nz[:, 0], nz[:, 1] ** 2            # V^2/Hz
-    band = (fn >= NOISE_BAND[0]) & (fn <= NOISE_BAND[1])
-    noise = float(np.sqrt(np.trapezoid(sn[band], fn[band])))
-    wide = float(np.sqrt(np.trapezoid(sn, fn)))
+    band = (fn >= NOISE_BAND[0] * 0.999) & (fn <= NOISE_BAND[1] * 1.001)
+    noise = float(np.sqrt(np.trapezoid(sn[band] * fn[band], np.log(fn[band]))))
+    wide = float(np.sqrt(np.trapezoid(sn * fn, np.log(fn))))
     out = FrontAC(f=f, zin=zin, zt=zt, y_tx=y_tx, i_dc=dc[:, 0], v_dc=dc[:, 1], vpad=ops["fe_op"][0],
-                  vcm=ops["fe_op"][1], i_pos=ops["tx_pos"][0], i_neg=ops["tx_neg"][0], noise_v=noise,
+                  vcm=ops["fe_op"][1], i_pos=ops["tx_op"][1], i_neg=ops["tx_op"][0], noise_v=noise,
                   noise_v_wide=wide)
     lane.log(f"front_ac: Zin at 1 GHz {abs(np.interp(1e9, f, zin.real) + 1j * np.interp(1e9, f, zin.imag)):.1f} Ohm, "
              f"Z_T at DC {zt[0].real:.0f} Ohm, txdrv {out.i_pos * 1e6:.1f} / {out.i_neg * 1e6:.1f} uA into "
@@ -331,7 +344,10 @@ DESKEW_CODES = (0, 64, 127)  # the straight lines between them miss the present 
                              # before its start-up mend, fast 2026-12-21); at codes 32 and 96 up to 2.4 ps
 DESKEW_HOLD = 6e-9         # s a code is held: the measured edge enters 1.3 ns after the change and
                            # leaves up to 3.7 ns later (code 127 at slow, the deskew cell's header)
-DESKEW_LEAD = 4            # code 0 is read at the 5th rising input edge (the first fixes whole periods)
+DESKEW_LEAD = 2            # code 0 is read at the 3rd rising input edge: the first, from the operating
+                           # point, fixes whole periods and leaves the line early
+DESKEW_TMAX = "20p"        # the table is a straight line between its codes; its steps' own error at
+                           # 20 ps is under that line's
 
 
 @dataclasses.dataclass
@@ -357,7 +373,8 @@ def deskew_table(lane):
     misses a code by up to 3.1 ps (DESKEW_CODES); the deskew bench checks every code."""
     from model.lane import SUPPLY, crossings, level_source
     codes = DESKEW_CODES
-    n_first = DESKEW_LEAD + 2
+    # code 0 holds from the start, its read edge entering as if it had changed a period before
+    n_first = DESKEW_LEAD - 1
     change = {"e": [T_FIRST + (n_first * PERIOD) + k * DESKEW_HOLD - 0.3e-9 for k in range(len(codes))]}
     change["o"] = [c + UI for c in change["e"]]
     t_end = change["e"][-1] + DESKEW_HOLD
@@ -370,7 +387,7 @@ def deskew_table(lane):
         body += [level_source(f"{line}{bit}", [c >> bit & 1 for c in codes], [0.0] + change[line][1:])
                  for bit in range(7)]
     body += [".control", "set filetype=binary", "save v(cki_e) v(cki_o) v(cko_e) v(cko_o) i(vcki_e)",
-             f"tran 5p {t_end:.4e} 0 10p", "write deskew_table.raw", ".endc"]
+             f"tran 5p {t_end:.4e} 0 {DESKEW_TMAX}", "write deskew_table.raw", ".endc"]
     _sim(lane, "\n".join(body), "deskew_table")
     raw = spice.read_raw(lane.folder / "deskew_table.raw")
     t = raw["time"]
@@ -417,9 +434,9 @@ def deskew_table(lane):
 # clock_phase: where ck0 and ck180 rise after ck1g
 # ---------------------------------------------------------------------------------------------
 
-CLOCK_SETTLE = 24e-9       # s: ck0's phase within 0.2 ps and ck0-to-ck180 within 0.5 ps of their
-                           # final values from 18 ns on (typ, a 40 ns run of this deck, 2026-12-20)
-CLOCK_READ = 4e-9          # s of edges read after it
+CLOCK_SETTLE = 16e-9       # s: clkbuf's duty servo rings after the clock starts, longest at slow
+CLOCK_TMAX = "20p"
+CLOCK_READ = 3e-9          # s of edges read after it: three of each phase
 CLOCK_IDLE = 2e-9          # s the clock lane's driver idles from the start
 
 CLOCK_DECK = """* the clock lane from its driver on, as lane/clock_lane.sp and lane/lane_top.sp: dout is built
@@ -490,14 +507,14 @@ def clock_phase(lane, cin):
     body = [lane.lane_includes(), f"Vdd vdd 0 {SUPPLY}", edge_pwl("doutc", tg, vg, 0.0, t_end),
             CLOCK_DECK.format(spine=SPINE, cdsk16=16 * cin, idle_ns=f"{CLOCK_IDLE * 1e9:g}", idle=CLOCK_IDLE - EDGE / 2,
                               idle_end=CLOCK_IDLE + EDGE / 2), ".control", "set filetype=binary",
-            "save v(doutc) v(ck0) v(ck180) v(outc)", f"tran 5p {t_end:.4e} 0 10p", "write clock_phase.raw", ".endc"]
+            "save v(doutc) v(ck0) v(ck180) v(outc)", f"tran 5p {t_end:.4e} 0 {CLOCK_TMAX}", "write clock_phase.raw", ".endc"]
     _sim(lane, "\n".join(body), "clock_phase")
     raw = spice.read_raw(lane.folder / "clock_phase.raw")
     t = raw["time"]
     e0 = crossings(t, raw["v(ck0)"], lane.vdd / 2, +1)
     e180 = crossings(t, raw["v(ck180)"], lane.vdd / 2, +1)
     e0, e180 = e0[e0 > CLOCK_SETTLE], e180[e180 > CLOCK_SETTLE]
-    if len(e0) < 4 or len(e180) < 4:
+    if len(e0) < 3 or len(e180) < 3:
         raise spice.SimError("clock_phase: ck0 or ck180 does not toggle after the settling time")
     ph0 = (e0 - T_FIRST) % PERIOD
     ph0 = ph0[0] + ((ph0 - ph0[0] + PERIOD / 2) % PERIOD) - PERIOD / 2     # no wrap inside the set
@@ -522,8 +539,11 @@ TRIM_CODES = (-31, 0, 8, 16, 24, 31)   # signed trims measured (-m: t5 = 1); at 
 TRIM_MIRRORED = (8, 16, 24)             # thr(-m) = -thr(+m): t5 swaps the two rails of each pair of a
                                         # symmetric circuit; measured alike within the search's 0.39 mV at
                                         # typ, slow and fast (both signs, 2026-12-20)
-TRIM_HALVINGS = 9                 # bisection of +-TRIM_SPAN: 0.39 mV resolution, a fifth of an LSB
-TRIM_SPAN = 0.1                   # V
+TRIM_HALVINGS = 10                # bisection of +-TRIM_SPAN: 0.39 mV resolution
+TRIM_SPAN = 0.2                   # V
+TRIM_CLOCK = 0.15e-9              # s: a trial's clock edge; the operating point is the precharge
+TRIM_READ = 1.2e-9                # s from that edge to reading q
+TRIM_TMAX = "50p"                 # a decision is a sign: the steps that resolve it need not be fine
 
 
 @dataclasses.dataclass
@@ -543,13 +563,13 @@ def slicer_trim(lane, vcm):
     """Slicers at the trim codes of TRIM_CODES, side by side, inputs from ideal sources at the front
     end's output common mode vcm (V) with 6 fF of wire each, q and qb loaded with 12 fF (the slicer
     bench's load): each instance's threshold by bisection of its own DC input, all in step. Each
-    trial starts from the operating point (clock low: precharge), the clock rises at 0.3 ns and
+    trial starts from the operating point (clock low: precharge), the clock rises at 0.15 ns and
     q is read 1.2 ns later (+-2 mV resolves in 0.46 ns at slow, the slicer's header; an input
     closer to the threshold than that may stay unresolved, which errs by less than the input).
     The codes of TRIM_MIRRORED with t5 = 1 are taken as the mirror of their t5 = 0 twins."""
     signed = list(TRIM_CODES)
     n = len(signed)
-    body = ["Vdd vdd 0 {vdd}", "Vck ck 0 PULSE(0 {vdd} 0.3n 30p 30p 2.2n 10n)"]
+    body = ["Vdd vdd 0 {vdd}", f"Vck ck 0 PULSE(0 {{vdd}} {TRIM_CLOCK:.3e} 30p 30p 2.2n 10n)"]
     for k, s in enumerate(signed):
         code = (32 if s < 0 else 0) | abs(s)
         bits = " ".join("vdd" if code >> b & 1 else "0" for b in range(5, -1, -1))
@@ -562,7 +582,7 @@ def slicer_trim(lane, vcm):
     for k in range(n):
         body += [f"let vp = {vcm:.5f} + mid[{k}] / 2", f"let vn = {vcm:.5f} - mid[{k}] / 2",
                  f"alter Vp{k} dc = $&vp", f"alter Vn{k} dc = $&vn"]
-    body += ["tran 5p 1.5n 0 10p"]
+    body += [f"tran 5p {TRIM_CLOCK + TRIM_READ:.3e} 0 {TRIM_TMAX}"]
     for k in range(n):
         body += [f"let qf = v(q{k})[length(v(q{k})) - 1]", f'set q{k}s = "$&qf"']
     body += ["setplot const", "destroy all"]
