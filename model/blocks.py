@@ -67,17 +67,19 @@ def _sim(lane, body, name):
     quick = body.replace("\n.control\n", f"\n{option}\n.control\n{optran}\n", 1)
     if quick == body:
         raise ValueError(f"the deck {name} has no .control section")
+    before = spice.children_cpu()
     for k, text in enumerate((quick, body)):
         deck = "\n".join([f"* ashwire model: {name} at {lane.corner}", f'.include "{lane.header}"',
                           f'.include "{lane.netlist}"', text, ".end", ""])
         try:
-            text, cpu = spice.run(deck, lane.folder, f"{name}_full" if k else name)
+            text, _ = spice.run(deck, lane.folder, f"{name}_full" if k else name)
             break
         except spice.SimError:
             if k:
                 raise
             lane.log(f"{name}: source stepping found no operating point (its messages: {name}.log); ngspice's "
                      f"whole sequence follows ({name}_full)")
+    cpu = spice.children_cpu() - before             # a failed first attempt included
     lane.cpu += cpu
     lane.log(f"{name}: ngspice {cpu:.1f} CPU s")
     return text
@@ -109,6 +111,9 @@ NOISE_POINTS = 10          # a decade: the density is integrated in log f (trape
 DC_STEP = "10u"            # A: the receiver curve bends by 3 % over 0.2 mA, so a straight line
                            # between points misses it by nanovolts
 
+# Each half of the DC curve starts from the operating point (source stepping finds no point at
+# -300 uA from nothing at fast), and txdrv's admittance is a deck of its own, its pads at rx_front's
+# level from the start (at fast, source stepping finds no point after they are moved there).
 AC_DECK = """* rx_front with the lane's load on out and ref: the wire and both slicers (clocks low: precharge,
 * the state .ac can linearise; a clocked StrongARM has no operating point in evaluation)
 Vdd_f vddf 0 {{vdd}}
@@ -118,12 +123,6 @@ Cw_of outf 0 {wire}
 Cw_rf reff 0 {wire}
 Xs1 reff outf 0 0 0 0 0 0 0 q1 q1b vddf 0 slicer
 Xs2 reff outf 0 0 0 0 0 0 0 q2 q2b vddf 0 slicer
-* txdrv's output admittance at din = 0 and at din = 1, each pad held at rx_front's pad level
-Vdd_t vddt 0 {{vdd}}
-Vpt0 padt0 0 dc 0.37 ac 1
-Xtx0 0 0 padt0 vddt 0 txdrv
-Vpt1 padt1 0 dc 0.37 ac 1
-Xtx1 vddt 0 padt1 vddt 0 txdrv
 .control
 set wr_singlescale
 set wr_vecnames
@@ -131,25 +130,42 @@ op
 let vpad = v(padf)
 let vcm = (v(outf) + v(reff)) / 2
 echo "fe_op $&vpad $&vcm"
-alter Vpt0 dc = $&vpad
-alter Vpt1 dc = $&vpad
-dc Iin -300u 300u {dc_step}
+dc Iin 0 300u {dc_step}
 let vs = v(reff) - v(outf)
-wrdata {folder}/front_dc.txt vs
+wrdata {folder}/front_dc_up.txt vs
+dc Iin 0 -300u -{dc_step}
+let vs = v(reff) - v(outf)
+wrdata {folder}/front_dc_down.txt vs
+ac lin 1 1k 1k
+let zt = v(reff) - v(outf)
+wrdata {folder}/front_ac0.txt v(padf) zt
+ac lin {npts} {fstart:.10e} {fstop:.10e}
+let zt = v(reff) - v(outf)
+wrdata {folder}/front_ac.txt v(padf) zt
+.endc
+"""
+
+TX_AC_DECK = """* txdrv's output admittance at din = 0 and at din = 1, each pad held at rx_front's pad level
+Vdd_t vddt 0 {{vdd}}
+Vpt0 padt0 0 dc {vpad:.6f} ac 1
+Xtx0 0 0 padt0 vddt 0 txdrv
+Vpt1 padt1 0 dc {vpad:.6f} ac 1
+Xtx1 vddt 0 padt1 vddt 0 txdrv
+.control
+set wr_singlescale
+set wr_vecnames
 op
 let ineg = i(Vpt0)
 let ipos = i(Vpt1)
 echo "tx_op $&ineg $&ipos"
 ac lin 1 1k 1k
-let zt = v(reff) - v(outf)
 let ytx0 = -i(Vpt0)
 let ytx1 = -i(Vpt1)
-wrdata {folder}/front_ac0.txt v(padf) zt ytx0 ytx1
+wrdata {folder}/tx_ac0.txt ytx0 ytx1
 ac lin {npts} {fstart:.10e} {fstop:.10e}
-let zt = v(reff) - v(outf)
 let ytx0 = -i(Vpt0)
 let ytx1 = -i(Vpt1)
-wrdata {folder}/front_ac.txt v(padf) zt ytx0 ytx1
+wrdata {folder}/tx_ac.txt ytx0 ytx1
 .endc
 """
 
@@ -190,31 +206,40 @@ wrdata {folder}/front_noise.txt onoise_spectrum
 
 
 def front_ac(lane):
-    """rx_front's Zin and Z_T, txdrv's output admittance, the DC transfer and the noise (one run)."""
+    """rx_front's Zin and Z_T and DC transfer, txdrv's output admittance at rx_front's pad level,
+    and the noise (three runs)."""
     f = GRID.f
     k = len(f) - 1                     # bins 1..K swept on the grid; bin 0 from 1 kHz
-    body = [AC_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder, npts=k, fstart=f[1], fstop=f[-1],
-                           dc_step=DC_STEP)]
-    text = _sim(lane, "\n".join(body), "front_ac")
-    _sim(lane, "\n".join([lane.lane_includes(), NOISE_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder,
-                                                                  fhi=NOISE_BAND[1], points=NOISE_POINTS)]), "front_noise")
+    grid = dict(folder=lane.folder, npts=k, fstart=f[1], fstop=f[-1])
+    text = _sim(lane, AC_DECK.format(wire=WIRE_OUT_REF, dc_step=DC_STEP, **grid), "front_ac")
     ops = {}
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0] in ("fe_op", "tx_op"):
+        if words and words[0] == "fe_op":
             ops[words[0]] = [float(x) for x in words[1:]]
-    if set(ops) != {"fe_op", "tx_op"} or len(ops["tx_op"]) != 2:
-        raise spice.SimError(f"front_ac printed {sorted(ops)} of its operating points")
+    if len(ops.get("fe_op", [])) != 2:
+        raise spice.SimError("front_ac printed no operating point of rx_front")
+    text = _sim(lane, TX_AC_DECK.format(vpad=ops["fe_op"][0], **grid), "tx_ac")
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] == "tx_op":
+            ops[words[0]] = [float(x) for x in words[1:]]
+    if len(ops.get("tx_op", [])) != 2:
+        raise spice.SimError("tx_ac printed no operating point of txdrv")
+    _sim(lane, "\n".join([lane.lane_includes(), NOISE_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder,
+                                                                  fhi=NOISE_BAND[1], points=NOISE_POINTS)]), "front_noise")
     folder = lane.folder
-    sweep = _wrdata(folder / "front_ac.txt", 9)
-    at_dc = _wrdata(folder / "front_ac0.txt", 9)
-    if len(sweep) != k or not np.allclose(sweep[:, 0], f[1:], rtol=1e-6):
-        raise spice.SimError("front_ac's .ac points are not the pulse grid's bins")
     cplx = lambda a, c: a[:, c] + 1j * a[:, c + 1]
-    column = lambda c: np.concatenate([cplx(at_dc, c).real, cplx(sweep, c)])
-    zin, zt = column(1), column(3)
-    y_tx = 0.5 * (column(5) + column(7))
-    dc = _wrdata(folder / "front_dc.txt", 2)
+    columns = []
+    for name, n in (("front_ac", 5), ("tx_ac", 5)):
+        sweep, at_dc = _wrdata(folder / f"{name}.txt", n), _wrdata(folder / f"{name}0.txt", n)
+        if len(sweep) != k or not np.allclose(sweep[:, 0], f[1:], rtol=1e-6):
+            raise spice.SimError(f"{name}'s .ac points are not the pulse grid's bins")
+        columns += [np.concatenate([cplx(at_dc, c).real, cplx(sweep, c)]) for c in (1, 3)]
+    zin, zt, y0, y1 = columns
+    y_tx = 0.5 * (y0 + y1)
+    up, down = _wrdata(folder / "front_dc_up.txt", 2), _wrdata(folder / "front_dc_down.txt", 2)
+    dc = np.concatenate([down[::-1], up[1:]])
     nz = _wrdata(folder / "front_noise.txt", 2)
     fn, sn = nz[:, 0], nz[:, 1] ** 2            # V^2/Hz
     band = (fn >= NOISE_BAND[0] * 0.999) & (fn <= NOISE_BAND[1] * 1.001)

@@ -5,15 +5,15 @@ rising and to a falling data edge, measured on transistors in the tx_step run (m
 rather than one linear pulse, so that it carries the unequal rise and fall of ser8, the driver and
 rx_front, with the inverted aggressors (lane/lane_top.sp) inside both responses:
 
-  v(t) = V0 + sum_{k: 0 -> 1} R(t - t_k - d_R(p_k, s_k)) + sum_{k: 1 -> 0} F(t - t_k - d_F(p_k, s_k))   (1)
+  v(t) = V0 + sum_{k: 0 -> 1} R(t - t_k - d_k) + sum_{k: 1 -> 0} F(t - t_k - d_k)               (1)
 
   V0       V, the slicer input (ref - out) after a long run of zeros: the tx_step run's start
   R, F     V, the responses to a rising and to a falling edge launched at 0 from settled levels,
            0 before the edge; F(inf) = -R(inf)
-  t_k      s, the ck1g edge that launches bit k; p_k its polarity (0: a rising ck1g edge), s_k
-           whether bit k - 1 stands alone (a run of one bit)
-  d_R, d_F s, ser8's ck1g-to-dout delay of a rising (falling) dout edge of kind (p_k, s_k), less
-           that of the tx_step run's own edges, which follow long runs on one polarity (ser8_timing)
+  t_k      s, the ck1g edge that launches bit k
+  d_k      s, how much later ser8 launches bit k's edge than the tx_step run's edge of the same
+           direction (model/link.py, launch_shifts): ser8's delay depends on the bit before the
+           edge, on the ck1g polarity and on the word's inputs changing near the edge
 
 From the tx_step run, slicer input v_s(t), a rising edge launched at r and a falling one at f:
 
@@ -29,7 +29,7 @@ its change and F scaled so that it ends at -R(inf):
 
 so that an even number of edges leaves no drift. Equation (1) is exact for a linear path with
 unequal rising and falling edges, and takes a nonlinear receiver as the sum of its two large-signal
-edges; the pattern's effect on an edge's own shape is what it leaves out.
+edges; the pattern's effect on an edge's own shape, past its timing, is what it leaves out.
 
 Reference: J. Ren and K. Oh, "Multiple edge responses for fast and accurate system simulations",
 IEEE Transactions on Advanced Packaging, vol. 31, no. 4, 2008, sections II and III (the double edge
@@ -47,14 +47,12 @@ TAIL = 12e-9               # s of each response kept; past it both are at their 
 
 @dataclasses.dataclass
 class EdgeResponses:
-    """R and F of equation (1) on a grid tau = k dt - lead dt, and the launch delays by polarity."""
+    """R and F of equation (1) on a grid tau = k dt - lead dt."""
     dt: float                # s
     lead: int                # samples before the launch edge at index 0
     v0: float                # V, the zeros' level
     rise: np.ndarray         # V, R(tau)
     fall: np.ndarray         # V, F(tau)
-    delay: dict              # s, {(edge, p, s): d}: edge "rise" or "fall", p the ck1g polarity (0, 1),
-                             # s whether the bit before the edge stands alone
 
     @property
     def tau(self):
@@ -77,14 +75,13 @@ def continued(x, m, k_end, scale_to=None):
     return out
 
 
-def from_runs(t, v_s, r, f, m_rise, m_fall, delays, lead=LEAD, dt=1e-12, tail=TAIL):
+def from_runs(t, v_s, r, f, m_rise, m_fall, lead=LEAD, dt=1e-12, tail=TAIL):
     """EdgeResponses from the tx_step run.
 
     t, v_s   s, V: the run's time (on the lane's clock) and slicer input, on a dt grid
     r, f     s: the launch edges of its rising and its falling step (f > r)
     m_rise, m_fall  V: the pulse model's own responses to a lone rising and a lone falling step
              launched at 0, on tau = k dt - lead dt, k = 0 .. lead + tail/dt (each from its settled level)
-    delays   {(edge, p, s): d} (s), ser8's launch delays against the run's own edges
     """
     n = lead + int(round(tail / dt)) + 1
     if len(m_rise) != n or len(m_fall) != n:
@@ -100,28 +97,26 @@ def from_runs(t, v_s, r, f, m_rise, m_fall, delays, lead=LEAD, dt=1e-12, tail=TA
     r_inf = float(rise[-1])
     fall = np.interp(f + tau, t, v_s, right=np.nan) - v0 - np.interp(f - r + tau, tau, rise)
     fall = continued(np.nan_to_num(fall), m_fall, k_f, scale_to=-r_inf)
-    return EdgeResponses(dt=dt, lead=lead, v0=v0, rise=rise, fall=fall, delay=dict(delays))
+    return EdgeResponses(dt=dt, lead=lead, v0=v0, rise=rise, fall=fall)
 
 
-def replay(er, launches, bits, polarity, n):
-    """v(t) (V) of equation (1) on t = k er.dt, k = 0..n-1, for bits launched at `launches` (s)
-    on ck1g edges of `polarity` (0 or 1 each); before the first launch the line holds zeros."""
-    bits = np.asarray(bits, int)
+def replay(er, launches, bits, shifts, n):
+    """v(t) (V) of equation (1) on t = k er.dt, k = 0..n-1, for bits launched at `launches` (s),
+    each bit's edge (where it differs from the bit before) `shifts` (s) later; before the first
+    launch the line holds zeros."""
     t = np.arange(n) * er.dt
     v = np.full(n, er.v0)
     tau = er.tau
-    previous, run = 0, 2            # zeros before the stream: a long run
-    for t_k, b, p in zip(launches, bits, polarity):
+    previous = 0
+    for t_k, b, d in zip(launches, np.asarray(bits, int), shifts):
         if b == previous:
-            run += 1
             continue
-        edge = "rise" if b else "fall"
         response = er.rise if b else er.fall
-        at = t_k + er.delay[(edge, int(p), run == 1)]
+        at = t_k + d
         k0 = max(0, int(np.floor((at + tau[0]) / er.dt)))
         k1 = min(n, int(np.ceil((at + tau[-1]) / er.dt)) + 1)
         if k0 < n:
             v[k0:k1] += np.interp(t[k0:k1] - at, tau, response)
             v[k1:] += response[-1]
-        previous, run = b, 1
+        previous = b
     return v

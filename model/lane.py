@@ -74,6 +74,10 @@ T_WORD1 = 8.7e-9         # ser8's run changes its word here: ck250 rises 4 ns + 
 SER8_WORDS = ((1, 1, 1, 1, 0, 0, 0, 0), (0, 1, 1, 0, 1, 0, 1, 0), (0, 1, 0, 1, 0, 0, 0, 0))
 SER8_RUN = 23e-9         # s: word 3's last edge leaves about 21.7 ns
 SER8_TMAX = "20p"
+SER8_LOAD = "55f"        # the lane's load on dout (txdrv's din, the aggressors' inverter, 20 um of wire)
+                         # as one capacitance of the same delay
+STREAM_TMAX = "40p"      # ser8_stream: its delays are taken against its own edges, which cancels most
+                         # of what the longer step moves
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LANE_FILES = ["lane/chan3mm.sp", "lane/tx_bit.sp", "lane/rx_bit.sp", "lane/clock_lane.sp", "lane/lane_top.sp"]
 DATA_SUPPLIES = ["ser", "drv", "rxf", "slc", "dsk", "des"]
@@ -186,8 +190,7 @@ class Lane:
                 f"Vdd vdd 0 {LOGIC_SUPPLY}",
                 "Xs d0 d1 d2 d3 d4 d5 d6 d7 ck1g rstn dout ck250 vdd 0 ser8"]
         body += [level_source(f"d{j}", [w[j] for w in words], changes) for j in range(8)]
-        body += ["Cl dout 0 55f  $ the lane's load on dout (txdrv's din, the aggressors' inverter, 20 um of wire) "
-                 "as one capacitance of the same delay",
+        body += [f"Cl dout 0 {SER8_LOAD}",
                  "Cl250 ck250 0 10f  $ estimate: the RTL's clock input",
                  ".control", "set filetype=binary", "save v(ck250) v(dout)",
                  f"tran 5p {SER8_RUN:.4e} 0 {SER8_TMAX}", "write ser8_timing.raw", ".endc"]
@@ -239,6 +242,60 @@ class Lane:
                  + "; ".join(f"{name} " + ", ".join(f"{self.launch_delay[(name, p, one)] * 1e12:.1f}"
                                                     for p in (0, 1) for one in (False, True)) for name in ("rise", "fall")))
 
+    def span(self):
+        """(check_start, check_stop, t_end) (s) of the whole-lane run: des2to8's reset is released at
+        LANE_RX_RESET_NS, the checker reads CHECK_WORDS words from a word later, and the run ends
+        TAIL_WORDS after them."""
+        check_start = LANE_RX_RESET_NS * 1e-9 + WORD
+        check_stop = check_start + (CHECK_WORDS + 0.75) * WORD
+        return check_start, check_stop, check_stop + TAIL_WORDS * WORD
+
+    def word_sources(self, t_end):
+        """The RTL's word register up to t_end: PRBS7, changing 0.5 ns after ck250 rises (word 0 from
+        t = 0), as sources on d0..d7."""
+        n_words = int(math.ceil((t_end - self.word_change) / WORD)) + 2
+        bits = prbs.prbs7(8 * n_words)
+        changes = [self.word_change + (w - 1) * WORD for w in range(n_words)]
+        return [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
+
+    # ---- 1b. ser8's launch of every bit of the lane's stream ----
+    def ser8_stream(self):
+        """ser8 alone with the lane's own words and word changes (word_sources) over the whole-lane
+        run, into ser8_timing's load: the ck1g-to-dout delay of every edge, {slot: delay} (s), in
+        self.stream_delay, and its kind, {slot: kind}, in self.stream_kind. ser8 holds its bits on
+        dynamic nodes, and an input that changes near a launch edge moves that edge; the replay and
+        the statistical eye take each edge where this run puts it."""
+        t_end = self.span()[2]
+        body = [self.clock_source(),
+                f"Vrstn rstn 0 PWL(0 0 {T_RSTN_TX - EDGE / 2:.4e} 0 {T_RSTN_TX + EDGE / 2:.4e} {{vdd}})",
+                f"Vdd vdd 0 {LOGIC_SUPPLY}",
+                "Xs d0 d1 d2 d3 d4 d5 d6 d7 ck1g rstn dout ck250 vdd 0 ser8"] + self.word_sources(t_end)
+        body += [f"Cl dout 0 {SER8_LOAD}", "Cl250 ck250 0 10f", ".control", "set filetype=binary", "save v(dout)",
+                 f"tran 5p {t_end:.4e} 0 {STREAM_TMAX}", "write ser8_stream.raw", ".endc"]
+        raw, _ = self.sim("\n".join(body), "ser8_stream")
+        n_words = int(math.ceil((t_end - self.word_change) / WORD)) + 2
+        slots, stream = link.lane_stimulus(self.first_slot, n_words)
+        expected = stream_edges(stream, slots[0])
+        # the stream's first two bits follow what dout shows during reset (word 0), not zeros
+        first, last = T_FIRST + (slots[0] + 2) * UI, t_end - 2 * UI
+        inside = lambda slot: first <= T_FIRST + slot * UI < last
+        kinds = {slot: kind for d in (+1, -1) for slot, kind in expected[d] if inside(slot)}
+        self.stream_delay, self.stream_kind = {}, {}
+        for d, name in ((+1, "rise"), (-1, "fall")):
+            for x in crossings(raw["time"], raw["v(dout)"], self.vdd / 2, d):
+                slot = int(np.round((x - T_FIRST - self.t_cq) / UI))
+                if not inside(slot):
+                    continue
+                if slot not in kinds or kinds[slot][0] != name or abs(x - T_FIRST - slot * UI - self.t_cq) > UI / 4:
+                    raise spice.SimError(f"ser8_stream: a {name} edge of dout at {x * 1e9:.3f} ns is no edge of the lane's stream")
+                self.stream_delay[slot], self.stream_kind[slot] = x - T_FIRST - slot * UI, kinds[slot]
+        missing = sorted(set(kinds) - set(self.stream_delay))
+        if missing:
+            raise spice.SimError(f"ser8_stream: dout has no edge for the bits of slots {missing}")
+        late = np.array(list(self.stream_delay.values()))
+        self.log(f"ser8_stream: {len(late)} edges of the lane's stream, ck1g edge to dout {late.min() * 1e12:.1f} to "
+                 f"{late.max() * 1e12:.1f} ps")
+
     # ---- 2. the whole lane ----
     def full_run(self, code_e, code_o, trim_e=0, trim_o=0):
         """The corner's whole transistor deck (lane/lane_top.sp) at deskew codes code_e, code_o
@@ -251,19 +308,13 @@ class Lane:
                 raise spice.SimError(f"{name} = {value} is not a {top.bit_length() - 1}-bit code")
         self.code_e, self.code_o, self.trim_e, self.trim_o = int(code_e), int(code_o), int(trim_e), int(trim_o)
         t_rx = LANE_RX_RESET_NS * 1e-9
-        self.check_start = t_rx + WORD                   # the checker starts a word after des2to8's reset
-        self.check_stop = self.check_start + (CHECK_WORDS + 0.75) * WORD
-        t_end = self.check_stop + TAIL_WORDS * WORD
-        n_words = int(math.ceil((t_end - self.word_change) / WORD)) + 2
-        bits = prbs.prbs7(8 * n_words)
+        self.check_start, self.check_stop, t_end = self.span()
         body = [self.lane_includes(), self.clock_source(),
                 f"Vrstn_tx rstn_tx 0 PWL(0 0 {T_RSTN_TX - EDGE / 2:.4e} 0 {T_RSTN_TX + EDGE / 2:.4e} {{vdd}})",
                 f"Vrstn_rx rstn_rx 0 PWL(0 0 {t_rx - EDGE / 2:.4e} 0 {t_rx + EDGE / 2:.4e} {{vdd}})",
                 "Vidle idle 0 0",
                 f"Vcidle cidle 0 PWL(0 {{vdd}} {T_CIDLE - EDGE / 2:.4e} {{vdd}} {T_CIDLE + EDGE / 2:.4e} 0)"]
-        # the RTL's word register, changing 0.5 ns after ck250 rises; word 0 is there from t = 0
-        changes = [self.word_change + (w - 1) * WORD for w in range(n_words)]
-        body += [level_source(f"d{i}", bits[i::8], changes) for i in range(8)]
+        body += self.word_sources(t_end)
         for line, code in (("e", self.code_e), ("o", self.code_o)):
             body += [f"V{line}{bit} {line}{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(7)]
         for line, trim in (("e", self.trim_e), ("o", self.trim_o)):
@@ -626,9 +677,10 @@ def main():
     try:
         lane = Lane(args)
         lane.ser8_timing()
+        lane.ser8_stream()
         res = link.run(lane, train.harness)
         fig = dict(res.fig)
-        eye, _ = link.replay_eye(lane, res.er, *link.model_span(lane))
+        eye, _ = link.replay_eye(lane, res.er, res.shifts, *link.model_span(lane))
         fig["det_eye_height_mv"], fig["det_eye_width_ui"] = eye.height * 1e3, eye.width / UI
         fig.update(link.sample_offsets(res, eye.centre))
         fig["model_cpu_s"] = lane.cpu + res.training.cpu
@@ -641,7 +693,7 @@ def main():
             (code_e, code_o), (trim_e, trim_o) = res.training.codes[0], res.training.trims[0]
             waves, t_end = lane.full_run(code_e, code_o, trim_e, trim_o)
             lane_fig = lane.figures(waves, t_end)
-            eye, sent = link.replay_eye(lane, res.er, lane.slots, len(waves.t), lane.first_slot)
+            eye, sent = link.replay_eye(lane, res.er, res.shifts, lane.slots, len(waves.t), lane.first_slot)
             differ = sum(a[1] != b[1] for a, b in zip(lane.slots, sent))
             if differ:
                 raise spice.SimError(f"the model's replay sends {differ} of {len(sent)} bits otherwise than the lane")

@@ -36,7 +36,7 @@ Figures (printed `name = number`; signoff prefixes the bench's name):
   dcd_ps             the duty distortion the pulses do not carry: how much later than the model's
                      the transistors' falling edge crosses, less the same for the rising edge
                      (tx_step's edges; edge_lag); its sign is kept, the eye takes both edges
-  edge_dj_ps         peak-to-peak of the eight kinds of edge's offsets (edge_offsets): the
+  edge_dj_ps         peak-to-peak of the offsets of the lane stream's edges (edge_offsets): the
                      deterministic jitter that the statistical eye adds
   trim_lsb_mv, path_offset_mv   the slicer's trim LSB, the nominal path's threshold (thr(0) - g(0))
   trim_residual_max_mv          the largest |theta - g(0)| after the RTL's calibration, 32 slicers
@@ -48,12 +48,11 @@ What the model leaves out (each named where it is measured or argued):
   - the slicer's own noise (the noise is rx_front's path from .noise);
   - the trim DAC's own mismatch (the trim curve is the nominal slicer's; the slicer_offset bench
     finds about 2.2 mV a unit);
-  - the pattern's effect on an edge beyond the bit before it: ser8 launches an edge earlier after
-    a lone bit than after a longer run (both kinds measured in ser8_timing, and the replay and the
-    statistical eye take them), and a little earlier still after two lone bits; the edge's own
-    shape after a lone bit (the replay shifts the edge responses measured after long runs);
-  - in the statistical eye, the correlation between an edge's kind and the pulses' own ISI (its
-    eight kinds are taken as deterministic jitter independent of the pattern);
+  - the pattern's effect on an edge's own shape: ser8 launches each edge of the lane's stream at a
+    time of its own (the bit before, the ck1g polarity, the word's inputs changing near the edge;
+    lane.ser8_stream), and the replay moves the edge responses measured after long runs by it;
+  - in the statistical eye, the correlation between an edge's timing and the pulses' own ISI (the
+    stream's edges are taken as deterministic jitter independent of the pattern);
   - supply noise on the clock path (FL-4) beyond the specification's assumed 3 ps rms of jitter;
   - the clock lane's crosstalk (its trace is shielded; the lane prints sck_e_spread_ps).
 """
@@ -133,27 +132,34 @@ def edge_lag(pm, tx):
     return tr_t - tr_m, tf_t - tf_m
 
 
-def launch_shifts(launch_delay, p0):
-    """ser8's launch delay of each kind of edge (edge, ck1g polarity, after one bit) less that of
-    the tx_step run's edge of the same direction (polarity p0, after a long run) (s)."""
-    return {kind: d - launch_delay[(kind[0], p0, False)] for kind, d in launch_delay.items()}
+def launch_shifts(stream_delay, stream_kind, p0):
+    """{slot: (edge, shift)} (s): ser8's launch delay of each edge of the lane's stream
+    (lane.ser8_stream) less the median over the same run of the edges of its direction that follow
+    a longer run on ck1g polarity p0, the kind of the tx_step run's own edges."""
+    shifts = {}
+    for edge in ("rise", "fall"):
+        same = [stream_delay[slot] for slot, kind in stream_kind.items() if kind == (edge, p0, False)]
+        if not same:
+            raise spice.SimError(f"the lane's stream has no {edge} edge after a longer run on ck1g polarity {p0}")
+        ref = float(np.median(same))
+        shifts.update({slot: (edge, d - ref) for slot, d in stream_delay.items() if stream_kind[slot][0] == edge})
+    return shifts
 
 
 def edge_offsets(lag, shifts):
-    """The deterministic timing (s) of each kind of edge that the pulses miss: its direction's lag
-    (edge_lag) plus its launch shift (launch_shifts). The statistical eye averages over the eight
-    kinds alike (random data: each direction, polarity and previous run of one bit or more is as
-    likely as its other)."""
+    """The deterministic timing (s) of each edge that the pulses miss: its direction's lag
+    (edge_lag) plus its launch shift ({key: (edge, shift)}, launch_shifts). The statistical eye
+    takes every edge of the lane's stream as equally likely."""
     a = {"rise": lag[0], "fall": lag[1]}
-    return {kind: a[kind[0]] + d for kind, d in shifts.items()}
+    return {key: a[edge] + d for key, (edge, d) in shifts.items()}
 
 
-def edge_responses(pm, tx, shifts):
+def edge_responses(pm, tx):
     """The replay's edge responses (model/edges.py) from the tx_step run, continued with the pulse
     model's own steps."""
     n_after = int(round(edges.TAIL / pm.dt))
     m_rise, m_fall = model_steps(pm, edges.LEAD, n_after)
-    return edges.from_runs(tx.t, tx.v_s, tx.launch(tx.rises[0]), tx.launch(tx.falls[0]), m_rise, m_fall, shifts,
+    return edges.from_runs(tx.t, tx.v_s, tx.launch(tx.rises[0]), tx.launch(tx.falls[0]), m_rise, m_fall,
                            lead=edges.LEAD, dt=pm.dt)
 
 
@@ -180,7 +186,8 @@ class Result:
     tables: object
     training: object
     lag: tuple               # s, edge_lag: (a_rise, a_fall)
-    offsets: dict            # s, edge_offsets by kind
+    offsets: dict            # s, edge_offsets of the lane's stream, by slot
+    shifts: dict             # s, launch_shifts of the lane's stream, by slot
     fig: dict
 
 
@@ -202,27 +209,27 @@ def statistical(lane, m):
         b += 1
     centre = 0.5 * (taus[a] + taus[b])
     lag = edge_lag(pm, m.tx)
-    shifts = launch_shifts(lane.launch_delay, lane.first_slot % 2)
+    shifts = launch_shifts(lane.stream_delay, lane.stream_kind, lane.first_slot % 2)
     offsets = edge_offsets(lag, shifts)
     # the trained instants lie within UI/2 of the centre; the timing average takes its kernel off each end
     span = np.arange(centre - 0.65 * UI, centre + 0.65 * UI, 1e-12)
     eye = stateye.stat_eye(pm, span, m.ac.noise_v, train.SIGMA_J, list(offsets.values()), dv=EYE_DV)
-    er = edge_responses(pm, m.tx, shifts)
+    er = edge_responses(pm, m.tx)
     worst = float(np.max(lo1 - hi0))
+    values = np.array(list(offsets.values()))
     lane.log(f"model: worst-case eye (every pattern and aggressor alignment, no noise) {worst * 1e3:.1f} mV, open "
              f"from {taus[a] * 1e12:.0f} to {taus[b] * 1e12:.0f} ps after launch, centre {centre * 1e12:.1f} ps; the "
              f"transistors' edges cross {lag[0] * 1e12:.1f} ps (rising) and {lag[1] * 1e12:.1f} ps (falling) later "
-             f"than the pulses'; with ser8's launch, by kind (edge, ck1g polarity, after one bit): "
-             + ", ".join(f"{k[0]} {k[1]} {'one' if k[2] else 'more'} {v * 1e12:+.1f}" for k, v in sorted(offsets.items()))
-             + " ps")
-    return pm, er, centre, eye, worst, lag, offsets
+             f"than the pulses'; with ser8's launch, the stream's {len(values)} edges from {values.min() * 1e12:+.1f} to "
+             f"{values.max() * 1e12:+.1f} ps")
+    return pm, er, centre, eye, worst, lag, offsets, shifts
 
 
 def run(lane, harness):
     """Everything of the `model` bench. harness(lane, folder) runs the RTL's training on the tables
     in folder and returns a train.Training."""
     m = measure(lane)
-    pm, er, centre, eye, worst, lag, offsets = statistical(lane, m)
+    pm, er, centre, eye, worst, lag, offsets, shifts = statistical(lane, m)
     g0 = float(pm.g(0.0))
     bits = train.draw_bits(lane.corner)
     sig = train.OFFSET_SIGMA[lane.corner]
@@ -237,7 +244,7 @@ def run(lane, harness):
     tr = harness(lane, folder)
     fig = figures(lane, m, pm, centre, eye, worst, bits, tab, tr, lag, offsets)
     return Result(m=m, pm=pm, er=er, centre=centre, eye=eye, worst=worst, bits=bits, tables=tab, training=tr,
-                  lag=lag, offsets=offsets, fig=fig)
+                  lag=lag, offsets=offsets, shifts=shifts, fig=fig)
 
 
 def trained(tab, bits, m, tr, b, li):
@@ -290,33 +297,33 @@ def figures(lane, m, pm, centre, eye, worst, bits, tab, tr, lag, offsets):
     return fig
 
 
-MODEL_SPAN = (30e-9, 264)  # the model bench's own replay: the bits launched from 30 ns on, 264 of them
-
-
 def model_span(lane):
-    """(slots, n_t, first_slot) of the model bench's own replay of the lane's stream: MODEL_SPAN's
-    launches (bits left open: replay_eye sends the lane's), the 1 ps grid's length, and the slot of
-    the lane's serial bit 0 (lane.ser8_timing). Any 264 settled bits of PRBS7 hold both of its
-    periods, so the eye is the lane bench's whatever its own span."""
+    """(slots, n_t, first_slot) of the model bench's own replay of the lane's stream: the launches
+    whose bits the lane bench's eye reads (Lane.span; bits left open: replay_eye sends the lane's),
+    the 1 ps grid's length to the whole-lane run's end, and the slot of the lane's serial bit 0."""
     from model.lane import T_FIRST
-    start, count = MODEL_SPAN
-    k0 = int(np.ceil((start - T_FIRST) / UI))
-    launch = T_FIRST + (k0 + np.arange(count)) * UI
-    t_end = launch[-1] + 3e-9
-    return [(float(t), 0) for t in launch], int(np.ceil(t_end / 1e-12)), lane.first_slot
+    start, stop, t_end = lane.span()
+    launch = np.arange(T_FIRST, stop, UI)
+    return [(float(t), 0) for t in launch[launch >= start - WORD]], int(np.ceil(t_end / 1e-12)), lane.first_slot
 
 
-def replay_eye(lane, er, slots_span, n_t, first_slot):
+def replay_eye(lane, er, shifts, slots_span, n_t, first_slot):
     """The deterministic eye of the lane bench's stimulus (the lane's own Waves.eye on the model's
-    slicer input, model/edges.py): slots_span the (launch, bit) pairs the eye reads, n_t the 1 ps
-    grid's length. The bits are the model's own (lane_stimulus); returns (eye, [(launch, bit)] it
-    sent there)."""
+    slicer input, model/edges.py, each edge shifted by its launch_shifts): slots_span the
+    (launch, bit) pairs the eye reads, n_t the 1 ps grid's length. The bits are the model's own
+    (lane_stimulus); returns (eye, [(launch, bit)] it sent there)."""
     from model.lane import T_FIRST, Waves
     last = int(round((max(t for t, _ in slots_span) - T_FIRST) / UI))
     n_words = (last - first_slot) // 8 + 3
     slots, stream = lane_stimulus(first_slot, n_words)
     launches = T_FIRST + slots * UI
-    v = edges.replay(er, launches, stream, slots % 2, n_t)
+    read = {int(round((t0 - T_FIRST) / UI)) for t0, _ in slots_span}
+    edge = np.concatenate([[stream[0] == 1], stream[1:] != stream[:-1]])
+    unmeasured = [int(k) for k, e in zip(slots, edge) if e and int(k) in read and int(k) not in shifts]
+    if unmeasured:
+        raise spice.SimError(f"the replay reads edges that ser8_stream did not measure: slots {unmeasured}")
+    # edges before ser8_stream's span lie over 10 ns before the eye and take no shift
+    v = edges.replay(er, launches, stream, [shifts.get(int(k), ("", 0.0))[1] for k in slots], n_t)
     t = np.arange(n_t) * er.dt
     mine = {int(s): int(b) for s, b in zip(slots, stream)}
     sent = [(t0, mine.get(int(round((t0 - T_FIRST) / UI)), -1)) for t0, _ in slots_span]

@@ -42,6 +42,12 @@ _FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"^Too (few|many) parameters for subcircuit", re.M)
 
 
+def children_cpu():
+    """CPU seconds of this process's finished child processes."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def run(deck_text, folder, name):
     """Write folder/name.sp, run ngspice -b on it there, and return (log text, CPU seconds).
 

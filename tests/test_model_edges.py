@@ -21,7 +21,6 @@ DT = 1e-12
 LEAD = edges.LEAD
 N = LEAD + int(round(edges.TAIL / DT)) + 1
 TAU = (np.arange(N) - LEAD) * DT
-NO_DELAY = {(e, p, s): 0.0 for e in ("rise", "fall") for p in (0, 1) for s in (False, True)}
 PATTERN = np.array([int(c) for c in "0000100110101111000101100111010000110"])
 
 
@@ -31,15 +30,22 @@ def step(delay=0.0, rise=150e-12, size=0.4):
     return size * (0.5 - 0.5 * np.cos(np.pi * x))
 
 
-def responses(rise, fall, delay=None, v0=-0.2):
-    return edges.EdgeResponses(dt=DT, lead=LEAD, v0=v0, rise=rise, fall=fall, delay=dict(delay or NO_DELAY))
+def responses(rise, fall, v0=-0.2):
+    return edges.EdgeResponses(dt=DT, lead=LEAD, v0=v0, rise=rise, fall=fall)
 
 
-def replay(er, bits=PATTERN):
+def kind(bits, k):
+    """(edge, slot parity, whether the bit before stands alone) of bit k's edge (zeros before)."""
+    before = [0, 0] + list(bits)
+    return ("rise" if bits[k] else "fall", k % 2, before[k] != before[k + 1])
+
+
+def replay(er, bits=PATTERN, delay=None):
+    """The replay of `bits` launched UI apart from 1 ns, each edge shifted by delay[its kind]."""
     launches = 1e-9 + UI * np.arange(len(bits))
     n = int((launches[-1] + 3e-9) / DT)
-    slots = np.arange(len(bits))
-    return launches, edges.replay(er, launches, bits, slots % 2, n)
+    shifts = [(delay or {}).get(kind(bits, k), 0.0) for k in range(len(bits))]
+    return launches, edges.replay(er, launches, bits, shifts, n)
 
 
 def crossing_offsets(launches, v, bits, level=0.0):
@@ -85,16 +91,14 @@ def test_a_late_falling_edge_shows_and_a_swapped_one_shows_the_other_way():
 
 def test_launch_delays_move_only_their_own_kind_of_edge():
     s = step(rise=60e-12)                     # settles within a bit: no ISI, so only the delays move
-    delay = dict(NO_DELAY)
-    delay[("rise", 1, True)] = -8e-12
-    delay[("fall", 0, False)] = 5e-12
+    delay = {("rise", 1, True): -8e-12, ("fall", 0, False): 5e-12}
     launches, v0 = replay(responses(s, -s))
-    launches, v1 = replay(responses(s, -s, delay))
+    launches, v1 = replay(responses(s, -s), delay=delay)
     a, b = crossing_offsets(launches, v0, PATTERN), crossing_offsets(launches, v1, PATTERN)
     assert set(a) == set(b) and len(a) == 8, sorted(a)
     for kind in a:
         moved = np.mean(b[kind]) - np.mean(a[kind])
-        assert abs(moved - delay[kind]) < 0.2e-12, (kind, moved * 1e12)
+        assert abs(moved - delay.get(kind, 0.0)) < 0.2e-12, (kind, moved * 1e12)
 
 
 def test_edge_responses_come_back_from_a_run_of_one_rise_and_one_fall():
@@ -111,7 +115,7 @@ def test_edge_responses_come_back_from_a_run_of_one_rise_and_one_fall():
     v0 = -0.195
     v_s = v0 + np.interp(t - r, TAU, r_true, left=0.0, right=r_true[-1]) + \
         np.interp(t - f, TAU, f_true, left=0.0, right=f_true[-1])
-    er = edges.from_runs(t, v_s, r, f, m_rise, m_fall, NO_DELAY)
+    er = edges.from_runs(t, v_s, r, f, m_rise, m_fall)
     assert abs(er.v0 - v0) < 1e-12
     assert np.max(np.abs(er.rise - r_true)) < 2e-6, np.max(np.abs(er.rise - r_true))
     assert np.max(np.abs(er.fall - f_true)) < 2e-6, np.max(np.abs(er.fall - f_true))
@@ -139,12 +143,33 @@ def test_a_late_edge_moves_the_bathtub_and_a_pair_narrows_it_whichever_sign():
     # a falling edge 20 ps late against the rising one, or 20 ps early: the same width
     widths = []
     for lag in ((0.0, 20e-12), (20e-12, 0.0)):
-        offsets = link.edge_offsets(lag, {("rise", 0, False): 0.0, ("fall", 0, False): 0.0})
+        offsets = link.edge_offsets(lag, {"a rise": ("rise", 0.0), "a fall": ("fall", 0.0)})
         eye = stateye.stat_eye(pm, taus, 2e-3, 3e-12, offsets=list(offsets.values()), du=0.2e-6, phases=[0.0])
         lo, hi = eye.edges(0.0, 1e-12, 0.32e-9)
         widths.append(hi - lo)
     w0 = hi0 - lo0
     assert abs(widths[0] - widths[1]) < 0.5e-12 and 17e-12 < w0 - widths[0] < 23e-12, [w * 1e12 for w in (w0, *widths)]
+
+
+def test_launch_shifts_take_the_tx_step_run_s_kind_as_their_reference():
+    """Against the median of the edges of the tx_step run's kind (polarity 1, after a longer run)."""
+    delay = {10: 200e-12, 12: 204e-12, 20: 202e-12, 11: 196e-12, 13: 210e-12, 15: 190e-12}
+    kinds = {10: ("rise", 0, False), 12: ("rise", 0, False), 20: ("rise", 0, False), 11: ("rise", 1, True),
+             13: ("fall", 1, False), 15: ("fall", 1, True)}
+    kinds.update({10: ("rise", 1, False), 12: ("rise", 1, False), 20: ("rise", 1, False)})
+    got = link.launch_shifts(delay, kinds, 1)
+    want = {10: -2e-12, 12: 2e-12, 20: 0.0, 11: -6e-12, 13: 0.0, 15: -20e-12}
+    assert set(got) == set(want), got
+    for slot, d in want.items():
+        assert abs(got[slot][1] - d) < 1e-15 and got[slot][0] == kinds[slot][0], (slot, got[slot])
+    offsets = link.edge_offsets((3e-12, 9e-12), got)
+    assert abs(offsets[15] - (9e-12 - 20e-12)) < 1e-15 and abs(offsets[11] - (3e-12 - 6e-12)) < 1e-15
+    # no edge of the reference kind: no reference, so no shift
+    try:
+        link.launch_shifts(delay, kinds, 0)
+    except link.spice.SimError:
+        return
+    raise AssertionError("launch_shifts took a stream with no edge of the tx_step run's kind")
 
 
 def test_edge_lag_reads_a_late_falling_edge():
@@ -178,11 +203,20 @@ def test_replay_eye_of_the_lane_reads_the_lane_s_stream():
     first, n_bits = 40, 100
     slots = [(1e-9 + (first + k) * UI, 0) for k in range(n_bits)]
     n_t = int((slots[-1][0] + 3e-9) / DT)
-    eye, sent = link.replay_eye(lane, er, slots, n_t, 13)
     stream_slots, stream = link.lane_stimulus(13, 20)
+    measured = stream_edges(stream, stream_slots[0])
+    shifts = {slot: (kind[0], 0.0) for d in (+1, -1) for slot, kind in measured[d]}
+    eye, sent = link.replay_eye(lane, er, shifts, slots, n_t, 13)
     mine = dict(zip(stream_slots.tolist(), stream.tolist()))
     assert [b for _, b in sent] == [mine[first + k] for k in range(n_bits)]
     assert 0.8 * UI < eye.width <= UI, eye.width
+    # an edge that the eye reads and ser8's run did not measure is no replay
+    del shifts[min(k for k in shifts if k >= first)]
+    try:
+        link.replay_eye(lane, er, shifts, slots, n_t, 13)
+    except link.spice.SimError:
+        return
+    raise AssertionError("replay_eye read an edge with no launch shift")
 
 
 def main():

@@ -20,7 +20,7 @@ from runner import run_tests
 
 UI = 500e-12
 LAG = (0.0, 0.0)                          # no edge timing beyond the pulses'
-OFFSETS = {("rise", 0, False): 0.0, ("fall", 0, False): 0.0}
+OFFSETS = {"a rise": 0.0, "a fall": 0.0}
 
 
 class SquareEye:
@@ -101,12 +101,12 @@ def test_a_training_that_ends_on_its_error_flag_never_completes():
 def test_duty_distortion_keeps_its_sign_and_the_spread_does_not():
     eye = SquareEye()
     lane, m, pm, bits, tab, tr = setup(tau_e=675e-12, tau_o=700e-12)
+    shifts = {1: ("rise", 0.0), 2: ("fall", 0.0), 3: ("rise", -8e-12), 4: ("fall", 3e-12)}
+    swapped = {1: ("fall", 0.0), 2: ("rise", 0.0), 3: ("fall", -8e-12), 4: ("rise", 3e-12)}
     late_fall = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, (2e-12, 14e-12),
-                             link.edge_offsets((2e-12, 14e-12), {("rise", 0, False): 0.0, ("fall", 0, False): 0.0,
-                                                                 ("rise", 1, True): -8e-12, ("fall", 1, True): 3e-12}))
+                             link.edge_offsets((2e-12, 14e-12), shifts))
     late_rise = link.figures(lane, m, pm, 675e-12, eye, 0.08, bits, tab, tr, (14e-12, 2e-12),
-                             link.edge_offsets((14e-12, 2e-12), {("rise", 0, False): 0.0, ("fall", 0, False): 0.0,
-                                                                 ("rise", 1, True): 3e-12, ("fall", 1, True): -8e-12}))
+                             link.edge_offsets((14e-12, 2e-12), swapped))
     assert abs(late_fall["dcd_ps"] - 12.0) < 1e-9 and abs(late_rise["dcd_ps"] + 12.0) < 1e-9
     # offsets 2, 14, -6, 17 ps against 14, 2, 17, -6 ps: a spread of 23 ps either way
     assert abs(late_fall["edge_dj_ps"] - 23.0) < 1e-9 and abs(late_rise["edge_dj_ps"] - 23.0) < 1e-9
