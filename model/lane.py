@@ -48,7 +48,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -327,7 +326,7 @@ class Lane:
                  " ".join(f"q{i}" for i in range(8)) + " ck250b ck250rx " + " ".join(f"vdd_{s}" for s in supplies) + " 0")
         body.append(f"Xlane {ports} lane_top cdsk15={15 * self.deskew_cin:.4e}")
         # the operating point (Sparse), then the transient from it (KLU)
-        op, before = None, children_cpu()
+        op, before = None, spice.children_cpu()
         for k, (options, optran) in enumerate(LANE_OP_OPTIONS):
             try:
                 op, _ = self.sim("\n".join(body + [options, ".control", "set filetype=binary", optran, "op",
@@ -339,7 +338,7 @@ class Lane:
                 self.log(f"lane: attempt {k + 1} of {len(LANE_OP_OPTIONS)} ({options}) found no operating point "
                          f"(its messages: {self.folder / f'lane_op{k}.log'}); "
                          + ("the next attempt follows" if k + 1 < len(LANE_OP_OPTIONS) else "none is left"))
-        op_cpu = children_cpu() - before                 # failed attempts included
+        op_cpu = spice.children_cpu() - before           # failed attempts included
         if op is None:
             raise spice.SimError("the lane has no operating point")
         flat = netlist_nodes([self.netlist] + [ROOT / name for name in LANE_FILES], body, "xlane.")
@@ -584,12 +583,6 @@ def crossings(t, y, level, direction=+1):
         change = change[above[change]]
     y0, y1, t0, t1 = y[change], y[change + 1], t[change], t[change + 1]
     return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
-
-
-def children_cpu():
-    """CPU seconds of this process's finished child processes (the ngspice runs)."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 KIT_RESISTORS = {"rppd", "rsil", "rhigh"}

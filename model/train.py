@@ -240,12 +240,6 @@ WORDS_NEVER = 65535        # the RTL's training-word counter saturates here: a t
                            # its error flag never completes and is given this count (link.figures)
 
 
-def _children_cpu():
-    import resource
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def harness(lane, folder):
     """The RTL's training of the 16 bits on the tables in `folder`: the RTL's own harness (the
     logic's Makefile, target train-harness) built into the run folder (no cache), then run with
@@ -256,7 +250,7 @@ def harness(lane, folder):
     out = Path(lane.folder) / "harness"
     shutil.rmtree(out, ignore_errors=True)              # built afresh in every run: no cache
     trace, cal = out / "deskew_trace.csv", out / "cal_trace.csv"
-    before = _children_cpu()
+    before = spice.children_cpu()
     # No wall-clock limit: the harness stops itself after a fixed count of words (link_tb's
     # run_limit_words, a $fatal), and signoff's time-out of the bench fails a run that hangs.
     built = subprocess.run(["make", "-s", "train-harness", f"OUT={out}", "VERILATOR_JOBS=1"], cwd=root,
@@ -266,7 +260,7 @@ def harness(lane, folder):
     cmd = [str(out / "obj" / "Vlink_tb"), f"+lane_dir={folder}", f"+seed={HARNESS_SEED}", f"+trace={trace}",
            f"+cal_trace={cal}", "+verilator+quiet"]
     done = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
-    cpu = _children_cpu() - before
+    cpu = spice.children_cpu() - before
     (out / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise spice.SimError(f"the training harness failed (exit {done.returncode}): {(done.stdout + done.stderr)[-600:]}")
