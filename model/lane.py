@@ -6,8 +6,9 @@
 The script serves the benches `model` and `lane` of signoff/ashwire.toml. signoff gives it the
 corner's model header ($SIGNOFF_HEADER), the seven cells ($SIGNOFF_NETLIST) and a run folder
 ($SIGNOFF_DIR). Both benches
-1. measure the serialiser's word clock after reset (when the bench may change d0..d7) and which
-   ck1g edge launches which bit (ser8_timing);
+1. measure the serialiser's word clock after reset (when the bench may change d0..d7), which ck1g
+   edge launches which bit and its delay by kind of edge (ser8_timing), and where ser8 launches
+   every edge of the lane's own stream (ser8_stream);
 2. run the link model (model/link.py): the blocks on their transistors, the pulse responses, the
    deterministic replay of this lane's stimulus and the statistical eye of the 16 bits, the RTL's
    training on the model's bits, and the model's figures (see model/link.py);

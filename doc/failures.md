@@ -700,6 +700,20 @@ the kit's models unless a bench is named; dates 2026-12-20.
   during the transient (rows prbs7, eye_height, eye_width, latency and model_agreement at slow gave no
   value). Open: why source stepping fails at slow (typ and fast pass).
 
+- **The lane bench cost 2,000 to 2,600 CPU s a corner (TL-5).** Of it, 1,520 to 1,590 s were the
+  transistor lane's transient at 4.6 to 5.5 CPU s a bit, 332 bits simulated for 264 checked, and 480
+  to 580 s the model part (`signoff sim signoff/ashwire.toml lane --corner typ|slow -j 1` on commit
+  e6c4f9c, 2026-12-21). Cause: des2to8's reset waited until 24 ns for clkbuf's duty servo, and the
+  step limit was 10 ps. In those runs the sampling edges come to within 1 ps of their final place by
+  12 ns at typ and within about 1.5 ps by 16 ns at slow, and the first copy of word 0 has left the TX
+  by 7.5 ns. Fix: des2to8's reset at 12 ns, the checker from 16 ns, 32 words (256 bits), and a step
+  limit of 20 ps: against the same code at 10 ps (scratch copy, typ, 2026-12-21) the eye moved by
+  0.4 mV and 0.002 UI, the sampling edges by 3.5 ps (latency +3 ps), energy by under 0.01 %, the pad
+  swing by 0.5 mV; errors, bits and the trained codes did not move; the transient took 1,063 CPU s
+  instead of 1,547 (300 bits). At 20 ps the transient rejects about 5 % of its time points; a 30 ns
+  window at 20 ps against 10 ps moved sck_e by 3 to 4.7 ps and the slicer input's crossings by under
+  1 ps.
+
 ## DR-12 bench (benches/clkbuf_rx_mm.sp)
 
 - **One sample at slow gave no spacing, two at fast no operating point.** With the first bench
@@ -1035,3 +1049,55 @@ mismatch sample 1 and 2 (2026-12-20), unless a run is named.
   delay was followed from code to code by continuity (nearest edge), and a 64-code step (0.6 ns)
   passes half a period: 1644, 1257, 885 ps. Fix: each later code is the first edge out after the
   last code's delay (the line is monotonic, and 64 codes add less than a period).
+
+- **The model's eye was wider in time than the transistors' (TL-3).** The replay gave 0.986 and
+  0.988 UI against the lane's 0.938 and 0.908 at typ and slow, and the statistical eye's duty
+  distortion was clamped at zero (0 at slow, where it came out negative) (`signoff sim
+  signoff/ashwire.toml lane --corner typ|slow -j 1` on commit e6c4f9c, 2026-12-21). Cause, from the
+  lane's own waveforms, each slicer-input crossing grouped by its edge, the ck1g polarity that
+  launched it and the run before it: ser8 launches an edge after a lone bit 10.6 ps (rising) and
+  5.8 ps (falling) earlier than after a longer run at typ, 16.5 and 8.6 ps at slow, because dout has
+  not settled within one UI; the falling edges cross 14 ps after the rising ones on average (front
+  end and driver; the tx_step run's isolated steps, 7 to 10 ps); the two ck1g polarities differ by
+  up to 2.4 ps at typ and 3.8 ps at slow on falling edges; the inverted aggressors enter the model
+  and the lane alike. The pulses, the mean of one rise and one fall after long runs, carry none of
+  it. Also, ser8's own run loaded dout with 37 fF and launched 7 ps earlier than into the lane's
+  real load (txdrv and the aggressors' inverter, scratch run). First fix: the replay superposes the
+  tx_step run's own rising and falling responses (model/edges.py), each edge shifted by ser8's
+  delay for its kind (edge, polarity, lone bit before or not) from ser8's run, and the statistical
+  eye takes those kinds as deterministic jitter; ser8's run loads dout with 55 fF, the real load's
+  delay within 1.6 ps. That met typ and fast (0.938 against 0.940, 0.946 against 0.944) but not slow
+  (0.942 against 0.910; lane bench on the branch, 2026-12-21).
+- **ser8 launches an edge late when its inputs change next to it.** At slow one falling edge of the
+  lane's stream crosses 18 ps later than the rest of its kind and alone sets the lane's eye width
+  (0.910 UI, 0.94 without it). ser8 run alone with the lane's words gives the same edge 302.7 ps
+  after its ck1g edge against about 276 for its neighbours (scratch run at slow). Cause: the lane
+  changes the next word 0.5 ns after ck250 rises, which at slow is 27 ps before the ck1g edge that
+  launches d3; ser8's input latches hold their bits on dynamic nodes without keepers, and the
+  inputs that change couple into them (with one word and its complement, the same edge moved by
+  12 ps; with d3 alone changing, by 1 to 3 ps). It is ser8's own weakness, inside its timing
+  contract, and the model must carry it: both benches now run ser8 alone with the lane's own words
+  (Lane.ser8_stream, at a 40 ps step, each edge taken against the median of its own run's edges of
+  the tx_step run's kind) and shift each edge of the replay and of the statistical eye's jitter by
+  it. Not mended in ser8 (its cell is not this block's).
+- **A 1e-12 bathtub's edge was set by where the jitter kernel ended.** The Gaussian timing kernel
+  stopped at 5 sigma, where it is still 3e-7 of its peak, so at 1e-12 the edge lay where the kernel
+  was cut, and an offset kernel, reaching further on one side, moved the two edges of a bathtub
+  unequally (a test edge 10 ps late moved them by 10 and 8.8 ps). Fix: the kernel runs to 8 sigma.
+  With the edges' timing as well, the typ eye at 1e-12 went from 0.887 to 0.858 UI and the timing
+  margin from 0.803 to 0.775 UI (model bench at typ, 2026-12-21).
+- **The model bench cost 290 to 600 CPU s a corner (TL-5).** Every deck's operating point failed
+  ngspice's direct attempt and went through dynamic gmin stepping, about a thousand iterations
+  each: front_ac did it eight times (10,855 iterations, 54 to 77 CPU s), and slicer_trim at every one
+  of its nine trials (169 to 214 CPU s). The training harness's build took 133 to 159 CPU s of
+  compiling at -Os with precompiled headers, for a run of under a second. Fix: source stepping
+  alone first (73 iterations for the six slicers; the same results to 15 uV, front_ac and
+  tx_step compared at typ), the slicer's trials at a 50 ps step limit (a decision is a sign; the
+  same thresholds at typ, one search step of 0.39 mV apart at two of six codes at slow), the other
+  cuts named in the bench's code, and the harness compiled at -O0 as one file (37 to 46 CPU s, the
+  same training to the line). At fast source stepping then failed in front_ac's DC sweep from
+  -300 uA and at txdrv's operating point once its pads were moved to rx_front's level, and the
+  whole deck ran again with the full sequence (56 CPU s); the DC curve is now swept from the
+  operating point outward and txdrv's admittance is a deck of its own. The model part of the lane
+  bench went from 533/450 to 258/195/256 CPU s typ/slow/fast, 43 to 68 s of it ser8_stream (lane
+  bench on the branch, 2026-12-21).
