@@ -53,12 +53,33 @@ def _wrdata(path, ncols):
     return data
 
 
+# Every operating point of these decks is found by source stepping alone first (no direct Newton
+# attempt, no gmin stepping, no transient operating point): direct Newton fails on them and dynamic
+# gmin stepping takes about ten times the iterations to the same point. Where source stepping
+# fails, the deck runs again with ngspice's whole sequence.
+OP_FIRST = (".option gminsteps=0 noopiter", "optran 0 0 1 0 1u 0")
+
+
 def _sim(lane, body, name):
     """One ngspice run of `body` under the corner's header and cells, in the lane's run folder;
     returns its log text (the deck's echo lines) and adds its CPU time to the lane's."""
-    deck = "\n".join([f"* ashwire model: {name} at {lane.corner}", f'.include "{lane.header}"',
-                      f'.include "{lane.netlist}"', body, ".end", ""])
-    text, cpu = spice.run(deck, lane.folder, name)
+    option, optran = OP_FIRST
+    quick = body.replace("\n.control\n", f"\n{option}\n.control\n{optran}\n", 1)
+    if quick == body:
+        raise ValueError(f"the deck {name} has no .control section")
+    before = spice.children_cpu()
+    for k, text in enumerate((quick, body)):
+        deck = "\n".join([f"* ashwire model: {name} at {lane.corner}", f'.include "{lane.header}"',
+                          f'.include "{lane.netlist}"', text, ".end", ""])
+        try:
+            text, _ = spice.run(deck, lane.folder, f"{name}_full" if k else name)
+            break
+        except spice.SimError:
+            if k:
+                raise
+            lane.log(f"{name}: source stepping found no operating point (its messages: {name}.log); ngspice's "
+                     f"whole sequence follows ({name}_full)")
+    cpu = spice.children_cpu() - before             # a failed first attempt included
     lane.cpu += cpu
     lane.log(f"{name}: ngspice {cpu:.1f} CPU s")
     return text
@@ -86,7 +107,13 @@ class FrontAC:
 
 NOISE_BAND = (1e6, 10e9)   # Hz: below 1 MHz noise moves slower than a training and acts as offset
                            # drift (re-calibration); above 10 GHz the front end has no gain left
+NOISE_POINTS = 10          # a decade: the density is integrated in log f (trapezoids of S f d ln f)
+DC_STEP = "10u"            # A: the receiver curve bends by 3 % over 0.2 mA, so a straight line
+                           # between points misses it by nanovolts
 
+# Each half of the DC curve starts from the operating point (source stepping finds no point at
+# -300 uA from nothing at fast), and txdrv's admittance is a deck of its own, its pads at rx_front's
+# level from the start (at fast, source stepping finds no point after they are moved there).
 AC_DECK = """* rx_front with the lane's load on out and ref: the wire and both slicers (clocks low: precharge,
 * the state .ac can linearise; a clocked StrongARM has no operating point in evaluation)
 Vdd_f vddf 0 {{vdd}}
@@ -96,45 +123,49 @@ Cw_of outf 0 {wire}
 Cw_rf reff 0 {wire}
 Xs1 reff outf 0 0 0 0 0 0 0 q1 q1b vddf 0 slicer
 Xs2 reff outf 0 0 0 0 0 0 0 q2 q2b vddf 0 slicer
-* txdrv's output admittance, pad held at rx_front's pad level
-Vdd_t vddt 0 {{vdd}}
-Vpt padt 0 dc 0.37 ac 1
-Vdint dint 0 0
-Xtx dint 0 padt vddt 0 txdrv
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let vpad = v(padf)
 let vcm = (v(outf) + v(reff)) / 2
-let vsup = v(vddt)
-set vsup = "$&vsup"
 echo "fe_op $&vpad $&vcm"
-alter Vpt dc = $&vpad
-dc Iin -300u 300u 5u
+dc Iin 0 300u {dc_step}
 let vs = v(reff) - v(outf)
-wrdata {folder}/front_dc.txt vs
-op
-let ineg = i(Vpt)
-echo "tx_neg $&ineg"
+wrdata {folder}/front_dc_up.txt vs
+dc Iin 0 -300u -{dc_step}
+let vs = v(reff) - v(outf)
+wrdata {folder}/front_dc_down.txt vs
 ac lin 1 1k 1k
 let zt = v(reff) - v(outf)
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac0_d0.txt v(padf) zt ytx
+wrdata {folder}/front_ac0.txt v(padf) zt
 ac lin {npts} {fstart:.10e} {fstop:.10e}
 let zt = v(reff) - v(outf)
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac_d0.txt v(padf) zt ytx
-alter Vdint dc = $vsup
+wrdata {folder}/front_ac.txt v(padf) zt
+.endc
+"""
+
+TX_AC_DECK = """* txdrv's output admittance at din = 0 and at din = 1, each pad held at rx_front's pad level
+Vdd_t vddt 0 {{vdd}}
+Vpt0 padt0 0 dc {vpad:.6f} ac 1
+Xtx0 0 0 padt0 vddt 0 txdrv
+Vpt1 padt1 0 dc {vpad:.6f} ac 1
+Xtx1 vddt 0 padt1 vddt 0 txdrv
+.control
+set wr_singlescale
+set wr_vecnames
 op
-let ipos = i(Vpt)
-echo "tx_pos $&ipos"
+let ineg = i(Vpt0)
+let ipos = i(Vpt1)
+echo "tx_op $&ineg $&ipos"
 ac lin 1 1k 1k
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac0_d1.txt ytx
+let ytx0 = -i(Vpt0)
+let ytx1 = -i(Vpt1)
+wrdata {folder}/tx_ac0.txt ytx0 ytx1
 ac lin {npts} {fstart:.10e} {fstop:.10e}
-let ytx = -i(Vpt)
-wrdata {folder}/front_ac_d1.txt ytx
+let ytx0 = -i(Vpt0)
+let ytx1 = -i(Vpt1)
+wrdata {folder}/tx_ac.txt ytx0 ytx1
 .endc
 """
 
@@ -167,7 +198,7 @@ Xn2 refn outn 0 0 0 0 0 0 0 n2 n2b vddn 0 slicer
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(refn,outn) Inz dec 20 10k {fhi:.4e}
+noise v(refn,outn) Inz dec {points} 10k {fhi:.4e}
 setplot previous
 wrdata {folder}/front_noise.txt onoise_spectrum
 .endc
@@ -175,40 +206,47 @@ wrdata {folder}/front_noise.txt onoise_spectrum
 
 
 def front_ac(lane):
-    """rx_front's Zin and Z_T, txdrv's output admittance, the DC transfer and the noise (one run)."""
+    """rx_front's Zin and Z_T and DC transfer, txdrv's output admittance at rx_front's pad level,
+    and the noise (three runs)."""
     f = GRID.f
     k = len(f) - 1                     # bins 1..K swept on the grid; bin 0 from 1 kHz
-    body = [AC_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder, npts=k, fstart=f[1], fstop=f[-1],
-                           fhi=NOISE_BAND[1])]
-    text = _sim(lane, "\n".join(body), "front_ac")
-    _sim(lane, "\n".join([lane.lane_includes(), NOISE_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder,
-                                                                  fhi=NOISE_BAND[1])]), "front_noise")
+    grid = dict(folder=lane.folder, npts=k, fstart=f[1], fstop=f[-1])
+    text = _sim(lane, AC_DECK.format(wire=WIRE_OUT_REF, dc_step=DC_STEP, **grid), "front_ac")
     ops = {}
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0] in ("fe_op", "tx_neg", "tx_pos"):
+        if words and words[0] == "fe_op":
             ops[words[0]] = [float(x) for x in words[1:]]
-    if set(ops) != {"fe_op", "tx_neg", "tx_pos"}:
-        raise spice.SimError(f"front_ac printed {sorted(ops)} of its operating points")
+    if len(ops.get("fe_op", [])) != 2:
+        raise spice.SimError("front_ac printed no operating point of rx_front")
+    text = _sim(lane, TX_AC_DECK.format(vpad=ops["fe_op"][0], **grid), "tx_ac")
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] == "tx_op":
+            ops[words[0]] = [float(x) for x in words[1:]]
+    if len(ops.get("tx_op", [])) != 2:
+        raise spice.SimError("tx_ac printed no operating point of txdrv")
+    _sim(lane, "\n".join([lane.lane_includes(), NOISE_DECK.format(wire=WIRE_OUT_REF, folder=lane.folder,
+                                                                  fhi=NOISE_BAND[1], points=NOISE_POINTS)]), "front_noise")
     folder = lane.folder
-    d0 = _wrdata(folder / "front_ac_d0.txt", 7)
-    d1 = _wrdata(folder / "front_ac_d1.txt", 3)
-    z0 = _wrdata(folder / "front_ac0_d0.txt", 7)
-    y0 = _wrdata(folder / "front_ac0_d1.txt", 3)
-    if len(d0) != k or not np.allclose(d0[:, 0], f[1:], rtol=1e-6):
-        raise spice.SimError("front_ac's .ac points are not the pulse grid's bins")
     cplx = lambda a, c: a[:, c] + 1j * a[:, c + 1]
-    zin = np.concatenate([cplx(z0, 1).real, cplx(d0, 1)])
-    zt = np.concatenate([cplx(z0, 3).real, cplx(d0, 3)])
-    y_tx = 0.5 * (np.concatenate([cplx(z0, 5).real, cplx(d0, 5)]) + np.concatenate([cplx(y0, 1).real, cplx(d1, 1)]))
-    dc = _wrdata(folder / "front_dc.txt", 2)
+    columns = []
+    for name, n in (("front_ac", 5), ("tx_ac", 5)):
+        sweep, at_dc = _wrdata(folder / f"{name}.txt", n), _wrdata(folder / f"{name}0.txt", n)
+        if len(sweep) != k or not np.allclose(sweep[:, 0], f[1:], rtol=1e-6):
+            raise spice.SimError(f"{name}'s .ac points are not the pulse grid's bins")
+        columns += [np.concatenate([cplx(at_dc, c).real, cplx(sweep, c)]) for c in (1, 3)]
+    zin, zt, y0, y1 = columns
+    y_tx = 0.5 * (y0 + y1)
+    up, down = _wrdata(folder / "front_dc_up.txt", 2), _wrdata(folder / "front_dc_down.txt", 2)
+    dc = np.concatenate([down[::-1], up[1:]])
     nz = _wrdata(folder / "front_noise.txt", 2)
     fn, sn = nz[:, 0], nz[:, 1] ** 2            # V^2/Hz
-    band = (fn >= NOISE_BAND[0]) & (fn <= NOISE_BAND[1])
-    noise = float(np.sqrt(np.trapezoid(sn[band], fn[band])))
-    wide = float(np.sqrt(np.trapezoid(sn, fn)))
+    band = (fn >= NOISE_BAND[0] * 0.999) & (fn <= NOISE_BAND[1] * 1.001)
+    noise = float(np.sqrt(np.trapezoid(sn[band] * fn[band], np.log(fn[band]))))
+    wide = float(np.sqrt(np.trapezoid(sn * fn, np.log(fn))))
     out = FrontAC(f=f, zin=zin, zt=zt, y_tx=y_tx, i_dc=dc[:, 0], v_dc=dc[:, 1], vpad=ops["fe_op"][0],
-                  vcm=ops["fe_op"][1], i_pos=ops["tx_pos"][0], i_neg=ops["tx_neg"][0], noise_v=noise,
+                  vcm=ops["fe_op"][1], i_pos=ops["tx_op"][1], i_neg=ops["tx_op"][0], noise_v=noise,
                   noise_v_wide=wide)
     lane.log(f"front_ac: Zin at 1 GHz {abs(np.interp(1e9, f, zin.real) + 1j * np.interp(1e9, f, zin.imag)):.1f} Ohm, "
              f"Z_T at DC {zt[0].real:.0f} Ohm, txdrv {out.i_pos * 1e6:.1f} / {out.i_neg * 1e6:.1f} uA into "
@@ -331,7 +369,10 @@ DESKEW_CODES = (0, 64, 127)  # the straight lines between them miss the present 
                              # before its start-up mend, fast 2026-12-21); at codes 32 and 96 up to 2.4 ps
 DESKEW_HOLD = 6e-9         # s a code is held: the measured edge enters 1.3 ns after the change and
                            # leaves up to 3.7 ns later (code 127 at slow, the deskew cell's header)
-DESKEW_LEAD = 4            # code 0 is read at the 5th rising input edge (the first fixes whole periods)
+DESKEW_LEAD = 2            # code 0 is read at the 3rd rising input edge: the first, from the operating
+                           # point, fixes whole periods and leaves the line early
+DESKEW_TMAX = "20p"        # the table is a straight line between its codes; its steps' own error at
+                           # 20 ps is under that line's
 
 
 @dataclasses.dataclass
@@ -357,7 +398,8 @@ def deskew_table(lane):
     misses a code by up to 3.1 ps (DESKEW_CODES); the deskew bench checks every code."""
     from model.lane import SUPPLY, crossings, level_source
     codes = DESKEW_CODES
-    n_first = DESKEW_LEAD + 2
+    # code 0 holds from the start, its read edge entering as if it had changed a period before
+    n_first = DESKEW_LEAD - 1
     change = {"e": [T_FIRST + (n_first * PERIOD) + k * DESKEW_HOLD - 0.3e-9 for k in range(len(codes))]}
     change["o"] = [c + UI for c in change["e"]]
     t_end = change["e"][-1] + DESKEW_HOLD
@@ -370,7 +412,7 @@ def deskew_table(lane):
         body += [level_source(f"{line}{bit}", [c >> bit & 1 for c in codes], [0.0] + change[line][1:])
                  for bit in range(7)]
     body += [".control", "set filetype=binary", "save v(cki_e) v(cki_o) v(cko_e) v(cko_o) i(vcki_e)",
-             f"tran 5p {t_end:.4e} 0 10p", "write deskew_table.raw", ".endc"]
+             f"tran 5p {t_end:.4e} 0 {DESKEW_TMAX}", "write deskew_table.raw", ".endc"]
     _sim(lane, "\n".join(body), "deskew_table")
     raw = spice.read_raw(lane.folder / "deskew_table.raw")
     t = raw["time"]
@@ -417,9 +459,9 @@ def deskew_table(lane):
 # clock_phase: where ck0 and ck180 rise after ck1g
 # ---------------------------------------------------------------------------------------------
 
-CLOCK_SETTLE = 24e-9       # s: ck0's phase within 0.2 ps and ck0-to-ck180 within 0.5 ps of their
-                           # final values from 18 ns on (typ, a 40 ns run of this deck, 2026-12-20)
-CLOCK_READ = 4e-9          # s of edges read after it
+CLOCK_SETTLE = 16e-9       # s: clkbuf's duty servo rings after the clock starts, longest at slow
+CLOCK_TMAX = "20p"
+CLOCK_READ = 3e-9          # s of edges read after it: three of each phase
 CLOCK_IDLE = 2e-9          # s the clock lane's driver idles from the start
 
 CLOCK_DECK = """* the clock lane from its driver on, as lane/clock_lane.sp and lane/lane_top.sp: dout is built
@@ -454,24 +496,22 @@ class ClockPhase:
 
 
 def clock_dout(lane, n_slots):
-    """ser8's clock-pattern dout (10101010, d0 = 1 first) as the PWL of its own edges: the rising and
-    falling edges of the lane script's ser8 run, each put at its slot (d0's edges are the rising ones,
-    launched by ck1g edges of d0's polarity). Returns (t, v) on a 1 ps grid from 0."""
-    from model.lane import crossings
+    """ser8's clock-pattern dout (10101010, d0 = 1 first) as the PWL of its own edges: a rising edge
+    after one bit on d0's ck1g polarity and a falling edge after one bit on the other, both from the
+    lane script's ser8 run (lane.launch_edges), each put at its slot. Returns (t, v) on a 1 ps grid
+    from 0."""
     ser = spice.read_raw(lane.folder / "ser8_timing.raw")
     t, v = ser["time"], ser["v(dout)"]
-    up = crossings(t, v, lane.vdd / 2, +1)
-    down = crossings(t, v, lane.vdd / 2, -1)
-    up, down = up[up > 5e-9], down[down > 5e-9]
+    d0_parity = lane.first_slot % 2
+    up = lane.launch_edges[("rise", d0_parity, True)][0]
+    down = lane.launch_edges[("fall", 1 - d0_parity, True)][0]
     span = np.arange(-100e-12, 100e-12, 1e-12)
-    rise = np.interp(up[0] + span, t, v)
-    fall = np.interp(down[0] + span, t, v)
-    r_off = (up[0] - T_FIRST) % UI           # each edge's delay from its ck1g edge
-    f_off = (down[0] - T_FIRST) % UI
+    rise = np.interp(up + span, t, v)
+    fall = np.interp(down + span, t, v)
+    r_off = (up - T_FIRST) % UI              # each edge's delay from its ck1g edge
+    f_off = (down - T_FIRST) % UI
     grid = np.arange(0, T_FIRST + n_slots * UI, 1e-12)
     out = np.full(grid.shape, 0.0)
-    d0_parity = lane.first_slot % 2
-    level = 0.0
     for m in range(-2, n_slots):
         up_edge = (m % 2) == d0_parity
         centre = T_FIRST + m * UI + (r_off if up_edge else f_off)
@@ -492,14 +532,14 @@ def clock_phase(lane, cin):
     body = [lane.lane_includes(), f"Vdd vdd 0 {SUPPLY}", edge_pwl("doutc", tg, vg, 0.0, t_end),
             CLOCK_DECK.format(spine=SPINE, cdsk16=16 * cin, idle_ns=f"{CLOCK_IDLE * 1e9:g}", idle=CLOCK_IDLE - EDGE / 2,
                               idle_end=CLOCK_IDLE + EDGE / 2), ".control", "set filetype=binary",
-            "save v(doutc) v(ck0) v(ck180) v(outc)", f"tran 5p {t_end:.4e} 0 10p", "write clock_phase.raw", ".endc"]
+            "save v(doutc) v(ck0) v(ck180) v(outc)", f"tran 5p {t_end:.4e} 0 {CLOCK_TMAX}", "write clock_phase.raw", ".endc"]
     _sim(lane, "\n".join(body), "clock_phase")
     raw = spice.read_raw(lane.folder / "clock_phase.raw")
     t = raw["time"]
     e0 = crossings(t, raw["v(ck0)"], lane.vdd / 2, +1)
     e180 = crossings(t, raw["v(ck180)"], lane.vdd / 2, +1)
     e0, e180 = e0[e0 > CLOCK_SETTLE], e180[e180 > CLOCK_SETTLE]
-    if len(e0) < 4 or len(e180) < 4:
+    if len(e0) < 3 or len(e180) < 3:
         raise spice.SimError("clock_phase: ck0 or ck180 does not toggle after the settling time")
     ph0 = (e0 - T_FIRST) % PERIOD
     ph0 = ph0[0] + ((ph0 - ph0[0] + PERIOD / 2) % PERIOD) - PERIOD / 2     # no wrap inside the set
@@ -524,8 +564,11 @@ TRIM_CODES = (-31, 0, 8, 16, 24, 31)   # signed trims measured (-m: t5 = 1); at 
 TRIM_MIRRORED = (8, 16, 24)             # thr(-m) = -thr(+m): t5 swaps the two rails of each pair of a
                                         # symmetric circuit; measured alike within the search's 0.39 mV at
                                         # typ, slow and fast (both signs, 2026-12-20)
-TRIM_HALVINGS = 9                 # bisection of +-TRIM_SPAN: 0.39 mV resolution, a fifth of an LSB
-TRIM_SPAN = 0.1                   # V
+TRIM_HALVINGS = 10                # bisection of +-TRIM_SPAN: 0.39 mV resolution
+TRIM_SPAN = 0.2                   # V
+TRIM_CLOCK = 0.15e-9              # s: a trial's clock edge; the operating point is the precharge
+TRIM_READ = 1.2e-9                # s from that edge to reading q
+TRIM_TMAX = "50p"                 # a decision is a sign: the steps that resolve it need not be fine
 
 
 @dataclasses.dataclass
@@ -545,13 +588,13 @@ def slicer_trim(lane, vcm):
     """Slicers at the trim codes of TRIM_CODES, side by side, inputs from ideal sources at the front
     end's output common mode vcm (V) with 6 fF of wire each, q and qb loaded with 12 fF (the slicer
     bench's load): each instance's threshold by bisection of its own DC input, all in step. Each
-    trial starts from the operating point (clock low: precharge), the clock rises at 0.3 ns and
+    trial starts from the operating point (clock low: precharge), the clock rises at 0.15 ns and
     q is read 1.2 ns later (+-2 mV resolves in 0.46 ns at slow, the slicer's header; an input
     closer to the threshold than that may stay unresolved, which errs by less than the input).
     The codes of TRIM_MIRRORED with t5 = 1 are taken as the mirror of their t5 = 0 twins."""
     signed = list(TRIM_CODES)
     n = len(signed)
-    body = ["Vdd vdd 0 {vdd}", "Vck ck 0 PULSE(0 {vdd} 0.3n 30p 30p 2.2n 10n)"]
+    body = ["Vdd vdd 0 {vdd}", f"Vck ck 0 PULSE(0 {{vdd}} {TRIM_CLOCK:.3e} 30p 30p 2.2n 10n)"]
     for k, s in enumerate(signed):
         code = (32 if s < 0 else 0) | abs(s)
         bits = " ".join("vdd" if code >> b & 1 else "0" for b in range(5, -1, -1))
@@ -564,7 +607,7 @@ def slicer_trim(lane, vcm):
     for k in range(n):
         body += [f"let vp = {vcm:.5f} + mid[{k}] / 2", f"let vn = {vcm:.5f} - mid[{k}] / 2",
                  f"alter Vp{k} dc = $&vp", f"alter Vn{k} dc = $&vn"]
-    body += ["tran 5p 1.5n 0 10p"]
+    body += [f"tran 5p {TRIM_CLOCK + TRIM_READ:.3e} 0 {TRIM_TMAX}"]
     for k in range(n):
         body += [f"let qf = v(q{k})[length(v(q{k})) - 1]", f'set q{k}s = "$&qf"']
     body += ["setplot const", "destroy all"]
@@ -581,15 +624,24 @@ def slicer_trim(lane, vcm):
             thr[int(float(w[1]))] = float(w[2])
     if sorted(thr) != list(range(len(signed))):
         raise spice.SimError(f"slicer_trim printed thresholds for {sorted(thr)} of {len(signed)} codes")
-    th = np.array([thr[k] for k in range(len(signed))])
+    out = trim_table(signed, [thr[k] for k in range(len(signed))])
+    lane.log(f"slicer_trim: thresholds {', '.join(f'{s:+d}: {v * 1e3:.2f}' for s, v in zip(out.signed, out.threshold))} "
+             f"mV; LSB {out.lsb * 1e3:.3f} mV; code 0 {out.at(0) * 1e3:.3f} mV")
+    return out
+
+
+def trim_table(signed, thresholds):
+    """The SlicerTrim of thresholds (V) measured at signed trims, with TRIM_MIRRORED's negative codes
+    added as mirrors. A trim that lowers the threshold as its signed code rises is taken as it is
+    (its LSB comes out negative): the calibration, not this measurement, is what such a slicer fails.
+    Thresholds that are not monotonic, or that lie at the search's edge, are no measurement."""
+    signed, th = list(signed), list(thresholds)
     for m in TRIM_MIRRORED:
         signed.append(-m)
-        th = np.append(th, -th[signed.index(m)])
+        th.append(-th[signed.index(m)])
     order = np.argsort(signed)
-    signed, th = list(np.array(signed)[order]), th[order]
-    if np.any(np.diff(th) <= 0) or np.any(np.abs(th) > TRIM_SPAN * 0.99):
+    signed, th = np.array(signed)[order], np.array(th)[order]
+    steps = np.diff(th)
+    if not (np.all(steps > 0) or np.all(steps < 0)) or np.any(np.abs(th) > TRIM_SPAN * 0.99):
         raise spice.SimError(f"slicer_trim: thresholds not monotonic in the trim or at the search's edge: {np.round(th * 1e3, 2)} mV")
-    out = SlicerTrim(signed=np.array(signed), threshold=th, lsb=float((th[-1] - th[0]) / 62))
-    lane.log(f"slicer_trim: thresholds {', '.join(f'{s:+d}: {v * 1e3:.2f}' for s, v in zip(signed, th))} mV; "
-             f"LSB {out.lsb * 1e3:.3f} mV; code 0 {out.at(0) * 1e3:.3f} mV")
-    return out
+    return SlicerTrim(signed=signed, threshold=th, lsb=float((th[-1] - th[0]) / (signed[-1] - signed[0])))

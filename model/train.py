@@ -202,9 +202,6 @@ def read_tables(folder):
 # The RTL's training harness
 # ---------------------------------------------------------------------------------------------
 
-READY = Path("/work/briefs/status/rtl-harness-ready")
-
-
 @dataclasses.dataclass
 class Training:
     word_clocks: int
@@ -239,25 +236,21 @@ def parse_harness(text):
 
 
 HARNESS_SEED = 1           # the stand-in's clock and divider phases and the TX start offset
-
-
-def _children_cpu():
-    import resource
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+WORDS_NEVER = 65535        # the RTL's training-word counter saturates here: a training that ends on
+                           # its error flag never completes and is given this count (link.figures)
 
 
 def harness(lane, folder):
     """The RTL's training of the 16 bits on the tables in `folder`: the RTL's own harness (the
     logic's Makefile, target train-harness) built into the run folder (no cache), then run with
-    +lane_dir=folder and a fixed seed. A training that ends on its error flag is a failed run:
-    its word count is the count up to the flag, not a training time."""
+    +lane_dir=folder and a fixed seed. A training that ends on its error flag is returned with
+    error = 1: its word count is the count up to the flag, not a training time (link.figures)."""
     import shutil
     root = spice.ROOT
     out = Path(lane.folder) / "harness"
     shutil.rmtree(out, ignore_errors=True)              # built afresh in every run: no cache
     trace, cal = out / "deskew_trace.csv", out / "cal_trace.csv"
-    before = _children_cpu()
+    before = spice.children_cpu()
     # No wall-clock limit: the harness stops itself after a fixed count of words (link_tb's
     # run_limit_words, a $fatal), and signoff's time-out of the bench fails a run that hangs.
     built = subprocess.run(["make", "-s", "train-harness", f"OUT={out}", "VERILATOR_JOBS=1"], cwd=root,
@@ -267,15 +260,13 @@ def harness(lane, folder):
     cmd = [str(out / "obj" / "Vlink_tb"), f"+lane_dir={folder}", f"+seed={HARNESS_SEED}", f"+trace={trace}",
            f"+cal_trace={cal}", "+verilator+quiet"]
     done = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
-    cpu = _children_cpu() - before
+    cpu = spice.children_cpu() - before
     (out / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise spice.SimError(f"the training harness failed (exit {done.returncode}): {(done.stdout + done.stderr)[-600:]}")
     wc, err, codes, trims = parse_harness(done.stdout)
     lane.log(f"training: {' '.join(shlex.quote(c) for c in cmd)}: {wc} word clocks, error flag {err}; "
              f"build and run {cpu:.1f} CPU s")
-    if err:
-        raise spice.SimError(f"the RTL's training ended on its error flag after {wc} word clocks (log {out / 'run.log'})")
     for path in (trace, cal):
         if not path.exists():
             raise spice.SimError(f"the training harness wrote no {path.name}")
