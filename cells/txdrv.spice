@@ -131,9 +131,12 @@ XCst st vdd cap_cmim w=4u l=4u                       ; 24 fF: st rises with the 
 XMS2 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u       ; weak pull-up, under 1 uA: a dead loop reads as starting
 XMS3 st x vss vss sg13_lv_nmos w=0.8u l=0.5u         ; replica of MR1 at x: carries I when the loop is at I
 XMS4 st vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u       ; 0.5 I: st falls once x reaches Vgs(MR1) at half the current
-Xstk1 st stkb vdd vss txdrv_inv wn=0.5u wp=1u        ; two inverters: the kick is fully on or off
+Xstk1 st stkb vdd vss txdrv_inv wn=0.5u wp=1u        ; two inverters: the ties and su's delay are fully on or off
 Xstk2 stkb stk vdd vss txdrv_inv wn=0.5u wp=1u
-XMK3 vcp stk vss vss sg13_lv_nmos w=0.6u l=0.13u     ; kick: pulls the P diode on (about 100 uA) while st is high
+XMK3 vcp st vss vss sg13_lv_nmos w=4.8u l=0.13u      ; kick: pulls the P diode on while st is high. Gate on st itself, not on
+*                                                      stk: behind two inverters its DC loop gain near 100 left ngspice no
+*                                                      operating point with several drivers on a line (ss, -40 C, 1.14 V);
+*                                                      4.8 um keeps the start-up time with the softer gate drive
 XCst2 st2 vdd cap_cmim w=4u l=4u                     ; 24 fF: st2 rises with the supply ramp
 XMS5 st2 ra vss vss sg13_lv_nmos w=2u l=0.5u         ; replica of MR3 at ra
 XMS6 st2 vbp vdd vdd sg13_lv_pmos w=3.5u l=0.5u      ; 0.7 I: st2 falls once ra can carry 0.7 of the P current
