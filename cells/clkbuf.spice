@@ -161,7 +161,7 @@ XCp0 pa vss cap_cmim w=5u l=5u                     ; 38 fF: second pole about 1.
 XCp1 pb vss cap_cmim w=5u l=5u                         ; matched to XCp0
 XMc0 o1p pb sc vss sg13_lv_nmos w=8u l=1u          ; correction pair: steers up to 28 uA between o1n and o1p
 XMc1 o1n pa sc vss sg13_lv_nmos w=8u l=1u          ; range +-42 mV at o1, about +-50 ps of spacing
-XMct sc nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA
+XMct sc nref tc vss sg13_lv_nmos w=2u l=1u         ; 0.5 x Iref = 28 uA; through XMgc
 Cw_ls0 ls0 vss 2f ; wire-load estimate
 Cw_ls1 ls1 vss 2f ; wire-load estimate
 Cw_sp sp vss 2f ; wire-load estimate
@@ -176,7 +176,7 @@ XCf0 fa vss cap_cmim w=13u l=13u                   ; 254 fF
 XCf1 fb vss cap_cmim w=13u l=13u                   ; 254 fF
 XMs0 o1p fb ss vss sg13_lv_nmos w=8u l=1u          ; second correction pair, a copy of XMc0/XMc1: another +-42 mV at o1
 XMs1 o1n fa ss vss sg13_lv_nmos w=8u l=1u          ; as XMs0
-XMst ss nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA, as XMct
+XMst ss nref ts vss sg13_lv_nmos w=2u l=1u         ; 0.5 x Iref = 28 uA, as XMct; through XMgs
 Cw_fa fa vss 2f ; wire-load estimate
 Cw_fb fb vss 2f ; wire-load estimate
 Cw_ss ss vss 2f ; wire-load estimate
@@ -190,6 +190,50 @@ Cw_q1b q1b vss 2f ; wire-load estimate
 Cw_q2 q2 vss 2f ; wire-load estimate
 Cw_q2b q2b vss 2f ; wire-load estimate
 Cw_w1 w1 vss 2f ; wire-load estimate
+* ---- clock detector: opens the servo unless a phase toggles at about 1 GHz ----
+* With no clock the servo would close through the comparator: its correction alone flips one
+* phase, the RC means swing, and the phases toggle at about 0.2 GHz for as long as in is idle. Each
+* rising edge of a phase takes the charge of a small capacitor off that phase's det node and a
+* current source refills it, so det sits near 0.3 V at 1 GHz and rises once that phase slows or
+* stops. act cuts both correction tails unless one det is low: the phases then rest at the
+* comparator's own offset, and the servo's DC loop stays open. One det a phase, because a large
+* offset with the servo cut can leave one phase still.
+XMua deta ck0 ua vss sg13_lv_nmos w=1u l=0.13u         ; pump a: Cua onto deta while ck0 is high
+XIua ua_n ck0 vdd vss clkbuf_inv wn=0.5u wp=1u         ; ck0's complement at the rails, also where the chain rests off them
+XMva ua ua_n vss vss sg13_lv_nmos w=1u l=0.13u         ; empties Cua while ck0 is low, also in a 0.2 ns pulse
+XCua ua vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: at 1 GHz it draws 10 uA per V of deta
+XMub detb ck180 ub vss sg13_lv_nmos w=1u l=0.13u       ; pump b on ck180, as pump a: both phases carry equal loads
+XIub ub_n ck180 vdd vss clkbuf_inv wn=0.5u wp=1u       ; as XIua
+XMvb ub ub_n vss vss sg13_lv_nmos w=1u l=0.13u         ; as XMva
+XCub ub vss cap_cmim w=2.6u l=2.6u                     ; as XCua
+XMin nd nref vss vss sg13_lv_nmos w=0.5u l=2u          ; refill reference, about 3.3 uA
+XMip nd nd vdd vdd sg13_lv_pmos w=1u l=1u              ; PMOS mirror diode
+XMoa deta nd vdd vdd sg13_lv_pmos w=1u l=1u            ; refill: deta near 0.33 V at 1 GHz, above the NAND's trip below about 0.5 GHz
+XMob detb nd vdd vdd sg13_lv_pmos w=1u l=1u            ; as XMoa
+XCda deta vss cap_cmim w=1.8u l=1.8u                   ; 5 fF: halves deta's ripple; it still rises past the trip about 1 ns after the last edge
+XCdb detb vss cap_cmim w=1.8u l=1.8u                   ; as XCda
+XMa1 act deta vdd vdd sg13_lv_pmos w=1u l=0.13u        ; act = deta NAND detb: high while either phase runs
+XMa2 act detb vdd vdd sg13_lv_pmos w=1u l=0.13u        ; parallel pull-up
+XMa3 act deta am vss sg13_lv_nmos w=1u l=0.13u         ; series pull-down
+XMa4 am detb vss vss sg13_lv_nmos w=1u l=0.13u         ; series pull-down
+XMgc tc act vss vss sg13_lv_nmos w=4u l=0.13u          ; cuts the fast correction tail
+XMgs ts act vss vss sg13_lv_nmos w=4u l=0.13u          ; cuts the slow correction tail
+XIact actn act vdd vss clkbuf_inv wn=0.5u wp=1u        ; actn high while no phase runs
+XMqa c0 actn vss vss sg13_lv_nmos w=0.5u l=1u          ; about 50 uA pulls c0 below the first inverter's trip while the
+*                                                        clock is away: with the servo cut, an offset could leave c0 at
+*                                                        the trip, and the chain then drifted and toggled; a running
+*                                                        clock swings the converters' 335 uA past it
+XMqb c1 actn vss vss sg13_lv_nmos w=0.5u l=1u          ; as XMqa: both phases rest high
+Cw_deta deta vss 2f ; wire-load estimate
+Cw_detb detb vss 2f ; wire-load estimate
+Cw_act act vss 2f ; wire-load estimate
+Cw_am am vss 2f ; wire-load estimate
+Cw_tc tc vss 2f ; wire-load estimate
+Cw_ts ts vss 2f ; wire-load estimate
+Cw_nd nd vss 2f ; wire-load estimate
+Cw_actn actn vss 2f ; wire-load estimate
+Cw_ua_n ua_n vss 2f ; wire-load estimate
+Cw_ub_n ub_n vss 2f ; wire-load estimate
 .ends clkbuf
 
 * inverter, thin-oxide, minimum length; nf fingers of w/nf each

@@ -210,6 +210,24 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   nodes at DC). Fix for now: the earlier driver back in the cell (commit c0cc3b4); the mend stays on
   branch h-txhot until the lane converges with it. Lesson: a driver change is not done until the
   whole lane's operating point has been found with it at every corner.
+- **The operating points of rx_front_ac and txdrv_rx needed ngspice's transient fallback.** At ss,
+  -40 C, 1.14 V (and only there) direct Newton, gmin and source stepping all failed, and signoff
+  noted the transient fallback (`signoff sim signoff/ashwire.toml rx_front_ac --corner slow` and
+  `txdrv_rx --corner slow`, 2026-12-21). The fallback's answer was not settled: txdrv_rx's
+  imbalance there read 0.757 % from it against 1.049 % from a converged operating point, and the
+  mission-mode node nkx (B1x's input, no DC path) sat at -0.25 V. Found in scratch copies of the
+  decks: rx_front alone and txdrv alone converge directly; txdrv on a line needs gmin stepping; source
+  stepping failed at 0.88 V, where st crossed the trip of the two inverters that drove the kick MK3;
+  with the kick (or the charge pump MS1) disconnected gmin stepping converged. Cause: the kick loop
+  (st, two inverters, MK3 on vcp, the loop current, MS4 back on st) had a DC gain near 100, so along
+  ngspice's continuation the kick switched abruptly and Newton lost the path. A weak pull-down on
+  nkx and a DC pull-up on st2 did not help. Fix: MK3's gate on st itself (the inverters still drive
+  the ties and su's delay). At 0.6 um the softer kick started the driver in 38 ns at ss, -40 C,
+  1.14 V (row limit 30); at 2.4 um in 28.1 ns at ss, 125 C; 4.8 um keeps it near the earlier
+  figures. Its leakage with st at 0.18 V adds about 12 uA of supply a driver at ff, 125 C, 1.26 V
+  and moves both output currents by 0.26 %, leaving the imbalance unchanged (scratch operating
+  points, 2026-12-21).
+
 ## rx_front
 
 - **RGC stack did not fit at slow (DR-15).** First cut with M1, M2 at L 0.13 um: V_G1 = V_GS2 + V_GS1
@@ -442,6 +460,25 @@ the kit's models unless a bench is named; dates 2026-12-20.
 - **A longer first pair stopped the clock at slow.** First pair at L = 0.8 um (to halve its offset
   variance): delay +41 ps at slow, and with the clock lane's rx_front at slow ck0 no longer ran at
   1 GHz in the DR-12 bench. Not kept.
+- **The duty servo toggled the phases while the forwarded clock was stopped.** The review asked
+  for a run with the clock lane's driver idle for 200 ns. Scratch copy of the DR-12 deck at typ,
+  mismatch sample 1, the line current stopped after 100 ns (2026-12-21): ck0 and ck180 toggled 73
+  times each and ck250 24 times in the 200 ns, about every 2.5 ns to the end. Cause: with no input
+  the comparator's gain is only limited by its own offset; the servo's correction alone flips one
+  phase, the RC means follow, and the loop runs as a relay oscillator near 0.2 GHz. No static
+  offset can stop it, since the servo's range must exceed the comparator's offset. With the two
+  correction tails cut 3 ns after the stop (a scratch gate from a bench source) the phases rested
+  and nothing toggled. Fix: a clock detector in the cell. A first try that rectified the
+  self-reference's gates (followers with a held peak, a current-mode pair, a small preamplifier) did
+  not separate +-70 mV at 1 GHz from nothing with margin: the rectified difference was 16 to 25 mV,
+  and the preamplifiers' resistive loads lost their gain at 1 GHz. Kept: a pump on each phase (a
+  10 fF capacitor dumped once a rising edge, refilled by about 3.3 uA), so each phase's node sits
+  near 0.3 V at 1 GHz and rises within about 2 ns once that phase slows; the servo's tails are cut
+  unless one phase runs. One node a phase, because with the tails cut a large offset (slow, sample 8)
+  left ck0 still while ck180 ran, and a single node fed by both pumps then sat at its trip. The
+  pump's emptying switch is driven from an inverter on its own phase, not from x2a: at fast, sample 4,
+  the chain rested off its rails with no clock and x2a's 0.3 V held the node low. Figures with the
+  row clkbuf_stopped_clock in the review table.
 
 ## deskew
 
