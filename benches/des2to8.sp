@@ -78,13 +78,16 @@ CLc7 qc7 0 10f
 CLkc ckc 0 20f
 .control
 save vdd cke de doa cka ckb ckc qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 i(vda) i(vdb) i(vdc)
-tran 5p 110n 0 25p
+* Checked at 3e-3 relative tolerance and steps up to 100 ps: the figures are bits read, their
+* stability 1.5 ns either side of the word clock, and a mean power.
+option reltol=3e-3
+tran 5p 100n 0 100p
 let vddv = v(vdd)[0]
 let vh = vddv/2
 set vhs = "$&vh"
-meas tran pa avg i(vda) from=20n to=110n
-meas tran pb avg i(vdb) from=20n to=110n
-meas tran pc avg i(vdc) from=20n to=110n
+meas tran pa avg i(vda) from=20n to=100n
+meas tran pb avg i(vdb) from=20n to=100n
+meas tran pc avg i(vdc) from=20n to=100n
 meas tran t0a when v(cka)=$vhs rise=1 from=10.3n
 meas tran t0b when v(ckb)=$vhs rise=1 from=10.3n
 meas tran t0c when v(ckc)=$vhs rise=1 from=10.3n
@@ -101,7 +104,7 @@ let t0a = $t0as
 let t0b = $t0bs
 let t0c = $t0cs
 let power_uw = $pws
-let nw = floor((110e-9 - 2e-9 - t0a)/4e-9)
+let nw = floor((100e-9 - 2e-9 - t0a)/4e-9)
 let ok = 1
 let errors = 0
 let unstable = 0

@@ -87,22 +87,25 @@ Ets ts 0 pad 0 1
 XT1 td tg ts 0 sg13_lv_nmos w=50u l=0.25u ng=5
 
 .control
+* Skip the first direct Newton: the operating point needs gmin stepping (txdrv on a line)
+option noopiter
 * Figures are kept in string variables (set), since each analysis makes a new plot.
-* ---- DC operating point at zero input ----
-op
-let power_mw = -i(vdd) * v(vdd) * 1e3
-let offset_mv = (v(out) - v(ref)) * 1e3
-let i2r2_v = v(vdd) - v(xdut.g1)
-set power_mw = "$&power_mw"
-set vpad_v = "$&v(pad)"
-set vout_cm_v = "$&v(out)"
-set vref_cm_v = "$&v(ref)"
-set offset_mv = "$&offset_mv"
-set i2r2_v = "$&i2r2_v"
-
 * ---- one DC sweep of pad current, -0.25 .. +0.25 mA in 10 uA steps (index 25 is zero) ----
 save all @n.xt1.nsg13_lv_nmos[vth]
 dc Iin -0.25m 0.25m 10u
+* the operating point at zero input is point 25 of the sweep
+let power_mw = -i(vdd)[25] * v(vdd)[25] * 1e3
+let offset_mv = (v(out)[25] - v(ref)[25]) * 1e3
+let i2r2_v = v(vdd)[25] - v(xdut.g1)[25]
+let vpad_v = v(pad)[25]
+let vout_cm_v = v(out)[25]
+let vref_cm_v = v(ref)[25]
+set power_mw = "$&power_mw"
+set vpad_v = "$&vpad_v"
+set vout_cm_v = "$&vout_cm_v"
+set vref_cm_v = "$&vref_cm_v"
+set offset_mv = "$&offset_mv"
+set i2r2_v = "$&i2r2_v"
 * booster gain gm2*R2, read as -dV(G1)/dV(pad) for a +-10 uA step of pad current
 let gm2r2 = -(v(xdut.g1)[26] - v(xdut.g1)[24]) / (v(pad)[26] - v(pad)[24])
 set gm2r2 = "$&gm2r2"

@@ -55,7 +55,10 @@ Ckc ck250c 0 10f
 * XB starts in counter state a = b = 1 (masters ma = 1, mb = 0); XA starts in reset
 .ic v(xb.a)=1.1 v(xb.b)=1.1 v(xb.ma)=1.1 v(xb.mb)=0
 .control
-tran 10p 45n
+* Start from the initial conditions, not from an operating point: the C2MOS latches have no keepers,
+* so their nodes have no DC path with the clock stopped, and ngspice reached the operating point only
+* by source stepping, at a large share of the run's cost. The cell rewrites every node within 4 ns.
+tran 10p 45n uic
 let vh = vecmax(v(vdd))/2
 meas tran tra1 when v(ck250a)=vh rise=1 from=3.1n
 meas tran trb1 when v(ck250b)=vh rise=1 from=3.1n

@@ -30,6 +30,8 @@ Xr1 fa1 o1 r1 vdd 0 rx_front
 Xrv fv ov rv vdd 0 rx_front
 Xr2 fa2 o2 r2 vdd 0 rx_front
 .control
+* Skip the first direct Newton: the operating points need gmin stepping (txdrv on a line)
+option noopiter
 op
 let vsup = v(vdd)
 set s_vsup = $&vsup
