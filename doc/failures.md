@@ -223,8 +223,10 @@ seen in ngspice runs on the kit's models (benches in benches/, or short runs of 
   ngspice's continuation the kick switched abruptly and Newton lost the path. A weak pull-down on
   nkx and a DC pull-up on st2 did not help. Fix: MK3's gate on st itself (the inverters still drive
   the ties and su's delay). At 0.6 um the softer kick started the driver in 38 ns at ss, -40 C,
-  1.14 V (row limit 30); at 2.4 um in 28.1 ns at ss, 125 C; 4.8 um keeps it near the earlier
-  figures. Its leakage with st at 0.18 V adds about 12 uA of supply a driver at ff, 125 C, 1.26 V
+  1.14 V (row limit 30); at 2.4 um in 28.1 ns at ss, 125 C; at 4.8 um in 18.03 / 24.97 / 13.11 ns
+  typ / slow / fast, at most 24.97 ns at every at case (`signoff sim signoff/ashwire.toml txdrv_pwrup
+  --corner X -j 1` with the bench before its cost cut, 2026-12-21; 19.15 / 25.77 / 10.15 ns and at most 26.07 ns
+  before). Its leakage with st at 0.18 V adds about 12 uA of supply a driver at ff, 125 C, 1.26 V
   and moves both output currents by 0.26 %, leaving the imbalance unchanged (scratch operating
   points, 2026-12-21).
 
@@ -477,8 +479,15 @@ the kit's models unless a bench is named; dates 2026-12-20.
   unless one phase runs. One node a phase, because with the tails cut a large offset (slow, sample 8)
   left ck0 still while ck180 ran, and a single node fed by both pumps then sat at its trip. The
   pump's emptying switch is driven from an inverter on its own phase, not from x2a: at fast, sample 4,
-  the chain rested off its rails with no clock and x2a's 0.3 V held the node low. Figures with the
-  row clkbuf_stopped_clock in the review table.
+  the chain rested off its rails with no clock and x2a's 0.3 V held the node low. With the servo
+  cut, typ sample 12 (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner typ --samples 30`,
+  2026-12-21) rested with c1 at the first inverter's trip: ck180 drifted down over 40 ns, its edge
+  re-enabled the servo for a moment, and 16 edges followed before the run stopped with a time step
+  too small. Fix: while no phase runs, about 50 uA pulls c0 and c1 below that trip (XMqa, XMqb), so
+  both phases rest high; a running clock swings the converters' 335 uA past it. Hazard left: with
+  the servo cut until a phase runs, the clock starts only where the comparator's own offset is
+  smaller than the input; every sample of the DR-12 bench starts (30 a corner), but the margin is
+  no longer the servo's range as well. Figures with the row clkbuf_stopped_clock in the review table.
 
 ## deskew
 
