@@ -26,49 +26,14 @@
 *   mirror-image paths, so their spacing does not depend on rise/fall skew. A duty servo (RC means
 *   of ck0 and ck180, a preamp, a correction pair on o1n/o1p, and a second pair behind a 2.7 ns
 *   low-pass that doubles the gain at low frequency) trims the random offsets.
+*   Clock detector: with in idle the servo alone would flip the comparator and run as a relay
+*   oscillator. A small pump on each phase holds a node low while that phase toggles near 1 GHz;
+*   unless one does, the servo's correction tails are cut and c0 and c1 are pulled low, so both
+*   phases rest high. The servo therefore starts only once a phase runs on the comparator alone.
 *   Bias: Iref from an rppd resistor into a 4u/1u diode (about 56 uA at typ); every tail mirrors
 *   it at L = 1 um; rppd loads track Rref, so swings hold over corners. The bench feeds only vdd,
 *   vss and in.
-*
-* Measured: signoff sim signoff/ashwire.toml clkbuf --corner X -j 1, benches/clkbuf.sp, schematic,
-* this cell: slow and fast 2026-12-21 (commit 4eda944), typ 2026-12-21 (commit ccdc46f); in = 1 GHz
-* sine +-150 mV about 0.8 V (+-100 mV / +-250 mV in brackets), 330 fF on each phase, 50 fF on ck250:
-*                          typ                  slow                 fast
-*   spacing_err_ps   0.16 (0.05 / 0.47)   0.24 (0.10 / 0.56)   0.06 (0.06 / 0.08)
-*   duty_err_ps      12.4 (15.0 / 10.5)   20.0 (26.4 / 15.7)   8.2  (9.5  / 7.3)
-*   t_delay_ps       374  (392  / 356)    502  (530  / 477)    300  (318  / 284)
-*   settle_ns        13.3 (10.3 / 16.3)   16.3 (11.3 / 20.3)   11.3 (8.3 / 13.3)
-*   ck250_ok         1 in every case run
-*   power_uw         3916                 3183                 4824         (330 fF loads included)
-*   Common mode 0.65 and 1.0 V give the same figures as 0.8 V to the printed digit at every corner.
-* Crossings (issue 5), same command with --at, this cell, 2026-12-21: ss, 1.14 V, -40 C: spacing
-*   0.20 (0.08 / 0.74) ps, duty 18.9 (21.3 / 16.6) ps, settle 16.3 (13.3 / 20.3) ns, ck250_ok 1;
-*   ff, 1.14 V, 125 C: spacing 0.23 (0.08 / 0.73) ps, duty 11.1 (14.4 / 8.3) ps, settle 11.3 (8.3 /
-*   14.3) ns, ck250_ok 1.
-* With wp = 3u (commit ffd75a8, 2026-12-20): duty_err_ps 1.9 / 2.5 / 1.8 typ / slow / fast, delay
-*   390 / 527 / 310 ps: the higher trip point moves ck0's and ck180's falling edges alike (the servo
-*   answers only to their difference), so the duty error of each phase grew, up to 26 ps at slow; the
-*   spacing did not move. Before the slow correction path and the halved Rb (2026-12-19): settle_ns
-*   8.3 (13.3 / 10.3), 17.3 (18.3 / 12.3), 7.3 (12.3 / 8.3); delay 386 / 518 / 308 ps; power 3897 /
-*   3154 / 4789 uW. The settling at typ and fast and at +-250 mV is longer now (doc/failures.md,
-*   clkbuf, open).
-* Lane, this cell: signoff sim signoff/ashwire.toml lane --corner typ|slow|fast -j 1 on commit
-*   c0cc3b4, 2026-12-21: every row met at three corners (0 errors in 264 bits; README).
-* DR-12 (row dr12_spacing): signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30,
-*   benches/clkbuf_rx_mm.sp, this cell, 2026-12-21: worst of 30 11.44 / 16.50 / 10.17 ps typ / slow /
-*   fast (slow: sample 8, sigma 4.52 ps; before the slow path 33.76 ps, sigma 8.51 ps). At slow with
-*   the fast corner's passives (res_bcs/cap_bcs, run.sp copy): sample 8 32.5 ps (open, pending).
-* Scratch ngspice runs, not benches of the repository, on the cell before the slow correction path
-* and the halved Rb (2026-12-19, the kit's corner libraries, and its mismatch libraries for the seeds;
-* not rerun):
-*   mismatch, typ, kit mismatch libraries, 20 seeds: spacing error mean 0.1 ps, sigma 6.5 ps
-*   (without the servo, 24 seeds: sigma 13.3 ps).
-*   a 30 mV step of in at 40 ns (typ): spacing error peaks at 73 ps and is back within 5 ps in
-*   3.6 ns; its steady value moves by 0.05 ps.
-*   delay at tt, 1.2 V: 366 ps at -40 C, 386 ps at 27 C, 425 ps at 125 C (58 ps over the range).
-*   input of in at 1 GHz: 61 fF (typ), 63 fF (slow), 61 fF (fast), in parallel with about 10 kOhm.
-*   ck250 starts and divides by 4 from each of the four counter states forced at power-up.
-*
+
 .subckt clkbuf in ck0 ck180 ck250 vdd vss
 * ---- bias ----
 XRref vdd nref vss rppd w=0.5u l=23u               ; 12 kOhm: Iref = (vdd - Vgs)/R, about 56 uA at typ

@@ -44,15 +44,9 @@
 * Polarity: de/do enter through inverters, so the chain carries inverted data; the output
 * inverters XQ0..XQ7 restore it (q = 1 for a 1 decision).
 *
-* Measured with benches/des2to8.sp (signoff sim signoff/ashwire.toml des2to8 --corner X,
-* schematic): see the figures table at the end of this header.
-*
 * Wire-load estimates: 2 fF on each net between gates of the cell, 4 fF on the clock trunks that
 * run past eight or eleven flops (schematic only; removed once the cell is drawn). Flop-internal
 * nets carry none (their wiring is inside the flop's own few um).
-*
-* Figures (benches/des2to8.sp, PRBS7 stream, 10 fF on each q, 20 fF on ck250, 2026-12-19):
-*   FIGURES_PLACEHOLDER
 
 .subckt des2to8 de do cke cko rstn q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd vss
 

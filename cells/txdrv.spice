@@ -50,25 +50,6 @@
 * follower grounded, and no start-up device carries current (supply and both currents as before the
 * start-up booster to 0.03 % at tt 27 C, ss and ff at -40 and 125 C, scratch DC runs).
 *
-* Measured (signoff sim signoff/ashwire.toml BENCH --corner typ/slow/fast, 2026-12-20; slow is ss
-* 125 C 1.14 V, fast is ff -40 C 1.26 V; "hot" below is 125 C at 1.14 and 1.26 V, the rows' at cases):
-*   txdrv_dc (pad held at 0.31 V)   current +201.1/-200.6, +203.0/-203.4, +205.8/-203.6 uA; imbalance
-*                                   0.24/0.21/1.04 %; over pad 0.23..0.40 V 0.90/1.82/1.52 %, hot up to
-*                                   2.23 % tt, 2.17 % ss, 3.38 % ff (row missed); |Z| at 1 GHz
-*                                   2.97/2.37/2.93 kOhm, at least 2.37 kOhm at every at case; idle 12 pA typ
-*   txdrv_rx (into rx_front)        imbalance 0.25/0.17/1.03 % at pad 0.315/0.293/0.318 V; hot ff 2.77 %
-*                                   (1.14 V, pad 0.240 V) and 2.86 % (1.26 V) (row missed), at most 1.60 %
-*                                   at every other at case
-*   txdrv (50 Ohm + 150 fF)         90 % settling 108/131/92 ps; din to zero crossing 76/89/65 ps;
-*                                   supply 803/752/877 uW; PRBS7 pattern imbalance 2.3/0.3/5.3 %
-*   txdrv_pwrup (1 ns supply ramp)  90 % of both currents after 19.15/25.77/10.15 ns, at most 26.07 ns at
-*                                   every at case (ff, 125 C, 1.14 V); 99 % 32/41/28 ns
-* Crossings (txdrv_dc, passives swapped by hand in the slow and fast run.sp): ss with res/cap bcs
-* gives +293/-296 uA, |Z| 1.46 kOhm and 5.2 % over the pad range; ff with res/cap wcs +159/-157 uA,
-* 1.9 %: I = Vgs(MR1)/RR follows the resistor corner, it does not track the MOS corner.
-* Crossings of txdrv_pwrup (the slow and fast run.sp with passives swapped, ngspice -b, 2026-12-20):
-* ss with bcs 33.3 ns (at +45 % current), ff with wcs 18.7 ns.
-*
 * Helper gates (names prefixed txdrv_). Fingers are at most 5 um (the design-failure notes: wide single
 * fingers lose current in the kit's PSP model).
 .subckt txdrv_inv a y vdd vss wn=0.5u wp=1u
