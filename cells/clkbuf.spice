@@ -26,49 +26,14 @@
 *   mirror-image paths, so their spacing does not depend on rise/fall skew. A duty servo (RC means
 *   of ck0 and ck180, a preamp, a correction pair on o1n/o1p, and a second pair behind a 2.7 ns
 *   low-pass that doubles the gain at low frequency) trims the random offsets.
+*   Clock detector: with in idle the servo alone would flip the comparator and run as a relay
+*   oscillator. A small pump on each phase holds a node low while that phase toggles near 1 GHz;
+*   unless one does, the servo's correction tails are cut and c0 and c1 are pulled low, so both
+*   phases rest high. The servo therefore starts only once a phase runs on the comparator alone.
 *   Bias: Iref from an rppd resistor into a 4u/1u diode (about 56 uA at typ); every tail mirrors
 *   it at L = 1 um; rppd loads track Rref, so swings hold over corners. The bench feeds only vdd,
 *   vss and in.
-*
-* Measured: signoff sim signoff/ashwire.toml clkbuf --corner X -j 1, benches/clkbuf.sp, schematic,
-* this cell: slow and fast 2026-12-21 (commit 4eda944), typ 2026-12-21 (commit ccdc46f); in = 1 GHz
-* sine +-150 mV about 0.8 V (+-100 mV / +-250 mV in brackets), 330 fF on each phase, 50 fF on ck250:
-*                          typ                  slow                 fast
-*   spacing_err_ps   0.16 (0.05 / 0.47)   0.24 (0.10 / 0.56)   0.06 (0.06 / 0.08)
-*   duty_err_ps      12.4 (15.0 / 10.5)   20.0 (26.4 / 15.7)   8.2  (9.5  / 7.3)
-*   t_delay_ps       374  (392  / 356)    502  (530  / 477)    300  (318  / 284)
-*   settle_ns        13.3 (10.3 / 16.3)   16.3 (11.3 / 20.3)   11.3 (8.3 / 13.3)
-*   ck250_ok         1 in every case run
-*   power_uw         3916                 3183                 4824         (330 fF loads included)
-*   Common mode 0.65 and 1.0 V give the same figures as 0.8 V to the printed digit at every corner.
-* Crossings (issue 5), same command with --at, this cell, 2026-12-21: ss, 1.14 V, -40 C: spacing
-*   0.20 (0.08 / 0.74) ps, duty 18.9 (21.3 / 16.6) ps, settle 16.3 (13.3 / 20.3) ns, ck250_ok 1;
-*   ff, 1.14 V, 125 C: spacing 0.23 (0.08 / 0.73) ps, duty 11.1 (14.4 / 8.3) ps, settle 11.3 (8.3 /
-*   14.3) ns, ck250_ok 1.
-* With wp = 3u (commit ffd75a8, 2026-12-20): duty_err_ps 1.9 / 2.5 / 1.8 typ / slow / fast, delay
-*   390 / 527 / 310 ps: the higher trip point moves ck0's and ck180's falling edges alike (the servo
-*   answers only to their difference), so the duty error of each phase grew, up to 26 ps at slow; the
-*   spacing did not move. Before the slow correction path and the halved Rb (2026-12-19): settle_ns
-*   8.3 (13.3 / 10.3), 17.3 (18.3 / 12.3), 7.3 (12.3 / 8.3); delay 386 / 518 / 308 ps; power 3897 /
-*   3154 / 4789 uW. The settling at typ and fast and at +-250 mV is longer now (doc/failures.md,
-*   clkbuf, open).
-* Lane, this cell: signoff sim signoff/ashwire.toml lane --corner typ|slow|fast -j 1 on commit
-*   c0cc3b4, 2026-12-21: every row met at three corners (0 errors in 264 bits; README).
-* DR-12 (row dr12_spacing): signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30,
-*   benches/clkbuf_rx_mm.sp, this cell, 2026-12-21: worst of 30 11.44 / 16.50 / 10.17 ps typ / slow /
-*   fast (slow: sample 8, sigma 4.52 ps; before the slow path 33.76 ps, sigma 8.51 ps). At slow with
-*   the fast corner's passives (res_bcs/cap_bcs, run.sp copy): sample 8 32.5 ps (open, pending).
-* Scratch ngspice runs, not benches of the repository, on the cell before the slow correction path
-* and the halved Rb (2026-12-19, the kit's corner libraries, and its mismatch libraries for the seeds;
-* not rerun):
-*   mismatch, typ, kit mismatch libraries, 20 seeds: spacing error mean 0.1 ps, sigma 6.5 ps
-*   (without the servo, 24 seeds: sigma 13.3 ps).
-*   a 30 mV step of in at 40 ns (typ): spacing error peaks at 73 ps and is back within 5 ps in
-*   3.6 ns; its steady value moves by 0.05 ps.
-*   delay at tt, 1.2 V: 366 ps at -40 C, 386 ps at 27 C, 425 ps at 125 C (58 ps over the range).
-*   input of in at 1 GHz: 61 fF (typ), 63 fF (slow), 61 fF (fast), in parallel with about 10 kOhm.
-*   ck250 starts and divides by 4 from each of the four counter states forced at power-up.
-*
+
 .subckt clkbuf in ck0 ck180 ck250 vdd vss
 * ---- bias ----
 XRref vdd nref vss rppd w=0.5u l=23u               ; 12 kOhm: Iref = (vdd - Vgs)/R, about 56 uA at typ
@@ -161,7 +126,7 @@ XCp0 pa vss cap_cmim w=5u l=5u                     ; 38 fF: second pole about 1.
 XCp1 pb vss cap_cmim w=5u l=5u                         ; matched to XCp0
 XMc0 o1p pb sc vss sg13_lv_nmos w=8u l=1u          ; correction pair: steers up to 28 uA between o1n and o1p
 XMc1 o1n pa sc vss sg13_lv_nmos w=8u l=1u          ; range +-42 mV at o1, about +-50 ps of spacing
-XMct sc nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA
+XMct sc nref tc vss sg13_lv_nmos w=2u l=1u         ; 0.5 x Iref = 28 uA; through XMgc
 Cw_ls0 ls0 vss 2f ; wire-load estimate
 Cw_ls1 ls1 vss 2f ; wire-load estimate
 Cw_sp sp vss 2f ; wire-load estimate
@@ -176,7 +141,7 @@ XCf0 fa vss cap_cmim w=13u l=13u                   ; 254 fF
 XCf1 fb vss cap_cmim w=13u l=13u                   ; 254 fF
 XMs0 o1p fb ss vss sg13_lv_nmos w=8u l=1u          ; second correction pair, a copy of XMc0/XMc1: another +-42 mV at o1
 XMs1 o1n fa ss vss sg13_lv_nmos w=8u l=1u          ; as XMs0
-XMst ss nref vss vss sg13_lv_nmos w=2u l=1u        ; 0.5 x Iref = 28 uA, as XMct
+XMst ss nref ts vss sg13_lv_nmos w=2u l=1u         ; 0.5 x Iref = 28 uA, as XMct; through XMgs
 Cw_fa fa vss 2f ; wire-load estimate
 Cw_fb fb vss 2f ; wire-load estimate
 Cw_ss ss vss 2f ; wire-load estimate
@@ -190,6 +155,50 @@ Cw_q1b q1b vss 2f ; wire-load estimate
 Cw_q2 q2 vss 2f ; wire-load estimate
 Cw_q2b q2b vss 2f ; wire-load estimate
 Cw_w1 w1 vss 2f ; wire-load estimate
+* ---- clock detector: opens the servo unless a phase toggles at about 1 GHz ----
+* With no clock the servo would close through the comparator: its correction alone flips one
+* phase, the RC means swing, and the phases toggle at about 0.2 GHz for as long as in is idle. Each
+* rising edge of a phase takes the charge of a small capacitor off that phase's det node and a
+* current source refills it, so det sits near 0.3 V at 1 GHz and rises once that phase slows or
+* stops. act cuts both correction tails unless one det is low: the phases then rest at the
+* comparator's own offset, and the servo's DC loop stays open. One det a phase, because a large
+* offset with the servo cut can leave one phase still.
+XMua deta ck0 ua vss sg13_lv_nmos w=1u l=0.13u         ; pump a: Cua onto deta while ck0 is high
+XIua ua_n ck0 vdd vss clkbuf_inv wn=0.5u wp=1u         ; ck0's complement at the rails, also where the chain rests off them
+XMva ua ua_n vss vss sg13_lv_nmos w=1u l=0.13u         ; empties Cua while ck0 is low, also in a 0.2 ns pulse
+XCua ua vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: at 1 GHz it draws 10 uA per V of deta
+XMub detb ck180 ub vss sg13_lv_nmos w=1u l=0.13u       ; pump b on ck180, as pump a: both phases carry equal loads
+XIub ub_n ck180 vdd vss clkbuf_inv wn=0.5u wp=1u       ; as XIua
+XMvb ub ub_n vss vss sg13_lv_nmos w=1u l=0.13u         ; as XMva
+XCub ub vss cap_cmim w=2.6u l=2.6u                     ; as XCua
+XMin nd nref vss vss sg13_lv_nmos w=0.5u l=2u          ; refill reference, about 3.3 uA
+XMip nd nd vdd vdd sg13_lv_pmos w=1u l=1u              ; PMOS mirror diode
+XMoa deta nd vdd vdd sg13_lv_pmos w=1u l=1u            ; refill: deta near 0.33 V at 1 GHz, above the NAND's trip below about 0.5 GHz
+XMob detb nd vdd vdd sg13_lv_pmos w=1u l=1u            ; as XMoa
+XCda deta vss cap_cmim w=1.8u l=1.8u                   ; 5 fF: halves deta's ripple; it still rises past the trip about 1 ns after the last edge
+XCdb detb vss cap_cmim w=1.8u l=1.8u                   ; as XCda
+XMa1 act deta vdd vdd sg13_lv_pmos w=1u l=0.13u        ; act = deta NAND detb: high while either phase runs
+XMa2 act detb vdd vdd sg13_lv_pmos w=1u l=0.13u        ; parallel pull-up
+XMa3 act deta am vss sg13_lv_nmos w=1u l=0.13u         ; series pull-down
+XMa4 am detb vss vss sg13_lv_nmos w=1u l=0.13u         ; series pull-down
+XMgc tc act vss vss sg13_lv_nmos w=4u l=0.13u          ; cuts the fast correction tail
+XMgs ts act vss vss sg13_lv_nmos w=4u l=0.13u          ; cuts the slow correction tail
+XIact actn act vdd vss clkbuf_inv wn=0.5u wp=1u        ; actn high while no phase runs
+XMqa c0 actn vss vss sg13_lv_nmos w=0.5u l=1u          ; about 50 uA pulls c0 below the first inverter's trip while the
+*                                                        clock is away: with the servo cut, an offset could leave c0 at
+*                                                        the trip, and the chain then drifted and toggled; a running
+*                                                        clock swings the converters' 335 uA past it
+XMqb c1 actn vss vss sg13_lv_nmos w=0.5u l=1u          ; as XMqa: both phases rest high
+Cw_deta deta vss 2f ; wire-load estimate
+Cw_detb detb vss 2f ; wire-load estimate
+Cw_act act vss 2f ; wire-load estimate
+Cw_am am vss 2f ; wire-load estimate
+Cw_tc tc vss 2f ; wire-load estimate
+Cw_ts ts vss 2f ; wire-load estimate
+Cw_nd nd vss 2f ; wire-load estimate
+Cw_actn actn vss 2f ; wire-load estimate
+Cw_ua_n ua_n vss 2f ; wire-load estimate
+Cw_ub_n ub_n vss 2f ; wire-load estimate
 .ends clkbuf
 
 * inverter, thin-oxide, minimum length; nf fingers of w/nf each
