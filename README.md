@@ -49,7 +49,7 @@ specification's; the others are printed for the datasheet.
 | model: 16 bits, eye at 1e-12, mV x UI |  | 347 x 0.89 | 313 x 0.89 | 355 x 0.89 |
 | model: worst-case eye (every pattern and aggressor phase, no noise), mV |  | 361 | 325 | 369 |
 | model: timing margin, UI (timing_margin) | >= 0.3 | 0.80 | 0.80 | 0.80 |
-| RTL on the model: training, word clocks (training) | <= 2000 | 1860 | 1860 | 1863 |
+| RTL on the model: training, 16-bit words (8 ns) from start to data-valid (training) | <= 2000 | 1860 | 1860 | 1863 |
 | lane: codes (even, odd) and trims from training |  | 38, 39; 32, 0 | 73, 73; 32, 0 | 56, 56; 32, 0 |
 | lane: sampling offset from the eye centre, ps (even, odd) |  | -4.8, 1.2 | 12.5, 9.7 | 12.7, 9.7 |
 | lane: latency, last mux clock edge to SR output, ns (latency) | <= 1.5 at slow | 0.92 | 1.12 | 0.80 |

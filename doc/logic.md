@@ -288,11 +288,11 @@ wait for its slot.
 |---|---|---|---|
 | 0x000 | CTRL | rw | [0] start (write 1; reads 0), [1] re-centre (write 1; reads 0), [2] code override, [3] trim override, [8] watchdog flag clear (write 1) |
 | 0x004 | STATUS | ro | [0] busy, [1] rx_ready, [2] data_valid, [3] train_error, [4] watchdog flag (sticky), [5] RX word clock seen, [10:8] phase (the failed one after an error), [14:12] failed phase, [18:16] reason, [21:20] retries |
-| 0x008 | TRAIN_WORDS | ro | [15:0] words from start to data-valid |
+| 0x008 | TRAIN_WORDS | ro | [15:0] 16-bit words (8 ns, two RX word clocks) from start to data-valid |
 | 0x00c | FAIL_BITS | ro | [15:0] bits that failed (range error, no window, check errors, end marker) |
 | 0x010 | SWEEP | rw | [6:0] narrowest window, codes (6); [13:8] re-centre span, codes (40); [23:16] UI for cut windows when no line measures one, half codes (0: none) |
 | 0x014 | LOST_BITS | ro | [15:0] bits whose word clock went missing since the last start or re-centre request |
-| 0x020 + 4 (p - 1) | TIMEOUT p | rw | [11:0] words; p = 1 CAL (256), 2 PATTERN (64), 3 DESKEW (1800), 4 ALIGN (96), 5 CHECK (64), 6 END (64) |
+| 0x020 + 4 (p - 1) | TIMEOUT p | rw | [11:0] 16-bit words; p = 1 CAL (256), 2 PATTERN (64), 3 DESKEW (1800), 4 ALIGN (96), 5 CHECK (64), 6 END (64) |
 | 0x100 + 16 b | CODES of bit b | rw, waits | read: codes in use (sent last to the bit), [6:0] e, [14:8] o; write: override codes (0) |
 | 0x104 + 16 b | TRIMS of bit b | rw, waits | read: trims in use, [5:0] e, [13:8] o ({t5, t4..t0}); write: override trims (0) |
 | 0x108 + 16 b | ERRCNT of bit b | ro, waits | [15:0] frame-check errors since the last start (saturating) |
