@@ -19,7 +19,7 @@
 * code 64), so 10 mV of supply noise moved sampling by 30 to 60 ps against a budget of 15 ps. A
 * CML stage's delay is its load resistor times its node capacitance; the supply enters only as
 * the common mode of the nodes, not as the drive of a switch. The cost is a steady current of
-* about 1.3 mA a line.
+* about 1.6 mA a line at typ.
 *
 * Topology (each line):
 *   (in, inb) -> input pair -> 16 delay stages -> isolating stage -> mirror-loaded converter
@@ -49,12 +49,16 @@
 *   drives the output, so only two CMOS stages carry the supply into the delay (two converters
 *   with swapped inputs and a cross-coupled pair of inverters added a CMOS stage and moved the
 *   line more: -6.9 against -4.7 ps per 10 mV, slow, scratch).
-*   Bias: a constant-gm reference (I ~ 1/(mu R^2)) feeds a 1.4:1 pmos copy into an nmos diode
-*   (vtn); every tail mirrors vtn: the diode carries 66 / 56 / 53 uA at slow / typ / fast (scratch
-*   op, 2026-12-20). Its pmos mirror's W/L of 16 keeps pg at 0.50 V at slow, so the reference's
+*   Bias: a constant-gm reference (I ~ 1/(mu R^2)) feeds a 1.7:1 pmos copy into an nmos diode
+*   (vtn); every tail mirrors vtn. Its resistor is 60 % rsil (+3100 ppm/K) and 40 % rppd (+170
+*   ppm/K): R rising with temperature offsets most of the mobility's fall, so the tails carry
+*   50 / 63 uA at ss 1.14 V, -40 / 125 C, 69 uA at tt 27 C and 102 uA at ff 1.26 V 125 C (op of
+*   the copy into 0.6 V, 2026-12-22). At code 127 a stage does not settle within a half period,
+*   so its swing, and whether the clock survives 17 stages, follows the tail current: with an
+*   all-rppd resistor the cold ss tail fell to 35 uA and the clock died above code 96 (doc/failures.md).
+*   Its pmos mirror's W/L of 16 keeps pg at 0.50 V at slow, so the reference's
 *   nmos stays in saturation: with a 16u/4u mirror (pg 0.28 V) the tail current rose 1.95 % for
-*   +10 mV at slow and the line moved about twice as much. Swing = I R_L grows as mobility falls (hot, ss),
-*   where the pairs need more drive. The cell feeds only from vdd and vss.
+*   +10 mV at slow and the line moved about twice as much. The cell feeds only from vdd and vss.
 *   Start-up: a 1 um start-up pull-down on pg (XMS3) has the reference running about 4 ns after the
 *   end of a 2 ns supply ramp at slow (st low by 6 ns, vtn within 0.1 V of its op by 8 ns; clkbuf
 *   and this cell from a ramp, ss 1.14 V at 125 and at -40 C, scratch, 2026-12-21). A 64u/4u mirror of the
@@ -64,46 +68,10 @@
 *   raised every tail by about a third (op, code 64: tail copy 72.0 against 52.7 uA and 4345
 *   against 3287 uW at ff, 1.26 V, -40 C; the deskew bench's 4468 uW at fast). XMS1 0.15u/2u and
 *   XMS2 2u hold st at 0.02 to 0.04 V at -40 C over ff/tt/ss, 1.14/1.26 V (op, 2026-12-21).
-*   The reference is constant-gm, so its current rises with temperature: tail copy 34.9 / 42.8 /
-*   52.7 uA at ss 1.14 / tt 1.2 / ff 1.26 V and -40 C, 56.0 uA at tt 27 C, 66 uA at ss 1.14 V
-*   125 C, 100 uA (5621 uW) at ff 1.26 V 125 C (op, code 64, clocks static, 2026-12-21).
-*
-* Open (issue-5 crossings, deskew bench, 2026-12-21): at ss, 1.14 V, -40 C the line loses the clock
-* above about code 96 (tail copy 34.9 uA there); at ff, 1.14 V, 125 C the range is 884 ps, under the
-* plan's 900 (doc/failures.md).
-*
-* Measured with benches/deskew.sp (signoff sim signoff/ashwire.toml deskew --corner C -j 1; 30 fF
-* on each output; figures of both lines, worst of the two). fast: this cell, 2026-12-21. typ and
-* slow: the cell before the start-up mend (XMS1 0.15u/0.5u, XMS2 1u), 2026-12-20; on this cell the
-* deskew bench in `.ci/run` on a clean clone of commit b8a2348 (2026-12-21) gave the same step, range
-* and stray figures at typ and slow, power 3259 / 3269 uW.
-*   corner                         typ        slow       fast
-*   step_max_ps                     9.4        9.4        9.3      (limit 20)
-*   step_min_ps                     5.8        5.8        6.0      (limit 1: monotonic)
-*   range_ps                        997        983        991      (limit 200; plan 900)
-*   delay0_ps (code 0)             1017       1108        962
-*   delay at code 32/64/96  1287/1560/1789  1375/1643/1869  1228/1500/1729
-*   delay at code 127              2014       2091       1952
-*   duty_err_pct                   2.49       4.15       1.60
-*   cin_ff                         3.83       3.84       3.89
-*   power_uw (code 64)             3269       3274       3412      (typ: 1.63 pJ/bit, both lines)
-*   line_diff_ps                    0.1        0.1        0.1      (e against o at equal codes)
-*   stray_edges                       0          0          0
-*   CPU s                          1244        881       1325
-*   (before the mend, fast read step 9.6/6.1, range 960, delay0 866, duty 0.95 %, 4468 uW, line_diff 1.3)
-* Supply sensitivity in benches/clkpath.sp (FL-4: clkbuf and two of these cells on their own
-* supplies, signoff sim signoff/ashwire.toml clkpath --corner C -j 1, this cell with clkbuf before
-* its servo's slow path, 2026-12-21; typ and slow gave the same figures on the cell before the
-* start-up mend), ps per mV of the deskew's supply at codes 0 / 127 / 64 / 64 (with the present
-* clkbuf, same command on commit c0cc3b4, 2026-12-21: fl4_ps 6.49 / 11.68 / 4.79):
-*   typ  -0.294 / -0.329 / -0.291 / -0.312     fl4_ps  6.74 (clkbuf and deskew together; limit 15)
-*   slow -0.539 / -0.510 / -0.557 / -0.556     fl4_ps 11.84
-*   fast -0.251 / -0.304 / -0.259 / -0.280     fl4_ps  4.90 (before the mend -0.348 to -0.456, 6.57)
-* Where it comes from (scratch deck, ideal complementary clocks with 65 ps edges, two cells on
-* supplies 10 mV apart, slow, 2026-12-20, this cell but for a 1.4 um input pair, a static nor and
-* a 64u/4u mirror):
-* -4.6 / -4.4 ps per 10 mV at codes 0 / 127, of which -2.6 / -1.9 ps in the 17 CML stages (the
-* reference's current and the tails) and the rest in the converter and the output inverter.
+* Supply sensitivity (FL-4) is measured in benches/clkpath.sp; of the line's delay per mV, about
+* half comes from the 17 CML stages (the reference's current and the tails) and the rest from the
+* converter and the output inverter (scratch deck, ideal clocks, two cells on supplies 10 mV
+* apart, slow, 2026-12-20).
 *
 .subckt deskew cki_e cki_o e6 e5 e4 e3 e2 e1 e0 o6 o5 o4 o3 o2 o1 o0 cko_e cko_o vdd vss
 Xbias pg vdd vss deskew_bias                                   ; one reference for both lines
@@ -111,13 +79,13 @@ Xle cki_e cki_o e6 e5 e4 e3 e2 e1 e0 cko_e pg vdd vss deskew_line   ; even line 
 Xlo cki_o cki_e o6 o5 o4 o3 o2 o1 o0 cko_o pg vdd vss deskew_line   ; odd line (sck_o), identical
 .ends deskew
 
-* Constant-gm reference shared by the two lines: I = 2/(beta1 R^2) (1 - 1/sqrt(4))^2, 37-48 uA
-* over the corners. pg is the gate of the pmos mirror; each line copies the current into its own
-* bias diode. Its current moves +0.68 / +0.47 / +0.42 % for +10 mV of vdd at slow / typ / fast (scratch op).
+* Constant-gm reference shared by the two lines: I = 2/(beta1 R^2) (1 - 1/sqrt(4))^2, R = R1 + R2.
+* pg is the gate of the pmos mirror; each line copies the current into its own bias diode.
 .subckt deskew_bias pg vdd vss
 XMN1 n1 n1 vss vss sg13_lv_nmos w=2u l=1u ng=1     ; beta1: 1 um gate for square-law-like behaviour
 XMN2 pg n1 rs vss sg13_lv_nmos w=2u l=1u ng=1 m=4  ; 4 x beta1: sets the gm ratio of the loop
-XR1 rs vss vss rppd w=1u l=15.4u b=0               ; 4 kOhm rppd: about 40 uA at typ
+XR1 rs ra vss rppd w=1u l=6.16u b=0                ; 1.6 kOhm rppd: the flat part of R
+XR2 ra vss vss rsil w=0.5u l=171.4u b=0            ; 2.4 kOhm rsil: R grows with temperature, so the current falls less cold
 XMP1 n1 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; 1:1 pmos mirror; W/L 16: pg 0.50 V at slow, XMN2 saturated; 1 um: 1/16 the gate of 64u/4u
 XMP2 pg pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; mirror diode, as XMP1
 XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=2u      ; start-up: pull-up of st, a few uA; 2 um: at 0.5 um XMS2 lost to it at -40 C
@@ -128,7 +96,7 @@ XMS3 pg st vss vss sg13_lv_nmos w=1u l=0.13u       ; start-up: pulls pg down whi
 * One delay line: bias copy, decoder, input pair, 16 loaded stages, isolating stage, converter.
 .subckt deskew_line in inb b6 b5 b4 b3 b2 b1 b0 out pg vdd vss
 * bias copy: vtn sets every tail
-XMPc vtn pg vdd vdd sg13_lv_pmos w=22.4u l=1u ng=7   ; 1.4 x the reference's mirror, 3.2 um fingers
+XMPc vtn pg vdd vdd sg13_lv_pmos w=27.2u l=1u ng=8   ; 1.7 x the reference's mirror: 50 uA tails at ss, -40 C
 XMNd vtn vtn vss vss sg13_lv_nmos w=2u l=0.5u        ; tail diode, same 2u/0.5u as a stage's tail
 XCn vtn vss cap_cmim w=8u l=8u                       ; 96 fF: holds vtn against the tails' gate-drain kicks
 * thermometer decoder of b6 b5 b4, active-low outputs: tk = 0 when (b6 b5 b4) > k.
@@ -261,7 +229,7 @@ XMc1 dc n17 sc vss sg13_lv_nmos w=2u l=0.13u        ; 2 um: switches fully on th
 XMc2 co p17 sc vss sg13_lv_nmos w=2u l=0.13u        ; matched to XMc1
 XMc3 dc dc vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror diode
 XMc4 co dc vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror output: co swings near rail to rail
-XMct sc vtn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 4 x a stage tail: about 224 uA at typ, co slews fast into the inverter
+XMct sc vtn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 4 x a stage tail: about 276 uA at typ, co slews fast into the inverter
 Cw_dc dc vss 2f ; wire-load estimate
 Cw_co co vss 2f ; wire-load estimate
 Cw_sc sc vss 2f ; wire-load estimate
@@ -269,14 +237,14 @@ XMo2n out co vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 30 fF in about 30 ps
 XMo2p out co vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; 2 x nmos width: balanced edges
 .ends deskew_line
 
-* Delay stage: NMOS pair, rppd loads, mirrored tail. 56 uA x 6.2 kOhm = 0.35 V of swing a side
-* at typ (0.45 V at slow); the delay is R_L times the node capacitance, so it follows rppd and the
+* Delay stage: NMOS pair, rppd loads, mirrored tail. 69 uA x 6.2 kOhm = 0.43 V of swing a side
+* at typ when a stage settles; the delay is R_L times the node capacitance, so it follows rppd and the
 * gate capacitors, not vdd. Pair width wp: 1.4 um in the delay stages (3 um pairs cut the delay a
 * unit adds: range 832 ps at slow, doc/failures.md), 1 um in the input pair.
 .subckt deskew_stage inp inn outp outn vtn vdd vss wp=1.4u
 XM1 outn inp s vss sg13_lv_nmos w={wp} l=0.13u   ; 1.4 um: switches the whole tail on the swing
 XM2 outp inn s vss sg13_lv_nmos w={wp} l=0.13u   ; matched to XM1
-XMt s vtn vss vss sg13_lv_nmos w=2u l=0.5u       ; tail, a copy of the vtn diode: about 56 uA at typ
+XMt s vtn vss vss sg13_lv_nmos w=2u l=0.5u       ; tail, a copy of the vtn diode: about 69 uA at typ
 XR1 vdd outn vss rppd w=0.5u l=12u               ; 6.2 kOhm load
 XR2 vdd outp vss rppd w=0.5u l=12u               ; matched to XR1
 Cw_s s vss 2f ; wire-load estimate
@@ -288,7 +256,7 @@ Cw_n outn vss 2f ; wire-load estimate
 .subckt deskew_stage_iso inp inn outp outn vtn vdd vss
 XM1 outn inp s vss sg13_lv_nmos w=2u l=0.13u     ; wider pair for 2 x the current
 XM2 outp inn s vss sg13_lv_nmos w=2u l=0.13u     ; matched to XM1
-XMt s vtn vss vss sg13_lv_nmos w=4u l=0.5u       ; 2 x the vtn diode: about 112 uA at typ
+XMt s vtn vss vss sg13_lv_nmos w=4u l=0.5u       ; 2 x the vtn diode: about 138 uA at typ
 XR1 vdd outn vss rppd w=0.5u l=6u                ; 3.1 kOhm
 XR2 vdd outp vss rppd w=0.5u l=6u                ; matched to XR1
 Cw_s s vss 2f ; wire-load estimate

@@ -92,7 +92,7 @@ def training(path, corner, trace, tables, codes, fig, bits_shown=(0, 5, 10)):
     np.atleast_1d(axes)[0].legend(fontsize=6, loc="upper center", ncol=2, bbox_to_anchor=(0.5, 1.0))
     np.atleast_1d(axes)[-1].set_xlabel("deskew code (dashed: the code training chose)")
     np.atleast_1d(axes)[0].set_title(f"ashwire, {corner} corner: the RTL's deskew sweep on the model's 16 bits\n"
-                                     f"(three shown); training took {fig['train_word_clocks']} word clocks", fontsize=9)
+                                     f"(three shown); training took {fig['train_word_clocks']} 16-bit words (8 ns each)", fontsize=9)
     f.tight_layout()
     f.savefig(path)
     plt.close(f)

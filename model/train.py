@@ -265,7 +265,7 @@ def harness(lane, folder):
     if done.returncode != 0:
         raise spice.SimError(f"the training harness failed (exit {done.returncode}): {(done.stdout + done.stderr)[-600:]}")
     wc, err, codes, trims = parse_harness(done.stdout)
-    lane.log(f"training: {' '.join(shlex.quote(c) for c in cmd)}: {wc} word clocks, error flag {err}; "
+    lane.log(f"training: {' '.join(shlex.quote(c) for c in cmd)}: {wc} 16-bit words (8 ns each), error flag {err}; "
              f"build and run {cpu:.1f} CPU s")
     for path in (trace, cal):
         if not path.exists():

@@ -488,6 +488,24 @@ the kit's models unless a bench is named; dates 2026-12-20.
   the servo cut until a phase runs, the clock starts only where the comparator's own offset is
   smaller than the input; every sample of the DR-12 bench starts (30 a corner), but the margin is
   no longer the servo's range as well. Figures with the row clkbuf_stopped_clock in the review table.
+- **Passives against transistors: at ss with the fast corner's passives the servo cycles or the
+  clock never starts (open).** The issue-5 crossing of the DR-12 bench, every sample at ss, 1.14 V,
+  125 C with res_bcs/cap_bcs (run.sp copies of `signoff sim signoff/ashwire.toml clkbuf_rx_mm
+  --corner slow --samples 30 -j 2`, ngspice -b, 2026-12-22), fails in 7 of 30 samples; the slow
+  corner's own passives meet in all 30 (worst 17.0 ps), and so does ff, 1.26 V, -40 C with
+  res_wcs/cap_wcs (worst 6.8 ps; sample 15's copy found no operating point). Two faults:
+  - Samples 17, 19, 21, 22, 27: the duty servo runs in a limit cycle of about 5 ns; sample 17's
+    spacing swings +-200 ps and ck0 drops an edge each cycle, while act stays high (the detector is
+    not in it). With the servo's tails cut the same sample gives a clean clock 52 ps off; with only
+    the slow path's tail cut it settles to 3 to 5 ps; with the fast tail doubled it still cycles.
+    So the slow path, whose 2.7 ns low-pass shortens with the bcs rppd and MIM values, costs the
+    loop its phase margin there (read from these runs; no loop analysis made).
+  - Samples 13, 30: the clock never starts. The clock lane's rx_front gives +-67 mV at ss with bcs
+    (+-81 mV with wcs), under the +-100 mV this cell's header assumes; the detector holds the servo
+    cut until a phase runs, and XMqa's 50 uA keeps c0 at 0.75 V, under the first inverter's trip,
+    so no phase ever runs: the hazard the entry above names.
+  Not mended: the next clkbuf work needs a slow path that keeps its margin at the passives' corners
+  and a start that does not depend on the comparator's offset being under the input.
 
 ## deskew
 
@@ -619,17 +637,30 @@ the kit's models unless a bench is named; dates 2026-12-20.
   900 (row deskew_range_plan, a stretch row; deskew_range's 200 met), step 8.1 / 5.06 ps, 4656 uW
   (`signoff sim signoff/ashwire.toml deskew --corner fast --at temp=125 --at vdd=1.14 -j 1`,
   2026-12-21). Likely cause, not checked: the constant-gm reference's current rises with temperature and the bcs rppd loads are
-  low, so the swing is large and a unit's gate capacitance adds less delay. Not mended yet.
-- **Clock lost at high codes at ss, -40 C (open).** The issue-5 crossing of the deskew bench at slow
+  low, so the swing is large and a unit's gate capacitance adds less delay. Not mended yet. On the
+  cell with the rsil-and-rppd reference (below): 881.5 ps, step 8.2 / 5.08 ps, no stray edge, 4709 uW
+  (same command, 2026-12-22); ss, 1.14 V, 125 C with res_bcs/cap_bcs 865.4 ps, no stray edge (a
+  run.sp copy of the slow run with the passives swapped, ngspice -b, 2026-12-22). The logic trains
+  at such a range by placing the centre from a cut window (TL-2; the logic bench's 869 ps test).
+- **Clock lost at high codes at ss, -40 C.** The issue-5 crossing of the deskew bench at slow
   with `--at temp=-40` (ss, 1.14 V, wcs passives; the mended start-up) measured codes 0 to about 96
   (1238 to 1911 ps, steps near 9 ps) but lost the clock above: no measurable edge at codes 112 and
   127, 274 stray edges, duty error 39.8 %, 1915 uW (`signoff sim signoff/ashwire.toml deskew
-  --corner slow --at temp=-40 -j 1`, 2026-12-21). The constant-gm reference gives its least current
-  cold: tail copy 34.9 uA at ss, 1.14 V, -40 C (op, code 64), against 56.9 uA there while the
-  start-up leaked (the cell before the mend; not run on this bench at ss, -40 C). Likely cause, not
-  checked: too little swing and stage bandwidth for the heaviest loads, as the code-127 pulse at slow
-  in the first current-mode line. Not mended: the line needs a tail current that does not fall so
-  far cold (a larger copy ratio, or a reference less dependent on mobility).
+  --corner slow --at temp=-40 -j 1`, 2026-12-21). Cause (scratch decks of the cell alone at static
+  codes, 2026-12-22): at code 127 a stage does not settle within a half period, so its swing
+  follows the tail current, and the constant-gm reference (all rppd, I ~ 1/(mu R^2)) gave its least
+  current cold: tail copy 34.9 uA at ss, 1.14 V, -40 C against 66.8 at ss, 125 C. The swing at
+  stage 8 fell to 81 mV at code 127 and 117 mV at code 96 (215 mV at tt, 27 C), and the clock
+  died along the line. A larger copy ratio alone (1.4 to 2.0) brought the swing back to 210 mV
+  cold but raised the tails to about 140 uA at ff, 1.26 V, 125 C; an all-rsil resistor flattened
+  the current over temperature, but ss at 125 C then fell to 46 uA and lost the clock at code 127
+  (71 mV at stage 16). Fix: the reference's resistor 60 % rsil (+3100 ppm/K) and 40 % rppd, and a
+  1.7:1 copy: tails 50 / 63 uA at ss -40 / 125 C, 69 at tt 27 C, 102 at ff 1.26 V 125 C (op);
+  swing at code 127 215 / 252 mV at ss -40 / 125 C. Deskew bench at ss, 1.14 V, -40 C: every code
+  of both lines, no stray edge, step 9.75 / 5.8 ps, range 1042 ps (`signoff sim signoff/ashwire.toml
+  deskew --corner slow --at temp=-40 -j 1`, 2026-12-22); the clock path there meets FL-4 with
+  10.98 ps (`signoff sim signoff/ashwire.toml clkpath --corner slow --at temp=-40 -j 1`,
+  2026-12-22). Cost: 3836 against 3269 uW at typ, 4880 against 3412 uW at fast (deskew bench, code 64).
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.

@@ -20,7 +20,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 9 | no defined hand-over to mission data | logic bench checks the first mission word on all 16 bits | done: test dr9_case3_first_mission_word, data-valid on the first mission word on all 16 bits and on no word before it (`signoff sim signoff/ashwire.toml logic --corner typ`, 2026-12-20: 27 tests, 0 failures) |
 | 10 | deserialiser retiming gives false fails during the sweep | des2to8 retimed on the bit's own sck_e and sck_o; its bench passes over the whole range of sck_o - sck_e that training can give | done: window_ok 1 and errors 0 at typ, slow and fast (`signoff sim signoff/ashwire.toml des2to8 --corner X`, typ/slow/fast, 2026-12-20; rows dr10_des2to8_window and dr10_des2to8_errors) |
 | 11 | the lane can't afford a transistor deskew sweep | the RTL trains the model's 16 bits (Verilator, at the corner); the lane runs its transistor deck with the codes and trims training chose for its bit | done: codes (even, odd) and trims 38/39 and 32/0, 73/73 and 32/0, 56/56 and 32/0 (trim 32: sign bit alone, no trim; the lane's bit carries no mismatch) typ/slow/fast, trained in 1860/1860/1863 word clocks (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); the slicers then sat -4.8/+1.2, +12.5/+9.7, +12.7/+9.7 ps from the eye centre |
-| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: clkbuf's duty servo has a second, slow correction path (self-reference 2.2 ns) and first inverters at wp = 6u; worst spacing error of 30 mismatch samples 11.44/16.50/10.17 ps typ/slow/fast, limit 25 (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21; slow on branch h-dr12's final cell, typ and fast on the merged cells); 20.7/33.8/17.4 ps before (2026-12-20); cost: each phase's duty error 20.0 ps at slow and 8.2 ps at fast, settling 13.3/16.3/11.3 ns (clkbuf bench, 2026-12-21; pending clkbuf-duty, clkbuf-settle); with the fast corner's passives at slow one sample gave 25.2 ps on the cell before the inverters' change (pending dr12-bcs-crossing) |
+| 12 | even/odd skew from the clock lane's offset | clkbuf self-referenced; clkbuf with the clock lane's rx_front, 30 seeds x 3 corners, spacing error printed (bench clkbuf_rx_mm) | done: clkbuf's duty servo has a second, slow correction path (self-reference 2.2 ns) and first inverters at wp = 6u; worst spacing error of 30 mismatch samples 11.44/16.50/10.17 ps typ/slow/fast, limit 25 (`signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21; slow on branch h-dr12's final cell, typ and fast on the merged cells); 20.7/33.8/17.4 ps before (2026-12-20); cost: each phase's duty error 20.0 ps at slow and 8.2 ps at fast, settling 13.3/16.3/11.3 ns (clkbuf bench, 2026-12-21; pending clkbuf-duty, clkbuf-settle); with the fast corner's passives at slow (issue 5) 7 of 30 samples fail on the present cell: five run the servo in a limit cycle and two never start the clock (run.sp copies with the passives swapped, 2026-12-22; doc/failures.md, clkbuf; pending dr12-bcs-crossing), while ff with the slow corner's passives meets in 29 samples (worst 6.8 ps; sample 15's copy found no operating point) |
 | 13 | crosstalk onto the forwarded clock | clock trace between grounded shields (lane/chan3mm.sp, chan3mm_clock); the lane prints the spread of sck_e edges (sck_e_spread_ps) | done: sck_e edges spread 1.65/2.09/1.55 ps over the checked run typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21), with both data aggressors switching |
 | 14 | random aggressor alignment makes the eye optimistic | the lane's two aggressors carry the victim's pattern inverted, from its own dout (lane/lane_top.sp); the model's statistical eye takes both aggressors' random bits at 8 launch phases and keeps the worst | done: the lane's rows run with the inverted aggressors: 0 errors in 264 bits, eye 380 x 0.94, 345 x 0.91, 380 x 0.94 mV x UI typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); the model's worst-case eye 361/325/369 mV and 1e-12 eye 347/313/355 mV (same runs) |
 | 15 | RGC headroom at 1.14 V | rx_front_ac prints i2r2_v, gm2r2 and m1_margin_v from .op at each corner, and at -40 and 125 C, 1.14 and 1.26 V (rows *_range) | done: I2*R2 0.512/0.477/0.581 V, gm2*R2 6.37/4.86/7.96, M1 drain margin 0.577/0.467/0.666 V typ/slow/fast; worst over the range I2*R2 0.318 V (ss, 1.14 V, -40 C), gm2*R2 4.86, margin 0.467 V (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and their _range rows) |
@@ -32,7 +32,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 1 | rx_front's stack fails DR-15 cold and hot | rx_front re-centred; rows dr15_i2r2, dr15_gm2r2, dr15_m1_margin and rgc_zin at each corner and, as their _range rows, at -40 and 125 C with 1.14 and 1.26 V | done: worst over the range I2*R2 0.318 V, gm2*R2 4.86, M1 margin 0.467 V, Zin 44.0 Ohm (ss, 1.14 V, 125 C; limit 50) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); Zin 27.5/44.0/17.8 Ohm typ/slow/fast, on the schematic; with the passives against the transistors (issue 5: ss with res_bcs/cap_bcs, ff with res_wcs/cap_wcs; run.sp copies of `signoff sim signoff/ashwire.toml rx_front_ac --corner X -j 1`, ngspice -b, 2026-12-21): Zin 35.4/22.1 Ohm, I2*R2 0.446/0.602 V, gm2*R2 4.48/8.49, M1 margin 0.441/0.679 V, all met |
 | 2 | the driver is measured at a pad voltage the link never has | benches/txdrv_rx.sp (into rx_front through the 3 mm channel) and benches/txdrv_dc.sp (pad held at 0.23 to 0.40 V), three corners and -40/125 C x 1.14/1.26 V; rows txdrv_imbalance_rx(_range), txdrv_imbalance_pad_range(_at), txdrv_zout(_range) | part: the driver's N half is a regulated cascode now; into rx_front 0.25/0.17/1.03 % typ/slow/fast, over the pad range 0.90/1.82/1.52 %, Zout 2.97/2.37/2.93 kOhm; missed at 125 C: 2.77/2.86 % into rx_front (ff, 1.14/1.26 V, pad 0.240/0.254 V), 2.2 to 3.4 % over the pad range (`signoff sim signoff/ashwire.toml txdrv_rx` and `txdrv_dc --corner X`, 2026-12-20); the new rx_front holds the pad at 0.240 to 0.381 V over the range; the driver's start-up (rows txdrv_startup(_range), limit 30 ns): 90 % of both currents after 19.15/25.77/10.15 ns typ/slow/fast, at most 26.07 ns (ff, 125 C, 1.14 V) (`signoff sim signoff/ashwire.toml txdrv_pwrup --corner X -j 1`, 2026-12-20), with the P output's ties released on the kick and a switched start-up booster on the N cascode's gate; its three attempts in doc/attempts/txdrv_startup-1 to -3; cascoded boosters (branch h-txhot) met both imbalance rows at every corner and at case (at most 1.43 % into rx_front, 1.64 % over the pad range, 2026-12-21; doc/attempts/txdrv_imbalance_rx_range-1, -2), but the whole lane then found no operating point at typ and fast (CI of commit b8a2348), so the cell is the earlier one |
 | 3 | supply noise reaches the slicer amplified | rx_front's replica filter Cf to vdd; rx_front_ac prints out - ref per volt of vdd and of ground at 100 MHz, 500 MHz and 1 GHz; rx_front_ripple: PRBS7 through the channel into rx_front with and without 10 mV tones on the RX supply | done for the front end: psr_vdd 0.16/0.97/2.04 and psr_gnd 0.49/2.41/4.88 at 100 MHz/500 MHz/1 GHz (typ; the first cut 1.11/2.38/2.22 for vdd) (`signoff sim signoff/ashwire.toml rx_front_ac --corner X`, 2026-12-20); the eye at out - ref closes from 381.5 to 345.5 mV with the ripple (`signoff sim signoff/ashwire.toml rx_front_ripple --corner typ`, 2026-12-20; doc/plots/rx_front_ripple_slow.png for slow); the whole lane with supply ripple is not run (the clock path's part is FL-4) |
-| 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | done: 6.49/11.68/4.79 ps per 10 mV typ/slow/fast (limit 15) with the current-mode deskew line fed by two phases and clkbuf's servo with its slow path (`signoff sim signoff/ashwire.toml clkpath --corner X -j 1` on the present cells, 2026-12-21); the deskew -0.25 to -0.58 ps/mV, clkbuf -0.11 to -0.64; four attempts recorded (doc/attempts/fl4_clock_supply-1 to -4); open at the crossings: at ss, -40 C the line loses the clock above about code 96 (pending deskew-crossing-ss-m40) |
+| 4 | the clock path is long and moves with its supply | bench clkpath: sck's move per mV of clkbuf's and of the deskew's supply, codes 0, 64, 127, and the data path's for reference; row fl4_clock_supply (10 mV, limit 15 ps) | done: 6.49/11.68/4.79 ps per 10 mV typ/slow/fast (limit 15) with the current-mode deskew line fed by two phases and clkbuf's servo with its slow path (`signoff sim signoff/ashwire.toml clkpath --corner X -j 1` on the present cells, 2026-12-21); the deskew -0.25 to -0.58 ps/mV, clkbuf -0.11 to -0.64; four attempts recorded (doc/attempts/fl4_clock_supply-1 to -4); at the crossing of ss with -40 C the line lost the clock above about code 96 (2026-12-21); with the deskew's reference on rsil and rppd (doc/failures.md, deskew) 10.98 ps there (row fl4_clock_supply_cold; `signoff sim signoff/ashwire.toml clkpath --corner slow --at temp=-40 -j 1`, 2026-12-22), and the deskew passes every code of both lines with no stray edge (rows deskew_cold_edges, _step, _monotonic, _range) |
 | 5 | rx_front leans on 14 to 24 um fingers | rx_front with fingers of 10 um or less (cells/rx_front.spice) and the rows of FL-1 | done: every device at 10 um fingers or less; the rows of FL-1 hold |
 | 6 | the lane ramps the slicers' supply, which a trimmed lane can't afford | the slicers and the clock lane start from their operating point (model/lane.py, full_run) | done: the trim rails sit at their level from t = 0 (h1 - l1 21.909 mV at 0, 21.911 mV at 14 ns); at trims +5/-5 the thresholds are +12.6/-10.3 mV, at 0/0 +1.5/+1.8 mV (threshold ramps at the pad, scratch runs of full_run at typ with the first rx_front, 2026-12-20); the lane runs at the trims training chose |
 | 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.5/5.1/6.0 CPU s a bit typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README; slicer_offset profiled (typ sample 1: dc 7.2, code0 51.7, cal 112.5, trimmed 37.0 CPU s; signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, 2026-12-21); kept: code0's operating point from the dc run's node voltages (under 2 % of a sample's iterations, figures unchanged); a 33 % cut of the calibration run moved codes on typ samples 3 and 4 and is not kept (doc/failures.md, slicer_offset bench) |
