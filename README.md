@@ -88,7 +88,7 @@ CPU time of each bench, one corner (user s; typ/slow/fast where three are given;
 with /usr/bin/time unless named, 2026-12-20): lane 2418/2167/2569 (model part 582/479/575; `signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); model
 287/281/289 (commit c8706bc, before the txdrv merge); slicer_offset 171/170/163 a sample on average (bench slicer_offset in `.ci/run` on a clean clone of commit b8a2348, 2026-12-21 (the run stopped after the lane failed; slicer_offset had finished its 90 samples)); slicer_offset 166 to 203 a sample at typ (samples 1 to 4, -j 2, a machine
 loaded 7 to 8.5 deep, 2026-12-21), 200 to 230 at slow and fast (samples 1 and 2, 2026-12-21), 30 samples a corner; clkbuf_rx_mm about 41 a sample, 30 a corner;
-deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1304/603/1399 (2026-12-21); clkpath_drift
+deskew 1244/881/1325 (the current-mode line, -j 1; typ and slow 2026-12-20, fast 2026-12-21); clkpath 1304/603/1399 (2026-12-21); the crossing rows' runs at ss, 1.14 V, -40 C on the present cells, deskew 996 and clkpath 1155 (each bench's run.sp from `signoff sim ... --corner slow --at temp=-40`, rerun by ngspice -b under /usr/bin/time, 2026-12-22); clkpath_drift
 873/857/879 (the present cells, -j 1, 2026-12-21); clkbuf 475/524 at slow/fast (clkbuf with the servo's slow path, 2026-12-21); txdrv
 87/78/81; txdrv_dc 36/29/36, txdrv_rx 46/59/58 and txdrv_pwrup 81/101/101 (each five conditions, -j 1, with the driver's new start-up);
 at typ: rx_front_ac 132 (its five conditions), rx_front_ripple 418, ser8 175, des2to8 737; the issue-5 crossings of ser8
@@ -138,7 +138,7 @@ benches, about 90 minutes on 8 cores (the CI run named under Results). While des
 | tb/ | the logic bench (Verilator) with a behavioural stand-in for the analog lane, and the training harness the model runs |
 | model/behavioural.sp | behavioural stand-ins used to close the lane script before the cells existed (not run by CI) |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
-| doc/review.md | the review table: DR-1 to DR-15 and FL-1 to FL-7 with their runs, and the departures from the architecture |
+| doc/review.md | the review table: DR-1 to DR-15, FL-1 to FL-7 and TL-1 to TL-6 with their runs, and the departures from the architecture |
 | doc/logic.md | the logic: blocks, clocks and crossings, training sequence, registers, bench |
 | doc/training.md | the four rules the training keeps |
 | doc/design_review.rst | cases from the second review of the plan, and what was done with each |

@@ -37,6 +37,17 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 6 | the lane ramps the slicers' supply, which a trimmed lane can't afford | the slicers and the clock lane start from their operating point (model/lane.py, full_run) | done: the trim rails sit at their level from t = 0 (h1 - l1 21.909 mV at 0, 21.911 mV at 14 ns); at trims +5/-5 the thresholds are +12.6/-10.3 mV, at 0/0 +1.5/+1.8 mV (threshold ramps at the pad, scratch runs of full_run at typ with the first rx_front, 2026-12-20); the lane runs at the trims training chose |
 | 7 | the lane's cost leaves no room | profile of the lane run; solver options tried against a tighter reference and kept only where sck's edges did not move; settling from operating points | part: 5.5/5.1/6.0 CPU s a bit typ/slow/fast (`signoff sim signoff/ashwire.toml lane --corner X -j 1` on commit c0cc3b4, 2026-12-21); what was tried is in doc/failures.md (lane script); the 3 CPU s a bit aimed at is not reached; each bench's CPU time is in README; slicer_offset profiled (typ sample 1: dc 7.2, code0 51.7, cal 112.5, trimmed 37.0 CPU s; signoff sim signoff/ashwire.toml slicer_offset --corner typ --samples 2 -j 1, 2026-12-21); kept: code0's operating point from the dc run's node voltages (under 2 % of a sample's iterations, figures unchanged); a 33 % cut of the calibration run moved codes on typ samples 3 and 4 and is not kept (doc/failures.md, slicer_offset bench) |
 
+## Findings of the review of the trained lane (TL-1 to TL-6)
+
+| TL | finding | test or run | state |
+|---|---|---|---|
+| 1 | a slicer clock that stops freezes its own code | the deskew bench at ss, 1.14 V, -40 C (rows deskew_cold_edges, deskew_cold_step, deskew_cold_monotonic, deskew_cold_range) and the clock path there (row fl4_clock_supply_cold); logic-bench tests tl1_clock_stop_trained_below, tl1_clock_stop_named, tl1_recentre_clock_stop | done: with the deskew's reference on rsil and rppd every code of both lines passes its edge there, no stray edge, step 9.75 ps, range 1042 ps (`signoff sim signoff/ashwire.toml deskew --corner slow --at temp=-40 -j 1`, 2026-12-22), FL-4 10.98 ps (`signoff sim signoff/ashwire.toml clkpath --corner slow --at temp=-40 -j 1`, 2026-12-22); the bit side returns to code 0 when its word clock is missing and training names the bit (rtl/bit_ctl_cdc.sv, LOST_BITS); the three tests pass (`signoff sim signoff/ashwire.toml logic`, 2026-12-22: 31 tests, 0 failures, 1 known miss) |
+| 2 | the deskew range is too short for the complete-window search | logic-bench test tl2_cut_window_20_phases; the deskew bench at ff, 1.14 V, 125 C | done in the logic: the search places the centre from a cut window; the test passes (same logic run); the range stays under the plan's 900 ps at ff, 1.14 V, 125 C (881.5 ps) and at ss, 125 C with the fast corner's passives (865.4 ps) (pending deskew-crossing-ff-125) |
+| 3 | the model's eye is wider in time than the transistors' | row model_width_agreement (the replay's eye width against the lane's, 0.02 UI, three corners); model/edges.py carries the receiver's rising and falling responses | done: 0.002/0.008/0.004 UI typ/slow/fast; model eye at 1e-12 347 x 0.86, 311 x 0.83, 355 x 0.86 mV x UI; timing margin 0.78/0.74/0.81 UI (`signoff sim signoff/ashwire.toml lane --corner X -j 1`, 2026-12-22) |
+| 4 | the trim range loses slices to yield | the slicer's trim against five sigma of the combined offset; a make target for the slices' yield | open: trim +-61.0/+-60.3/+-61.4 mV against about 86/73/95 mV (pending tl4-trim-range) |
+| 5 | the sign-off costs about 40,000 CPU s | `.ci/run` within 30 minutes on 8 cores, `signoff run` at most 12,000 CPU s | open: about 88 minutes (pending tl5-signoff-cpu); the lane's transistor part now 2.95/2.87/3.86 CPU s a bit (pending fl7-lane-cpu) |
+| 6 | faults: a circuit fault that a row of the model catches; the layout's | fault slicer_trim_sign_swapped (tests/faults/), aimed at the row training | done for the circuit fault (faults 4 of 4 caught in `.ci/run` on a clean clone of commit 572b526, 2026-12-22); the layout's comes with the layout (pending layout-fault) |
+
 ## Departures from the architecture's ports and cells
 
 | cell or level | architecture | built | why |
@@ -47,7 +58,7 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | clkbuf | self-referenced first stage, phase split, /4 | the same, plus a slow duty servo (RC means of ck0 and ck180 trimming the first stage) | mismatch gave a spacing sigma of 13 ps without it, 6.5 ps with it (typ, 20 seeds, scratch runs; the signed-off figure is row dr12_spacing) |
 | ser8 | words captured on ck250 | d0..d7 may change from a rising edge of ck250 to 1.5 ns after it; the cell captures them internally 2.3 to 3.4 ns after that edge (the ser8 cell's header, from bench ser8, 2026-12-19) | the leaner cell (172 transistors, from 506) captures in ck1g half-cycles gated by its own divider; the window the RTL sees is unchanged |
 | lane top | spine and 16 deskew pairs as load | the spine as 170 fF a phase (estimate, lumped) and the other 15 bits' deskew inputs as 15 times the input capacitance the lane script measures at the corner | instantiating 15 more deskews would add about 5,700 transistors to the lane run |
-| deskew energy | 1.0 pJ/bit of the 5.2 | 1.64/1.64/1.72 pJ/bit typ/slow/fast (lane bench, `signoff sim signoff/ashwire.toml lane --corner X -j 1`, 2026-12-21): the lane 4.44 pJ/bit at typ | the current-mode line that meets FL-4 holds its tail current through both phases; the sum stays under the limit (8) and the stretch (5) at typ |
+| deskew energy | 1.0 pJ/bit of the 5.2 | 1.93/1.57/2.45 pJ/bit typ/slow/fast (lane bench, `signoff sim signoff/ashwire.toml lane --corner X -j 1`, 2026-12-22): the lane 4.73 pJ/bit at typ | the current-mode line that meets FL-4 holds its tail current through both phases, and its reference on rsil and rppd holds 50 uA tails at ss and -40 C (issue 5); the sum stays under the limit (8) and the stretch (5) at typ |
 
 ## The lane's codes (DR-11)
 
