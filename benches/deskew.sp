@@ -141,8 +141,8 @@ let xe = (v(cko_e) gt vh)*(time lt (trl_e + 0.5n))
 let xo = (v(cko_o) gt vh)*(time lt (trl_o + 0.5n))
 let re = xe[1,np-1] - xe[0,np-2]
 let ro = xo[1,np-1] - xo[0,np-2]
-let nre = mean(re gt 0.5)*length(re)
-let nro = mean(ro gt 0.5)*length(ro)
+let nre = floor(mean(re gt 0.5)*length(re) + 0.5)
+let nro = floor(mean(ro gt 0.5)*length(ro) + 0.5)
 let xne = floor((tinl_e - 0.225n)*1e9 + 1.5)
 let xno = floor((tinl_o - 0.725n)*1e9 + 1.5)
 let stray_edges = abs(nre - xne) + abs(nro - xno)

@@ -661,6 +661,10 @@ the kit's models unless a bench is named; dates 2026-12-20.
   deskew --corner slow --at temp=-40 -j 1`, 2026-12-22); the clock path there meets FL-4 with
   10.98 ps (`signoff sim signoff/ashwire.toml clkpath --corner slow --at temp=-40 -j 1`,
   2026-12-22). Cost: 3836 against 3269 uW at typ, 4880 against 3412 uW at fast (deskew bench, code 64).
+- **The deskew bench's edge count came out as 2.3e-13.** With the passives swapped (ff, 1.26 V,
+  -40 C with res_wcs/cap_wcs, a run.sp copy, 2026-12-22) stray_edges printed 2.27374E-13: the counts
+  were a mean times a length, in floating point, and rows deskew_stray_edges and deskew_cold_edges
+  hold the figure to 0. Fix: each count rounded to a whole number.
 - **FL-4 bench: an averaging window straddled a supply step.** The first draft of benches/clkpath.sp
   stepped clkbuf's supply at 36 ns and the deskew's at 50 ns, while the windows before each step
   took sck edges up to 0.25 ns after it. Fix: steps at 37 and 51 ns; every window ends before its step.
