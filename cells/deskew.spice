@@ -56,7 +56,7 @@
 *   the copy into 0.6 V, 2026-12-22). At code 127 a stage does not settle within a half period,
 *   so its swing, and whether the clock survives 17 stages, follows the tail current: with an
 *   all-rppd resistor the cold ss tail fell to 35 uA and the clock died above code 96 (doc/failures.md).
-*   Its pmos mirror's W/L of 16 keeps pg at 0.50 V at slow, so the reference's
+*   Its pmos mirror's W/L of 16 keeps pg at 0.53 V at slow (op, 2026-12-22), so the reference's
 *   nmos stays in saturation: with a 16u/4u mirror (pg 0.28 V) the tail current rose 1.95 % for
 *   +10 mV at slow and the line moved about twice as much. The cell feeds only from vdd and vss.
 *   Start-up: a 1 um start-up pull-down on pg (XMS3) has the reference running about 4 ns after the
@@ -86,7 +86,7 @@ XMN1 n1 n1 vss vss sg13_lv_nmos w=2u l=1u ng=1     ; beta1: 1 um gate for square
 XMN2 pg n1 rs vss sg13_lv_nmos w=2u l=1u ng=1 m=4  ; 4 x beta1: sets the gm ratio of the loop
 XR1 rs ra vss rppd w=1u l=6.16u b=0                ; 1.6 kOhm rppd: the flat part of R
 XR2 ra vss vss rsil w=0.5u l=171.4u b=0            ; 2.4 kOhm rsil: R grows with temperature, so the current falls less cold
-XMP1 n1 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; 1:1 pmos mirror; W/L 16: pg 0.50 V at slow, XMN2 saturated; 1 um: 1/16 the gate of 64u/4u
+XMP1 n1 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; 1:1 pmos mirror; W/L 16: pg 0.53 V at slow, XMN2 saturated; 1 um: 1/16 the gate of 64u/4u
 XMP2 pg pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4    ; mirror diode, as XMP1
 XMS1 st vss vdd vdd sg13_lv_pmos w=0.15u l=2u      ; start-up: pull-up of st, a few uA; 2 um: at 0.5 um XMS2 lost to it at -40 C
 XMS2 st n1 vss vss sg13_lv_nmos w=2u l=0.13u       ; start-up: holds st low once n1 is up (st 0.02-0.04 V at -40 C, op)

@@ -120,8 +120,9 @@ On a fresh machine, from the repository's root:
     make test     # the tests: the channel model's checks, then the whole sign-off run
 
 Each installs the Python packages it needs first (`make deps`, idempotent). `make lane` takes about
-35 minutes on one core; `make test` runs the lane at three corners side by side with the block
-benches, about 90 minutes on 8 cores (the CI run named under Results). While designing, one bench at one corner:
+25 minutes on one core (this stop's typical run, on a machine loaded about 8 deep); `make test` runs
+the lane at three corners side by side with the block benches, about 90 minutes on 8 cores (`.ci/run`
+on a clean clone of commit 572b526, 2026-12-22: 88 minutes). While designing, one bench at one corner:
 `make sim-rx_front_ac CORNER=slow` (any [[bench]] of signoff/ashwire.toml).
 
 ## Where things are

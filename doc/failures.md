@@ -652,7 +652,7 @@ the kit's models unless a bench is named; dates 2026-12-20.
   current cold: tail copy 34.9 uA at ss, 1.14 V, -40 C against 66.8 at ss, 125 C. The swing at
   stage 8 fell to 81 mV at code 127 and 117 mV at code 96 (215 mV at tt, 27 C), and the clock
   died along the line. A larger copy ratio alone (1.4 to 2.0) brought the swing back to 210 mV
-  cold but raised the tails to about 140 uA at ff, 1.26 V, 125 C; an all-rsil resistor flattened
+  cold but scales every tail by 2.0/1.4, to about 144 uA at ff, 1.26 V, 125 C (100.7 uA measured there at 1.4:1); an all-rsil resistor flattened
   the current over temperature, but ss at 125 C then fell to 46 uA and lost the clock at code 127
   (71 mV at stage 16). Fix: the reference's resistor 60 % rsil (+3100 ppm/K) and 40 % rppd, and a
   1.7:1 copy: tails 50 / 63 uA at ss -40 / 125 C, 69 at tt 27 C, 102 at ff 1.26 V 125 C (op);
