@@ -80,7 +80,7 @@ rx_front 0.25/0.17/1.03 % (limit 2; 2.86 % at ff and 125 C, pending); the deskew
 sampling move for 10 mV on its supplies 6.49/11.68/4.79 ps (limit 15; `signoff sim signoff/ashwire.toml clkpath --corner X -j 1`
 on the cells before the deskew's new reference, 2026-12-21), 11.17 ps at slow and 10.98 ps at ss, 1.14 V, -40 C (row
 fl4_clock_supply_cold) on the present cells (same command, 2026-12-22); the ck0-to-ck180 spacing error with the clock lane's rx_front, worst of 30 mismatch samples,
-11.44/16.50/10.17 ps (the plan's 25 ps; `signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21); the slicer's threshold after calibration, worst of 30 mismatch samples, 3.9/2.5/4.1 mV (limit 10; bench slicer_offset in `.ci/run` on a clean clone of commit b8a2348, 2026-12-21 (the run stopped after the lane failed; slicer_offset had finished its 90 samples)). The
+11.44/16.50/10.17 ps (the plan's 25 ps; `signoff sim signoff/ashwire.toml clkbuf_rx_mm --corner X --samples 30 -j 2`, 2026-12-21; at slow and fast on the present cells 17.03 and 10.27 ps, the same command, 2026-12-22; at ss with the fast corner's passives 7 of 30 samples fail, pending dr12-bcs-crossing); the slicer's threshold after calibration, worst of 30 mismatch samples, 3.9/2.5/4.1 mV (limit 10; bench slicer_offset in `.ci/run` on a clean clone of commit b8a2348, 2026-12-21 (the run stopped after the lane failed; slicer_offset had finished its 90 samples)). The
 logic bench passes its 27 tests (`signoff sim signoff/ashwire.toml logic`, 2026-12-20). The review
 table (doc/review.md) has the rest; signoff/pending lists what is not met or not built.
 
