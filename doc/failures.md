@@ -493,19 +493,61 @@ the kit's models unless a bench is named; dates 2026-12-20.
   125 C with res_bcs/cap_bcs (run.sp copies of `signoff sim signoff/ashwire.toml clkbuf_rx_mm
   --corner slow --samples 30 -j 2`, ngspice -b, 2026-12-22), fails in 7 of 30 samples; the slow
   corner's own passives meet in all 30 (worst 17.0 ps), and so does ff, 1.26 V, -40 C with
-  res_wcs/cap_wcs (worst 6.8 ps; sample 15's copy found no operating point). Two faults:
+  res_wcs/cap_wcs (worst 6.8 ps; sample 15's copy found no operating point: gmin and source
+  stepping failed; with rshunt = 10 GOhm, or 10 GOhm to ground on any of four of five groups of
+  clkbuf's nodes, the same copy gives 2 ps and no stray edge, so the point is marginal for Newton
+  rather than held up by one floating node). Two faults:
   - Samples 17, 19, 21, 22, 27: the duty servo runs in a limit cycle of about 5 ns; sample 17's
     spacing swings +-200 ps and ck0 drops an edge each cycle, while act stays high (the detector is
     not in it). With the servo's tails cut the same sample gives a clean clock 52 ps off; with only
     the slow path's tail cut it settles to 3 to 5 ps; with the fast tail doubled it still cycles.
-    So the slow path, whose 2.7 ns low-pass shortens with the bcs rppd and MIM values, costs the
-    loop its phase margin there (read from these runs; no loop analysis made).
+    A first reading blamed the slow path's phase margin; the runs below point to the servo's range
+    instead.
   - Samples 13, 30: the clock never starts. The clock lane's rx_front gives +-67 mV at ss with bcs
     (+-81 mV with wcs), under the +-100 mV this cell's header assumes; the detector holds the servo
     cut until a phase runs, and XMqa's 50 uA keeps c0 at 0.75 V, under the first inverter's trip,
     so no phase ever runs: the hazard the entry above names.
-  Not mended: the next clkbuf work needs a slow path that keeps its margin at the passives' corners
-  and a start that does not depend on the comparator's offset being under the input.
+  Cause, from saved waveforms of the same copies (2026-12-22, later runs): the clock is small
+  for this chain there, and the chain amplifies offsets more than the clock. From ga - gb to o1
+  the 1 GHz gain is about 1.8 and from o1 to o2 about 1.35 (sample 1: +-55, +-100 and +-135 mV),
+  so the converters see +-115 to +-135 mV, where they do not switch fully. At DC stage 1b gains
+  about 4.6 (sample 8 with the servo cut, the slow corner's passives and the first inverters at
+  wp = 3u so that it runs: o1's mean -7.7 mV becomes o2's -35.3 mV, the clock +-110 mV only
+  +-159 mV), and the mirror-loaded converters far more: c0 then peaks at 0.85 V and c1 at
+  1.08 V, and ck0 is high 76 % of the time against ck180's 32 %. The
+  servo's range, +-28 uA on each of two pairs (about +-80 mV at o1), is almost the clock's
+  amplitude at o1, so a saturated servo can hold one converter from switching for whole cycles:
+  the limit cycle with dropped edges. The spacing error with the servo cut (the present cell,
+  samples 1 to 12 but 8): -47 to +27 ps with bcs, -29 to +15 ps with wcs; sample 8 gives no clock
+  with either, and 212 ps with wcs and the first inverters at wp = 3u. Sample 8's error is not in
+  the input (ga - gb is above its mean 49.6 % of the time, -4.5 ps) nor in stage 1b's own
+  mismatch (stage 1b at four times the area in that copy: 229 ps).
+  Attempts on the bcs copies of samples 8, 13, 17, 19, 21, 22, 27 and 30 (cell variants in scratch
+  copies, 2026-12-22), none kept:
+  - XMqa/XMqb at l = 2u (about 25 uA): 13 and 30 start, but then cycle (-248, -109 ps); 17 to 27
+    still cycle.
+  - The slow path's tail halved (XMst 1u): 17, 19, 22 settle; 21 and 27 still 54 and 68 ps; 13 and
+    30 do not start; sample 8 goes from -1.8 to 29.1 ps.
+  - Both: 13 -40, 30 -16, 21 53, 27 43, sample 8 29.6 ps.
+  - First inverters back at wp = 3u (their trip near the balanced level): 13 and 30 start, 17,
+    19, 22 settle, 21 cycles (-106 ps), 27 -50 ps, 8 28 ps; the servo saturates on sample 8.
+  - Both correction tails at 0.3 x Iref (XMct, XMst 1.2u; range about +-50 mV at o1) with XMqa at
+    25 uA: every cycle stops (17, 21, 22, 27 at 3 to 8 ps; 13 and 30 start, -2.8 and -2.1 ps; 19 at
+    15.7 ps), but sample 8 reads 38.4 ps, and at the slow corner's own passives 25.4 ps, over the
+    locked row dr12_spacing's 25 (all 30 samples of that run; the present cell gives 17.0).
+  - Stage 1b with RC source degeneration (its tail split in two, rppd w=1u l=3.9u and a 20u x 20u
+    cmim between the sources: about half the DC gain, the 1 GHz gain kept): all eight pass (worst
+    23.0 ps, sample 8; 17 to 27 at 1 to 7 ps; 13 and 30 start, -9.2 and 6.9 ps). At typ, of the 22
+    samples that ended within the 900 s given, 20 meet (worst 10.8 ps) and samples 13 and 15 find
+    no operating point (gmin and source stepping fail, then the transient fails); at slow 27 of
+    30 meet (worst 17.0 ps, sample 8) and in samples 12, 21 and 26 the transient fails; the other
+    corners and crossings were not run to their end.
+  The range a servo needs (sample 8) and the range the clock allows (the limit cycle) overlap at
+  this crossing, so no sizing of the present chain serves both; the degenerated stage 1b is the
+  direction, once its operating point is found at every corner. Not mended: the next clkbuf work
+  is a chain whose gain is flat to 1 GHz (stage 1b and the converters carry about three times
+  more gain at DC than at 1 GHz, so offsets and the servo's own correction outgrow the clock),
+  after which the servo's range can be set under the smallest clock at o1.
 
 ## deskew
 

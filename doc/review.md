@@ -48,6 +48,31 @@ name the run that made them; "pending" means not run yet, and such items stand i
 | 5 | the sign-off costs about 40,000 CPU s | `.ci/run` within 30 minutes on 8 cores, `signoff run` at most 12,000 CPU s | open: about 88 minutes (pending tl5-signoff-cpu); the lane's transistor part now 2.95/2.87/3.86 CPU s a bit (pending fl7-lane-cpu) |
 | 6 | faults: a circuit fault that a row of the model catches; the layout's | fault slicer_trim_sign_swapped (tests/faults/), aimed at the row training | done for the circuit fault (faults 4 of 4 caught in `.ci/run` on a clean clone of commit 572b526, 2026-12-22); the layout's comes with the layout (pending layout-fault) |
 
+## Crossings of the specification's ranges
+
+Each block's shortest bench run once, outside CI, at the crossings that the specification's ranges
+allow beside the locked corners: ss with -40 C and ff with 125 C at 1.14 V, and the passives against
+the transistors (ss, 1.14 V, 125 C with the fast corner's res_bcs/cap_bcs; ff, 1.26 V, -40 C with the
+slow corner's res_wcs/cap_wcs). A crossing that a row of the configuration holds is named by its row.
+"Copy" means the run.sp of the corner's `signoff sim` run rerun by ngspice -b with the passives
+swapped.
+
+| block (bench) | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, 125 C, passives bcs | ff, -40 C, passives wcs |
+|---|---|---|---|---|
+| ser8 (ser8) | every row met (`--corner slow --at temp=-40`, 2026-12-21) | every row met (`--corner fast --at temp=125 --at vdd=1.14`, 2026-12-21) | no kit passive in the cell | no kit passive in the cell |
+| des2to8 (des2to8) | every row met (2026-12-21) | every row met (2026-12-21) | no kit passive in the cell | no kit passive in the cell |
+| txdrv (txdrv_dc, txdrv_rx, txdrv_pwrup) | rows *_range at each corner: met | rows *_range: imbalance 2.77/2.86 % at 1.14/1.26 V, missed (pending txdrv_imbalance_rx_range) | imbalance 5.19 %, output impedance 1.46 kOhm, missed; start-up 29.07 ns (copies, 2026-12-22; pending txdrv-crossing) | imbalance 1.94 %, start-up 18.30 ns, met (copies, 2026-12-22) |
+| rx_front (rx_front_ac) | rows dr15_*_range and rgc_zin_range at each corner: met | the same rows: met | every condition of the bench met; I2*R2 0.300 V at -40 C, 1.14 V (limit 0.3), Zin at most 35.4 Ohm (copies, 2026-12-22) | every condition met; Zin at most 35.2 Ohm, I2*R2 at least 0.492 V (copies, 2026-12-22) |
+| slicer (slicer) | met (2026-12-21) | met (2026-12-21) | met (copy, 2026-12-21) | met (copy, 2026-12-21) |
+| deskew (deskew) | rows deskew_cold_*: every code passes its edge, step 9.75 ps, range 1042 ps (2026-12-22) | step 8.2 ps, no stray edge, range 881.5 ps: deskew_range met, under the plan's 900 (pending deskew-crossing-ff-125) | step 8.2 ps, no stray edge, range 865.4 ps (copy, 2026-12-22; same pending row) | step 10.43 ps, smallest step 6.5 ps, range 1091 ps, no stray edge (copy, 2026-12-22) |
+| clkbuf (clkbuf) | spacing 0.21 ps, duty error 18.95 ps, settling 17.25 ns (2026-12-22) | spacing 0.24 ps, duty error 11.05 ps, settling 11.25 ns (2026-12-22) | by clkbuf_rx_mm | by clkbuf_rx_mm |
+| clkbuf with the clock lane (clkbuf_rx_mm, 30 samples) | 11.24 ps, no stray edge (2026-12-22) | 19.33 ps, no stray edge (2026-12-22) | 7 of 30 samples fail: 5 limit cycles, 2 clocks that never start (copies, 2026-12-22; pending dr12-bcs-crossing) | 29 samples, worst 6.84 ps; sample 15 finds no operating point, and with rshunt = 10 GOhm 2 ps (copies, 2026-12-22; same pending row) |
+| clock path (clkpath, FL-4) | row fl4_clock_supply_cold: 10.98 ps a 10 mV (2026-12-22) | 7.26 ps (2026-12-22) | 12.77 ps (copy, 2026-12-22) | 4.86 ps (copy, 2026-12-22) |
+
+CPU time of the copies run on 2026-12-22 (user s, ngspice -b): clkpath 572 (ss, bcs) and 1091 (ff,
+wcs); deskew 1190 (ff, wcs); rx_front_ac 19 to 89 a condition. The lane itself is not run at the
+crossings.
+
 ## Departures from the architecture's ports and cells
 
 | cell or level | architecture | built | why |
