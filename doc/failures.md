@@ -515,12 +515,13 @@ the kit's models unless a bench is named; dates 2026-12-20.
   wp = 3u so that it runs: o1's mean -7.7 mV becomes o2's -35.3 mV, the clock +-110 mV only
   +-159 mV), and the mirror-loaded converters far more: c0 then peaks at 0.85 V and c1 at
   1.08 V, and ck0 is high 76 % of the time against ck180's 32 %. The
-  servo's range, +-28 uA on each of two pairs (about +-80 mV at o1), is almost the clock's
+  servo's range, +-28 uA on each of two pairs (about +-80 mV at o1 by the cell's header, +-42 mV a
+  pair at typ; not measured at this crossing), is almost the clock's
   amplitude at o1, so a saturated servo can hold one converter from switching for whole cycles:
   the limit cycle with dropped edges. The spacing error with the servo cut (the present cell,
-  samples 1 to 12 but 8): -47 to +27 ps with bcs, -29 to +15 ps with wcs; sample 8 gives no clock
+  samples 1 to 12 but 8): -49 to +27 ps with bcs, -29 to +15 ps with wcs; sample 8 gives no clock
   with either, and 212 ps with wcs and the first inverters at wp = 3u. Sample 8's error is not in
-  the input (ga - gb is above its mean 49.6 % of the time, -4.5 ps) nor in stage 1b's own
+  the input (ga - gb is above its mean 49.55 % of the time, -4.5 ps) nor in stage 1b's own
   mismatch (stage 1b at four times the area in that copy: 229 ps).
   Attempts on the bcs copies of samples 8, 13, 17, 19, 21, 22, 27 and 30 (cell variants in scratch
   copies, 2026-12-22), none kept:
@@ -536,7 +537,8 @@ the kit's models unless a bench is named; dates 2026-12-20.
     15.7 ps), but sample 8 reads 38.4 ps, and at the slow corner's own passives 25.4 ps, over the
     locked row dr12_spacing's 25 (all 30 samples of that run; the present cell gives 17.0).
   - Stage 1b with RC source degeneration (its tail split in two, rppd w=1u l=3.9u and a 20u x 20u
-    cmim between the sources: about half the DC gain, the 1 GHz gain kept): all eight pass (worst
+    cmim between the sources, sized for about half the DC gain with the 1 GHz gain kept; the
+    gains were not measured): all eight pass (worst
     23.0 ps, sample 8; 17 to 27 at 1 to 7 ps; 13 and 30 start, -9.2 and 6.9 ps). At typ, of the 22
     samples that ended within the 900 s given, 20 meet (worst 10.8 ps) and samples 13 and 15 find
     no operating point (gmin and source stepping fail, then the transient fails); at slow 27 of

@@ -50,18 +50,20 @@ name the run that made them; "pending" means not run yet, and such items stand i
 
 ## Crossings of the specification's ranges
 
-Each block's shortest bench run once, outside CI, at the crossings that the specification's ranges
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges
 allow beside the locked corners: ss with -40 C and ff with 125 C at 1.14 V, and the passives against
 the transistors (ss, 1.14 V, 125 C with the fast corner's res_bcs/cap_bcs; ff, 1.26 V, -40 C with the
 slow corner's res_wcs/cap_wcs). A crossing that a row of the configuration holds is named by its row.
 "Copy" means the run.sp of the corner's `signoff sim` run rerun by ngspice -b with the passives
-swapped.
+swapped; a cell that names only a date was run as `signoff sim signoff/ashwire.toml BENCH --corner slow
+--at temp=-40` or `--corner fast --at temp=125 --at vdd=1.14` (with -j 1 or -j 4; 30 samples for
+clkbuf_rx_mm).
 
 | block (bench) | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, 125 C, passives bcs | ff, -40 C, passives wcs |
 |---|---|---|---|---|
 | ser8 (ser8) | every row met (`--corner slow --at temp=-40`, 2026-12-21) | every row met (`--corner fast --at temp=125 --at vdd=1.14`, 2026-12-21) | no kit passive in the cell | no kit passive in the cell |
 | des2to8 (des2to8) | every row met (2026-12-21) | every row met (2026-12-21) | no kit passive in the cell | no kit passive in the cell |
-| txdrv (txdrv_dc, txdrv_rx, txdrv_pwrup) | rows *_range at each corner: met | rows *_range: imbalance 2.77/2.86 % at 1.14/1.26 V, missed (pending txdrv_imbalance_rx_range) | imbalance 5.19 %, output impedance 1.46 kOhm, missed; start-up 29.07 ns (copies, 2026-12-22; pending txdrv-crossing) | imbalance 1.94 %, start-up 18.30 ns, met (copies, 2026-12-22) |
+| txdrv (txdrv_dc, txdrv_rx, txdrv_pwrup) | rows *_range at each corner: met | rows *_range: imbalance into rx_front 2.77/2.86 % at 1.14/1.26 V and over the pad range up to 3.38 %, missed (pending txdrv_imbalance_rx_range, txdrv_imbalance_pad_range_at) | imbalance 5.19 %, output impedance 1.46 kOhm, missed; start-up 29.07 ns (copies, 2026-12-22; pending txdrv-crossing) | imbalance 1.94 %, start-up 18.30 ns, met (copies, 2026-12-22) |
 | rx_front (rx_front_ac) | rows dr15_*_range and rgc_zin_range at each corner: met | the same rows: met | every condition of the bench met; I2*R2 0.300 V at -40 C, 1.14 V (limit 0.3), Zin at most 35.4 Ohm (copies, 2026-12-22) | every condition met; Zin at most 35.2 Ohm, I2*R2 at least 0.492 V (copies, 2026-12-22) |
 | slicer (slicer) | met (2026-12-21) | met (2026-12-21) | met (copy, 2026-12-21) | met (copy, 2026-12-21) |
 | deskew (deskew) | rows deskew_cold_*: every code passes its edge, step 9.75 ps, range 1042 ps (2026-12-22) | step 8.2 ps, no stray edge, range 881.5 ps: deskew_range met, under the plan's 900 (pending deskew-crossing-ff-125) | step 8.2 ps, no stray edge, range 865.4 ps (copy, 2026-12-22; same pending row) | step 10.43 ps, smallest step 6.5 ps, range 1091 ps, no stray edge (copy, 2026-12-22) |
