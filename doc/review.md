@@ -57,7 +57,8 @@ slow corner's res_wcs/cap_wcs). A crossing that a row of the configuration holds
 "Copy" means the run.sp of the corner's `signoff sim` run rerun by ngspice -b with the passives
 swapped; a cell that names only a date was run as `signoff sim signoff/ashwire.toml BENCH --corner slow
 --at temp=-40` or `--corner fast --at temp=125 --at vdd=1.14` (with -j 1 or -j 4; 30 samples for
-clkbuf_rx_mm).
+clkbuf_rx_mm); the driver's and rx_front's *_range rows were read from `.ci/run` on a clean clone of
+commit 007acc2 (2026-12-22).
 
 | block (bench) | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, 125 C, passives bcs | ff, -40 C, passives wcs |
 |---|---|---|---|---|
